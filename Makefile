@@ -1,0 +1,45 @@
+PYTHON ?= python3
+export PDK_ROOT ?= /opt/pdk
+export PDK ?= ihp-sg13g2
+
+CELLS := th_stage
+SPICE := $(CELLS:%=build/spice/%.spice) build/spice/th_stage_bias.spice
+GDS := $(CELLS:%=build/gds/%.gds)
+SOURCES := $(wildcard sokbern/*.py)
+
+.PHONY: all check test signoff gmid benchmark clean
+
+all: $(SPICE) $(GDS)
+
+build/spice/th_stage.spice: $(SOURCES)
+	$(PYTHON) -m sokbern netlist th_stage $@
+
+build/spice/th_stage_bias.spice: $(SOURCES)
+	$(PYTHON) -m sokbern netlist th_stage_bias $@
+
+build/gds/th_stage.gds: $(SOURCES)
+	$(PYTHON) -m sokbern.th_stage_layout $@
+
+gmid:
+	$(PYTHON) -m sokbern gmid --out tests/cases/gmid
+
+test: all
+	$(PYTHON) -m pytest -q
+
+signoff: all
+	signoff run signoff/sokbern.toml
+
+check:
+	rm -rf build
+	$(MAKE) all
+	$(PYTHON) -m pytest -q
+	@status=0; signoff run signoff/sokbern.toml || status=$$?; \
+	echo "==== signoff/pending"; cat signoff/pending; \
+	echo "==== tests/misses.md"; cat tests/misses.md; \
+	exit $$status
+
+benchmark: all
+	$(PYTHON) benches/benchmark.py
+
+clean:
+	rm -rf build

@@ -1,0 +1,1 @@
+"""Sizing and layout of a switched-current Bernoulli-map noise source on IHP SG13G2."""

@@ -1,0 +1,5 @@
+import sys
+
+from sokbern.cli import main
+
+sys.exit(main())

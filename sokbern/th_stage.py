@@ -1,0 +1,88 @@
+from dataclasses import dataclass, replace
+from pathlib import Path
+
+PORTS = ("IN", "OUT", "SE", "SEB", "SO", "SOB", "VBP", "VBPC", "VBNC", "VDD", "VSS")
+
+
+@dataclass(frozen=True)
+class Device:
+    name: str
+    kind: str
+    drain: str
+    gate: str
+    source: str
+    bulk: str
+    finger_um: float
+    length_um: float
+    fingers: int
+
+    @property
+    def width_um(self):
+        return round(self.finger_um * self.fingers, 4)
+
+    def card(self):
+        model = {"nmos": "sg13_lv_nmos", "pmos": "sg13_lv_pmos"}[self.kind]
+        return (f"X{self.name} {self.drain} {self.gate} {self.source} {self.bulk} {model} "
+                f"w={self.width_um:g}u l={self.length_um:g}u ng={self.fingers}")
+
+
+# SIZES
+DEVICES = (
+    Device("memory", "nmos", "md", "mg", "VSS", "VSS", 4.0, 0.13, 4),
+    Device("memory_cascode", "nmos", "IN", "VBNC", "md", "VSS", 5.0, 0.13, 4),
+    Device("source", "pmos", "ps", "VBP", "VDD", "VDD", 2.0, 1.0, 6),
+    Device("source_cascode", "pmos", "IN", "VBPC", "ps", "VDD", 2.0, 0.25, 4),
+    Device("switch", "nmos", "IN", "SE", "mg", "VSS", 1.0, 0.13, 1),
+    Device("dummy", "nmos", "mg", "SEB", "mg", "VSS", 0.5, 0.13, 1),
+    Device("output", "nmos", "IN", "SO", "OUT", "VSS", 2.0, 0.13, 2),
+    Device("output_p", "pmos", "IN", "SOB", "OUT", "VDD", 2.0, 0.13, 4),
+)
+
+
+def devices(sizes=None):
+    return tuple(replace(device, **(sizes or {}).get(device.name, {})) for device in DEVICES)
+
+
+def netlist(sizes=None, name="th_stage"):
+    lines = [f".subckt {name} {' '.join(PORTS)}"]
+    lines += [device.card() for device in devices(sizes)]
+    lines += [f".ends {name}", ""]
+    return "\n".join(lines)
+
+
+def write(path, sizes=None):
+    path = Path(path)
+    path.parent.mkdir(parents=True, exist_ok=True)
+    path.write_text(netlist(sizes))
+    return path
+
+
+# BENCH BIAS
+BIAS_CURRENT_UA = 32.0
+
+
+def bias_netlist(sizes=None, current_ua=BIAS_CURRENT_UA, name="th_stage_bias"):
+    """Bias of the bench: replicas of the cell's own devices fed by ideal sinks of the bias current."""
+    parts = {device.name: device for device in devices(sizes)}
+    source, pcas, ncas = parts["source"], parts["source_cascode"], parts["memory_cascode"]
+    ptriode = replace(pcas, **(sizes or {}).get("ptriode", {"finger_um": 2.0, "length_um": 0.6, "fingers": 1}))
+    ntriode = replace(ncas, **(sizes or {}).get("ntriode", {"finger_um": 1.5, "length_um": 0.5, "fingers": 1}))
+    lines = [f".subckt {name} VBP VBPC VBNC VDD VSS",
+             replace(source, name="source_replica", drain="pr", gate="VBP").card(),
+             replace(pcas, name="cascode_replica", drain="VBP", gate="VBPC", source="pr").card(),
+             f"Isource VBP VSS {current_ua:g}u",
+             replace(ptriode, name="ptriode", drain="pb", gate="VBPC", source="VDD", bulk="VDD").card(),
+             replace(pcas, name="pcascode_diode", drain="VBPC", gate="VBPC", source="pb").card(),
+             f"Ipcascode VBPC VSS {current_ua:g}u",
+             replace(ntriode, name="ntriode", drain="nb", gate="VBNC", source="VSS", bulk="VSS").card(),
+             replace(ncas, name="ncascode_diode", drain="VBNC", gate="VBNC", source="nb").card(),
+             f"Incascode VDD VBNC {current_ua:g}u",
+             f".ends {name}", ""]
+    return "\n".join(lines)
+
+
+def write_bias(path, sizes=None):
+    path = Path(path)
+    path.parent.mkdir(parents=True, exist_ok=True)
+    path.write_text(bias_netlist(sizes))
+    return path

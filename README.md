@@ -1,0 +1,39 @@
+# sokbern
+
+sokbern sizes and lays out `bernoulli_noise`, a switched-current chaotic noise source on IHP SG13G2 with the 1.2 V core devices. The loop iterates the Bernoulli map x[n+1] = B x[n] - A sgn(x[n]) and delivers the iterates, whitened, as a white analogue noise current for dither and built-in self-test. The Python package `sokbern` holds the gm/ID tables, the cell netlists and our own klayout.db layout generators.
+
+This release holds build order step 1: the gm/ID tables and the track-and-hold stage cell `th_stage`, with its settling bench. The design notes are in doc/.
+
+## Set-up
+
+We need the IHP SG13G2 kit under `PDK_ROOT` (default /opt/pdk), ngspice with the kit's OSDI models, KLayout's Python module, Magic, Netgen and the sign-off command `signoff`.
+
+```
+make          # every netlist, layout and view for the default specification, into build/
+make check    # rebuild from source, run pytest and signoff run signoff/sokbern.toml, print signoff/pending
+```
+
+`.ci/run` installs what it uses (Debian and Python packages) and runs `make check`.
+
+## Sign-off
+
+`signoff` is a tool the project needs and does not ship. Only a last line of `SIGNOFF PASS` from `signoff run signoff/sokbern.toml` is signed off. signoff/sokbern.limits.toml is an exact copy of the specification's locked limits. What the specification asks for and is not met yet stands in signoff/pending, a row each with its reason, and `make check` prints that list together with our own expected test failures in tests/misses.md.
+
+## Layout of the repository
+
+| folder | contents |
+|---|---|
+| sokbern/ | the package: kit access, gm/ID sweeps, cell netlists and layout generators |
+| benches/ | ngspice decks and the benchmark script |
+| signoff/ | sokbern.toml, the locked limits and the pending list |
+| tests/ | pytest; tests/cases holds own inputs and the gm/ID tables, tests/faults the planted faults |
+| doc/ | design notes, the design review table and the run-time record |
+| views/ | committed views (none yet) |
+
+Other commands:
+
+| command | what it does |
+|---|---|
+| `make gmid` | sweeps both devices at the six corners and rewrites tests/cases/gmid/ |
+| `make benchmark` | core-seconds of one settling run on the extracted netlist at each corner |
+| `python3 -m sokbern netlist th_stage PATH` | writes a cell's netlist |

@@ -1,0 +1,3 @@
+# Expected failures
+
+None yet.
