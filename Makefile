@@ -39,7 +39,7 @@ check:
 	exit $$status
 
 benchmark: all
-	$(PYTHON) benches/benchmark.py
+	$(PYTHON) -m sokbern.benchmark
 
 clean:
 	rm -rf build

@@ -9,8 +9,8 @@
 .param sink=0.45
 .param sample={45n*stretch}
 .param period={55n + sample}
-.param hold={17n + sample}
-.option reltol=1e-5 abstol=1e-14 vntol=1e-7
+.param hold={sample + 16n}
+.option reltol=1e-4 abstol=1e-13 vntol=1e-7
 
 * SUPPLY AND BIAS
 vsupply vdd 0 {vdd}
@@ -19,21 +19,21 @@ xbias vbp vbpc vbnc vdd 0 th_stage_bias
 * PHASES
 * Stage 1 samples in phase 1 and gives out in phase 2b, where its load samples.
 * Only phase 1 is stretched, so both runs hold for the same time before the read-out.
-vp1e p1e 0 pulse(0 {vdd} 1n {edge} {edge} {sample - 1n} {period})
-vp1eb p1eb 0 pulse({vdd} 0 1n {edge} {edge} {sample - 1n} {period})
-vp1 p1 0 pulse(0 {vdd} 1n {edge} {edge} {sample} {period})
-vp1b p1b 0 pulse({vdd} 0 1n {edge} {edge} {sample} {period})
+* Phase 1 is on at the operating point, which starts the run with -A sampled and settled.
+vp1e p1e 0 pulse({vdd} 0 {sample - 1n} {edge} {edge} {period - sample + 1n - 2*edge} {period})
+vp1eb p1eb 0 pulse(0 {vdd} {sample - 1n} {edge} {edge} {period - sample + 1n - 2*edge} {period})
+vp1 p1 0 pulse({vdd} 0 {sample} {edge} {edge} {period - sample - 2*edge} {period})
+vp1b p1b 0 pulse(0 {vdd} {sample} {edge} {edge} {period - sample - 2*edge} {period})
 vp2e p2e 0 pulse(0 {vdd} {hold} {edge} {edge} 29n {period})
 vp2eb p2eb 0 pulse({vdd} 0 {hold} {edge} {edge} 29n {period})
 vp2 p2 0 pulse(0 {vdd} {hold} {edge} {edge} 30n {period})
 vp2b p2b 0 pulse({vdd} 0 {hold} {edge} {edge} 30n {period})
 
 * INPUT
-* The input current flows only in phase 1, as through the discriminator's switch: -A, -A, +A, -A.
-iinput 0 in1 pwl(0 0 1n 0 {1n+edge} {-amp} {1n+sample} {-amp} {1n+sample+edge} 0
-+ {period+1n} 0 {period+1n+edge} {-amp} {period+1n+sample} {-amp} {period+1n+sample+edge} 0
-+ {2*period+1n} 0 {2*period+1n+edge} {amp} {2*period+1n+sample} {amp} {2*period+1n+sample+edge} 0
-+ {3*period+1n} 0 {3*period+1n+edge} {-amp} {3*period+1n+sample} {-amp} {3*period+1n+sample+edge} 0)
+* The input current flows only in phase 1, as through the discriminator's switch: -A, +A, -A.
+iinput 0 in1 pwl(0 {-amp} {sample} {-amp} {sample+edge} 0
++ {period} 0 {period+edge} {amp} {period+sample} {amp} {period+sample+edge} 0
++ {2*period} 0 {2*period+edge} {-amp} {2*period+sample} {-amp} {2*period+sample+edge} 0)
 
 * STAGES
 xstage1 in1 out1 p1e p1eb p2 p2b vbp vbpc vbnc vdd 0 th_stage
@@ -48,12 +48,12 @@ foreach stretch 1 10
   alterparam stretch = $stretch
   reset
   let period = 55e-9 + 45e-9*$stretch
-  let readout = 17e-9 + 45e-9*$stretch + 30e-9
-  let stop = 4*period
-  let rise_from = 2*period + readout - 2e-9
-  let rise_to = 2*period + readout
-  let fall_from = 3*period + readout - 2e-9
-  let fall_to = 3*period + readout
+  let readout = 46e-9 + 45e-9*$stretch
+  let stop = 2*period + readout
+  let rise_from = period + readout - 2e-9
+  let rise_to = period + readout
+  let fall_from = 2*period + readout - 2e-9
+  let fall_to = 2*period + readout
   tran 50p $&stop 0 100p
   meas tran held_rise avg i(vmeter) from=$&rise_from to=$&rise_to
   meas tran held_fall avg i(vmeter) from=$&fall_from to=$&fall_to

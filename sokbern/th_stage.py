@@ -39,12 +39,33 @@ DEVICES = (
 )
 
 
+class SizeError(ValueError):
+    pass
+
+
+def checked(device):
+    """Fingers of at most 10 um, because the kit's PSP model gives wrong currents for wider ones."""
+    if device.kind not in ("nmos", "pmos"):
+        raise SizeError(f"{device.name}: unknown device kind {device.kind!r}")
+    if not 0.15 <= device.finger_um <= 10.0:
+        raise SizeError(f"{device.name}: finger of {device.finger_um} um lies outside 0.15 to 10 um")
+    if not 0.13 <= device.length_um <= 10.0:
+        raise SizeError(f"{device.name}: L of {device.length_um} um lies outside 0.13 to 10 um")
+    if not isinstance(device.fingers, int) or device.fingers < 1:
+        raise SizeError(f"{device.name}: finger count {device.fingers!r} is not a positive whole number")
+    return device
+
+
 def devices(sizes=None):
-    return tuple(replace(device, **(sizes or {}).get(device.name, {})) for device in DEVICES)
+    sizes = dict(sizes or {})
+    unknown = set(sizes) - {device.name for device in DEVICES} - {"ptriode", "ntriode"}
+    if unknown:
+        raise SizeError(f"no device named {', '.join(sorted(unknown))} in th_stage")
+    return tuple(checked(replace(device, **sizes.get(device.name, {}))) for device in DEVICES)
 
 
-def netlist(sizes=None, name="th_stage"):
-    lines = [f".subckt {name} {' '.join(PORTS)}"]
+def netlist(sizes=None, name="th_stage", ports=PORTS):
+    lines = [f".subckt {name} {' '.join(ports)}"]
     lines += [device.card() for device in devices(sizes)]
     lines += [f".ends {name}", ""]
     return "\n".join(lines)
@@ -65,8 +86,8 @@ def bias_netlist(sizes=None, current_ua=BIAS_CURRENT_UA, name="th_stage_bias"):
     """Bias of the bench: replicas of the cell's own devices fed by ideal sinks of the bias current."""
     parts = {device.name: device for device in devices(sizes)}
     source, pcas, ncas = parts["source"], parts["source_cascode"], parts["memory_cascode"]
-    ptriode = replace(pcas, **(sizes or {}).get("ptriode", {"finger_um": 2.0, "length_um": 0.6, "fingers": 1}))
-    ntriode = replace(ncas, **(sizes or {}).get("ntriode", {"finger_um": 1.5, "length_um": 0.5, "fingers": 1}))
+    ptriode = checked(replace(pcas, **(sizes or {}).get("ptriode", {"finger_um": 2.0, "length_um": 0.6, "fingers": 1})))
+    ntriode = checked(replace(ncas, **(sizes or {}).get("ntriode", {"finger_um": 1.2, "length_um": 0.5, "fingers": 1})))
     lines = [f".subckt {name} VBP VBPC VBNC VDD VSS",
              replace(source, name="source_replica", drain="pr", gate="VBP").card(),
              replace(pcas, name="cascode_replica", drain="VBP", gate="VBPC", source="pr").card(),

@@ -1,0 +1,87 @@
+Design review findings
+======================
+
+The design review of the architecture found twelve failing cases. This table is the project's own record of them: what fails, how serious it is, the fix that the architecture now carries, and the test or run that covers it. A finding is marked *now* where a test or run of this release covers it, and *later* with the build order step that will cover it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 22 8 26 28 8
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Test or run that covers it
+     - When
+   * - 1
+     - The stage-2 bias error (2.7 uA at one sigma between the array and its PMOS source) breaks confinement, which holds only below 1.5 uA at B = 1.93.
+     - serious
+     - The array's PMOS bias is a memory auto-zeroed every cycle through the discriminator's second inverter, with a binding confinement_margin row over 40 samples.
+     - Transfer bench Monte Carlo and the breakpoint_offset fault.
+     - later, steps 5 and 6
+   * - 2
+     - An uncascoded stage-1 drain moves by about 0.1 V between sampling and output, which gives 1.6 to 2.3 % of A of linearity error.
+     - serious
+     - Cascoded memory cells and sources, and a transmission-error line in the sizing report.
+     - th_stage is cascoded on both sides. ``python3 -m sokbern.headroom`` gives the DC transmission error at every corner, and tests/test_headroom.py holds it against a second calculation from the output conductance. The figures are still 1.8 to 3.6 % of A at +A (doc/th_stage.md), so the linearity row is open.
+     - partly now, linearity at step 6
+   * - 3
+     - Power-up with every node at 0 V locks the loop at the clip, which the planned start-up bench never saw.
+     - serious
+     - A DOUT counter reseeds stage 1 after 12 equal decisions, and the start-up bench has four start cases.
+     - startup_confined and startup_active over cycles 17 to 64.
+     - later, step 7
+   * - 4
+     - scipy's default per-segment detrending read bin 1 of the PSD 0.79 dB low.
+     - serious
+     - The record mean is removed once and Welch runs with detrend=False.
+     - Unit tests of the PSD script on white noise, on a first-order sequence and with detrending put back.
+     - later, step 3
+   * - 5
+     - A first-order tap does not whiten enough, and a tap from stage-2 replicas drifts with the trim.
+     - serious
+     - The second-order tap from a stage-1 copy, a stage-2 replica and a decision-steered source, with B held within 0.02 of 1.93 by an LSB of at most 0.01.
+     - A behavioural sweep over the trim window and the psd_flatness row with 40 samples.
+     - later, steps 3 and 6
+   * - 6
+     - Map tracking compared MON readings with a characteristic taken through TIN and TOUT, so MON's own gain and offset gave 5 to 8 % of A.
+     - serious
+     - MON is calibrated against TIN in the same run, and the predicted branch comes from the latched DOUT.
+     - The map_tracking row at every corner.
+     - later, step 7
+   * - 7
+     - Open and closed loop loaded the discriminator differently and moved an A source by 3 to 6 %.
+     - serious
+     - With LOOP = 0 the discriminator drives a replica of stage 1, and the A sources are cascoded.
+     - A+ and A- from the transfer bench against the closed-loop map check.
+     - later, steps 6 and 7
+   * - 8
+     - Halving the memory W did not fail settling at any planned corner. It failed only at ss, -40 C and 1.08 V, where the memory node is highest and the NMOS switch weakest.
+     - serious
+     - ss_cold is a CI corner, and the fault has one entry per stage. The design is not made weaker to catch it.
+     - The [[fault]] memory_w_halved_stage1 against spec:settling_stage1 at all six corners, ss_cold included. The stage-2 entry waits for the B array.
+     - stage 1 now, stage 2 later
+   * - 9
+     - 125 bench runs at one core-minute each came to 62 minutes on two cores before DRC, LVS and extraction.
+     - serious
+     - Each bench run on the extracted netlist stays under 30 core-seconds, measured by a benchmark script, and Monte Carlo runs only where a row asks for samples.
+     - ``python3 -m sokbern.benchmark`` and its record in doc/runtime.md, for the settling bench.
+     - now for settling, later for the other benches
+   * - 10
+     - Dumped trim units took the supply budget to 252 to 262 uA.
+     - moderate
+     - Unselected units are switched off at the gate, and the array's bias comes from the auto-zeroed PMOS memory at the selected code.
+     - supply_current at every corner.
+     - later, steps 4 and 7
+   * - 11
+     - Both ends of the memory switch sit at VGS(J + i), which moves by 0.1 V over the signal range, so early opening leaves 0.9 % gain error and 0.27 % of A of bow per stage.
+     - moderate
+     - The sizing tool budgets injection at -A, 0 and +A and carries the remainder into the linearity and offset budgets.
+     - The settling bench prints the held current at +A and -A (held_rise_ua, held_fall_ua), which shows the injection and transmission errors together. The sizing budget and its check against a transient wait for the sizing tool.
+     - partly now, step 2
+   * - 12
+     - An sg13_lv_pmos of 48/0.5 with one finger gave 17 uA where four fingers gave 221 uA.
+     - moderate
+     - Fingers of at most 10 um in the gm/ID sweeps, the sizing tool and the layouts.
+     - The gm/ID sweeps use 5 um fingers. th_stage refuses a finger over 10 um (tests/test_th_stage.py), and the layout draws the netlist's fingers (tests/test_layout.py).
+     - now
