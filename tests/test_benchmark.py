@@ -1,0 +1,44 @@
+import sys
+
+import pytest
+
+from sokbern import benchmark, kit
+
+BUSY = "import time\nend = 0\nwhile time.process_time() < 1.0:\n    end += 1\nprint(time.process_time())\n"
+
+
+def test_core_seconds_against_the_process_own_count(tmp_path):
+    """A second measurement: the child's own CPU clock, which a count of user time alone or twice would miss."""
+    seconds, text = benchmark.core_seconds([sys.executable, "-c", BUSY], tmp_path)
+    own = float(text.split()[-1])
+    assert own == pytest.approx(seconds, rel=0.2, abs=0.15)
+
+
+def test_a_failing_command_fails(tmp_path):
+    with pytest.raises(benchmark.BenchmarkError):
+        benchmark.core_seconds([sys.executable, "-c", "raise SystemExit(3)"], tmp_path)
+
+
+def test_figure_is_read_once():
+    assert benchmark.figure("x = 1\nerror1_pct = 1.5e-02\n") == pytest.approx(0.015)
+
+
+@pytest.mark.parametrize("text", ["", "error1_pct = 0.1\nerror1_pct = 0.2\n", "error1_pct = fast\n", "error1_pct_x = 0.1\n"])
+def test_missing_doubled_or_garbled_figure_fails(text):
+    with pytest.raises(benchmark.BenchmarkError):
+        benchmark.figure(text)
+
+
+def test_deck_needs_its_netlists(tmp_path):
+    with pytest.raises(benchmark.BenchmarkError):
+        benchmark.deck_text(kit.corner("tt"), netlist=tmp_path / "missing.spice", bias=tmp_path / "missing.spice")
+
+
+def test_deck_sets_the_corner_supply_last(tmp_path):
+    netlist = tmp_path / "cell.spice"
+    netlist.write_text(".subckt th_stage\n.ends\n")
+    text = benchmark.deck_text(kit.corner("ss_cold"), netlist=netlist, bias=netlist)
+    params = [line for line in text.splitlines() if line.startswith(".param vdd")]
+    assert params[-1] == ".param vdd=1.08"
+    assert ".temp -40" in text
+    assert "$ROOT" not in text
