@@ -83,7 +83,35 @@ The bench reads the current that stage 1 gives to its load over the last 2 ns of
 
 We first stretched every phase ten times. That measured the gate's leakage over a ten-times-longer hold rather than settling, about 0.1 % of A at fs on the schematic, so we stretch the sampling phase alone. The deck sets reltol to 1e-4, because at ngspice's default the held current wandered by about 0.07 uA within one phase.
 
+## Layout
+
+`python3 -m sokbern.th_stage_layout build/gds/th_stage.gds` draws the cell with klayout.db from the same device list, with our own transistors and no kit cell. It is 27.1 x 9.6 um (260 um2 in signoff's figure).
+
+- The devices stand in one row: the PMOS source, cascode and output switch in one NWell with an n+ ring on VDD, then the NMOS output switch, the memory cascode and the memory group. A closed p+ ring on VSS surrounds the whole cell.
+- Gates are joined by poly bars under Metal1 straps. Every other net rises on Metal2 into a Metal1 routing channel above the row, one track per net, with the clock tracks lowest and IN kept two tracks above any clock near it.
+- The memory gate mg never enters the channel. The switch and the dummy stand side by side just above the memory's gate strap and drop onto it in short Metal1 columns, with a Metal1 wall on VSS between the group and its neighbour. The memory drain joins the cascode locally.
+- Every port is labelled on Metal1 in the top cell.
+
+The first layout routed mg as a channel track. After extraction it had 2.0 fF of wiring to SEB, 1.3 fF to IN and 1.1 fF to SE, against about 25 fF of memory gate. The two clock edges then moved mg by tens of millivolts, the held currents moved by about 10 uA, and settling_stage1 read 0.45 to 1.48 % of A. Now every wiring coupling from mg to another signal net is under 0.04 fF, and 0.07 fF to md (`signoff extract signoff/sokbern.toml th_stage`). tests/test_layout.py keeps clock shapes at least 0.5 um from mg and checks that mg has no Metal2.
+
+## Results after extraction
+
+`signoff run signoff/sokbern.toml` on this release gives drc, lvs and pex PASS for th_stage, with 38.4 fF of wiring capacitance, and these settling figures on the extracted netlist:
+
+| corner | error1_pct (% of A) | held at +A (uA) | held at -A (uA) |
+|---|---|---|---|
+| tt | 0.021 | -17.74 | 19.42 |
+| ss_hot | 0.022 | -17.13 | 18.93 |
+| ss_cold | 0.046 | -16.92 | 19.17 |
+| ff_cold | 0.016 | -17.87 | 19.72 |
+| sf | 0.022 | -17.85 | 19.43 |
+| fs | 0.019 | -17.68 | 19.45 |
+
+The settling_stage1 row (at most 0.2 % of A) is met at all six corners, the worst at ss_cold. The planted fault memory_w_halved_stage1 raises the memory node, which cuts the switch's gate drive and, through the body effect, raises its threshold. It is caught at ss_cold alone with 27.3 % of A, the other corners staying within the row. That is the pattern of design review finding 8.
+
+The held currents lie 2.1 to 3.1 uA short of A at +A and 0.3 to 1.1 uA short at -A. The DC transmission error accounts for 0.35 to 0.7 uA at +A. The rest comes from the switch's charge and from the memory drain and IN moving between sampling and output, which we have not yet separated.
+
 ## Open items
 
-- The transmission error and the held-current error at +A (see above) are far from what the linearity row will need. The sizing tool must budget them before the macro is built.
+- The transmission error and the held-current error at +A (see above) are far from what the linearity row will need. The sizing tool must budget them, and we must find where the held-current error beyond the DC transmission error comes from, before the macro is built.
 - settling_stage2 and error2_pct wait for the B array.
