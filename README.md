@@ -23,7 +23,7 @@ make check    # rebuild from source, run pytest and signoff run signoff/sokbern.
 
 | folder | contents |
 |---|---|
-| sokbern/ | the package: kit access, gm/ID sweeps, cell netlists and layout generators |
+| sokbern/ | the package: kit access, gm/ID sweeps, cell netlists, layout generators, the headroom study and the benchmark |
 | benches/ | ngspice decks and the benchmark script |
 | signoff/ | sokbern.toml, the locked limits and the pending list |
 | tests/ | pytest; tests/cases holds own inputs and the gm/ID tables, tests/faults the planted faults |
@@ -37,3 +37,5 @@ Other commands:
 | `make gmid` | sweeps both devices at the six corners and rewrites tests/cases/gmid/ |
 | `make benchmark` | core-seconds of one settling run on the extracted netlist at each corner |
 | `python3 -m sokbern netlist th_stage PATH` | writes a cell's netlist |
+| `python3 -m sokbern.th_stage_layout PATH` | draws th_stage's layout |
+| `python3 -m sokbern.headroom` | headroom, transmission error and switch resistance of th_stage at each corner |

@@ -16,5 +16,5 @@ One run is the whole deck: the normal transient and the one with a ten-times-lon
 These figures come from one `make benchmark` run on this release, on an 8-core machine with no other simulation running. The error1_pct column equals signoff's figures for the same netlist, which checks that the benchmark assembles the deck as signoff does.
 
 - Every corner stays under 30 core-seconds, the slowest with 9 seconds to spare.
-- An earlier form of the deck with four cycles and reltol at 1e-5 took 47 core-seconds at tt. Starting the run from -A sampled at the operating point saved a cycle, and reltol at 1e-4 still leaves the held current steady to about 0.01 % of A.
+- An earlier form of the deck with four cycles and reltol at 1e-5 took 47 core-seconds at tt. Starting the run from -A sampled at the operating point saved a cycle. With reltol at 1e-4 the schematic's settling figures stayed below 0.04 % of A at every corner, as they were at 1e-5.
 - A whole `signoff run signoff/sokbern.toml` of this release took under two minutes of wall time, with drc 9 s, spec 24 s and the planted fault 25 s.
