@@ -7,24 +7,31 @@ from sokbern import kit, th_stage
 AMPLITUDE_UA = 20.0
 INPUTS = (-1.0, 0.0, 1.0)
 RUN = kit.ROOT / "build" / "headroom"
-MODELS = {"nmos": "sg13_lv_nmos", "pmos": "sg13_lv_pmos"}
+STACK = ("memory", "memory_cascode", "source", "source_cascode")
 
 
-def probe(device, quantity):
-    return f"@n.xcell.x{device.name}.n{MODELS[device.kind]}[{quantity}]"
+def probe(device, quantity, instance="xcell."):
+    return f"@n.{instance}x{device.name}.n{th_stage.MODELS[device.kind]}[{quantity}]"
+
+
+def stack(sizes=None):
+    return [device for device in th_stage.devices(sizes) if device.name in STACK]
+
+
+def cell_deck(title, corner, cell, sources, sizes, current_ua):
+    """Models, the cell with its inner nodes as ports, the bench bias and the supply."""
+    ports = (*th_stage.PORTS, "mg", "md", "ps")
+    return [f"* {title} of th_stage at {corner.name}", *kit.model_lines(corner), f".temp {corner.temp:g}",
+            th_stage.netlist(sizes, "th_stage_probe", ports), th_stage.bias_netlist(sizes, current_ua),
+            f"vsupply vdd 0 {corner.vdd:g}", "xbias vbp vbpc vbnc vdd 0 th_stage_bias", cell, *sources,
+            ".control", "set numdgt=8", "option reltol=1e-6 abstol=1e-15"]
 
 
 def deck(corner, sizes=None, current_ua=th_stage.BIAS_CURRENT_UA):
-    """Sampling at -A, 0 and +A, then holding each sample while IN sits where the next stage samples the negated input."""
-    devices = [device for device in th_stage.devices(sizes) if device.name in ("memory", "memory_cascode", "source", "source_cascode")]
-    ports = (*th_stage.PORTS, "mg", "md", "ps")
-    quantities = [probe(device, name) for device in devices for name in ("vds", "vdss")]
-    lines = [f"* headroom of th_stage at {corner.name}", *kit.model_lines(corner), f".temp {corner.temp:g}",
-             th_stage.netlist(sizes, "th_stage_probe", ports), th_stage.bias_netlist(sizes, current_ua),
-             f"vsupply vdd 0 {corner.vdd:g}", "xbias vbp vbpc vbnc vdd 0 th_stage_bias",
-             "xcell in out se 0 0 vdd vbp vbpc vbnc vdd 0 mg md ps th_stage_probe",
-             f"vse se 0 {corner.vdd:g}", "iinput 0 in 0", "vgate gate 0 0", "rgate gate mg 1e15",
-             ".control", "set numdgt=8", "option reltol=1e-6 abstol=1e-15"]
+    """Sampling at -A, 0 and +A with the memory switch on."""
+    quantities = [probe(device, name) for device in stack(sizes) for name in ("vds", "vdss")]
+    lines = cell_deck("headroom", corner, "xcell in out se 0 0 vdd vbp vbpc vbnc vdd 0 mg md ps th_stage_probe",
+                      [f"vse se 0 {corner.vdd:g}", "iinput 0 in 0"], sizes, current_ua)
     for sign in INPUTS:
         lines += [f"alter iinput dc = {sign * AMPLITUDE_UA * 1e-6:.6e}", "op",
                   f"echo sample {sign:+.0f}", f"print v(in) v(mg) v(md) v(ps) {' '.join(quantities)}"]
@@ -34,12 +41,8 @@ def deck(corner, sizes=None, current_ua=th_stage.BIAS_CURRENT_UA):
 
 def hold_deck(corner, samples, sizes=None, current_ua=th_stage.BIAS_CURRENT_UA):
     """The cell holds the gate voltage of each sample while IN is forced to the gate voltage of the negated sample."""
-    ports = (*th_stage.PORTS, "mg", "md", "ps")
-    lines = [f"* hold of th_stage at {corner.name}", *kit.model_lines(corner), f".temp {corner.temp:g}",
-             th_stage.netlist(sizes, "th_stage_probe", ports), th_stage.bias_netlist(sizes, current_ua),
-             f"vsupply vdd 0 {corner.vdd:g}", "xbias vbp vbpc vbnc vdd 0 th_stage_bias",
-             "xcell in out 0 0 0 vdd vbp vbpc vbnc vdd 0 mg md ps th_stage_probe",
-             "vgate mg 0 0", "vnode in 0 0", ".control", "set numdgt=8", "option reltol=1e-6 abstol=1e-15"]
+    lines = cell_deck("hold", corner, "xcell in out 0 0 0 vdd vbp vbpc vbnc vdd 0 mg md ps th_stage_probe",
+                      ["vgate mg 0 0", "vnode in 0 0"], sizes, current_ua)
     for sign in INPUTS:
         lines += [f"alter vgate dc = {samples[sign]['v(mg)']:.8f}", f"alter vnode dc = {samples[-sign]['v(in)']:.8f}", "op",
                   f"echo hold {sign:+.0f}", "print i(vnode) v(md)"]
@@ -52,9 +55,9 @@ def switch_deck(corner, node, sizes=None):
     switch = next(device for device in th_stage.devices(sizes) if device.name == "switch")
     return "\n".join([f"* memory switch at {corner.name}", *kit.model_lines(corner), f".temp {corner.temp:g}",
                       f"vgate gate 0 {corner.vdd:g}", f"vnode node 0 {node:.6f}",
-                      f"x{switch.name} node gate node 0 {MODELS[switch.kind]} w={switch.width_um:g}u l={switch.length_um:g}u ng={switch.fingers}",
+                      switch.card().replace(f" {switch.drain} {switch.gate} {switch.source} {switch.bulk} ", " node gate node 0 "),
                       ".control", "set numdgt=8", "op", "echo switch +1",
-                      f"print 1/{probe(switch, 'gds').replace('xcell.', '')} {probe(switch, 'vth').replace('xcell.', '')}",
+                      f"print 1/{probe(switch, 'gds', '')} {probe(switch, 'vth', '')}",
                       ".endc", ".end", ""])
 
 
@@ -76,9 +79,8 @@ def parse(text, key):
 
 def margins(samples, sizes=None):
     """Smallest VDS - VDSAT of each device over the input range, in volts."""
-    devices = [device for device in th_stage.devices(sizes) if device.name in ("memory", "memory_cascode", "source", "source_cascode")]
     return {device.name: min(point[probe(device, "vds").lower()] - point[probe(device, "vdss").lower()] for point in samples.values())
-            for device in devices}
+            for device in stack(sizes)}
 
 
 def corner_report(corner, run=RUN, sizes=None):
@@ -105,7 +107,7 @@ def main(names=None):
         margin = report["margins"]
         errors = report["transmission_pct"]
         rows.append(f"| {corner.name} | {report['node'][0]:.3f}, {report['node'][1]:.3f} | "
-                    + " | ".join(f"{margin[name] * 1000:+.0f}" for name in ("memory", "memory_cascode", "source", "source_cascode"))
+                    + " | ".join(f"{margin[name] * 1000:+.0f}" for name in STACK)
                     + f" | {errors[-1.0]:+.2f}, {errors[0.0]:+.2f}, {errors[1.0]:+.2f} | {report['switch_ohm'] / 1000:.1f} |")
     print("\n".join(rows))
     return 0

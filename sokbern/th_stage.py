@@ -1,6 +1,7 @@
 from dataclasses import dataclass, replace
 from pathlib import Path
 
+MODELS = {"nmos": "sg13_lv_nmos", "pmos": "sg13_lv_pmos"}
 PORTS = ("IN", "OUT", "SE", "SEB", "SO", "SOB", "VBP", "VBPC", "VBNC", "VDD", "VSS")
 
 
@@ -21,8 +22,7 @@ class Device:
         return round(self.finger_um * self.fingers, 4)
 
     def card(self):
-        model = {"nmos": "sg13_lv_nmos", "pmos": "sg13_lv_pmos"}[self.kind]
-        return (f"X{self.name} {self.drain} {self.gate} {self.source} {self.bulk} {model} "
+        return (f"X{self.name} {self.drain} {self.gate} {self.source} {self.bulk} {MODELS[self.kind]} "
                 f"w={self.width_um:g}u l={self.length_um:g}u ng={self.fingers}")
 
 
@@ -45,7 +45,7 @@ class SizeError(ValueError):
 
 def checked(device):
     """Fingers of at most 10 um, because the kit's PSP model gives wrong currents for wider ones."""
-    if device.kind not in ("nmos", "pmos"):
+    if device.kind not in MODELS:
         raise SizeError(f"{device.name}: unknown device kind {device.kind!r}")
     if not 0.15 <= device.finger_um <= 10.0:
         raise SizeError(f"{device.name}: finger of {device.finger_um} um lies outside 0.15 to 10 um")
