@@ -10,11 +10,11 @@
 .param sample={45n*stretch}
 .param period={55n + sample}
 .param hold={sample + 16n}
-.option reltol=1e-4 abstol=1e-13 vntol=1e-7
+.option reltol=1e-4 abstol=1e-13 vntol=1e-7 method=gear
 
 * SUPPLY AND BIAS
 vsupply vdd 0 {vdd}
-xbias vbp vbpc vbnc vdd 0 th_stage_bias
+xbias vbp vbpc vdd 0 th_stage_bias
 
 * PHASES
 * Stage 1 samples in phase 1 and gives out in phase 2b, where its load samples.
@@ -36,9 +36,9 @@ iinput 0 in1 pwl(0 {-amp} {sample} {-amp} {sample+edge} 0
 + {2*period} 0 {2*period+edge} {-amp} {2*period+sample} {-amp} {2*period+sample+edge} 0)
 
 * STAGES
-xstage1 in1 out1 p1e p1eb p2 p2b vbp vbpc vbnc vdd 0 th_stage
+xstage1 in1 out1 p1e p1eb p2 p2b vbp vbpc vdd 0 th_stage
 vmeter out1 in2 0
-xstage2 in2 out2 p2e p2eb p1 p1b vbp vbpc vbnc vdd 0 th_stage
+xstage2 in2 out2 p2e p2eb p1 p1b vbp vbpc vdd 0 th_stage
 vsink out2 0 {sink}
 
 .control
@@ -48,7 +48,7 @@ foreach stretch 1 10
   alterparam stretch = $stretch
   reset
   let period = 55e-9 + 45e-9*$stretch
-  let readout = 46e-9 + 45e-9*$stretch
+  let readout = 44.5e-9 + 45e-9*$stretch
   let stop = 2*period + readout
   let rise_from = period + readout - 2e-9
   let rise_to = period + readout

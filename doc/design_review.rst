@@ -1,7 +1,7 @@
 Design review findings
 ======================
 
-The design review of the architecture found twelve failing cases. This table is the project's own record of them: what fails, how serious it is, the fix that the architecture now carries, and the test or run that covers it. A finding is marked *now* where a test or run of this release covers it, and *later* with the build order step that will cover it.
+The design review of the architecture found twelve failing cases, and a second reading of the plan after the stage cell was built found five more (13 to 17). This table is the project's own record of them: what fails, how serious it is, the fix that the architecture now carries, and the test or run that covers it. A finding is marked *now* where a test or run of this release covers it, and *later* with the build order step that will cover it.
 
 .. list-table::
    :header-rows: 1
@@ -77,11 +77,41 @@ The design review of the architecture found twelve failing cases. This table is 
      - Both ends of the memory switch sit at VGS(J + i), which moves by 0.1 V over the signal range, so early opening leaves 0.9 % gain error and 0.27 % of A of bow per stage.
      - moderate
      - The sizing tool budgets injection at -A, 0 and +A and carries the remainder into the linearity and offset budgets.
-     - The settling bench prints the held current at +A and -A (held_rise_ua, held_fall_ua), which shows the injection and transmission errors together. The sizing budget and its check against a transient wait for the sizing tool.
+     - ``python3 -m sokbern.hold_error`` separates the held-current error at -A, 0 and +A into switch charge, clock feedthrough, the PMOS source and the memory drain, and tests/test_hold_error.py holds the injection without the dummy against charge over tau. The stage bench's stage_linearity row holds the signal-dependent part after extraction. The sizing budget waits for the sizing tool.
      - partly now, step 2
    * - 12
      - An sg13_lv_pmos of 48/0.5 with one finger gave 17 uA where four fingers gave 221 uA.
      - moderate
      - Fingers of at most 10 um in the gm/ID sweeps, the sizing tool and the layouts.
      - The gm/ID sweeps use 5 um fingers. th_stage refuses a finger over 10 um (tests/test_th_stage.py), and the layout draws the netlist's fingers (tests/test_layout.py).
+     - now
+   * - 13
+     - Stage 2's memory tracks x[n+1] in phase 2b, so a tap replica tied to its gate makes IOUT the raw iterate for the rest of the cycle, while psd_flatness assumes the phase-1 value.
+     - serious
+     - The x[n] replica samples stage 2's gate through its own switch in phase 1 and holds it, IOUT is held from the falling CLK edge to the next rising edge, and the start-up bench reads IOUT against that edge.
+     - The start-up bench's IOUT reading. Nothing of the tap is built yet, and the psd_flatness pending row carries the rule.
+     - later, steps 6 and 7
+   * - 14
+     - The auto-zero loop has three inversions and two integrating nodes, so with inverter 1's pole it has no phase margin.
+     - serious
+     - Both inverters are diode-loaded in phase 2a, which leaves the discriminator input as the one slow pole. The sizing tool proves 60 degrees of phase margin and settling within phase 2a at every corner before layout.
+     - The sizing tool's auto-zero lines and a transient of the discriminator cell at each corner. Neither is built yet, and the offset pending row carries the rule.
+     - later, steps 2 and 5
+   * - 15
+     - Trimming again inside each corner's run lets every row see a freshly trimmed B, which hides the drift of B with temperature and supply.
+     - serious
+     - The trim search runs once per process corner and sample at 27 C and 1.2 V, and every row is measured with that code at the corner's own temperature and supply.
+     - The stage bench already measures its gain at the corner and again at 27 C and 1.2 V with the same process and sample (stage_gain_drift). The transfer bench's trim search waits for the macro, and the b_trimmed pending row carries the rule.
+     - partly now, step 6
+   * - 16
+     - A reseed of A/4 leads two iterates later to within 8 to 50 nA of the breakpoint, inside the discriminator's dead zone.
+     - moderate
+     - The recovery counter reseeds at A/3, whose next four iterates stay more than 0.15 A from the breakpoint for B from 1.88 to 1.98.
+     - The behavioural map (step 3) and the start-up bench. The recovery counter is not built, and its pending row carries the rule.
+     - later, steps 3 and 7
+   * - 17
+     - The first th_stage held its current with a gain that fell by about 3 % from 1.2 V to 1.08 V at ss, which would move a trimmed B from 1.93 to about 1.82.
+     - serious
+     - The stage accuracy budget: each stage's gain moves by at most 0.3 % from 27 C and 1.2 V, and its signal-dependent error stays below 0.3 % of A. th_stage now has a 330 fF hold capacitor on the memory gate, a regulated memory cascode and a longer PMOS cascode.
+     - The stage bench, benches/stage.sp, with the rows stage_gain_drift and stage_linearity at six corners after extraction, the fault dummy_removed, and the split of the error in doc/th_stage.md.
      - now

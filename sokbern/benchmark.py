@@ -6,25 +6,31 @@ from pathlib import Path
 
 from sokbern import kit
 
-DECK = kit.ROOT / "benches" / "settling.sp"
+BENCHES = {"settling": "error1_pct", "stage": "gain_drift_pct"}
 EXTRACTED = kit.ROOT / "build" / "extracted" / "th_stage.spice"
 BIAS = kit.ROOT / "build" / "spice" / "th_stage_bias.spice"
 RUN = kit.ROOT / "build" / "benchmark"
-FIGURE = re.compile(r"^error1_pct\s*=\s*([-+0-9.eE]+)\s*$", re.M)
 
 
 class BenchmarkError(kit.KitError):
     pass
 
 
-def deck_text(corner, netlist=EXTRACTED, bias=BIAS, deck=DECK):
-    """The settling deck at one corner, on the given cell netlist, as signoff assembles it."""
+def deck_path(bench):
+    if bench not in BENCHES:
+        raise BenchmarkError(f"no bench named {bench!r}; benchmarked are {', '.join(BENCHES)}")
+    return kit.ROOT / "benches" / f"{bench}.sp"
+
+
+def deck_text(corner, netlist=EXTRACTED, bias=BIAS, deck=None):
+    """A bench deck at one corner, on the given cell netlist, as signoff assembles it."""
+    deck = deck or deck_path("settling")
     for path in (netlist, bias, deck):
         if not Path(path).is_file():
             raise BenchmarkError(f"{path} is missing; run make and signoff extract first")
     body = [line for line in Path(deck).read_text().splitlines()[1:]
             if not re.match(r"\s*\.include\s", line, re.I) and line.strip().lower() != ".end"]
-    lines = [f"* settling benchmark at {corner.name}", *kit.model_lines(corner),
+    lines = [f"* {Path(deck).stem} benchmark at {corner.name}", *kit.model_lines(corner),
              f".temp {corner.temp:g}", f".include {Path(netlist).resolve()}", f".include {Path(bias).resolve()}",
              *body, f".param vdd={corner.vdd:g}", ".end", ""]
     return "\n".join(lines)
@@ -42,28 +48,32 @@ def core_seconds(command, folder, env=None):
     return usage.ru_utime + usage.ru_stime, text
 
 
-def figure(text):
-    found = FIGURE.findall(text)
+def figure(text, name="error1_pct"):
+    found = re.findall(rf"^{name}\s*=\s*(\S+)\s*$", text, re.M)
     if len(found) != 1:
-        raise BenchmarkError(f"the run printed error1_pct {len(found)} times, not once")
-    return float(found[0])
+        raise BenchmarkError(f"the run printed {name} {len(found)} times, not once")
+    try:
+        return float(found[0])
+    except ValueError:
+        raise BenchmarkError(f"the run printed {name} = {found[0]}, which is no number") from None
 
 
-def run_corner(corner, run=RUN, netlist=EXTRACTED):
-    folder = kit.prepare_run(Path(run) / corner.name)
-    (folder / "settling.sp").write_text(deck_text(corner, netlist))
+def run_corner(corner, run=RUN, netlist=EXTRACTED, bench="settling"):
+    folder = kit.prepare_run(Path(run) / bench / corner.name)
+    (folder / f"{bench}.sp").write_text(deck_text(corner, netlist, deck=deck_path(bench)))
     env = dict(os.environ, PDK_ROOT=str(kit.pdk_root()), PDK=kit.KIT, OMP_NUM_THREADS="1")
-    seconds, text = core_seconds(["ngspice", "-b", "settling.sp"], folder, env)
-    if re.search(r"^\s*(error|fatal)\b|simulation\(s\) aborted|Timestep too small", text, re.I | re.M):
+    seconds, text = core_seconds(["ngspice", "-b", f"{bench}.sp"], folder, env)
+    if any(kit.failed(line) for line in text.splitlines()):
         raise BenchmarkError(f"ngspice reported an error at {corner.name}; see {folder / 'run.log'}")
-    return seconds, figure(text)
+    return seconds, figure(text, BENCHES[bench])
 
 
 def main(run=RUN):
     if not EXTRACTED.is_file():
         subprocess.run(["signoff", "extract", "signoff/sokbern.toml", "th_stage"], cwd=kit.ROOT, check=True)
-    rows = [(corner.name, *run_corner(corner, run)) for corner in kit.corners()]
-    lines = ["corner,core_seconds,error1_pct"] + [f"{name},{seconds:.2f},{error:.4f}" for name, seconds, error in rows]
+    rows = [(bench, corner.name, *run_corner(corner, run, bench=bench)) for bench in BENCHES for corner in kit.corners()]
+    lines = ["bench,corner,core_seconds,figure,value"] + [
+        f"{bench},{name},{seconds:.2f},{BENCHES[bench]},{value:.4f}" for bench, name, seconds, value in rows]
     Path(run).mkdir(parents=True, exist_ok=True)
     (Path(run) / "runtime.csv").write_text("\n".join(lines) + "\n")
     print("\n".join(lines))

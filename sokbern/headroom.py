@@ -7,7 +7,7 @@ from sokbern import kit, th_stage
 AMPLITUDE_UA = 20.0
 INPUTS = (-1.0, 0.0, 1.0)
 RUN = kit.ROOT / "build" / "headroom"
-STACK = ("memory", "memory_cascode", "source", "source_cascode")
+STACK = ("memory", "memory_cascode", "amplifier", "amplifier_load", "source", "source_cascode")
 
 
 def probe(device, quantity, instance="xcell."):
@@ -23,14 +23,14 @@ def cell_deck(title, corner, cell, sources, sizes, current_ua):
     ports = (*th_stage.PORTS, "mg", "md", "ps")
     return [f"* {title} of th_stage at {corner.name}", *kit.model_lines(corner), f".temp {corner.temp:g}",
             th_stage.netlist(sizes, "th_stage_probe", ports), th_stage.bias_netlist(sizes, current_ua),
-            f"vsupply vdd 0 {corner.vdd:g}", "xbias vbp vbpc vbnc vdd 0 th_stage_bias", cell, *sources,
+            f"vsupply vdd 0 {corner.vdd:g}", "xbias vbp vbpc vdd 0 th_stage_bias", cell, *sources,
             ".control", "set numdgt=8", "option reltol=1e-6 abstol=1e-15"]
 
 
 def deck(corner, sizes=None, current_ua=th_stage.BIAS_CURRENT_UA):
     """Sampling at -A, 0 and +A with the memory switch on."""
     quantities = [probe(device, name) for device in stack(sizes) for name in ("vds", "vdss")]
-    lines = cell_deck("headroom", corner, "xcell in out se 0 0 vdd vbp vbpc vbnc vdd 0 mg md ps th_stage_probe",
+    lines = cell_deck("headroom", corner, "xcell in out se 0 0 vdd vbp vbpc vdd 0 mg md ps th_stage_probe",
                       [f"vse se 0 {corner.vdd:g}", "iinput 0 in 0"], sizes, current_ua)
     for sign in INPUTS:
         lines += [f"alter iinput dc = {sign * AMPLITUDE_UA * 1e-6:.6e}", "op",
@@ -41,7 +41,7 @@ def deck(corner, sizes=None, current_ua=th_stage.BIAS_CURRENT_UA):
 
 def hold_deck(corner, samples, sizes=None, current_ua=th_stage.BIAS_CURRENT_UA):
     """The cell holds the gate voltage of each sample while IN is forced to the gate voltage of the negated sample."""
-    lines = cell_deck("hold", corner, "xcell in out 0 0 0 vdd vbp vbpc vbnc vdd 0 mg md ps th_stage_probe",
+    lines = cell_deck("hold", corner, "xcell in out 0 0 0 vdd vbp vbpc vdd 0 mg md ps th_stage_probe",
                       ["vgate mg 0 0", "vnode in 0 0"], sizes, current_ua)
     for sign in INPUTS:
         lines += [f"alter vgate dc = {samples[sign]['v(mg)']:.8f}", f"alter vnode dc = {samples[-sign]['v(in)']:.8f}", "op",
@@ -98,8 +98,8 @@ def corner_report(corner, run=RUN, sizes=None):
 
 
 def main(names=None):
-    rows = ["| corner | IN at -A, +A (V) | memory (mV) | memory cascode (mV) | source (mV) | source cascode (mV) | transmission at -A, 0, +A (% of A) | switch at +A (kOhm) |",
-            "|---|---|---|---|---|---|---|---|"]
+    rows = ["| corner | IN at -A, +A (V) | memory (mV) | memory cascode (mV) | amplifier (mV) | amplifier load (mV) | source (mV) | source cascode (mV) | transmission at -A, 0, +A (% of A) | switch at +A (kOhm) |",
+            "|---|---|---|---|---|---|---|---|---|---|"]
     for corner in kit.corners():
         if names and corner.name not in names:
             continue

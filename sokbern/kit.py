@@ -1,4 +1,5 @@
 import os
+import re
 import shutil
 import subprocess
 import tomllib
@@ -74,6 +75,15 @@ def prepare_run(folder):
     return folder
 
 
+def failed(line):
+    """An ngspice complaint; a printed figure whose name starts with 'error' is none."""
+    if re.match(r"^\s*\w+\s*=\s*\S+", line):
+        return False
+    return (line.lower().startswith(("error", "fatal")) or "simulation(s) aborted" in line
+            or "Timestep too small" in line or "Unable to open" in line
+            or "is not available or has zero length" in line)
+
+
 def ngspice(deck, folder, max_steps=None):
     """Run one ngspice job on one thread in its own folder; returns its standard output."""
     if shutil.which("ngspice") is None:
@@ -83,9 +93,7 @@ def ngspice(deck, folder, max_steps=None):
     done = subprocess.run(["ngspice", "-b", str(Path(deck).resolve())], cwd=folder, env=env,
                           capture_output=True, text=True)
     text = done.stdout + done.stderr
-    bad = [line for line in text.splitlines()
-           if line.lower().startswith(("error", "fatal")) or "simulation(s) aborted" in line
-           or "Timestep too small" in line or "Unable to open" in line]
+    bad = [line for line in text.splitlines() if failed(line)]
     if done.returncode != 0 or bad:
         raise KitError(f"ngspice failed on {deck}: {(bad or ['exit code %d' % done.returncode])[0]}")
     return text

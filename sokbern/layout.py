@@ -1,4 +1,4 @@
-from dataclasses import dataclass, field
+from dataclasses import dataclass, field, replace
 
 import klayout.db as db
 
@@ -29,6 +29,7 @@ METAL_ENDCAP = 50
 VIA1_SIZE = 190
 VIA1_IN_METAL2 = 5
 METAL2_WIDTH = 200
+METAL2_SPACE = 210
 METAL2_MIN_AREA = 144_000
 PSD_OVER_PFET_GATE = 300
 PSD_TO_NFET_GATE = 300
@@ -116,6 +117,12 @@ class Canvas:
 
     def region(self, layer):
         return db.Region(self.shapes(layer))
+
+    def stamp(self, other, trans):
+        """Copy every shape of another canvas into this one, moved by trans."""
+        for index in other.layout.layer_indexes():
+            layer = self.layout.layer(other.layout.get_info(index))
+            self.cell.shapes(layer).insert(other.cell.shapes(index), trans)
 
     def move_to_origin(self):
         box = self.cell.bbox()
@@ -282,6 +289,9 @@ class Transistor:
         if self.gate_riser:
             left = min(left, self.gate_x - VIA1_SIZE // 2 - METAL_ENDCAP)
         right = self.finger_centre(self.fingers - 1) + CONTACT // 2 + METAL_ENDCAP
+        short = up_to_grid(-(-METAL1_MIN_AREA // GATE_STRAP)) - (right - left)
+        if short > 0:
+            left, right = left - on_grid(short // 2), right + short - on_grid(short // 2)
         return left, bottom, right, bottom + GATE_STRAP
 
     def source_strap_box(self):
@@ -354,3 +364,49 @@ def tie_ring(canvas, inner, implant=None):
         for y in upright:
             canvas.contact(x, y)
     return outer
+
+
+class Turned:
+    """A transistor drawn a quarter turn clockwise, its fingers lying across: the gate strap stands
+    on the right and the source strap on the left. It has no risers."""
+
+    def __init__(self, transistor):
+        self.transistor = replace(transistor, source_riser=False, gate_riser=False, drain_riser=False, x=0, y=0)
+        self.name, self.kind = transistor.name, transistor.kind
+        self.x = self.y = 0
+        self.risers = []
+
+    @property
+    def turn(self):
+        return db.Trans(db.Trans.R270, self.x, self.y)
+
+    def turned(self, box):
+        return db.Box(*box).transformed(self.turn)
+
+    def box(self):
+        return self.transistor.local_box().transformed(self.turn)
+
+    def activ(self):
+        return self.transistor.activ().transformed(self.turn)
+
+    def gate_strap(self):
+        return self.turned(self.transistor.gate_strap())
+
+    def source_strap(self):
+        return self.turned(self.transistor.source_strap_box())
+
+    def place(self, right, bottom):
+        """Place with the box's right edge at right and its lower edge at bottom."""
+        box = self.transistor.local_box().transformed(db.Trans.R270)
+        self.x, self.y = right - box.right, bottom - box.bottom
+
+    def draw(self, canvas):
+        alone = Canvas(self.name)
+        self.transistor.draw(alone)
+        canvas.stamp(alone, self.turn)
+        return self
+
+    def tie_left(self, canvas, rail_x):
+        """Join the source strap to a ring whose Metal1 reaches rail_x on its left."""
+        strap = self.source_strap()
+        canvas.box(METAL1, rail_x, strap.bottom, strap.right, strap.top)

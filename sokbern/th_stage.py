@@ -2,7 +2,7 @@ from dataclasses import dataclass, replace
 from pathlib import Path
 
 MODELS = {"nmos": "sg13_lv_nmos", "pmos": "sg13_lv_pmos"}
-PORTS = ("IN", "OUT", "SE", "SEB", "SO", "SOB", "VBP", "VBPC", "VBNC", "VDD", "VSS")
+PORTS = ("IN", "OUT", "SE", "SEB", "SO", "SOB", "VBP", "VBPC", "VDD", "VSS")
 
 
 @dataclass(frozen=True)
@@ -29,13 +29,16 @@ class Device:
 # SIZES
 DEVICES = (
     Device("memory", "nmos", "md", "mg", "VSS", "VSS", 4.0, 0.13, 4),
-    Device("memory_cascode", "nmos", "IN", "VBNC", "md", "VSS", 5.0, 0.13, 4),
+    Device("memory_cascode", "nmos", "IN", "cg", "md", "VSS", 5.0, 0.25, 4),
+    Device("amplifier", "nmos", "cg", "md", "VSS", "VSS", 4.0, 0.5, 2),
+    Device("amplifier_load", "pmos", "cg", "VBP", "VDD", "VDD", 0.75, 1.0, 1),
+    Device("capacitor", "nmos", "VSS", "mg", "VSS", "VSS", 10.0, 1.2, 4),
     Device("source", "pmos", "ps", "VBP", "VDD", "VDD", 2.0, 1.0, 6),
-    Device("source_cascode", "pmos", "IN", "VBPC", "ps", "VDD", 2.0, 0.25, 4),
-    Device("switch", "nmos", "IN", "SE", "mg", "VSS", 1.0, 0.13, 1),
-    Device("dummy", "nmos", "mg", "SEB", "mg", "VSS", 0.5, 0.13, 1),
-    Device("output", "nmos", "IN", "SO", "OUT", "VSS", 2.0, 0.13, 2),
-    Device("output_p", "pmos", "IN", "SOB", "OUT", "VDD", 2.0, 0.13, 4),
+    Device("source_cascode", "pmos", "IN", "VBPC", "ps", "VDD", 4.0, 0.5, 4),
+    Device("switch", "nmos", "IN", "SE", "mg", "VSS", 1.5, 0.35, 1),
+    Device("dummy", "nmos", "mg", "SEB", "mg", "VSS", 0.75, 0.35, 1),
+    Device("output", "nmos", "IN", "SO", "OUT", "VSS", 2.0, 0.13, 4),
+    Device("output_p", "pmos", "IN", "SOB", "OUT", "VDD", 2.0, 0.13, 8),
 )
 
 
@@ -58,7 +61,7 @@ def checked(device):
 
 def devices(sizes=None):
     sizes = dict(sizes or {})
-    unknown = set(sizes) - {device.name for device in DEVICES} - {"ptriode", "ntriode"}
+    unknown = set(sizes) - {device.name for device in DEVICES} - {"ptriode"}
     if unknown:
         raise SizeError(f"no device named {', '.join(sorted(unknown))} in th_stage")
     return tuple(checked(replace(device, **sizes.get(device.name, {}))) for device in DEVICES)
@@ -85,19 +88,15 @@ BIAS_CURRENT_UA = 32.0
 def bias_netlist(sizes=None, current_ua=BIAS_CURRENT_UA, name="th_stage_bias"):
     """Bias of the bench: replicas of the cell's own devices fed by ideal sinks of the bias current."""
     parts = {device.name: device for device in devices(sizes)}
-    source, pcas, ncas = parts["source"], parts["source_cascode"], parts["memory_cascode"]
+    source, pcas = parts["source"], parts["source_cascode"]
     ptriode = checked(replace(pcas, **(sizes or {}).get("ptriode", {"finger_um": 2.0, "length_um": 0.6, "fingers": 1})))
-    ntriode = checked(replace(ncas, **(sizes or {}).get("ntriode", {"finger_um": 1.2, "length_um": 0.5, "fingers": 1})))
-    lines = [f".subckt {name} VBP VBPC VBNC VDD VSS",
+    lines = [f".subckt {name} VBP VBPC VDD VSS",
              replace(source, name="source_replica", drain="pr", gate="VBP").card(),
              replace(pcas, name="cascode_replica", drain="VBP", gate="VBPC", source="pr").card(),
              f"Isource VBP VSS {current_ua:g}u",
              replace(ptriode, name="ptriode", drain="pb", gate="VBPC", source="VDD", bulk="VDD").card(),
              replace(pcas, name="pcascode_diode", drain="VBPC", gate="VBPC", source="pb").card(),
              f"Ipcascode VBPC VSS {current_ua:g}u",
-             replace(ntriode, name="ntriode", drain="nb", gate="VBNC", source="VSS", bulk="VSS").card(),
-             replace(ncas, name="ncascode_diode", drain="VBNC", gate="VBNC", source="nb").card(),
-             f"Incascode VDD VBNC {current_ua:g}u",
              f".ends {name}", ""]
     return "\n".join(lines)
 

@@ -8,17 +8,21 @@ from pathlib import Path
 import klayout.db as db
 
 from . import th_stage
-from .layout import (COLUMN_INSET, CONTACT, CONTACT_IN_ACTIV, CONTACT_SPACE, DRAIN_STRAP, GATE_ENDCAP, METAL1,
-                     METAL1_TEXT, METAL2, METAL2_MIN_AREA, METAL2_WIDTH, METAL_ENDCAP, NWELL, NWELL_OVER_NTAP,
-                     NWELL_TO_PTAP, POLY_SPACE, PSD, PSD_OVER_PFET_GATE, PSD_OVER_TIE, PSD_TO_NFET_GATE,
-                     RING_CLEARANCE, RISER_PITCH, TIE_WIDTH, VIA1_SIZE, Canvas, LayoutError, Transistor, on_grid,
-                     tie_ring, to_nm, up_to_grid)
+from .layout import (CONTACT, CONTACT_IN_ACTIV, CONTACT_SPACE, COLUMN_INSET, DRAIN_STRAP, GATE_BAR, GATE_ENDCAP,
+                     GATE_STRAP, GATPOLY, METAL1, METAL1_TEXT, METAL2, METAL2_MIN_AREA, METAL2_SPACE, METAL2_WIDTH,
+                     METAL_ENDCAP, NWELL, NWELL_OVER_NTAP, NWELL_TO_PTAP, POLY_SPACE, PSD, PSD_OVER_PFET_GATE,
+                     PSD_OVER_TIE, PSD_TO_NFET_GATE, RING_CLEARANCE, RISER_PITCH, TIE_WIDTH, VIA1_SIZE, Canvas,
+                     LayoutError, Transistor, Turned, on_grid, tie_ring, to_nm, up_to_grid)
 
 NAME = "th_stage"
-ORDER = ("source", "source_cascode", "output_p", "output", "memory_cascode", "switch", "dummy", "memory")
+ORDER = ("capacitor", "memory", "switch", "dummy", "memory_cascode", "amplifier",
+         "amplifier_load", "source", "source_cascode", "output_p", "output")
+CAPACITOR = "capacitor"
 SUPPLY = {"nmos": "VSS", "pmos": "VDD"}
 QUIET = {"IN"}
 CLOCKS = {"SE", "SEB", "SO", "SOB"}
+# The memory gate, the memory drain and the cascode gate are wired where their devices stand and never enter the channel.
+LOCAL = {"mg", "md", "cg"}
 
 # LIMITS
 # Below 0.4 um a drain column's Metal1 falls under the 0.09 um2 minimum area (M1.d).
@@ -36,10 +40,16 @@ TRACK_MIN_LENGTH = 600
 CLOCK_REACH = 1000
 WALL = 200
 WALL_GAP = RING_CLEARANCE
-# The switch and the dummy stand 0.2 um above the least poly spacing, and their gate straps 0.3 um
+# The switch and the dummy stand 0.6 um above the least poly spacing, and their gate straps 0.5 um
 # higher than usual, to keep their clocked gate ends and straps away from the memory gate below.
-PAIR_RISE = 200
-PAIR_GATE_LIFT = 300
+# At L = 0.35 um their gates couple more than at 0.13 um; 0.2 and 0.3 um left 0.054 fF from SEB to mg.
+PAIR_RISE = 600
+PAIR_GATE_LIFT = 500
+# The capacitor's gate strap runs the height of the capacitor beside the switch and the dummy,
+# so it stands 0.6 um off them, clear of their clocked straps at any height.
+CAPACITOR_GAP = 600
+FOOT = 240
+LINK_SPACE = 300
 
 
 # SIZES
@@ -59,11 +69,15 @@ def checked_devices(sizes=None):
             raise LayoutError(f"{device.name}: fingers = {device.fingers!r} must be a whole number from {FINGERS[0]} to {FINGERS[1]}")
         if device.kind not in SUPPLY:
             raise LayoutError(f"{device.name}: kind {device.kind!r} is neither nmos nor pmos")
-        if device.bulk != SUPPLY[device.kind]:
-            raise LayoutError(f"{device.name}: a {device.kind} body must be on {SUPPLY[device.kind]}, not {device.bulk}")
-        other = set(SUPPLY.values()) - {SUPPLY[device.kind]}
-        if SUPPLY[device.kind] in (device.drain, device.gate) or other & {device.drain, device.gate, device.source}:
-            raise LayoutError(f"{device.name}: only a source may be on a supply, and only on {SUPPLY[device.kind]}")
+        own = SUPPLY[device.kind]
+        if device.bulk != own:
+            raise LayoutError(f"{device.name}: a {device.kind} body must be on {own}, not {device.bulk}")
+        other = set(SUPPLY.values()) - {own}
+        if device.name == CAPACITOR:
+            if not device.drain == device.source == own or device.gate in SUPPLY.values():
+                raise LayoutError(f"{device.name}: the hold capacitor needs drain and source on {own} and its gate off the supplies")
+        elif own in (device.drain, device.gate) or other & {device.drain, device.gate, device.source}:
+            raise LayoutError(f"{device.name}: only a source may be on a supply, and only on {own}")
     return devices
 
 
@@ -74,16 +88,6 @@ def transistors(devices):
                        to_nm(device.finger_um), to_nm(device.length_um), device.fingers,
                        source_riser=device.source != SUPPLY[device.kind],
                        drain_reach=RISER_PITCH if device.gate in CLOCKS else 0) for device in ranked]
-
-
-def facing(cascode, net):
-    """The cascode turned so that its terminal on net is the Metal2 drain strap, with no riser."""
-    if net == cascode.source:
-        cascode = replace(cascode, drain=cascode.source, source=cascode.drain,
-                          source_riser=cascode.drain != SUPPLY[cascode.kind])
-    elif net != cascode.drain:
-        raise LayoutError(f"{cascode.name} does not stand on {net}")
-    return replace(cascode, drain_riser=False)
 
 
 # PLACEMENT
@@ -97,6 +101,10 @@ def place_row(row, start, base):
 
 def extent(boxes):
     return sum(boxes, db.Box())
+
+
+def absolute(transistor, box):
+    return db.Box(*box).moved(transistor.x, transistor.y)
 
 
 # MEMORY GROUP
@@ -122,20 +130,22 @@ def middle_band(finger):
 
 class MemoryGroup:
     """The memory transistor with the switch and the dummy standing on its gate strap, so that the held
-    gate is a short bus of poly and Metal1 that no other net crosses, walled in by VSS where it has neighbours.
+    gate is a short bus of poly and Metal1 that no other net crosses, walled in by VSS towards the cascode.
+    The hold capacitor lies turned on its side to the left, its gate bar facing the memory, and joins the
+    memory's fingers through a poly foot under the memory's source strap, far from the clocked pair.
     The memory drain is contacted only in the middle of its fingers, and the switch and the dummy touch
     the held gate only in the lower third of theirs, to keep Metal1 of other nets off the held gate's sides."""
 
-    def __init__(self, memory, switch, dummy):
-        if not memory.gate == switch.source == dummy.source == dummy.drain:
-            raise LayoutError("the switch and the dummy must both end on the memory gate")
+    def __init__(self, memory, switch, dummy, capacitor):
+        if not memory.gate == switch.source == dummy.source == dummy.drain == capacitor.gate:
+            raise LayoutError("the switch, the dummy and the capacitor must all end on the memory gate")
         self.net = memory.gate
         self.memory = replace(memory, gate_riser=False, drain_riser=False, drain_band=middle_band(memory.finger))
         pair = dict(source_strap=False, source_riser=False, gate_lift=PAIR_GATE_LIFT, gate_reach=RISER_PITCH)
         self.switch = replace(switch, **pair, source_band=quiet_band(switch.finger), drain_band=busy_band(switch.finger))
         self.dummy = replace(dummy, **pair, source_band=quiet_band(dummy.finger))
         self.pair = [self.dummy, self.switch]
-        self.walled = (True, True)
+        self.capacitor = Turned(capacitor)
 
     @property
     def parts(self):
@@ -154,26 +164,37 @@ class MemoryGroup:
         for each in self.pair:
             each.place(start, pair_base)
             start = each.box().right + DEVICE_GAP
+        floor = memory.box().bottom - RING_CLEARANCE
+        lowest = max(RING_CLEARANCE, PSD_TO_NFET_GATE + PSD_OVER_TIE)
+        self.capacitor.place(extent(each.box() for each in self.parts).left - CAPACITOR_GAP, floor + lowest)
         shift = left - self.box().left
-        for each in self.parts:
+        for each in self.parts + [self.capacitor]:
             each.x += shift
 
     def bus(self):
         """The memory gate strap, stretched under every column of the pair on the held gate."""
-        strap = self.memory.gate_strap()
+        strap = absolute(self.memory, self.memory.gate_strap())
         xs = [each.x + each.column(k) for each in self.pair for k in each.sources]
-        return db.Box(min(self.memory.x + strap[0], min(xs) - CONTACT // 2), self.memory.y + strap[1],
-                      max(self.memory.x + strap[2], max(xs) + CONTACT // 2), self.memory.y + strap[3])
+        return db.Box(min(strap.left, min(xs) - CONTACT // 2), strap.bottom, max(strap.right, max(xs) + CONTACT // 2), strap.top)
+
+    def foot(self):
+        """The poly joining the ends of the memory's fingers below its Activ, and its rise into the capacitor's gate bar."""
+        memory = self.memory
+        top = memory.y - GATE_ENDCAP
+        bar = self.capacitor.turned(self.capacitor.transistor.gate_bar())
+        right = memory.x + memory.finger_left(memory.fingers - 1) + memory.length
+        return [db.Box(bar.left, top - FOOT, right, top),
+                db.Box(bar.left, top - FOOT, bar.right, max(top, bar.bottom + GATE_BAR))]
 
     def core(self):
-        return extent([each.box() for each in self.parts] + [self.bus()])
+        return extent([each.box() for each in self.parts] + [self.bus(), self.capacitor.box()] + self.foot())
 
     def box(self):
-        core, (left, right) = self.core(), self.walled
-        return db.Box(core.left - (WALL_GAP + WALL) * left, core.bottom, core.right + (WALL_GAP + WALL) * right, core.top)
+        core = self.core()
+        return db.Box(core.left, core.bottom, core.right + WALL_GAP + WALL, core.top)
 
     def draw(self, canvas):
-        for each in self.parts:
+        for each in self.parts + [self.capacitor]:
             each.draw(canvas)
         bus = self.bus()
         canvas.box(METAL1, bus.left, bus.bottom, bus.right, bus.top)
@@ -181,15 +202,16 @@ class MemoryGroup:
             for k in each.sources:
                 x = each.x + each.column(k)
                 canvas.box(METAL1, x - CONTACT // 2, bus.bottom, x + CONTACT // 2, each.y + each.column_span(k)[1])
+        for box in self.foot():
+            canvas.box(GATPOLY, box.left, box.bottom, box.right, box.top)
         return self
 
-    def build_walls(self, canvas, rail_top):
-        """Walls of VSS in Metal1 from the ring up beside the group, between the held gate and its neighbours."""
-        core, (left, right) = self.core(), self.walled
-        if left:
-            canvas.box(METAL1, core.left - WALL_GAP - WALL, rail_top, core.left - WALL_GAP, core.top)
-        if right:
-            canvas.box(METAL1, core.right + WALL_GAP, rail_top, core.right + WALL_GAP + WALL, core.top)
+    def build_walls(self, canvas, rail_top, rail_x):
+        """A wall of VSS in Metal1 from the ring up between the held gate and the cascode,
+        and the capacitor's source strap joined to the ring on the left."""
+        core = self.core()
+        canvas.box(METAL1, core.right + WALL_GAP, rail_top, core.right + WALL_GAP + WALL, core.top)
+        self.capacitor.tie_left(canvas, rail_x)
 
     def probes(self):
         memory, bus = self.memory, self.bus()
@@ -197,14 +219,68 @@ class MemoryGroup:
                 memory.drain: (memory.x + memory.column(memory.drains[0]), memory.y + memory.middle)}
 
 
+# LOCAL WIRING
 def join_drain(canvas, memory, cascode):
-    """Join the memory drain to the cascode's drain strap in Metal2 across the wall, off the routing channel."""
-    half = DRAIN_STRAP // 2
-    x = cascode.x + cascode.column(cascode.drains[-1])
+    """Join the memory drain across the wall to the cascode's source strap, in Metal2 below the pair."""
+    strap = absolute(cascode, cascode.source_strap_box())
+    x, low = cascode.x + cascode.riser_x, strap.center().y
     y = memory.y + memory.middle
-    low, high = sorted((y, cascode.y + cascode.middle))
-    canvas.box(METAL2, x - METAL2_WIDTH // 2, low - half, x + METAL2_WIDTH // 2, high + half)
-    canvas.box(METAL2, x, y - half, memory.x + memory.column(memory.drains[0]), y + half)
+    half = DRAIN_STRAP // 2
+    canvas.box(METAL2, x - METAL2_WIDTH // 2, low - VIA1_SIZE // 2 - METAL_ENDCAP, x + METAL2_WIDTH // 2, y + half)
+    canvas.box(METAL2, memory.x + memory.column(memory.drains[-1]), y - half, x + METAL2_WIDTH // 2, y + half)
+
+
+def join_amplifier_gate(canvas, cascode, amplifier):
+    """Carry the memory drain from the cascode's source riser along its source strap and up to the amplifier's gate."""
+    strap = absolute(cascode, cascode.source_strap_box())
+    start, low = cascode.x + cascode.riser_x, strap.center().y
+    gate = absolute(amplifier, amplifier.gate_strap())
+    x = amplifier.x + amplifier.gate_x
+    half = METAL2_WIDTH // 2
+    canvas.box(METAL2, start - half, low - half, x + half, low + half)
+    canvas.box(METAL2, x - half, low - half, x + half, gate.center().y + VIA1_SIZE // 2 + METAL_ENDCAP)
+
+
+def join_cascode_gate(canvas, cascode, amplifier):
+    """Join the cascode's gate strap in Metal1, above the amplifier's gate, to the amplifier's first drain; returns the link."""
+    strap = absolute(cascode, cascode.gate_strap())
+    below = absolute(amplifier, amplifier.gate_strap())
+    bottom = max(strap.bottom, below.top + LINK_SPACE)
+    x = amplifier.x + amplifier.column(amplifier.drains[0])
+    reach = VIA1_SIZE // 2 + METAL_ENDCAP
+    link = canvas.box(METAL1, strap.right - GATE_STRAP, bottom, x + reach, bottom + GATE_STRAP)
+    if bottom > strap.bottom:
+        link += canvas.box(METAL1, strap.right - GATE_STRAP, strap.bottom, strap.right, bottom)
+    y = bottom + GATE_STRAP // 2
+    canvas.via1(x, y)
+    canvas.box(METAL2, x - METAL2_WIDTH // 2, amplifier.y + amplifier.middle, x + METAL2_WIDTH // 2, y + reach)
+    return link
+
+
+def join_load(canvas, amplifier, load):
+    """Join the amplifier's drain strap to the load's in Metal2, passing under the load's gate riser."""
+    x, end = amplifier.x + amplifier.column(amplifier.drains[-1]), load.x + load.column(load.drains[0])
+    middle = load.y + load.middle
+    riser = absolute(load, load.gate_strap()).center().y - VIA1_SIZE // 2 - METAL_ENDCAP
+    half, width = DRAIN_STRAP // 2, METAL2_WIDTH // 2
+    level = min(middle, riser - METAL2_SPACE - half)
+    low, high = sorted((amplifier.y + amplifier.middle, level))
+    canvas.box(METAL2, x - width, low, x + width, high)
+    canvas.box(METAL2, x - width, level - half, end + width, level + half)
+    if level < middle:
+        canvas.box(METAL2, end - width, level, end + width, middle)
+
+
+# WELL
+def well_frame(pmos, ntap_inner_bottom):
+    """The p+ implant, the inner edge of the n+ ring and the n well around the placed PMOS row."""
+    activ = extent(each.activ() for each in pmos)
+    implant = activ.enlarged(PSD_OVER_PFET_GATE, PSD_OVER_PFET_GATE)
+    inner = extent([extent(each.box() for each in pmos).enlarged(RING_CLEARANCE, RING_CLEARANCE),
+                    implant.enlarged(PSD_OVER_TIE, PSD_OVER_TIE)])
+    inner.bottom = ntap_inner_bottom
+    nwell = inner.enlarged(TIE_WIDTH + NWELL_OVER_NTAP, TIE_WIDTH + NWELL_OVER_NTAP)
+    return implant, inner, nwell
 
 
 # CHANNEL
@@ -262,55 +338,66 @@ def route(canvas, risers, floor):
 def draw(sizes=None):
     devices = checked_devices(sizes)
     canvas = Canvas(NAME)
-    row = transistors(devices)
-    pmos = [each for each in row if each.kind == "pmos"]
-    nmos = [each for each in row if each.kind == "nmos"]
-    bottom = row[0].local_box().bottom
+    parts = {each.name: each for each in transistors(devices)}
+    group = MemoryGroup(parts["memory"], parts["switch"], parts["dummy"], parts[CAPACITOR])
+    cascode = replace(parts["memory_cascode"], gate_riser=False)
+    amplifier = replace(parts["amplifier"], gate_reach=RISER_PITCH, drain_riser=False)
+    load = replace(parts["amplifier_load"], drain_riser=False)
+    if not group.memory.drain == cascode.source == amplifier.gate:
+        raise LayoutError("the memory cascode must stand on the memory drain, and the amplifier's gate sense it")
+    if not cascode.gate == amplifier.drain == load.drain:
+        raise LayoutError("the amplifier and its load must drive the memory cascode's gate")
+    if load.kind != "pmos" or load.source != SUPPLY["pmos"]:
+        raise LayoutError("the amplifier's load must be a PMOS on VDD")
+    taken = {each.name for each in (*group.parts, cascode, amplifier, load)} | {CAPACITOR}
+    pmos = [load] + [each for each in parts.values() if each.kind == "pmos" and each.name not in taken]
+    left = [group, cascode, amplifier]
+    right = [each for each in parts.values() if each.kind == "nmos" and each.name not in taken]
+    nmos = group.parts + [cascode, amplifier] + right
 
     # The substrate ring's inner edge is y = 0; the n well and its ring sit on it.
     nwell_bottom = NWELL_TO_PTAP
     ntap_inner_bottom = nwell_bottom + NWELL_OVER_NTAP + TIE_WIDTH
-    pmos_base = ntap_inner_bottom + max(RING_CLEARANCE - bottom, PSD_OVER_PFET_GATE + PSD_OVER_TIE)
-    nmos_base = RING_CLEARANCE - bottom
+    pmos_base = ntap_inner_bottom + max(RING_CLEARANCE - min(each.local_box().bottom for each in pmos),
+                                        PSD_OVER_PFET_GATE + PSD_OVER_TIE)
+    nmos_base = RING_CLEARANCE - min(each.local_box().bottom for each in nmos)
 
-    blocks, nwell, ntap = [], None, None
-    if pmos:
-        place_row(pmos, 0, pmos_base)
-        for each in pmos:
-            each.draw(canvas)
-        activ = extent(each.activ() for each in pmos)
-        implant = activ.enlarged(PSD_OVER_PFET_GATE, PSD_OVER_PFET_GATE)
-        canvas.box(PSD, implant.left, implant.bottom, implant.right, implant.top)
-        inner = extent([extent(each.box() for each in pmos).enlarged(RING_CLEARANCE, RING_CLEARANCE),
-                        implant.enlarged(PSD_OVER_TIE, PSD_OVER_TIE)])
-        inner.bottom = ntap_inner_bottom
-        ntap = tie_ring(canvas, inner)
-        nwell = ntap.enlarged(NWELL_OVER_NTAP, NWELL_OVER_NTAP)
-        canvas.box(NWELL, nwell.left, nwell.bottom, nwell.right, nwell.top)
-        for each in pmos:
-            if not each.source_riser:
-                each.tie_down(canvas, inner.bottom - TIE_WIDTH // 2)
-        blocks.append(nwell.enlarged(NWELL_TO_PTAP, NWELL_TO_PTAP))
-
-    parts = {each.name: each for each in nmos}
-    group = MemoryGroup(parts["memory"], parts["switch"], parts["dummy"])
-    cascode = facing(parts["memory_cascode"], group.memory.drain)
-    places = [group if each.name == "memory" else cascode if each is parts["memory_cascode"] else each
-              for each in nmos if each.name not in ("switch", "dummy")]
-    group.walled = (places[0] is not group, places[-1] is not group)
-    nmos = [each for each in places if each is not group] + group.parts
-    start = nwell.right + NWELL_TO_NMOS if nwell else 0
-    place_row(places, start, nmos_base)
-    for each in places:
+    # MEMORY, CASCODE AND AMPLIFIER
+    place_row(left, 0, nmos_base)
+    for each in left:
         each.draw(canvas)
     join_drain(canvas, group.memory, cascode)
-    guard = PSD_TO_NFET_GATE + PSD_OVER_TIE
-    blocks += [each.box().enlarged(RING_CLEARANCE, RING_CLEARANCE) for each in places]
-    blocks += [each.activ().enlarged(guard, guard) for each in nmos]
-    row = pmos + places
+    join_amplifier_gate(canvas, cascode, amplifier)
+    link = join_cascode_gate(canvas, cascode, amplifier)
 
-    floor = max([ntap.top if ntap else 0] + [each.box().top for each in nmos]) + RING_CLEARANCE
-    centres, channel = route(canvas, [riser for each in row for riser in each.risers], floor)
+    # WELL
+    place_row(pmos, 0, pmos_base)
+    shift = max(each.box().right for each in left) + NWELL_TO_NMOS - well_frame(pmos, ntap_inner_bottom)[2].left
+    for each in pmos:
+        each.x += shift
+        each.draw(canvas)
+    implant, inner, nwell = well_frame(pmos, ntap_inner_bottom)
+    canvas.box(PSD, implant.left, implant.bottom, implant.right, implant.top)
+    ntap = tie_ring(canvas, inner)
+    canvas.box(NWELL, nwell.left, nwell.bottom, nwell.right, nwell.top)
+    for each in pmos:
+        if not each.source_riser:
+            each.tie_down(canvas, inner.bottom - TIE_WIDTH // 2)
+    join_load(canvas, amplifier, load)
+
+    # OUTPUT SWITCH
+    place_row(right, nwell.right + NWELL_TO_NMOS, nmos_base)
+    for each in right:
+        each.draw(canvas)
+
+    # CHANNEL AND RING
+    guard = PSD_TO_NFET_GATE + PSD_OVER_TIE
+    blocks = [nwell.enlarged(NWELL_TO_PTAP, NWELL_TO_PTAP), link.enlarged(RING_CLEARANCE, RING_CLEARANCE)]
+    blocks += [each.box().enlarged(RING_CLEARANCE, RING_CLEARANCE) for each in left + right]
+    blocks += [each.activ().enlarged(guard, guard) for each in nmos + [group.capacitor]]
+    floor = max([ntap.top, link.top] + [each.box().top for each in left + right]) + RING_CLEARANCE
+    risers = [riser for each in pmos + nmos for riser in each.risers if riser.net not in LOCAL]
+    centres, channel = route(canvas, risers, floor)
     blocks.append(channel.enlarged(RING_CLEARANCE, RING_CLEARANCE))
     inner = extent(blocks)
     inner.bottom = 0
@@ -318,14 +405,14 @@ def draw(sizes=None):
     for each in nmos:
         if each.source_strap and not each.source_riser:
             each.tie_down(canvas, inner.bottom - TIE_WIDTH // 2)
-    group.build_walls(canvas, inner.bottom - TIE_WIDTH // 2)
+    group.build_walls(canvas, inner.bottom - TIE_WIDTH // 2, inner.left - TIE_WIDTH // 2)
 
     # LABELS
-    canvas.nets = dict(centres) | group.probes()
+    strap = absolute(cascode, cascode.gate_strap())
+    canvas.nets = dict(centres) | group.probes() | {cascode.gate: (on_grid(strap.center().x), on_grid(strap.center().y))}
     rail = TIE_WIDTH // 2
     canvas.nets["VSS"] = on_grid((ptap.left + ptap.right) // 2), ptap.bottom + rail
-    if ntap:
-        canvas.nets["VDD"] = on_grid((ntap.left + ntap.right) // 2), ntap.bottom + rail
+    canvas.nets["VDD"] = on_grid((ntap.left + ntap.right) // 2), ntap.bottom + rail
     for port in th_stage.PORTS:
         if port not in canvas.nets:
             raise LayoutError(f"the port {port} reaches no device")

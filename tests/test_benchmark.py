@@ -29,6 +29,15 @@ def test_missing_doubled_or_garbled_figure_fails(text):
         benchmark.figure(text)
 
 
+def test_stage_figure_is_read_by_name():
+    assert benchmark.figure("error1_pct = 1\ngain_drift_pct = 0.12\n", "gain_drift_pct") == pytest.approx(0.12)
+
+
+def test_unknown_bench_fails():
+    with pytest.raises(benchmark.BenchmarkError):
+        benchmark.deck_path("transfer")
+
+
 def test_deck_needs_its_netlists(tmp_path):
     with pytest.raises(benchmark.BenchmarkError):
         benchmark.deck_text(kit.corner("tt"), netlist=tmp_path / "missing.spice", bias=tmp_path / "missing.spice")

@@ -54,9 +54,7 @@ def test_a_garbled_value_fails():
 
 
 def test_least_margin_is_taken_in_both_orders():
-    names = ("memory", "memory_cascode", "source", "source_cascode")
-    from sokbern import th_stage
-    devices = [device for device in th_stage.devices() if device.name in names]
+    devices = headroom.stack()
 
     def point(memory):
         values = {}

@@ -1,4 +1,5 @@
 from collections import Counter
+from dataclasses import replace
 
 import klayout.db as db
 import pytest
@@ -29,6 +30,12 @@ def gates(canvas):
     return region(canvas, ACTIV) & region(canvas, GATPOLY)
 
 
+def finger_size(gate, activ):
+    """W and L of one gate, whichever way it lies: its sides on the Activ's edge are L long."""
+    length = next((db.Region(gate).edges() & activ.edges()).each()).length()
+    return gate.area() // length, length
+
+
 # LABELS
 def test_built_file_labels_every_port_on_its_metal(tmp_path):
     path = th_stage_layout.build(tmp_path / "th_stage.gds")
@@ -55,7 +62,7 @@ def test_fingers_and_devices_match_the_netlist(drawn):
         sizes = Counter()
         for device in wanted:
             sizes[round(device.finger_um * 1000), round(device.length_um * 1000)] += device.fingers
-        assert Counter((gate.bbox().height(), gate.bbox().width()) for gate in fingers.each()) == sizes
+        assert Counter(finger_size(gate, region(canvas, ACTIV)) for gate in fingers.each()) == sizes
         strips = region(canvas, ACTIV).interacting(fingers)
         assert sorted(strip.count() for strip in (fingers & db.Region(each) for each in strips.each())) == sorted(d.fingers for d in wanted)
 
@@ -166,11 +173,11 @@ def metal_of_nets(canvas):
     return metal
 
 
-def clock_breaches(metal, clearance=CLOCK_CLEARANCE):
-    """Clock shapes within clearance of the held gate on the same metal."""
+def clock_breaches(metal, net=HELD, clearance=CLOCK_CLEARANCE):
+    """Clock shapes within clearance of the net on the same metal."""
     found = db.Region()
     for layer in (METAL1, METAL2):
-        near = metal[HELD][layer].sized(clearance)
+        near = metal[net][layer].sized(clearance)
         for clock in th_stage_layout.CLOCKS:
             found += metal[clock][layer] & near
     return found
@@ -194,6 +201,35 @@ def test_clock_wire_moved_near_the_held_gate_is_caught():
     moved["SEB"][METAL1] += db.Region(strap.moved(shift))
     assert clock_breaches(metal).is_empty()
     assert not clock_breaches(moved).is_empty()
+
+
+# REGULATED CASCODE
+def test_local_nets_stay_under_the_channel_and_clear_of_clock_wires(drawn):
+    canvas, _ = drawn
+    metal = metal_of_nets(canvas)
+    channel = min(canvas.nets[port][1] for port in th_stage.PORTS if port not in ("VDD", "VSS")) - th_stage_layout.TRACK // 2
+    for net in ("mg", "md", "cg"):
+        assert (metal[net][METAL1] + metal[net][METAL2]).bbox().top < channel, f"{net} reaches the channel"
+        assert clock_breaches(metal, net).is_empty(), f"a clock runs near {net}"
+
+
+# SUPPLIES
+def rewired(name, **nets):
+    return tuple(replace(device, **nets) if device.name == name else device for device in th_stage.DEVICES)
+
+
+@pytest.mark.parametrize("name, nets, words", [
+    ("memory", {"drain": "VSS"}, "memory: only a source"),
+    ("amplifier", {"drain": "VSS"}, "amplifier: only a source"),
+    ("switch", {"gate": "VSS"}, "switch: only a source"),
+    ("output_p", {"source": "VSS"}, "output_p: only a source"),
+    ("capacitor", {"drain": "mg"}, "capacitor: the hold capacitor"),
+    ("capacitor", {"gate": "VSS"}, "capacitor: the hold capacitor"),
+])
+def test_supplies_are_refused_off_a_source_but_on_the_hold_capacitor(monkeypatch, name, nets, words):
+    monkeypatch.setattr(th_stage, "DEVICES", rewired(name, **nets))
+    with pytest.raises(LayoutError, match=words):
+        th_stage_layout.draw()
 
 
 # SIZES

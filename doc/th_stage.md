@@ -85,14 +85,17 @@ We first stretched every phase ten times. That measured the gate's leakage over 
 
 ## Layout
 
-`python3 -m sokbern.th_stage_layout build/gds/th_stage.gds` draws the cell with klayout.db from the same device list, with our own transistors and no kit cell. It is 27.1 x 9.6 um (260 um2 in signoff's figure).
+`python3 -m sokbern.th_stage_layout build/gds/th_stage.gds` draws the cell with klayout.db from the same device list, with our own transistors and no kit cell. It is 48.5 x 10.2 um (495 um2 in signoff's figure).
 
-- The devices stand in one row: the PMOS source, cascode and output switch in one NWell with an n+ ring on VDD, then the NMOS output switch, the memory cascode and the memory group. A closed p+ ring on VSS surrounds the whole cell.
-- Gates are joined by poly bars under Metal1 straps. Every other net rises on Metal2 into a Metal1 routing channel above the row, one track per net, with the clock tracks lowest and IN kept two tracks above any clock near it.
-- The memory gate mg never enters the channel. The switch and the dummy stand side by side just above the memory's gate strap and drop onto it in short Metal1 columns, with a Metal1 wall on VSS between the group and its neighbour. The memory drain joins the cascode locally.
+- The devices stand in one row. From the left come the hold capacitor, the memory group, the memory cascode and the amplifier. Next is one NWell with an n+ ring on VDD, holding the amplifier load, the PMOS source, its cascode and the PMOS output switch. The NMOS output switch stands last. A closed p+ ring on VSS surrounds the whole cell.
+- Gates are joined by poly bars under Metal1 straps. Every net but mg, md and cg rises on Metal2 into a Metal1 routing channel above the row, one track per net, with the clock tracks lowest and IN kept two tracks above any clock near it.
+- The memory gate mg never enters the channel. The switch and the dummy stand side by side above the memory's gate strap and drop onto it in short Metal1 columns. They stand 0.4 um higher than in the last release, and their gate straps another 0.2 um, because their 0.35 um gates couple more to mg than the 0.13 um ones did. The capacitor lies on its side to the left of the memory, fingers across, with its gate bar facing the memory. A poly foot under the memory's VSS source strap joins the ends of the memory's fingers to that bar, away from the clocked pair. The capacitor's diffusion is strapped to the ring on the left, and a Metal1 wall on VSS stands between the group and the cascode.
+- md and cg are wired beside their devices. The memory drain crosses the wall in Metal2 to the cascode's source strap, runs along it and rises beyond it to the amplifier's gate. The cascode's gate strap reaches over the amplifier in Metal1 to the amplifier's drain. From there a Metal2 strap runs under the load's VBP riser to the load's drain. Both nets stay more than 2.5 um from every clock shape.
 - Every port is labelled on Metal1 in the top cell.
 
-The first layout routed mg as a channel track. After extraction it had 2.0 fF of wiring to SEB, 1.3 fF to IN and 1.1 fF to SE, against about 25 fF of memory gate. The two clock edges then moved mg by tens of millivolts, the held currents moved by about 10 uA, and settling_stage1 read 0.45 to 1.48 % of A. Now every wiring coupling from mg to another signal net is under 0.04 fF, and 0.07 fF to md (`signoff extract signoff/sokbern.toml th_stage`). tests/test_layout.py keeps clock shapes at least 0.5 um from mg and checks that mg has no Metal2.
+The first layout routed mg as a channel track. After extraction it had 2.0 fF of wiring to SEB, 1.3 fF to IN and 1.1 fF to SE, against about 25 fF of memory gate. The two clock edges then moved mg by tens of millivolts, the held currents moved by about 10 uA, and settling_stage1 read 0.45 to 1.48 % of A.
+
+After extraction of this layout (`signoff extract signoff/sokbern.toml th_stage`) the wiring from mg to the clocks and to IN is under 0.04 fF against about 350 fF of capacitor and memory gate: 0.038 fF to SEB, 0.031 fF to SE and 0.017 fF to IN. To md, the memory's own drain, it is 0.089 fF, against 0.072 fF in the last release. With the pair at the last release's height SEB reached 0.054 fF. Joining the capacitor through a Metal1 bus under the dummy instead of the poly foot gave 0.065 fF. cg has no wiring to a clock. It has 1.04 fF to md, 0.51 fF to IN and 0.15 fF to VBP, nearly all of it between the gates and contact columns of the cascode, the amplifier and the load. IN's riser across the cascode's gate strap and its track above add about 0.08 fF of the IN figure. tests/test_layout.py keeps clock shapes at least 0.5 um from mg, md and cg, and checks that mg has no Metal2 and that none of the three reaches the channel.
 
 ## Results after extraction
 
