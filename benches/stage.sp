@@ -21,24 +21,26 @@ vp1e p1e 0 pulse({vdd} 0 {sample - 1n} {edge} {edge} {period - sample + 1n - 2*e
 vp1eb p1eb 0 pulse(0 {vdd} {sample - 1n} {edge} {edge} {period - sample + 1n - 2*edge} {period})
 vp1 p1 0 pulse({vdd} 0 {sample} {edge} {edge} {period - sample - 2*edge} {period})
 vp1b p1b 0 pulse(0 {vdd} {sample} {edge} {edge} {period - sample - 2*edge} {period})
-vp2e p2e 0 pulse(0 {vdd} {hold} {edge} {edge} 29n {period})
-vp2eb p2eb 0 pulse({vdd} 0 {hold} {edge} {edge} 29n {period})
+* The load's memory switch is also closed at the operating point, so its gate starts from a sampled
+* state rather than floating, and opens in the first edge time.
+vp2e p2e p2e_start pulse(0 {vdd} {hold} {edge} {edge} 29n {period})
+vp2e_start p2e_start 0 pwl(0 {vdd} {edge} 0)
+vp2eb p2eb p2eb_start pulse({vdd} 0 {hold} {edge} {edge} 29n {period})
+vp2eb_start p2eb_start 0 pwl(0 {-vdd} {edge} 0)
 vp2 p2 0 pulse(0 {vdd} {hold} {edge} {edge} 30n {period})
 vp2b p2b 0 pulse({vdd} 0 {hold} {edge} {edge} 30n {period})
 
 * INPUT
-* A first cycle at -A starts the load from a sampled state, since the operating point leaves its gate floating.
-* Then nine levels from -A to +A in steps of A/4, one a cycle, flowing only in phase 1.
+* Nine levels from -A to +A in steps of A/4, one a cycle, flowing only in phase 1.
 iinput 0 in1 pwl(0 {-1*amp} {sample} {-1*amp} {sample+edge} 0
-+ {1*period} 0 {1*period+edge} {-1*amp} {1*period+sample} {-1*amp} {1*period+sample+edge} 0
-+ {2*period} 0 {2*period+edge} {-0.75*amp} {2*period+sample} {-0.75*amp} {2*period+sample+edge} 0
-+ {3*period} 0 {3*period+edge} {-0.5*amp} {3*period+sample} {-0.5*amp} {3*period+sample+edge} 0
-+ {4*period} 0 {4*period+edge} {-0.25*amp} {4*period+sample} {-0.25*amp} {4*period+sample+edge} 0
-+ {5*period} 0 {5*period+edge} {0*amp} {5*period+sample} {0*amp} {5*period+sample+edge} 0
-+ {6*period} 0 {6*period+edge} {0.25*amp} {6*period+sample} {0.25*amp} {6*period+sample+edge} 0
-+ {7*period} 0 {7*period+edge} {0.5*amp} {7*period+sample} {0.5*amp} {7*period+sample+edge} 0
-+ {8*period} 0 {8*period+edge} {0.75*amp} {8*period+sample} {0.75*amp} {8*period+sample+edge} 0
-+ {9*period} 0 {9*period+edge} {1*amp} {9*period+sample} {1*amp} {9*period+sample+edge} 0)
++ {1*period} 0 {1*period+edge} {-0.75*amp} {1*period+sample} {-0.75*amp} {1*period+sample+edge} 0
++ {2*period} 0 {2*period+edge} {-0.5*amp} {2*period+sample} {-0.5*amp} {2*period+sample+edge} 0
++ {3*period} 0 {3*period+edge} {-0.25*amp} {3*period+sample} {-0.25*amp} {3*period+sample+edge} 0
++ {4*period} 0 {4*period+edge} {0*amp} {4*period+sample} {0*amp} {4*period+sample+edge} 0
++ {5*period} 0 {5*period+edge} {0.25*amp} {5*period+sample} {0.25*amp} {5*period+sample+edge} 0
++ {6*period} 0 {6*period+edge} {0.5*amp} {6*period+sample} {0.5*amp} {6*period+sample+edge} 0
++ {7*period} 0 {7*period+edge} {0.75*amp} {7*period+sample} {0.75*amp} {7*period+sample+edge} 0
++ {8*period} 0 {8*period+edge} {1*amp} {8*period+sample} {1*amp} {8*period+sample+edge} 0)
 
 * STAGES
 xstage1 in1 out1 p1e p1eb p2 p2b vbp vbpc vdd 0 th_stage
@@ -58,7 +60,8 @@ let stage_linearity_pct = 0
 let held_neg_ua = 0
 let held_pos_ua = 0
 let pass = 0
-while pass < 2
+let passes = 2
+while pass < passes
   * The second pass keeps the process and the sample and moves to 27 C and 1.2 V.
   * reset restores the deck's .temp, so the temperature is set after it.
   if pass = 1
@@ -66,10 +69,10 @@ while pass < 2
     reset
     option temp = 27
   end
-  tran 50p 991n 0 100p
+  tran 50p 891n 0 100p
   let k = 0
   while k < 9
-    let start = (k + 1)*100e-9 + 87.5e-9
+    let start = k*100e-9 + 87.5e-9
     let finish = start + 2e-9
     meas tran reading avg i(vmeter) from=$&start to=$&finish
     let held[k] = reading
@@ -83,6 +86,16 @@ while pass < 2
     let stage_linearity_pct[0] = 100*vecmax(abs(held - intercept - slope*level))/amp
     let held_neg_ua[0] = 1e6*held[0]
     let held_pos_ua[0] = 1e6*held[8]
+  end
+  * A corner already at 27 C and 1.2 V is its own reference.
+  if pass = 0
+    let supply = v(vdd)[0]
+    if $temp = 27
+      if abs(supply - 1.2) < 1e-9
+        let gains[1] = gains[0]
+        let passes = 1
+      end
+    end
   end
   let pass = pass + 1
 end

@@ -23,7 +23,7 @@ The design review of the architecture found twelve failing cases, and a second r
      - An uncascoded stage-1 drain moves by about 0.1 V between sampling and output, which gives 1.6 to 2.3 % of A of linearity error.
      - serious
      - Cascoded memory cells and sources, and a transmission-error line in the sizing report.
-     - th_stage is cascoded on both sides. ``python3 -m sokbern.headroom`` gives the DC transmission error at every corner, and tests/test_headroom.py holds it against a second calculation from the output conductance. The figures are still 1.8 to 3.6 % of A at +A (doc/th_stage.md), so the linearity row is open.
+     - th_stage is cascoded on both sides. ``python3 -m sokbern.headroom`` gives the DC transmission error at every corner, and tests/test_headroom.py holds it against a second calculation from the output conductance. With the regulated memory cascode and the longer PMOS cascode of this release they are 0.07 to 0.23 % of A at +A (doc/th_stage.md), and the stage bench's stage_linearity row holds the cell within 0.3 % of A. The linearity row itself waits for the transfer bench.
      - partly now, linearity at step 6
    * - 3
      - Power-up with every node at 0 V locks the loop at the clip, which the planned start-up bench never saw.
@@ -112,6 +112,6 @@ The design review of the architecture found twelve failing cases, and a second r
    * - 17
      - The first th_stage held its current with a gain that fell by about 3 % from 1.2 V to 1.08 V at ss, which would move a trimmed B from 1.93 to about 1.82.
      - serious
-     - The stage accuracy budget: each stage's gain moves by at most 0.3 % from 27 C and 1.2 V, and its signal-dependent error stays below 0.3 % of A. th_stage now has a 330 fF hold capacitor on the memory gate, a regulated memory cascode and a longer PMOS cascode.
+     - The stage accuracy budget: each stage's gain moves by at most 0.3 % from 27 C and 1.2 V, and its signal-dependent error stays below 0.3 % of A. th_stage now has a hold capacitor of about 510 fF on the memory gate, a regulated memory cascode and a longer PMOS cascode.
      - The stage bench, benches/stage.sp, with the rows stage_gain_drift and stage_linearity at six corners after extraction, the fault dummy_removed, and the split of the error in doc/th_stage.md.
      - now

@@ -69,8 +69,8 @@ def run_corner(corner, run=RUN, netlist=EXTRACTED, bench="settling"):
 
 
 def main(run=RUN):
-    if not EXTRACTED.is_file():
-        subprocess.run(["signoff", "extract", "signoff/sokbern.toml", "th_stage"], cwd=kit.ROOT, check=True)
+    # Extract every time, so the benchmark never runs on a netlist left from an older layout.
+    subprocess.run(["signoff", "extract", "signoff/sokbern.toml", "th_stage"], cwd=kit.ROOT, check=True)
     rows = [(bench, corner.name, *run_corner(corner, run, bench=bench)) for bench in BENCHES for corner in kit.corners()]
     lines = ["bench,corner,core_seconds,figure,value"] + [
         f"{bench},{name},{seconds:.2f},{BENCHES[bench]},{value:.4f}" for bench, name, seconds, value in rows]

@@ -1,20 +1,21 @@
 # Bench run time
 
-The architecture allows each bench run on the extracted netlist 30 seconds of one core, so that six corners, the Monte Carlo samples and the planted faults fit in CI. `make benchmark` (`python3 -m sokbern.benchmark`) runs the settling deck once at each corner on build/extracted/th_stage.spice, the netlist that `signoff extract` writes, with the bench bias beside it and the corner's models, temperature and supply as signoff sets them. It counts the user and system time of the ngspice process and writes build/benchmark/runtime.csv. It is a record, not a timed test.
+The architecture allows each bench run on the extracted netlist 30 seconds of one core, so that six corners, the Monte Carlo samples and the planted faults fit in CI. `make benchmark` (`python3 -m sokbern.benchmark`) first runs `signoff extract signoff/sokbern.toml th_stage`, so that it never times a netlist left from an older layout. It then runs the settling deck and the stage deck once at each corner on build/extracted/th_stage.spice, with the bench bias beside it and the corner's models, temperature and supply as signoff sets them. It counts the user and system time of the ngspice process and writes build/benchmark/runtime.csv. It is a record, not a timed test.
 
-One run is the whole deck: the normal transient and the one with a ten-times-longer sampling phase, three clock cycles each, with reltol at 1e-4.
+A settling run is the whole deck: the normal transient and the one with a ten-times-longer sampling phase, three clock cycles each. A stage run is nine clock cycles at the corner and nine more at 27 C and 1.2 V, or the first nine alone where the corner is already at 27 C and 1.2 V. Both decks use reltol 1e-4 and Gear's method.
 
-| corner | core-seconds | error1_pct (% of A) |
-|---|---|---|
-| tt | 16.8 | 0.021 |
-| ss_hot | 18.9 | 0.022 |
-| ss_cold | 20.7 | 0.046 |
-| ff_cold | 19.3 | 0.016 |
-| sf | 20.1 | 0.022 |
-| fs | 20.7 | 0.019 |
+| corner | settling (core-seconds) | error1_pct (% of A) | stage (core-seconds) | gain_drift_pct (%) |
+|---|---|---|---|---|
+| tt | 17.4 | 0.0010 | 12.8 | 0.0000 |
+| ss_hot | 21.1 | 0.0010 | 25.9 | 0.1229 |
+| ss_cold | 22.6 | 0.0000 | 26.0 | 0.1118 |
+| ff_cold | 22.4 | 0.0405 | 27.4 | 0.1316 |
+| sf | 22.4 | 0.0075 | 13.1 | 0.0000 |
+| fs | 21.0 | 0.0000 | 12.3 | 0.0000 |
 
-These figures come from one `make benchmark` run on this release, on an 8-core machine with no other simulation running. The error1_pct column equals signoff's figures for the same netlist, which checks that the benchmark assembles the deck as signoff does.
+These figures come from one `make benchmark` run on this release, on an 8-core machine with no other simulation running. The figure columns equal signoff's figures for the same netlist, which checks that the benchmark assembles the decks as signoff does.
 
-- Every corner stays under 30 core-seconds, the slowest with 9 seconds to spare.
-- An earlier form of the deck with four cycles and reltol at 1e-5 took 47 core-seconds at tt. Starting the run from -A sampled at the operating point saved a cycle. With reltol at 1e-4 the schematic's settling figures stayed below 0.04 % of A at every corner, as they were at 1e-5.
-- A whole `signoff run signoff/sokbern.toml` of this release took under two minutes of wall time, with drc 9 s, spec 24 s and the planted fault 25 s.
+- Every run stays under 30 core-seconds. The two-pass stage runs are the slowest, with 2.6 to 4.1 seconds to spare.
+- The first form of the stage deck had a tenth cycle before the nine levels, to let the load settle from the floating gate that the operating point leaves it. It took 27.5 to 29.6 core-seconds at every corner. Closing the load's memory switch at the operating point instead, and running the reference pass only where the corner differs from 27 C and 1.2 V, brought it to the figures above.
+- On the first form of the deck, a maximum time step of 200 ps would have cut the stage run to about 18 core-seconds, but moved gain_drift_pct at ff_cold from 0.136 to 0.177 %. At 50 ps it read 0.161 %, so the figure carries about 0.03 % of numerical scatter at the 100 ps that the deck uses.
+- The settling deck once took 47 core-seconds at tt with four cycles and reltol at 1e-5. Starting the run from -A sampled at the operating point saved a cycle.

@@ -1,8 +1,8 @@
 # th_stage, the track-and-hold stage
 
-th_stage is the second-generation current memory cell of both delay stages. An NMOS memory transistor under an NMOS cascode samples the current into the cell node IN while the memory switch ties its gate to IN. A PMOS source under a PMOS cascode supplies the bias J. When the switch opens, the gate holds, and the cell gives out J minus the held current, which is minus the sampled signal, through its output switch. The same transistor samples and gives out, so its own mismatch does not appear in the held current.
+th_stage is the second-generation current memory cell of both delay stages. An NMOS memory transistor samples the current into the cell node IN while the memory switch ties its gate to IN, and holds it on a hold capacitor of about 510 fF when the switch opens. A regulated cascode keeps the memory drain still, and a PMOS source under a long PMOS cascode supplies the bias J. In the output phase the cell gives out J minus the held current, which is minus the sampled signal, through its output switch. The same transistor samples and gives out, so its own mismatch does not appear in the held current.
 
-We size the cell by hand from our gm/ID tables. The netlist and the layout are generated from the one device list in `sokbern/th_stage.py`, so a size changes in one place.
+We size the cell by hand from our gm/ID tables and operating points. The netlist and the layout are generated from the one device list in `sokbern/th_stage.py`, so a size changes in one place. This release redesigns the cell of the first release for the stage accuracy budget of the architecture (design review finding 17). The section "Stage accuracy" below records why and how.
 
 ## Ports
 
@@ -14,10 +14,11 @@ We size the cell by hand from our gm/ID tables. The netlist and the layout are g
 | SEB | in | dummy gate, the complement of SE |
 | SO | in | NMOS output switch gate, the output phase |
 | SOB | in | PMOS output switch gate, the complement of SO |
-| VBP | in | gate of the PMOS source |
+| VBP | in | gate of the PMOS source and of the amplifier's load |
 | VBPC | in | gate of the PMOS cascode |
-| VBNC | in | gate of the NMOS memory cascode |
 | VDD, VSS | supply | 1.2 V core supply |
+
+The first release had a port VBNC for the memory cascode's gate. The regulated cascode drives that gate inside the cell, so the port is gone.
 
 ## Devices
 
@@ -26,66 +27,171 @@ Every finger is at most 10 um wide, because the kit's PSP model gives wrong curr
 | device | type | drain, gate, source | fingers x width (um) | L (um) |
 |---|---|---|---|---|
 | memory | sg13_lv_nmos | md, mg, VSS | 4 x 4 | 0.13 |
-| memory_cascode | sg13_lv_nmos | IN, VBNC, md | 4 x 5 | 0.13 |
+| memory_cascode | sg13_lv_nmos | IN, cg, md | 4 x 5 | 0.25 |
+| amplifier | sg13_lv_nmos | cg, md, VSS | 2 x 4 | 0.5 |
+| amplifier_load | sg13_lv_pmos | cg, VBP, VDD | 1 x 0.75 | 1.0 |
+| capacitor | sg13_lv_nmos | VSS, mg, VSS | 4 x 10 | 1.2 |
 | source | sg13_lv_pmos | ps, VBP, VDD | 6 x 2 | 1.0 |
-| source_cascode | sg13_lv_pmos | IN, VBPC, ps | 4 x 2 | 0.25 |
-| switch | sg13_lv_nmos | IN, SE, mg | 1 x 1 | 0.13 |
-| dummy | sg13_lv_nmos | mg, SEB, mg | 1 x 0.5 | 0.13 |
-| output | sg13_lv_nmos | IN, SO, OUT | 2 x 2 | 0.13 |
-| output_p | sg13_lv_pmos | IN, SOB, OUT | 4 x 2 | 0.13 |
+| source_cascode | sg13_lv_pmos | IN, VBPC, ps | 4 x 4 | 0.5 |
+| switch | sg13_lv_nmos | IN, SE, mg | 1 x 1.5 | 0.35 |
+| dummy | sg13_lv_nmos | mg, SEB, mg | 1 x 0.75 | 0.35 |
+| output | sg13_lv_nmos | IN, SO, OUT | 4 x 2 | 0.13 |
+| output_p | sg13_lv_pmos | IN, SOB, OUT | 8 x 2 | 0.13 |
 
 ## Sizing
 
-The figures below come from the gm/ID tables in tests/cases/gmid, made by `python3 -m sokbern gmid --out tests/cases/gmid`, which sweep one 5 um finger with the bulk on the source. They are read at VDS = 0.2 V, near where the memory drain and the cascodes sit. The tables give about 10 % more current per um than a 2 um finger, which matters for the PMOS devices, so we use them for choices and check the result with operating points of the real netlist.
+The figures below come from the gm/ID tables in tests/cases/gmid (made by `python3 -m sokbern gmid --out tests/cases/gmid`), from `python3 -m sokbern.headroom` and `python3 -m sokbern.hold_error`, and from operating points of single devices that we ran while choosing. Those last runs used scratch decks that are not in the repository.
 
-- **Bias J = 32 uA.** With A = 20 uA the modulation index m = A/J is 0.625, inside the 0.5 to 0.7 of the architecture, and J lies inside the 30 to 40 uA of the supply budget. The memory then carries J - A = 12 uA to J + A = 52 uA. A lower J would push m past 0.7 and starve the memory at -A; a higher J raises the memory node at +A, where the switch is already weakest.
-- **Memory L = 0.13 um.** The lv NMOS has a reverse short-channel effect. At 1.2 uA/um and VDS = 0.4 V the tt table gives VGS = 0.405 V at L = 0.13 um against 0.294 V at 0.5 um. The short device lifts the cell node by about 0.1 V at the same gm/ID, which is room for the cascode below it. Matching does not decide L here, because the memory transistor cancels its own threshold.
-- **Memory W = 4 x 4 um.** At 12 uA (0.75 uA/um) the device sits in moderate inversion with gm/ID of 23.7 at tt, 20.5 at ss_hot and 29.2 at ss_cold. gm is then 285 uS at tt and 246 uS at ss_hot, the least of the corners. Its VGS spans 0.402 to 0.472 V at tt and 0.505 to 0.564 V at ss_cold over the signal range, and cgg is 22 fF.
-- **Settling.** The sampling node carries the memory gate (22 fF), the cascode and PMOS cascode drains, both switches and wiring, which we estimate at 45 fF. tau = C/gm at J - A is then 0.18 ns at ss_hot. A full-scale step of 2A settles to 0.2 % of A in ln(1000) = 6.9 tau, about 1.3 ns, against the 44 ns that the early-opening switch leaves of phase 1. The margin is in the node, not in the switch, which we size below.
-- **Memory cascode 4 x 5 um, L = 0.13 um.** The cascode must stay saturated while IN falls to the next stage's input voltage. A wide short device keeps its VGS low: 0.375 to 0.460 V at ss_hot between 12 and 52 uA, with gm/ID of 16.8 to 21.0. A longer cascode gives more output resistance but, in operating points with L = 0.25 and 0.35 um, lost 112 to 131 mV of margin at ss_hot and made the transmission error worse there.
-- **PMOS source 6 x 2 um, L = 1 um.** A long, strongly inverted source is quiet and stiff: gm/ID is 4.9 to 7.8, VSG 0.56 to 0.66 V, and gds 4.2 to 4.5 uS at VDS = 0.4 V.
-- **PMOS cascode 4 x 2 um, L = 0.25 um.** VSG is 0.52 to 0.62 V at 32 uA, with gm of 266 to 370 uS and an intrinsic gain of about 10.
-- **Memory switch 1 x 1 um, L = 0.13 um, dummy 0.5 um.** The switch only charges the memory gate, so it is kept small to keep its charge and overlap small. The dummy has half its width, with drain and source on the memory gate, to take the half of the channel charge that flows to that side. The switch is weakest where the memory node is highest: at ss_cold with both ends at 0.575 V its threshold, body effect included, is 0.584 V against a gate drive of 0.505 V, so it conducts in weak inversion with about 1 MOhm (`python3 -m sokbern.headroom`). Its conductance grows as the gate approaches from below, and the settling bench shows the cell settled at ss_cold. A 2 um switch with a 1 um dummy gave the settling row nothing it lacked and moved the held current at +A further from A on the schematic (-15.5 against -17.5 uA at ff_cold), so we kept 1 um.
-- **Output switch, a transmission gate.** With an NMOS output switch alone, the first settling runs at ss_cold dropped 0.49 V across it while IN rose to 0.98 V, so the cell lost its current. The PMOS half (4 x 2 um) carries the current where IN sits high. This switch does not touch the memory gate, so its charge does no harm.
+- **Bias J = 32 uA.** With A = 20 uA the modulation index m = A/J is 0.625, inside the 0.5 to 0.7 of the architecture, and J lies inside the 30 to 40 uA of the supply budget. The memory carries J - A = 12 uA to J + A = 52 uA.
+- **Memory 4 x 4 um, L = 0.13 um.** Unchanged from the first release. The lv NMOS has a reverse short-channel effect, so the short device lifts the cell node by about 0.1 V against a long one at the same current. That is room for the cascode below it: a 40/2 um memory would sit at 0.20 V at ss_hot and -A, while PSP's VDSAT of that memory at J + A and of a cascode add up to about 0.35 V there. The short device has little gate capacitance, so the hold capacitance comes from the capacitor.
+- **Hold capacitor 4 x 10 um, L = 1.2 um.** An NMOS with its gate on mg and its diffusion on VSS. The memory gate sits at 0.38 to 0.56 V over the corners, above the threshold of a 1.2 um device, so the capacitor is inverted. PSP gives it 473 fF of gate capacitance at ss, 27 C and 1.2 V, about four fifths of its area times the oxide capacitance of a 10 x 10 um device in inversion, and 37 fF of overlaps. With the memory and the switch pair, the memory gate carries about 530 fF, and tau = C/gm at J is 0.75 to 0.89 ns (`python3 -m sokbern.hold_error`). The capacitor cuts every charge that reaches mg by the same ratio: the switch's charge, clock coupling and the memory's own gate-drain coupling.
+- **Regulated memory cascode.** The amplifier senses md and drives the cascode's gate cg. It runs on 2 uA, set by a load of 0.75/1 um on VBP, a sixteenth of the source. The loop holds md at the amplifier's VGS, 0.19 to 0.33 V over the corners (`python3 -m sokbern.headroom`'s sampling points), which falls with temperature as the memory node does. The cascode is 4 x 5 um at L = 0.25 um, where its lower threshold keeps cg and the amplifier's load in saturation at ss_cold. The first release biased its cascode from a replica on a triode NMOS, whose drop rose with temperature.
+- **PMOS source 6 x 2 um, L = 1 um, under a 4 x 4 um, L = 0.5 um cascode.** The longer cascode halves the PMOS side's share of the transmission error against the 0.25 um one (see "Stage accuracy").
+- **Memory switch 1 x 1.5 um, L = 0.35 um, dummy 0.75 um.** The memory node is highest at ss_cold, where the first release's 1 um switch at L = 0.13 um conducts in weak inversion (about 540 kOhm with both ends at 0.56 V, from a single-device operating point). The reverse short-channel effect lowers the threshold of a 0.35 um device by about 0.12 V, which gives 14 kOhm there (`python3 -m sokbern.headroom`). The dummy has half the switch's width and its length, with drain and source on mg, and takes back the half of the channel charge that flows to mg and the switch's overlap charge.
+- **Output switch, a transmission gate of 4 x 2 um NMOS and 8 x 2 um PMOS.** Twice the first release's width. Its drop adds to the move of IN between sampling and output, which is what the transmission error scales with. This switch does not touch the memory gate, so its charge does no harm.
+
+## Stage accuracy
+
+B is g1 g2 (K + code)/N, where g1 and g2 are the held-current gains of the two stages. A part is trimmed once, at 27 C and 1.2 V, so the architecture's budget allows each stage's gain to move by at most 0.3 % from there to any corner's temperature and supply, with the same process and sample. The signal-dependent part of its error, the residual from a straight line through its held currents, must stay below 0.3 % of A. Two rows of our own configuration, stage_gain_drift and stage_linearity, hold both at six corners after extraction. They are our derived budget, not rows of the locked limits.
+
+### Where the error came from
+
+`python3 -m sokbern.hold_error` samples one cell at -A, 0 and +A, opens its switch and forces IN, through an ideal switch, either back to the voltage at which the cell sampled or to the voltage at which the next stage samples the negated input. It prints the error of the held current in percent of A, split into these parts:
+
+- switch charge: the held error with IN at the sampling voltage, less the clock feedthrough;
+- clock feedthrough: the same run with the memory switch made ideal and only the switch's and the dummy's overlap capacitances (from PSP at the off state) left on mg;
+- PMOS source: the change of the source's current when IN moves, with the gate held (an operating point);
+- memory drain: the rest of the error of the ideal-switch cell when IN moves, which is the memory's drain moving, through its output conductance and through its gate-drain capacitance onto the held gate.
+
+The parts add up to the total within 0.001 % of A at every point of the tables below, and tests/test_hold_error.py holds them within 0.03 % of A. These are schematic runs.
+
+On the first release's cell (commit 46e2832, with this release's hold_error script copied into a checkout of it), the error was almost all memory drain:
+
+| point | input | total | switch charge | clock feedthrough | PMOS source | memory drain |
+|---|---|---|---|---|---|---|
+| ss, 27 C, 1.2 V | -A | -2.46 | +0.56 | -0.35 | -0.08 | -2.82 |
+| ss, 27 C, 1.2 V | 0 | +0.23 | +1.76 | -1.53 | 0.00 | 0.00 |
+| ss, 27 C, 1.2 V | +A | +7.75 | +2.92 | -2.70 | +0.08 | +7.98 |
+| ss_hot | -A | -4.01 | +0.41 | -0.48 | -0.11 | -4.16 |
+| ss_hot | +A | +11.02 | +2.09 | -1.82 | +0.11 | +11.41 |
+| ss_cold | -A | -2.17 | +0.19 | -0.25 | -0.13 | -2.11 |
+| ss_cold | +A | +5.55 | +1.99 | -2.15 | +0.13 | +5.91 |
+
+The memory gate then carried about 19 fF, most of it the overlaps of a 0.13 um device, which PSP's cgg leaves out. A transient probe of that cell at tt and +A, with its switch made ideal, showed the mechanism. From sampling to output IN fell by 77 mV, md by 4 mV and the held gate by 1.7 mV, so the gate followed the drain by about 0.4. At about 900 uS of gm at J + A that is 1.5 uA. The switch charge and its feedthrough were each near 2 % of A but cancelled each other through the dummy. This is why an ideal capacitor on mg helped in the experiment of finding 17, and why it did not help enough alone.
+
+For this release, at the same points:
+
+| point | input | total | switch charge | clock feedthrough | PMOS source | memory drain | no dummy |
+|---|---|---|---|---|---|---|---|
+| ss, 27 C, 1.2 V | -A | +0.218 | +0.231 | +0.046 | -0.036 | -0.024 | +5.099 |
+| ss, 27 C, 1.2 V | 0 | +0.389 | +0.281 | +0.107 | 0.000 | 0.000 | +10.155 |
+| ss, 27 C, 1.2 V | +A | +0.534 | +0.268 | +0.159 | +0.036 | +0.071 | +13.844 |
+| ss_hot | -A | +0.090 | +0.162 | +0.035 | -0.061 | -0.047 | +4.068 |
+| ss_hot | 0 | +0.281 | +0.168 | +0.113 | 0.000 | 0.000 | +8.201 |
+| ss_hot | +A | +0.527 | +0.125 | +0.188 | +0.061 | +0.154 | +11.195 |
+| ss_cold | -A | -0.033 | +0.013 | +0.033 | -0.065 | -0.015 | +3.784 |
+| ss_cold | 0 | +0.070 | -0.007 | +0.077 | 0.000 | 0.000 | +7.322 |
+| ss_cold | +A | +0.198 | -0.031 | +0.116 | +0.065 | +0.049 | +9.923 |
+
+- The injection is now mostly a constant offset of 0.1 to 0.4 % of A, whose signal-dependent part is under 0.1 % of A.
+- The PMOS source gives plus and minus 0.04 to 0.07 % of A, a gain term that moves with supply. The memory drain gives up to 0.15 % of A at +A, the bow of the cell.
+- Without the dummy the injection would be 4 to 14 % of A, with 2 to 4 % of A of signal dependence.
+
+**Injection against a hand calculation.** With no dummy, at the 0 input point, the error is half the switch's channel charge plus its overlap charge, over tau: W L Cox (VDD - Vmg - Vth) / 2 + Cov VDD, divided by C/gm. At ss, 27 C and 1.2 V the script's hand calculation gives Q = 1.89 fC, C = 530 fF and tau = 0.80 ns, so 11.8 % of A, against 10.2 % of A from the transient. Cox comes from a 10 x 10 um device in inversion, Vth and gm from the sampling operating point. tests/test_hold_error.py holds the two within a ratio of 0.6 to 1.4, which a factor of 2 in either would break.
+
+### Attempts
+
+Each attempt but the fourth was run with the stage bench at all six corners. The schematic figures come from decks that a scratch script assembled from a changed device list; that script is not in the repository. The extracted figures come from `signoff run signoff/sokbern.toml` or `signoff sim signoff/sokbern.toml stage --corner X`.
+
+| attempt | change | netlist | worst gain_drift_pct | worst stage_linearity_pct | worst error1_pct |
+|---|---|---|---|---|---|
+| first release | | schematic | 4.62 (ss_cold) | 3.43 (ss_cold) | 0.081 (ff_cold) |
+| 1 | hold capacitor 4 x 10/1.2 um on mg, switch and dummy at L = 0.35 um | schematic | 1.50 (ss_cold) | 1.18 (ss_cold) | 0.010 (fs) |
+| 2 | regulated cascode (amplifier 2 x 4/0.5 um on 2 uA), output switch twice as wide | schematic | 0.27 (ss_cold) | 0.08 (ss_cold) | 0.023 (ff_cold) |
+| 3 | cascode at L = 0.25 um, PMOS cascode 4 x 4/0.5 um | schematic | 0.12 (ss_hot) | 0.07 (ff_cold) | 0.004 (fs) |
+| 3 | the same | extracted | 0.25 (ss_cold) | 0.11 (ss_cold) | 0.014 (ss_cold) |
+| 4 | switch 1 x 2/0.35 um, dummy 1 um | extracted | 0.34 (ff_cold) | 0.14 (ff_cold) | not run |
+| 5 | switch 1 x 1.5/0.35 um, dummy 0.75 um | extracted | 0.13 (ff_cold) | 0.08 (ff_cold) | 0.041 (ff_cold) |
+
+Attempt 5 is this release, and its row is the `signoff run` of the results below. Attempts 1 to 4 ran on the first form of the stage deck, which had one more cycle at -A before the nine levels (see doc/runtime.md). Attempt 4 was run at ss_hot, ss_cold and ff_cold only.
+
+- Attempt 1 cut the drift threefold. With its switch made ideal the drift stayed at 1.52 % at ss_cold, so the rest was transmission, which the split above puts in the memory drain.
+- Attempt 2 met both rows on the schematic but left ss_cold at 0.27 %, too close to the row for extraction.
+- After extraction, attempt 3 lost its margin at ss_cold. A run of the same extracted deck with phase 2b twice as long gave 0.15 % and 0.04 % of A, so the load, sampling in phase 2b through a 1 um switch that conducts weakly at ss_cold, had not settled. When the switch is weak, that loop decays at about the switch's conductance over the capacitance of IN, and we take the wiring that extraction adds to IN (60 fF of wiring in the whole cell) to be what slowed it.
+- A 2 um switch settled the load but injected too much at ff_cold. 1.5 um is the balance.
+
+### How the scheme carries over to stage 2
+
+Both corrections act at the memory transistor, not in the PMOS source, so they reach B. Stage 2's array copies its memory gate in phase 1. Its gate carries the same switch, dummy and hold capacitance, plus every gate of the array and the tap replica. So the voltage that injection leaves on that gate is no larger than in stage 1, and its signal-dependent part reaches the array as the same small fraction of gain. Stage 2's memory gets the same regulated cascode, and its J2 source the same long PMOS cascode. The array's own drains sit under one common cascode at the discriminator input, which is a different node. Its transmission error has to be budgeted by the sizing tool (build order step 2) and measured by the transfer bench, and is not covered here.
 
 ## Headroom and transmission
 
-`python3 -m sokbern.headroom` biases the cell from the bench bias at each corner, samples -A, 0 and +A, and prints the least VDS - VDSAT of each stack device over that range (VDSAT as PSP reports it). It then holds each sample while IN is forced to the voltage at which the next stage samples the negated input, and prints the error of the held current. The switch column is the on-resistance of the memory switch with both ends at the +A memory node. The table below is that command's output for the sizes above.
+`python3 -m sokbern.headroom` biases the cell from the bench bias at each corner, samples -A, 0 and +A, and prints the least VDS - VDSAT of each stack device over that range (VDSAT as PSP reports it). It then holds each sample while IN is forced to the voltage at which the next stage samples the negated input, and prints the error of the held current. The switch column is the on-resistance of the memory switch with both ends at the +A memory node. The table below is that command's output for this release.
 
-| corner | IN at -A, +A (V) | memory (mV) | memory cascode (mV) | source (mV) | source cascode (mV) | transmission at -A, 0, +A (% of A) | switch at +A (kOhm) |
-|---|---|---|---|---|---|---|---|
-| tt | 0.406, 0.481 | +12 | +74 | +68 | +236 | -0.87, -0.00, +2.89 | 3.5 |
-| ss_hot | 0.384, 0.470 | +51 | -32 | +69 | +38 | -1.18, -0.00, +3.63 | 10.1 |
-| ss_cold | 0.511, 0.575 | +10 | +244 | +56 | +90 | -0.57, +0.00, +1.75 | 986.0 |
-| ff_cold | 0.400, 0.468 | -8 | +125 | +65 | +433 | -0.69, -0.00, +2.52 | 1.5 |
-| sf | 0.436, 0.509 | +18 | +108 | +66 | +210 | -0.79, -0.00, +2.55 | 5.3 |
-| fs | 0.377, 0.453 | +9 | +46 | +68 | +263 | -0.89, -0.00, +3.01 | 2.5 |
+| corner | IN at -A, +A (V) | memory (mV) | memory cascode (mV) | amplifier (mV) | amplifier load (mV) | source (mV) | source cascode (mV) | transmission at -A, 0, +A (% of A) | switch at +A (kOhm) |
+|---|---|---|---|---|---|---|---|---|---|
+| tt | 0.403, 0.474 | +87 | +54 | +454 | +341 | +82 | +236 | -0.06, +0.00, +0.12 | 2.1 |
+| ss_hot | 0.392, 0.473 | +25 | +54 | +351 | +234 | +84 | +26 | -0.12, +0.00, +0.23 | 4.9 |
+| ss_cold | 0.500, 0.560 | +216 | +79 | +691 | +51 | +76 | +92 | -0.08, +0.00, +0.11 | 14.0 |
+| ff_cold | 0.393, 0.457 | +114 | +56 | +486 | +491 | +80 | +437 | -0.04, +0.00, +0.07 | 1.0 |
+| sf | 0.432, 0.500 | +116 | +61 | +509 | +288 | +80 | +212 | -0.06, +0.00, +0.11 | 2.5 |
+| fs | 0.377, 0.448 | +63 | +49 | +404 | +391 | +83 | +260 | -0.06, +0.00, +0.12 | 1.7 |
 
-- Every stack device keeps a positive margin at ss_cold (1.08 V, -40 C), and IN stays below the 0.55 to 0.6 V that leaves the PMOS source and cascode their room. tests/test_headroom.py holds this.
-- Two margins are negative on PSP's VDSAT elsewhere: the memory cascode at ss_hot (-32 mV) and the memory at ff_cold (-8 mV). Both devices are in moderate inversion, where PSP's VDSAT overstates what the device needs, but the ss_hot cascode margin shows up in the transmission error.
-- The transmission error at +A is 1.75 to 3.63 % of A. That is well above the fraction of a percent that the architecture expects from the cascodes, and it would fail the linearity row. The cause is the NMOS stack at high current with IN pulled down to the next stage's input voltage. The sizing tool (build order step 2) must budget it, and the cascode bias needs a better temperature coefficient than the bench bias below.
+- Every stack device keeps a positive margin at all six corners. The least are the memory and the PMOS cascode at ss_hot (+25 and +26 mV) and the amplifier's load at ss_cold (+51 mV). tests/test_headroom.py holds the ss_cold column.
+- In the first release the memory cascode had -32 mV at ss_hot and the memory -8 mV at ff_cold, and the DC transmission error at +A was 1.75 to 3.63 % of A. It is now 0.07 to 0.23 % of A.
+- The memory cascode's margin no longer depends on a bias line. The amplifier sets md. With two fingers (0.25 uA/um) rather than three it gives the memory 19 mV more at ss_hot, while the cascode keeps at least 49 mV.
 
 ## Bench bias
 
-The cell takes its bias as gate voltages. In the benches they come from `th_stage_bias`, written beside the cell netlist by `python3 -m sokbern netlist th_stage_bias`. It holds ideal 32 uA sinks and replicas of the cell's own devices, so J follows the reference current at every corner:
+The cell takes VBP and VBPC as gate voltages. In the benches they come from `th_stage_bias`, written beside the cell netlist by `python3 -m sokbern netlist th_stage_bias`:
 
-- VBP from a replica of the source and its cascode, with the diode taken at the cascode drain;
-- VBPC from a replica of the PMOS cascode on a triode PMOS of 2/0.6 um, which sets the source's drain near VDD minus about 0.3 V;
-- VBNC from a replica of the NMOS cascode on a triode NMOS of 1.2/0.5 um, which sets the memory drain at 0.13 to 0.27 V.
+- VBP from a replica of the source and its cascode, with the diode taken at the cascode drain, fed by an ideal 32 uA sink;
+- VBPC from a replica of the PMOS cascode on a triode PMOS of 2/0.6 um, fed by a second ideal 32 uA sink, which sets the source's drain near VDD minus about 0.3 V.
 
-The triode drop rises with temperature, which is what costs the ss_hot cascode margin. The macro's own bias cell replaces this network.
+The two ideal sinks are bench-only: in the macro they become NMOS mirrors of IREF in the reference and bias cell. The replicas and the triode PMOS go into that cell as they are, so that J and the PMOS cascode's bias follow the cell's own devices. The amplifier's load is a mirror of the source on VBP and needs no line of its own. The first release also had a VBNC line from a replica of the NMOS cascode on a triode NMOS, whose drop rose with temperature and cost the cascode 32 mV at ss_hot. The regulated cascode replaces it.
 
-## Settling bench
+## Benches
+
+### Settling bench
 
 benches/settling.sp drives stage 1 and a second th_stage as its load. Stage 1 samples in phase 1 (45 ns, the memory switch opening 1 ns early) and gives out in phase 2b (30 ns), where the load samples. Phase 2a (12 ns) leaves stage 1 unconnected, as in the macro. The input current flows into stage 1 only during phase 1, -A, +A, -A on three cycles. Phase 1 is on at the operating point, so the run starts from -A sampled and settled.
 
-The bench reads the current that stage 1 gives to its load over the last 2 ns of phase 2b, after the +A sample (rise) and after the following -A sample (fall). It runs twice: once as above and once with phase 1 ten times longer, every other phase unchanged, so that both runs hold for the same time before the read-out and the gate's leakage cancels. error1_pct is the larger of the two differences in percent of A. held_rise_ua and held_fall_ua print the held currents of the long run, which carry the injection and transmission errors.
+The bench reads the current that stage 1 gives to its load over 2 ns that end 0.5 ns before the load's own memory switch opens (1 ns before the end of phase 2b), after the +A sample (rise) and after the following -A sample (fall). It runs twice: once as above and once with phase 1 ten times longer, every other phase unchanged, so that both runs hold for the same time before the read-out and the gate's leakage cancels. error1_pct is the larger of the two differences in percent of A. held_rise_ua and held_fall_ua print the held currents of the long run.
 
-We first stretched every phase ten times. That measured the gate's leakage over a ten-times-longer hold rather than settling, about 0.1 % of A at fs on the schematic, so we stretch the sampling phase alone. The deck sets reltol to 1e-4, because at ngspice's default the held current wandered by about 0.07 uA within one phase.
+- We first stretched every phase ten times. That measured the gate's leakage over a ten-times-longer hold rather than settling, so we stretch the sampling phase alone.
+- The deck sets reltol to 1e-4, because at ngspice's default the held current wandered by about 0.07 uA within one phase.
+- It integrates with Gear's method. With the hold capacitor, trapezoidal integration rang on the held current by about 0.25 uA from one time point to the next while every node voltage stood still. error1_pct at tt then read anywhere from 0.02 to 0.16 % of A for cells that differed only in the amplifier's width.
+- The read-out window used to end at the end of phase 2b and so took in the load's switch opening. It now ends before it.
+
+### Stage bench
+
+benches/stage.sp has the same stages, phases and read-out as the settling bench at its normal length. The input steps through nine levels from -A to +A in steps of A/4, one a cycle. The bench fits a least-squares line to the nine held currents and prints:
+
+| figure | meaning |
+|---|---|
+| gain | minus the slope of the held current against the input |
+| gain_reference | the same, from a second pass at 27 C and 1.2 V |
+| gain_drift_pct | the change of gain from the reference, in percent of it, as a magnitude |
+| stage_linearity_pct | the largest residual from the line, in percent of A |
+| offset_ua | the line's held current at zero input |
+| held_neg_ua, held_pos_ua | the held currents at -A and +A |
+
+The second pass keeps the corner's process and sample: `alterparam vdd = 1.2` and `reset`, then `option temp = 27`, because `reset` brings back the deck's `.temp`. A corner that is already at 27 C and 1.2 V is its own reference and runs once. The load's memory switch is closed at the operating point and opens at the first edge, since its gate would otherwise start from a floating value that the load did not settle from at ss_cold within one phase 2b. The load then steps by A to its first sample, and by A/4 after that.
+
+## Faults
+
+| fault | how it is planted | row it fails | where it was caught |
+|---|---|---|---|
+| memory_w_halved_stage1 | tests/faults/memory_w_halved_stage1.patch halves the memory's finger width | settling_stage1 | ss_cold, 1.22 % of A |
+| dummy_removed | tests/faults/dummy_removed.patch removes the dummy from the netlist and the layout, and labels the port SEB on a Metal1 stub | stage_gain_drift | ff_cold 1.05 %, and two other corners past 0.3 % |
+
+Both figures come from the same `signoff run` as the results below. Without the dummy the injection is 4 to 14 % of A (the split above), and its part that moves with supply moves the gain. Without the dummy, the schematic of attempt 3 (1 um switch) gave 0.42 to 0.78 % of drift at ss_hot, ss_cold and ff_cold, so the study pointed at stage_gain_drift. Its stage_linearity reached 0.48 % of A at ff_cold, so on the schematic the fault broke both rows. The fault's entry names stage_gain_drift, the row that it breaks at three corners.
+
+Halving the memory still fails settling at ss_cold alone, the pattern of design review finding 8: the narrower memory raises the memory node, which is highest, and the switch weakest, at ss_cold.
 
 ## Layout
 
-`python3 -m sokbern.th_stage_layout build/gds/th_stage.gds` draws the cell with klayout.db from the same device list, with our own transistors and no kit cell. It is 48.5 x 10.2 um (495 um2 in signoff's figure).
+`python3 -m sokbern.th_stage_layout build/gds/th_stage.gds` draws the cell with klayout.db from the same device list, with our own transistors and no kit cell. It is 48.5 x 10.7 um (519 um2 in signoff's figure), against 260 um2 for the first release. The hold capacitor takes most of the growth.
 
 - The devices stand in one row. From the left come the hold capacitor, the memory group, the memory cascode and the amplifier. Next is one NWell with an n+ ring on VDD, holding the amplifier load, the PMOS source, its cascode and the PMOS output switch. The NMOS output switch stands last. A closed p+ ring on VSS surrounds the whole cell.
 - Gates are joined by poly bars under Metal1 straps. Every net but mg, md and cg rises on Metal2 into a Metal1 routing channel above the row, one track per net, with the clock tracks lowest and IN kept two tracks above any clock near it.
@@ -95,26 +201,36 @@ We first stretched every phase ten times. That measured the gate's leakage over 
 
 The first layout routed mg as a channel track. After extraction it had 2.0 fF of wiring to SEB, 1.3 fF to IN and 1.1 fF to SE, against about 25 fF of memory gate. The two clock edges then moved mg by tens of millivolts, the held currents moved by about 10 uA, and settling_stage1 read 0.45 to 1.48 % of A.
 
-After extraction of this layout (`signoff extract signoff/sokbern.toml th_stage`) the wiring from mg to the clocks and to IN is under 0.04 fF against about 350 fF of capacitor and memory gate: 0.038 fF to SEB, 0.031 fF to SE and 0.017 fF to IN. To md, the memory's own drain, it is 0.089 fF, against 0.072 fF in the last release. With the pair at the last release's height SEB reached 0.054 fF. Joining the capacitor through a Metal1 bus under the dummy instead of the poly foot gave 0.065 fF. cg has no wiring to a clock. It has 1.04 fF to md, 0.51 fF to IN and 0.15 fF to VBP, nearly all of it between the gates and contact columns of the cascode, the amplifier and the load. IN's riser across the cascode's gate strap and its track above add about 0.08 fF of the IN figure. tests/test_layout.py keeps clock shapes at least 0.5 um from mg, md and cg, and checks that mg has no Metal2 and that none of the three reaches the channel.
+After extraction of this layout (the netlist that `signoff run signoff/sokbern.toml` simulated) the wiring from mg to the clocks and to IN is under 0.04 fF, against about 530 fF on the memory gate (the hand calculation of `python3 -m sokbern.hold_error`): 0.038 fF to SEB, 0.029 fF to SE and 0.018 fF to IN. To md, the memory's own drain, it is 0.090 fF, against 0.072 fF in the last release. While the switch was 1 um wide, the pair at the last release's height gave 0.054 fF to SEB. Joining the capacitor through a Metal1 bus under the dummy instead of the poly foot gave 0.065 fF. cg has no wiring to a clock. It has 1.04 fF to md, 0.50 fF to IN and 0.15 fF to VBP, nearly all of it between the gates and contact columns of the cascode, the amplifier and the load. IN's riser across the cascode's gate strap and its track above add about 0.08 fF of the IN figure. tests/test_layout.py keeps clock shapes at least 0.5 um from mg, md and cg, and checks that mg has no Metal2 and that none of the three reaches the channel.
+
 
 ## Results after extraction
 
-`signoff run signoff/sokbern.toml` on this release gives drc, lvs and pex PASS for th_stage, with 38.4 fF of wiring capacitance, and these settling figures on the extracted netlist:
+`signoff run signoff/sokbern.toml` on this release gives drc, lvs and pex PASS for th_stage, with 60.4 fF of wiring capacitance, and these figures on the extracted netlist:
 
-| corner | error1_pct (% of A) | held at +A (uA) | held at -A (uA) |
-|---|---|---|---|
-| tt | 0.021 | -17.74 | 19.42 |
-| ss_hot | 0.022 | -17.13 | 18.93 |
-| ss_cold | 0.046 | -16.92 | 19.17 |
-| ff_cold | 0.016 | -17.87 | 19.72 |
-| sf | 0.022 | -17.85 | 19.43 |
-| fs | 0.019 | -17.68 | 19.45 |
+| corner | error1_pct (% of A) | gain | gain at 27 C, 1.2 V | gain_drift_pct (%) | stage_linearity_pct (% of A) | offset (uA) | held at -A, +A (uA) |
+|---|---|---|---|---|---|---|---|
+| tt | 0.001 | 0.9978 | 0.9978 | 0 | 0.015 | 0.096 | 20.049, -19.859 |
+| ss_hot | 0.001 | 0.9974 | 0.9986 | 0.123 | 0.049 | 0.033 | 19.987, -19.905 |
+| ss_cold | 0.000 | 0.9975 | 0.9986 | 0.112 | 0.058 | 0.002 | 19.963, -19.951 |
+| ff_cold | 0.041 | 0.9943 | 0.9956 | 0.132 | 0.084 | 0.312 | 20.182, -19.588 |
+| sf | 0.008 | 0.9983 | 0.9983 | 0 | 0.011 | 0.062 | 20.029, -19.903 |
+| fs | 0.000 | 0.9970 | 0.9970 | 0 | 0.031 | 0.142 | 20.077, -19.800 |
 
-The settling_stage1 row (at most 0.2 % of A) is met at all six corners, the worst at ss_cold. The planted fault memory_w_halved_stage1 raises the memory node, which cuts the switch's gate drive and, through the body effect, raises its threshold. It is caught at ss_cold alone with 27.3 % of A, the other corners staying within the row. That is the pattern of design review finding 8.
+- settling_stage1 (at most 0.2 % of A) is met at all six corners, the worst at ff_cold.
+- stage_gain_drift (at most 0.3 %) is met at all six corners, the worst 0.132 % at ff_cold. The first release drifted by 1.4 to 4.6 % on the schematic (see "Attempts").
+- stage_linearity (at most 0.3 % of A) is met at all six corners, the worst 0.084 % of A at ff_cold.
+- The gain is 0.994 to 0.998 against 0.89 to 0.94 in the first release on the schematic, and the held currents lie within 0.42 uA of A.
+- Both faults are caught (see "Faults").
 
-The held currents lie 2.1 to 3.1 uA short of A at +A and 0.3 to 1.1 uA short at -A. The DC transmission error accounts for 0.35 to 0.7 uA at +A. The rest comes from the switch's charge and from the memory drain and IN moving between sampling and output, which we have not yet separated.
+With B = g1 g2 (K + code)/N and both stages drifting alike, a trimmed B of 1.93 would move by about 0.26 % at ff_cold, to 1.925. The tap needs it within 0.02 of 1.93.
 
 ## Open items
 
-- The transmission error and the held-current error at +A (see above) are far from what the linearity row will need. The sizing tool must budget them, and we must find where the held-current error beyond the DC transmission error comes from, before the macro is built.
+- The study of the error (`python3 -m sokbern.hold_error`) runs on the schematic. Its ideal-switch variants need the netlist's device lines, which the extracted netlist renames.
+- The figures of the stage bench carry about 0.03 % of numerical scatter (see doc/runtime.md), a tenth of the rows' limit.
+- The stage bench's two-pass runs take 26 to 27.4 core-seconds against the 30 that the architecture allows.
+- In phase 2a stage 1 is connected to nothing, so IN runs to a rail and the regulated cascode's gate follows. Both recover within phase 2b, but at ss_cold a cell acting as the load needed about 15 ns of its 29 ns to settle (schematic, with the 1 um switch of attempt 3). Stage 2's settling with its array (error2_pct) is not measured yet.
+- The schematic figures of attempts 1 to 3 come from decks that a scratch script assembled, which is not in the repository.
+- mg couples 0.038 fF to SEB, just under the 0.04 fF that the first layout reached. A wider switch and dummy would add to it.
 - settling_stage2 and error2_pct wait for the B array.
