@@ -1,5 +1,6 @@
 import os
 import re
+from dataclasses import replace
 
 import numpy
 import pytest
@@ -10,17 +11,20 @@ AMPLITUDE = 20e-6
 SCHEMATIC = kit.ROOT / "build" / "spice" / "th_stage.spice"
 
 
-@pytest.fixture(scope="module")
-def ss_cold(tmp_path_factory):
+def run_stage(corner, folder):
     if not SCHEMATIC.is_file():
         pytest.fail(f"{SCHEMATIC} is missing; run make first")
-    folder = kit.prepare_run(tmp_path_factory.mktemp("stage"))
-    (folder / "stage.sp").write_text(benchmark.deck_text(kit.corner("ss_cold"), netlist=SCHEMATIC,
-                                                         deck=benchmark.deck_path("stage")))
+    folder = kit.prepare_run(folder)
+    (folder / "stage.sp").write_text(benchmark.deck_text(corner, netlist=SCHEMATIC, deck=benchmark.deck_path("stage")))
     env = dict(os.environ, PDK_ROOT=str(kit.pdk_root()), PDK=kit.KIT, OMP_NUM_THREADS="1")
     _, text = benchmark.core_seconds(["ngspice", "-b", "stage.sp"], folder, env)
     assert not any(kit.failed(line) for line in text.splitlines())
     return text
+
+
+@pytest.fixture(scope="module")
+def ss_cold(tmp_path_factory):
+    return run_stage(kit.corner("ss_cold"), tmp_path_factory.mktemp("stage"))
 
 
 def readings(text):
@@ -51,3 +55,11 @@ def test_held_current_is_minus_the_input(ss_cold):
     held = readings(ss_cold)[:9]
     assert held[0] > 19e-6 and held[-1] < -19e-6
     assert all(later < earlier for earlier, later in zip(held, held[1:]))
+
+
+def test_reference_pass_against_a_run_at_27_c_and_1v2(ss_cold, tmp_path):
+    """A second simulation: ss_cold's process and passives at 27 C and 1.2 V from the start, one pass."""
+    reference = run_stage(replace(kit.corner("ss_cold"), name="ss_cold_at_27c", temp=27.0, vdd=1.2), tmp_path)
+    assert len(readings(reference)) == 9
+    assert benchmark.figure(reference, "gain") == pytest.approx(benchmark.figure(ss_cold, "gain_reference"), rel=2e-5)
+    assert benchmark.figure(ss_cold, "gain") != pytest.approx(benchmark.figure(ss_cold, "gain_reference"), rel=2e-5)
