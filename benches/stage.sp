@@ -86,9 +86,7 @@ while pass < passes
     let stage_linearity_pct[0] = 100*vecmax(abs(held - intercept - slope*level))/amp
     let held_neg_ua[0] = 1e6*held[0]
     let held_pos_ua[0] = 1e6*held[8]
-  end
-  * A corner already at 27 C and 1.2 V is its own reference.
-  if pass = 0
+    * A corner already at 27 C and 1.2 V is its own reference.
     let supply = v(vdd)[0]
     if $temp = 27
       if abs(supply - 1.2) < 1e-9

@@ -8,6 +8,10 @@ AMPLITUDE_UA = 20.0
 INPUTS = (-1.0, 0.0, 1.0)
 RUN = kit.ROOT / "build" / "headroom"
 STACK = ("memory", "memory_cascode", "amplifier", "amplifier_load", "source", "source_cascode")
+PROBE_PORTS = (*th_stage.PORTS, "mg", "md", "ps")
+# The output switch is held open in every operating point.
+OPEN = {"IN": "in", "OUT": "out", "SE": "0", "SEB": "0", "SO": "0", "SOB": "vdd", "VDD": "vdd", "VSS": "0",
+        "mg": "mg", "md": "md", "ps": "ps"}
 
 
 def probe(device, quantity, instance="xcell."):
@@ -20,17 +24,17 @@ def stack(sizes=None):
 
 def cell_deck(title, corner, cell, sources, sizes, current_ua):
     """Models, the cell with its inner nodes as ports, the bench bias and the supply."""
-    ports = (*th_stage.PORTS, "mg", "md", "ps")
     return [f"* {title} of th_stage at {corner.name}", *kit.model_lines(corner), f".temp {corner.temp:g}",
-            th_stage.netlist(sizes, "th_stage_probe", ports), th_stage.bias_netlist(sizes, current_ua),
-            f"vsupply vdd 0 {corner.vdd:g}", "xbias vbp vbpc vdd 0 th_stage_bias", cell, *sources,
+            th_stage.netlist(sizes, "th_stage_probe", PROBE_PORTS), th_stage.bias_netlist(sizes, current_ua),
+            f"vsupply vdd 0 {corner.vdd:g}", th_stage.instance("xbias", "th_stage_bias", {"VDD": "vdd", "VSS": "0"}, th_stage.BIAS_PORTS),
+            cell, *sources,
             ".control", "set numdgt=8", "option reltol=1e-6 abstol=1e-15"]
 
 
 def deck(corner, sizes=None, current_ua=th_stage.BIAS_CURRENT_UA):
     """Sampling at -A, 0 and +A with the memory switch on."""
     quantities = [probe(device, name) for device in stack(sizes) for name in ("vds", "vdss")]
-    lines = cell_deck("headroom", corner, "xcell in out se 0 0 vdd vbp vbpc vdd 0 mg md ps th_stage_probe",
+    lines = cell_deck("headroom", corner, th_stage.instance("xcell", "th_stage_probe", OPEN | {"SE": "se"}, PROBE_PORTS),
                       [f"vse se 0 {corner.vdd:g}", "iinput 0 in 0"], sizes, current_ua)
     for sign in INPUTS:
         lines += [f"alter iinput dc = {sign * AMPLITUDE_UA * 1e-6:.6e}", "op",
@@ -41,7 +45,7 @@ def deck(corner, sizes=None, current_ua=th_stage.BIAS_CURRENT_UA):
 
 def hold_deck(corner, samples, sizes=None, current_ua=th_stage.BIAS_CURRENT_UA):
     """The cell holds the gate voltage of each sample while IN is forced to the gate voltage of the negated sample."""
-    lines = cell_deck("hold", corner, "xcell in out 0 0 0 vdd vbp vbpc vdd 0 mg md ps th_stage_probe",
+    lines = cell_deck("hold", corner, th_stage.instance("xcell", "th_stage_probe", OPEN, PROBE_PORTS),
                       ["vgate mg 0 0", "vnode in 0 0"], sizes, current_ua)
     for sign in INPUTS:
         lines += [f"alter vgate dc = {samples[sign]['v(mg)']:.8f}", f"alter vnode dc = {samples[-sign]['v(in)']:.8f}", "op",
@@ -52,7 +56,7 @@ def hold_deck(corner, samples, sizes=None, current_ua=th_stage.BIAS_CURRENT_UA):
 
 def switch_deck(corner, node, sizes=None):
     """The memory switch on, with both ends at the memory node voltage."""
-    switch = next(device for device in th_stage.devices(sizes) if device.name == "switch")
+    switch = th_stage.device("switch", sizes)
     return "\n".join([f"* memory switch at {corner.name}", *kit.model_lines(corner), f".temp {corner.temp:g}",
                       f"vgate gate 0 {corner.vdd:g}", f"vnode node 0 {node:.6f}",
                       switch.card().replace(f" {switch.drain} {switch.gate} {switch.source} {switch.bulk} ", " node gate node 0 "),

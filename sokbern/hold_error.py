@@ -3,7 +3,7 @@ import sys
 from dataclasses import replace
 from pathlib import Path
 
-from sokbern import kit, th_stage
+from sokbern import headroom, kit, th_stage
 
 AMPLITUDE_UA = 20.0
 INPUTS = (-1.0, 0.0, 1.0)
@@ -22,9 +22,20 @@ def points():
             kit.corner("ss_hot"), kit.corner("ss_cold")]
 
 
-def probe(device_name, quantity, instance):
-    device = next(each for each in th_stage.devices() if each.name == device_name)
-    return f"@n.{instance}.x{device.name}.n{th_stage.MODELS[device.kind]}[{quantity}]"
+def probe(name, quantity):
+    return headroom.probe(th_stage.device(name), quantity).lower()
+
+
+def gate_capacitors():
+    """Devices whose gate is the memory gate, the memory first."""
+    return [each.name for each in th_stage.devices() if each.gate == "mg"]
+
+
+SAMPLED = ["v(in)", "v(xcell.mg)", probe("memory", "gm"), probe("switch", "vth"),
+           *(probe(name, part) for name in gate_capacitors() for part in ("cgg", "cgsol", "cgdol"))]
+# The output switch is held open in every run.
+OPEN = {"IN": "in", "OUT": "out", "SE": "0", "SEB": "0", "SO": "0", "SOB": "vdd", "VDD": "vdd", "VSS": "0"}
+OVERLAP = ["@n.xopen.nsg13_lv_nmos[cgsol]", "@n.xopen.nsg13_lv_nmos[cgdol]", "@n.xoxide.nsg13_lv_nmos[cgg]"]
 
 
 # CELL VARIANTS
@@ -43,67 +54,42 @@ def cell(variant, overlaps=None):
     return "\n".join(kept[:1] + added + kept[1:]) + "\n"
 
 
-def instance(name, cell, nets, ports=th_stage.PORTS):
-    """An instance line with bias ports on their bias nets and every other port on the given nets."""
-    return " ".join([name, *(nets.get(port, port.lower() if port.startswith("VB") else nets.get("*", "0"))
-                             for port in ports), cell])
-
-
-def bias_ports():
-    return th_stage.bias_netlist().splitlines()[0].split()[2:]
-
-
 def head(title, corner):
     return [f"* {title} at {corner.name}", *kit.model_lines(corner), f".temp {corner.temp:g}",
             th_stage.bias_netlist(), f"vsupply vdd 0 {corner.vdd:g}",
-            instance("xbias", "th_stage_bias", {"VDD": "vdd", "VSS": "0"}, bias_ports())]
-
-
-def gate_capacitors():
-    """Devices whose gate is the memory gate, the memory first."""
-    return [each.name for each in th_stage.devices() if each.gate == "mg"]
+            th_stage.instance("xbias", "th_stage_bias", {"VDD": "vdd", "VSS": "0"}, th_stage.BIAS_PORTS)]
 
 
 # OPERATING POINTS
 def sample_deck(corner):
-    """One cell sampling each input with its switch closed, and its switch and dummy held open at that node."""
-    lines = head("sampling points", corner) + [th_stage.netlist(), "vse se 0 {:g}".format(corner.vdd),
-                                               instance("xcell", "th_stage", {"IN": "in", "OUT": "out", "SE": "se", "VDD": "vdd"}),
-                                               "vout out 0 0.45",
-                                               "iinput 0 in 0",
-                                               "xopen node 0 node 0 sg13_lv_nmos w={:g}u l={:g}u ng=1".format(
-                                                   *switch_size()),
-                                               "vopen node 0 0.5",
-                                               "xoxide 0 vdd 0 0 sg13_lv_nmos w=10u l=10u ng=1",
-                                               ".control", "set numdgt=8", "option reltol=1e-6 abstol=1e-15"]
-    quantities = ([probe("memory", "gm", "xcell")]
-                  + [probe(name, part, "xcell") for name in gate_capacitors() for part in ("cgg", "cgsol", "cgdol")]
-                  + [probe("switch", "vth", "xcell"), probe("source", "ids", "xcell")])
+    """One cell sampling each input with its switch closed; then a lone switch held open, for its overlap
+    capacitance, and a 10 x 10 um device in inversion, for the oxide capacitance."""
+    switch = th_stage.device("switch")
+    lines = head("sampling points", corner) + [
+        th_stage.netlist(), f"vse se 0 {corner.vdd:g}",
+        th_stage.instance("xcell", "th_stage", OPEN | {"SE": "se"}),
+        "vout out 0 0.45", "iinput 0 in 0",
+        f"xopen node 0 node 0 sg13_lv_nmos w={switch.finger_um:g}u l={switch.length_um:g}u ng=1", "vopen node 0 0.5",
+        "xoxide 0 vdd 0 0 sg13_lv_nmos w=10u l=10u ng=1",
+        ".control", "set numdgt=8", "option reltol=1e-6 abstol=1e-15"]
     for sign in INPUTS:
-        lines += [f"alter iinput dc = {sign * AMPLITUDE_UA * 1e-6:.6e}", "op",
-                  f"echo sample {sign:+.0f}",
-                  f"print v(in) v(xcell.mg) v(xcell.md) {' '.join(quantities)}"]
-    lines += ["op", "echo sample overlap", "print @n.xopen.nsg13_lv_nmos[cgsol] @n.xopen.nsg13_lv_nmos[cgdol] @n.xoxide.nsg13_lv_nmos[cgg]",
-              ".endc", ".end", ""]
+        lines += [f"alter iinput dc = {sign * AMPLITUDE_UA * 1e-6:.6e}", "op", f"echo sample {sign:+.0f}",
+                  f"print {' '.join(SAMPLED)}"]
+    lines += ["op", "echo sample overlap", f"print {' '.join(OVERLAP)}", ".endc", ".end", ""]
     return "\n".join(lines)
-
-
-def switch_size():
-    switch = next(each for each in th_stage.devices() if each.name == "switch")
-    return switch.finger_um, switch.length_um
 
 
 def source_deck(corner, samples):
     """The PMOS source's current with IN at the sampling node and at the next stage's node, gate held."""
-    lines = head("source current", corner) + [th_stage.netlist(name="th_stage_probe", ports=(*th_stage.PORTS, "mg")),
-                                              instance("xcell", "th_stage_probe", {"IN": "in", "OUT": "out", "VDD": "vdd", "mg": "mg"},
-                                                       (*th_stage.PORTS, "mg")),
-                                              "vgate mg 0 0", "vnode in 0 0",
-                                              ".control", "set numdgt=8", "option reltol=1e-6 abstol=1e-15"]
+    ports = (*th_stage.PORTS, "mg")
+    lines = head("source current", corner) + [
+        th_stage.netlist(name="th_stage_probe", ports=ports),
+        th_stage.instance("xcell", "th_stage_probe", OPEN | {"mg": "mg"}, ports),
+        "vgate mg 0 0", "vnode in 0 0", ".control", "set numdgt=8", "option reltol=1e-6 abstol=1e-15"]
     for sign in INPUTS:
         for target, node in (("sample", samples[sign]["v(in)"]), ("next", samples[-sign]["v(in)"])):
             lines += [f"alter vgate dc = {samples[sign]['v(xcell.mg)']:.8f}", f"alter vnode dc = {node:.8f}", "op",
-                      f"echo source {sign:+.0f} {target}", f"print {probe('source', 'ids', 'xcell')}"]
+                      f"echo source {sign:+.0f} {target}", f"print {probe('source', 'ids')}"]
     lines += [".endc", ".end", ""]
     return "\n".join(lines)
 
@@ -125,8 +111,8 @@ def hold_deck(corner, samples, overlaps):
                 tag = f"{variant}_{index}_{target}"
                 node = samples[sign]["v(in)"] if target == "sample" else samples[-sign]["v(in)"]
                 current = sign * AMPLITUDE_UA * 1e-6
-                lines += [instance(f"x{tag}", f"th_stage_{variant}",
-                                   {"IN": f"in_{tag}", "OUT": "out", "SE": "se", "SEB": "seb", "SOB": "vdd", "VDD": "vdd"}),
+                lines += [th_stage.instance(f"x{tag}", f"th_stage_{variant}",
+                                   OPEN | {"IN": f"in_{tag}", "SE": "se", "SEB": "seb"}),
                           f"i{tag} 0 in_{tag} pwl(0 {current:.6e} {SAMPLE_END_NS + 1:g}n {current:.6e} "
                           f"{SAMPLE_END_NS + 1.2:g}n 0)",
                           f"s{tag} in_{tag} f_{tag} force 0 force_switch", f"v{tag} f_{tag} 0 {node:.8f}"]
@@ -155,17 +141,16 @@ def parse_blocks(text, key):
 
 def parse_samples(text):
     blocks = parse_blocks(text, "sample")
-    samples = {float(name[0]): values for name, values in blocks.items() if name[0] != "overlap"}
+    samples = {sign: blocks.get((f"{sign:+.0f}",), {}) for sign in INPUTS}
     overlap = blocks.get(("overlap",), {})
-    if sorted(samples) != sorted(INPUTS) or any(len(values) < 7 for values in samples.values()) or len(overlap) != 3:
-        raise kit.KitError(f"the sampling run printed {len(samples)} of {len(INPUTS)} operating points "
-                           f"and {len(overlap)} of 3 capacitances")
-    cgsol, cgdol, oxide = overlap.values()
-    dummy = next(each for each in th_stage.devices() if each.name == "dummy")
-    switch = next(each for each in th_stage.devices() if each.name == "switch")
-    per_um = (cgsol + cgdol) / 2 / switch.finger_um
+    missing = [f"{name} at {sign:+.0f}" for sign in INPUTS for name in SAMPLED if name not in samples[sign]]
+    missing += [name for name in OVERLAP if name not in overlap]
+    if missing:
+        raise kit.KitError(f"the sampling run did not print {', '.join(missing[:4])}")
+    switch, dummy = th_stage.device("switch"), th_stage.device("dummy")
+    per_um = (overlap[OVERLAP[0]] + overlap[OVERLAP[1]]) / 2 / switch.finger_um
     return samples, {"switch": per_um * switch.width_um, "dummy": 2 * per_um * dummy.width_um, "per_um": per_um,
-                     "oxide": oxide / 100e-12}
+                     "oxide": overlap[OVERLAP[2]] / 100e-12}
 
 
 def parse_sources(text):
@@ -212,14 +197,14 @@ def split(samples, sources, holds):
 def hand_injection(samples, overlaps, corner, sign=0.0):
     """Injection with no dummy: half the switch's channel charge and its overlap charge, over tau = C/gm."""
     point = samples[sign]
-    gm = point[probe("memory", "gm", "xcell").lower()]
+    gm = point[probe("memory", "gm")]
     # PSP's cgg leaves out the overlaps, which are most of a 0.13 um gate.
-    capacitance = (sum(point[probe(name, part, "xcell").lower()] for name in gate_capacitors()
+    capacitance = (sum(point[probe(name, part)] for name in gate_capacitors()
                        for part in ("cgg", "cgsol", "cgdol")) + overlaps["switch"] + overlaps["dummy"])
-    threshold = point[probe("switch", "vth", "xcell").lower()]
-    width, length = switch_size()
+    threshold = point[probe("switch", "vth")]
+    switch = th_stage.device("switch")
     oxide = overlaps["oxide"]
-    channel = width * length * 1e-12 * oxide * max(corner.vdd - point["v(xcell.mg)"] - threshold, 0.0)
+    channel = switch.width_um * switch.length_um * 1e-12 * oxide * max(corner.vdd - point["v(xcell.mg)"] - threshold, 0.0)
     charge = channel / 2 + overlaps["switch"] * corner.vdd
     tau = capacitance / gm
     # Charge leaves mg, so the held gate falls and the cell gives out more current than it sampled.

@@ -3,6 +3,7 @@ from pathlib import Path
 
 MODELS = {"nmos": "sg13_lv_nmos", "pmos": "sg13_lv_pmos"}
 PORTS = ("IN", "OUT", "SE", "SEB", "SO", "SOB", "VBP", "VBPC", "VDD", "VSS")
+BIAS_PORTS = ("VBP", "VBPC", "VDD", "VSS")
 
 
 @dataclass(frozen=True)
@@ -67,6 +68,21 @@ def devices(sizes=None):
     return tuple(checked(replace(device, **sizes.get(device.name, {}))) for device in DEVICES)
 
 
+def device(name, sizes=None):
+    found = {each.name: each for each in devices(sizes)}
+    if name not in found:
+        raise SizeError(f"no device named {name} in th_stage")
+    return found[name]
+
+
+def instance(name, cell, nets, ports=PORTS):
+    """An instance line with the bias ports on their own nets in lower case and every other port on a given net."""
+    missing = [port for port in ports if port not in nets and not port.startswith("VB")]
+    if missing:
+        raise SizeError(f"{name}: no net given for {', '.join(missing)}")
+    return " ".join([name, *(nets.get(port, port.lower()) for port in ports), cell])
+
+
 def netlist(sizes=None, name="th_stage", ports=PORTS):
     lines = [f".subckt {name} {' '.join(ports)}"]
     lines += [device.card() for device in devices(sizes)]
@@ -90,7 +106,7 @@ def bias_netlist(sizes=None, current_ua=BIAS_CURRENT_UA, name="th_stage_bias"):
     parts = {device.name: device for device in devices(sizes)}
     source, pcas = parts["source"], parts["source_cascode"]
     ptriode = checked(replace(pcas, **(sizes or {}).get("ptriode", {"finger_um": 2.0, "length_um": 0.6, "fingers": 1})))
-    lines = [f".subckt {name} VBP VBPC VDD VSS",
+    lines = [f".subckt {name} {' '.join(BIAS_PORTS)}",
              replace(source, name="source_replica", drain="pr", gate="VBP").card(),
              replace(pcas, name="cascode_replica", drain="VBP", gate="VBPC", source="pr").card(),
              f"Isource VBP VSS {current_ua:g}u",

@@ -58,3 +58,17 @@ def test_bias_uses_the_cell_devices():
     parts = {device.name: device for device in th_stage.devices()}
     assert f"w={parts['source'].width_um:g}u l={parts['source'].length_um:g}u" in text
     assert re.search(r"^Isource VBP VSS 32u$", text, re.M)
+
+
+def test_instance_puts_ports_in_order_and_bias_on_their_nets():
+    nets = {port: port.lower() + "_net" for port in th_stage.PORTS if not port.startswith("VB")}
+    words = th_stage.instance("xcell", "th_stage", nets).split()
+    assert words[0] == "xcell" and words[-1] == "th_stage"
+    assert words[1:-1] == [nets.get(port, port.lower()) for port in th_stage.PORTS]
+
+
+def test_instance_without_a_net_for_a_switch_gate_fails():
+    # A switch gate left to a default once turned the PMOS output switch on in a study deck.
+    nets = {port: "0" for port in th_stage.PORTS if port not in ("SOB",) and not port.startswith("VB")}
+    with pytest.raises(th_stage.SizeError):
+        th_stage.instance("xcell", "th_stage", nets)

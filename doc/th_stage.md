@@ -44,7 +44,7 @@ The figures below come from the gm/ID tables in tests/cases/gmid (made by `pytho
 
 - **Bias J = 32 uA.** With A = 20 uA the modulation index m = A/J is 0.625, inside the 0.5 to 0.7 of the architecture, and J lies inside the 30 to 40 uA of the supply budget. The memory carries J - A = 12 uA to J + A = 52 uA.
 - **Memory 4 x 4 um, L = 0.13 um.** Unchanged from the first release. The lv NMOS has a reverse short-channel effect, so the short device lifts the cell node by about 0.1 V against a long one at the same current. That is room for the cascode below it: a 40/2 um memory would sit at 0.20 V at ss_hot and -A, while PSP's VDSAT of that memory at J + A and of a cascode add up to about 0.35 V there. The short device has little gate capacitance, so the hold capacitance comes from the capacitor.
-- **Hold capacitor 4 x 10 um, L = 1.2 um.** An NMOS with its gate on mg and its diffusion on VSS. The memory gate sits at 0.38 to 0.56 V over the corners, above the threshold of a 1.2 um device, so the capacitor is inverted. PSP gives it 473 fF of gate capacitance at ss, 27 C and 1.2 V, about four fifths of its area times the oxide capacitance of a 10 x 10 um device in inversion, and 37 fF of overlaps. With the memory and the switch pair, the memory gate carries about 530 fF, and tau = C/gm at J is 0.75 to 0.89 ns (`python3 -m sokbern.hold_error`). The capacitor cuts every charge that reaches mg by the same ratio: the switch's charge, clock coupling and the memory's own gate-drain coupling.
+- **Hold capacitor 4 x 10 um, L = 1.2 um.** An NMOS with its gate on mg and its diffusion on VSS. The memory gate sits at 0.38 to 0.56 V over the corners, above the threshold of a 1.2 um device, so the capacitor is inverted. PSP gives it 473 fF of gate capacitance at ss, 27 C and 1.2 V, about four fifths of its area times the oxide capacitance of a 10 x 10 um device in inversion, and 37 fF of overlaps. With the memory and the switch pair, the memory gate carries about 530 fF, and tau = C/gm at J is 0.74 to 0.90 ns (`python3 -m sokbern.hold_error`). The capacitor cuts every charge that reaches mg by the same ratio: the switch's charge, clock coupling and the memory's own gate-drain coupling.
 - **Regulated memory cascode.** The amplifier senses md and drives the cascode's gate cg. It runs on 2 uA, set by a load of 0.75/1 um on VBP, a sixteenth of the source. The loop holds md at the amplifier's VGS, 0.19 to 0.33 V over the corners (`python3 -m sokbern.headroom`'s sampling points), which falls with temperature as the memory node does. The cascode is 4 x 5 um at L = 0.25 um, where its lower threshold keeps cg and the amplifier's load in saturation at ss_cold. The first release biased its cascode from a replica on a triode NMOS, whose drop rose with temperature.
 - **PMOS source 6 x 2 um, L = 1 um, under a 4 x 4 um, L = 0.5 um cascode.** The longer cascode halves the PMOS side's share of the transmission error against the 0.25 um one (see "Stage accuracy").
 - **Memory switch 1 x 1.5 um, L = 0.35 um, dummy 0.75 um.** The memory node is highest at ss_cold, where the first release's 1 um switch at L = 0.13 um conducts in weak inversion (about 540 kOhm with both ends at 0.56 V, from a single-device operating point). The reverse short-channel effect lowers the threshold of a 0.35 um device by about 0.12 V, which gives 14 kOhm there (`python3 -m sokbern.headroom`). The dummy has half the switch's width and its length, with drain and source on mg, and takes back the half of the channel charge that flows to mg and the switch's overlap charge.
@@ -63,41 +63,41 @@ B is g1 g2 (K + code)/N, where g1 and g2 are the held-current gains of the two s
 - PMOS source: the change of the source's current when IN moves, with the gate held (an operating point);
 - memory drain: the rest of the error of the ideal-switch cell when IN moves, which is the memory's drain moving, through its output conductance and through its gate-drain capacitance onto the held gate.
 
-The parts add up to the total within 0.001 % of A at every point of the tables below, and tests/test_hold_error.py holds them within 0.03 % of A. These are schematic runs.
+For this release the parts add up to the total within 0.001 % of A at every point, and tests/test_hold_error.py holds them within 0.03 % of A. For the first release, whose errors are ten to a hundred times larger, the parts overshoot the total by up to 0.8 % of A at +A, so they interact there. These are schematic runs.
 
 On the first release's cell (commit 46e2832, with this release's hold_error script copied into a checkout of it), the error was almost all memory drain:
 
 | point | input | total | switch charge | clock feedthrough | PMOS source | memory drain |
 |---|---|---|---|---|---|---|
-| ss, 27 C, 1.2 V | -A | -2.46 | +0.56 | -0.35 | -0.08 | -2.82 |
-| ss, 27 C, 1.2 V | 0 | +0.23 | +1.76 | -1.53 | 0.00 | 0.00 |
-| ss, 27 C, 1.2 V | +A | +7.75 | +2.92 | -2.70 | +0.08 | +7.98 |
-| ss_hot | -A | -4.01 | +0.41 | -0.48 | -0.11 | -4.16 |
-| ss_hot | +A | +11.02 | +2.09 | -1.82 | +0.11 | +11.41 |
-| ss_cold | -A | -2.17 | +0.19 | -0.25 | -0.13 | -2.11 |
-| ss_cold | +A | +5.55 | +1.99 | -2.15 | +0.13 | +5.91 |
+| ss, 27 C, 1.2 V | -A | -2.51 | +0.56 | -0.36 | -0.08 | -2.87 |
+| ss, 27 C, 1.2 V | 0 | +0.16 | +1.76 | -1.60 | 0.00 | 0.00 |
+| ss, 27 C, 1.2 V | +A | +7.73 | +2.93 | -2.86 | +0.08 | +8.12 |
+| ss_hot | -A | -4.07 | +0.40 | -0.16 | -0.12 | -4.56 |
+| ss_hot | +A | +11.84 | +2.09 | -1.99 | +0.12 | +12.46 |
+| ss_cold | -A | -2.22 | +0.19 | -0.27 | -0.14 | -2.16 |
+| ss_cold | +A | +5.51 | +1.99 | -2.31 | +0.14 | +6.03 |
 
-The memory gate then carried about 19 fF, most of it the overlaps of a 0.13 um device, which PSP's cgg leaves out. A transient probe of that cell at tt and +A, with its switch made ideal, showed the mechanism. From sampling to output IN fell by 77 mV, md by 4 mV and the held gate by 1.7 mV, so the gate followed the drain by about 0.4. At about 900 uS of gm at J + A that is 1.5 uA. The switch charge and its feedthrough were each near 2 % of A but cancelled each other through the dummy. This is why an ideal capacitor on mg helped in the experiment of finding 17, and why it did not help enough alone.
+The memory gate then carried about 19 fF, most of it the overlaps of a 0.13 um device, which PSP's cgg leaves out. A transient probe of that cell at tt and +A, with its switch made ideal, showed the mechanism. From sampling to output IN fell by 77 mV, md by 4 mV and the held gate by 1.7 mV, so the gate followed the drain by about 0.4. At about 900 uS of gm at J + A that is 1.5 uA. The switch charge and its feedthrough were each 1 to 3 % of A but cancelled each other through the dummy. This is why an ideal capacitor on mg helped in the experiment of finding 17, and why it did not help enough alone.
 
 For this release, at the same points:
 
 | point | input | total | switch charge | clock feedthrough | PMOS source | memory drain | no dummy |
 |---|---|---|---|---|---|---|---|
-| ss, 27 C, 1.2 V | -A | +0.218 | +0.231 | +0.046 | -0.036 | -0.024 | +5.099 |
-| ss, 27 C, 1.2 V | 0 | +0.389 | +0.281 | +0.107 | 0.000 | 0.000 | +10.155 |
-| ss, 27 C, 1.2 V | +A | +0.534 | +0.268 | +0.159 | +0.036 | +0.071 | +13.844 |
-| ss_hot | -A | +0.090 | +0.162 | +0.035 | -0.061 | -0.047 | +4.068 |
-| ss_hot | 0 | +0.281 | +0.168 | +0.113 | 0.000 | 0.000 | +8.201 |
-| ss_hot | +A | +0.527 | +0.125 | +0.188 | +0.061 | +0.154 | +11.195 |
-| ss_cold | -A | -0.033 | +0.013 | +0.033 | -0.065 | -0.015 | +3.784 |
-| ss_cold | 0 | +0.070 | -0.007 | +0.077 | 0.000 | 0.000 | +7.322 |
-| ss_cold | +A | +0.198 | -0.031 | +0.116 | +0.065 | +0.049 | +9.923 |
+| ss, 27 C, 1.2 V | -A | +0.218 | +0.231 | +0.047 | -0.037 | -0.024 | +5.100 |
+| ss, 27 C, 1.2 V | 0 | +0.388 | +0.281 | +0.107 | 0.000 | 0.000 | +10.155 |
+| ss, 27 C, 1.2 V | +A | +0.535 | +0.268 | +0.157 | +0.037 | +0.073 | +13.842 |
+| ss_hot | -A | +0.081 | +0.162 | +0.045 | -0.070 | -0.056 | +4.077 |
+| ss_hot | 0 | +0.280 | +0.168 | +0.112 | 0.000 | 0.000 | +8.200 |
+| ss_hot | +A | +0.553 | +0.125 | +0.176 | +0.070 | +0.182 | +11.184 |
+| ss_cold | -A | -0.035 | +0.013 | +0.033 | -0.067 | -0.015 | +3.784 |
+| ss_cold | 0 | +0.069 | -0.007 | +0.077 | 0.000 | 0.000 | +7.322 |
+| ss_cold | +A | +0.199 | -0.031 | +0.113 | +0.067 | +0.050 | +9.921 |
 
-- The injection is now mostly a constant offset of 0.1 to 0.4 % of A, whose signal-dependent part is under 0.1 % of A.
-- The PMOS source gives plus and minus 0.04 to 0.07 % of A, a gain term that moves with supply. The memory drain gives up to 0.15 % of A at +A, the bow of the cell.
+- The injection is now mostly a constant offset of 0.05 to 0.43 % of A, whose signal-dependent part is under 0.15 % of A.
+- The PMOS source gives plus and minus 0.04 to 0.07 % of A, a gain term that moves with supply. The memory drain gives up to 0.18 % of A at +A, the bow of the cell.
 - Without the dummy the injection would be 4 to 14 % of A, with 2 to 4 % of A of signal dependence.
 
-**Injection against a hand calculation.** With no dummy, at the 0 input point, the error is half the switch's channel charge plus its overlap charge, over tau: W L Cox (VDD - Vmg - Vth) / 2 + Cov VDD, divided by C/gm. At ss, 27 C and 1.2 V the script's hand calculation gives Q = 1.89 fC, C = 530 fF and tau = 0.80 ns, so 11.8 % of A, against 10.2 % of A from the transient. Cox comes from a 10 x 10 um device in inversion, Vth and gm from the sampling operating point. tests/test_hold_error.py holds the two within a ratio of 0.6 to 1.4, which a factor of 2 in either would break.
+**Injection against a hand calculation.** With no dummy, at the 0 input point, the error is half the switch's channel charge plus its overlap charge, over tau: W L Cox (VDD - Vmg - Vth) / 2 + Cov VDD, divided by C/gm. At ss, 27 C and 1.2 V the script's hand calculation gives Q = 1.89 fC, C = 530 fF and tau = 0.79 ns, so 11.9 % of A, against 10.2 % of A from the transient. Cox comes from a 10 x 10 um device in inversion, Vth and gm from the sampling operating point. tests/test_hold_error.py holds the two within a ratio of 0.6 to 1.4, which a factor of 2 in either would break.
 
 ### Attempts
 
