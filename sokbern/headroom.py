@@ -31,7 +31,7 @@ def cell_deck(title, corner, cell, sources, sizes, current_ua):
             ".control", "set numdgt=8", "option reltol=1e-6 abstol=1e-15"]
 
 
-def deck(corner, sizes=None, current_ua=th_stage.BIAS_CURRENT_UA):
+def deck(corner, sizes=None, current_ua=None):
     """Sampling at -A, 0 and +A with the memory switch on."""
     quantities = [probe(device, name) for device in stack(sizes) for name in ("vds", "vdss")]
     lines = cell_deck("headroom", corner, th_stage.instance("xcell", "th_stage_probe", OPEN | {"SE": "se"}, PROBE_PORTS),
@@ -43,7 +43,7 @@ def deck(corner, sizes=None, current_ua=th_stage.BIAS_CURRENT_UA):
     return "\n".join(lines)
 
 
-def hold_deck(corner, samples, sizes=None, current_ua=th_stage.BIAS_CURRENT_UA):
+def hold_deck(corner, samples, sizes=None, current_ua=None):
     """The cell holds the gate voltage of each sample while IN is forced to the gate voltage of the negated sample."""
     lines = cell_deck("hold", corner, th_stage.instance("xcell", "th_stage_probe", OPEN, PROBE_PORTS),
                       ["vgate mg 0 0", "vnode in 0 0"], sizes, current_ua)

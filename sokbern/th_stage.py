@@ -1,6 +1,8 @@
 from dataclasses import dataclass, replace
 from pathlib import Path
 
+from sokbern import sizing
+
 MODELS = {"nmos": "sg13_lv_nmos", "pmos": "sg13_lv_pmos"}
 PORTS = ("IN", "OUT", "SE", "SEB", "SO", "SOB", "VBP", "VBPC", "VDD", "VSS")
 BIAS_PORTS = ("VBP", "VBPC", "VDD", "VSS")
@@ -14,9 +16,9 @@ class Device:
     gate: str
     source: str
     bulk: str
-    finger_um: float
-    length_um: float
-    fingers: int
+    finger_um: float = None
+    length_um: float = None
+    fingers: int = None
 
     @property
     def width_um(self):
@@ -27,19 +29,20 @@ class Device:
                 f"w={self.width_um:g}u l={self.length_um:g}u ng={self.fingers}")
 
 
-# SIZES
+# TOPOLOGY
+# Sizes come from the sizing tool, sokbern/sizing.py.
 DEVICES = (
-    Device("memory", "nmos", "md", "mg", "VSS", "VSS", 4.0, 0.13, 4),
-    Device("memory_cascode", "nmos", "IN", "cg", "md", "VSS", 5.0, 0.25, 4),
-    Device("amplifier", "nmos", "cg", "md", "VSS", "VSS", 4.0, 0.5, 2),
-    Device("amplifier_load", "pmos", "cg", "VBP", "VDD", "VDD", 0.75, 1.0, 1),
-    Device("capacitor", "nmos", "VSS", "mg", "VSS", "VSS", 10.0, 1.2, 4),
-    Device("source", "pmos", "ps", "VBP", "VDD", "VDD", 2.0, 1.0, 6),
-    Device("source_cascode", "pmos", "IN", "VBPC", "ps", "VDD", 4.0, 0.5, 4),
-    Device("switch", "nmos", "IN", "SE", "mg", "VSS", 1.5, 0.35, 1),
-    Device("dummy", "nmos", "mg", "SEB", "mg", "VSS", 0.75, 0.35, 1),
-    Device("output", "nmos", "IN", "SO", "OUT", "VSS", 2.0, 0.13, 4),
-    Device("output_p", "pmos", "IN", "SOB", "OUT", "VDD", 2.0, 0.13, 8),
+    Device("memory", "nmos", "md", "mg", "VSS", "VSS"),
+    Device("memory_cascode", "nmos", "IN", "cg", "md", "VSS"),
+    Device("amplifier", "nmos", "cg", "md", "VSS", "VSS"),
+    Device("amplifier_load", "pmos", "cg", "VBP", "VDD", "VDD"),
+    Device("capacitor", "nmos", "VSS", "mg", "VSS", "VSS"),
+    Device("source", "pmos", "ps", "VBP", "VDD", "VDD"),
+    Device("source_cascode", "pmos", "IN", "VBPC", "ps", "VDD"),
+    Device("switch", "nmos", "IN", "SE", "mg", "VSS"),
+    Device("dummy", "nmos", "mg", "SEB", "mg", "VSS"),
+    Device("output", "nmos", "IN", "SO", "OUT", "VSS"),
+    Device("output_p", "pmos", "IN", "SOB", "OUT", "VDD"),
 )
 
 
@@ -60,12 +63,23 @@ def checked(device):
     return device
 
 
-def devices(sizes=None):
+def generated(sizes=None):
+    """The sizing tool's sizes with any given ones laid over them, device by device."""
     sizes = dict(sizes or {})
     unknown = set(sizes) - {device.name for device in DEVICES} - {"ptriode"}
     if unknown:
         raise SizeError(f"no device named {', '.join(sorted(unknown))} in th_stage")
-    return tuple(checked(replace(device, **sizes.get(device.name, {}))) for device in DEVICES)
+    found = sizing.cell_sizes()
+    for name, fields in sizes.items():
+        if not isinstance(fields, dict):
+            raise SizeError(f"{name}: sizes must be given as a mapping of fields, not {fields!r}")
+        found[name] = {**found.get(name, {}), **fields}
+    return found
+
+
+def devices(sizes=None):
+    found = generated(sizes)
+    return tuple(checked(replace(device, **found.get(device.name, {}))) for device in DEVICES)
 
 
 def device(name, sizes=None):
@@ -98,14 +112,12 @@ def write(path, sizes=None):
 
 
 # BENCH BIAS
-BIAS_CURRENT_UA = 32.0
-
-
-def bias_netlist(sizes=None, current_ua=BIAS_CURRENT_UA, name="th_stage_bias"):
-    """Bias of the bench: replicas of the cell's own devices fed by ideal sinks of the bias current."""
+def bias_netlist(sizes=None, current_ua=None, name="th_stage_bias"):
+    """Bias of the bench: replicas of the cell's own devices fed by ideal sinks of the sizing's bias current."""
+    current_ua = current_ua or round(sizing.default().current * 1e6, 6)
     parts = {device.name: device for device in devices(sizes)}
     source, pcas = parts["source"], parts["source_cascode"]
-    ptriode = checked(replace(pcas, **(sizes or {}).get("ptriode", {"finger_um": 2.0, "length_um": 0.6, "fingers": 1})))
+    ptriode = checked(replace(pcas, **generated(sizes)["ptriode"]))
     lines = [f".subckt {name} {' '.join(BIAS_PORTS)}",
              replace(source, name="source_replica", drain="pr", gate="VBP").card(),
              replace(pcas, name="cascode_replica", drain="VBP", gate="VBPC", source="pr").card(),
