@@ -2,13 +2,25 @@ import argparse
 import sys
 from pathlib import Path
 
-from sokbern import gmid, th_stage
+from sokbern import gmid, sizing, th_stage
 from sokbern.kit import KitError
 
 
 def run_gmid(arguments):
     for name, seconds, paths in gmid.generate(arguments.out, arguments.corners, arguments.run):
         print(f"{name}: ngspice {seconds:.1f} s, wrote {', '.join(str(path) for path in paths)}")
+    return 0
+
+
+def run_size(arguments):
+    spec = sizing.Spec(a_ua=arguments.a_ua, b=arguments.b, fclk_mhz=arguments.fclk_mhz,
+                       settling_pct=arguments.settling_pct, kit=arguments.kit)
+    result = sizing.size(spec, arguments.tables)
+    for warning in result.report.warnings:
+        print(f"sokbern: warning: {warning}", file=sys.stderr)
+    path = sizing.write_report(result, arguments.out)
+    misses = result.report.misses
+    print(f"wrote {path}; {len(result.report.lines)} lines; misses: {', '.join(misses) if misses else 'none'}")
     return 0
 
 
@@ -31,6 +43,17 @@ def parser():
     tables.add_argument("--run", type=Path, default=gmid.RUN, help="folder for the decks and raw sweeps")
     tables.set_defaults(handler=run_gmid)
 
+    sizes = commands.add_parser("size", help="size every device of the loop and write the report")
+    sizes.add_argument("--a-ua", type=float, default=sizing.Spec.a_ua, help="map constant A in uA")
+    sizes.add_argument("--b", type=float, default=sizing.Spec.b, help="target map slope B")
+    sizes.add_argument("--fclk-mhz", type=float, default=sizing.Spec.fclk_mhz, help="clock frequency in MHz")
+    sizes.add_argument("--settling-pct", type=float, default=sizing.Spec.settling_pct,
+                       help="settling target in percent of A")
+    sizes.add_argument("--kit", default=sizing.Spec.kit, help="process kit")
+    sizes.add_argument("--tables", type=Path, default=gmid.FOLDER, help="folder of the gm/ID tables")
+    sizes.add_argument("--out", type=Path, default=sizing.REPORT, help="report file")
+    sizes.set_defaults(handler=run_size)
+
     netlist = commands.add_parser("netlist", help="write a cell's SPICE netlist")
     netlist.add_argument("cell", choices=sorted(NETLISTS))
     netlist.add_argument("path", type=Path)
@@ -43,6 +66,6 @@ def main(argv=None):
     arguments = parser().parse_args(argv)
     try:
         return arguments.handler(arguments)
-    except KitError as error:
+    except (KitError, sizing.SpecError) as error:
         print(f"sokbern: {error}", file=sys.stderr)
         return 1

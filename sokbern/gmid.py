@@ -256,6 +256,12 @@ class Table:
         return f"{self.device} at {self.corner}, L {length_um:g} um, VDS {drain:g} V"
 
     def length_index(self, length_um):
+        known = self.__dict__.setdefault("_indices", {})
+        if length_um not in known:
+            known[length_um] = self.find_length(length_um)
+        return known[length_um]
+
+    def find_length(self, length_um):
         found = np.flatnonzero(np.isclose(self.lengths, length_um, rtol=0, atol=5e-4))
         if not len(found):
             raise ValueError(f"L {length_um:g} um is not in the {self.device} table at {self.corner}; "

@@ -1,0 +1,246 @@
+import math
+import shutil
+from pathlib import Path
+
+import pytest
+
+from sokbern import cli, gmid, hold_error, kit, operating_point, sizing, th_stage, time_constant
+
+CASES = Path(__file__).parent / "cases"
+DOC_REPORT = kit.ROOT / "doc" / "sizing_report.txt"
+
+
+@pytest.fixture(scope="module")
+def sized():
+    return sizing.default()
+
+
+# INPUT CHECKS
+@pytest.mark.parametrize("b", [2.0001, 1.0, 0.5, 2.5])
+def test_b_outside_one_to_two_is_refused(b):
+    with pytest.raises(sizing.SpecError, match="B ="):
+        sizing.size(sizing.Spec(b=b))
+
+
+@pytest.mark.parametrize("b", [2.0, 1.0001, 1.4143, 1.93])
+def test_b_inside_the_limits_is_taken_without_warning(b):
+    assert sizing.check(sizing.Spec(b=b)) == []
+
+
+def test_b_just_below_root_two_is_warned():
+    warnings = sizing.check(sizing.Spec(b=1.4141))
+    assert len(warnings) == 1 and "sqrt(2)" in warnings[0]
+
+
+def test_b_at_two_sizes_the_loop(sized):
+    edge = sizing.size(sizing.Spec(b=2.0))
+    assert edge.second["offset"] > sized.second["offset"]
+    assert edge.stage == sized.stage
+
+
+@pytest.mark.parametrize("field, value", [("a_ua", 0.0), ("a_ua", -20.0), ("fclk_mhz", 0.0), ("fclk_mhz", -10.0),
+                                          ("a_ua", math.nan), ("fclk_mhz", math.inf), ("b", "1.93"),
+                                          ("settling_pct", 0.0)])
+def test_non_positive_or_garbled_numbers_are_refused(field, value):
+    with pytest.raises(sizing.SpecError):
+        sizing.size(sizing.Spec(**{field: value}))
+
+
+def test_unknown_kit_is_refused():
+    with pytest.raises(kit.KitError, match="unknown kit 'nokit'"):
+        sizing.size(sizing.Spec(kit="nokit"))
+
+
+def test_missing_table_is_refused_and_leaves_the_default_tables(tmp_path, sized):
+    with pytest.raises(gmid.TableError, match="is missing"):
+        sizing.size(folder=tmp_path)
+    assert sizing.ACTIVE["folder"] == str(gmid.FOLDER)
+
+
+def test_garbled_table_is_refused(tmp_path):
+    shutil.copytree(gmid.FOLDER, tmp_path, dirs_exist_ok=True)
+    shutil.copy(CASES / "gmid_garbled" / "nmos_tt.csv", tmp_path / "nmos_tt.csv")
+    with pytest.raises(gmid.TableError, match="cannot read a number"):
+        sizing.size(folder=tmp_path)
+
+
+def test_missing_threshold_table_is_refused(tmp_path):
+    shutil.copytree(gmid.FOLDER, tmp_path, dirs_exist_ok=True)
+    (tmp_path / "body_pmos_ss_cold.csv").unlink()
+    with pytest.raises(gmid.TableError, match="threshold table"):
+        sizing.size(folder=tmp_path)
+
+
+def test_command_refuses_b_above_two_and_warns_below_root_two(tmp_path, capsys):
+    assert cli.main(["size", "--b", "2.0001", "--out", str(tmp_path / "refused.txt")]) == 1
+    assert "above 2" in capsys.readouterr().err
+    assert not (tmp_path / "refused.txt").exists()
+    assert cli.main(["size", "--b", "1.4141", "--out", str(tmp_path / "warned.txt")]) == 0
+    assert "not ergodic" in capsys.readouterr().err
+    assert "warning: B = 1.4141" in (tmp_path / "warned.txt").read_text()
+
+
+def test_command_refuses_the_made_up_kit(tmp_path, capsys):
+    assert cli.main(["size", "--kit", "nokit", "--out", str(tmp_path / "report.txt")]) == 1
+    assert "nokit" in capsys.readouterr().err
+
+
+def test_missing_mismatch_file_fails(monkeypatch, tmp_path):
+    sizing.mismatch.cache_clear()
+    monkeypatch.setattr(kit, "pdk_root", lambda: tmp_path)
+    try:
+        with pytest.raises(kit.KitError, match="mismatch"):
+            sizing.mismatch()
+    finally:
+        sizing.mismatch.cache_clear()
+
+
+# WORST CORNERS
+@pytest.fixture(autouse=True)
+def fresh_bias():
+    """The bias solutions are cached per folder; a test that swaps tables must not see the kit's."""
+    sizing.solved_bias.cache_clear()
+    yield
+    sizing.solved_bias.cache_clear()
+
+
+def swapped(first, second):
+    """The default tables with two corners' tables exchanged, corners kept."""
+    found = dict(sizing.tables(str(gmid.FOLDER)))
+    found[first], found[second] = ((found[first][0], *found[second][1:]), (found[second][0], *found[first][1:]))
+    return found
+
+
+@pytest.mark.parametrize("order", ["kit", "swapped"])
+def test_memory_follows_the_corner_needing_most(monkeypatch, order):
+    if order == "swapped":
+        tables = swapped("ss_hot", "sf")
+        monkeypatch.setattr(sizing, "tables", lambda folder=None: tables)
+    report = sizing.Report()
+    sizing.stage_one(sizing.Spec(), 32e-6, report)
+    line = next(each for each in report.lines if each.startswith("memory:"))
+    assert ("needing most, ss_hot" if order == "kit" else "needing most, sf") in line
+
+
+@pytest.mark.parametrize("order", ["kit", "swapped"])
+def test_capacitor_follows_the_corner_of_least_gm(monkeypatch, order):
+    if order == "swapped":
+        tables = swapped("ss_hot", "ff_cold")
+        monkeypatch.setattr(sizing, "tables", lambda folder=None: tables)
+    report = sizing.Report()
+    sizing.stage_one(sizing.Spec(), 32e-6, report)
+    line = next(each for each in report.lines if each.startswith("capacitor:"))
+    assert ("least gm, ss_hot" if order == "kit" else "least gm, ff_cold") in line
+
+
+@pytest.mark.parametrize("values, expected", [({"tt": 1.0, "ss_cold": 2.0}, ("ss_cold", "tt")),
+                                              ({"ss_cold": 2.0, "tt": 1.0}, ("ss_cold", "tt"))])
+def test_greatest_and_least_in_both_orders(values, expected):
+    assert (gmid.greatest(values)[0], gmid.least(values)[0]) == expected
+
+
+# REPORT
+def test_report_names_every_device_with_its_equation(sized):
+    text = sized.report.text()
+    for name in (*sizing.STAGE_ONE, "ptriode", "autozero_memory", "a_source", "a_sink", "unit", "N", "K"):
+        assert any(line.startswith(f"{name}:") and "=" in line for line in text.splitlines()), name
+    for section in ("headroom", "settling", "transmission", "injection", "on-resistance", "auto-zero loop",
+                    "supply current"):
+        assert section in text, section
+
+
+def test_supply_total_is_held_against_the_row(sized):
+    total = sum(value for _, value in sized.supply)
+    assert total <= sizing.SUPPLY_LIMIT
+    assert f"supply total: {sizing.ua(total)} against" in sized.report.text()
+
+
+def test_lsb_and_trim_range_of_the_array(sized):
+    second = sized.second
+    assert 1 / second["units"] <= sizing.LSB_MAX
+    assert second["offset"] / second["units"] < 1.88 and (second["offset"] + 31) / second["units"] > 1.98
+
+
+def test_autozero_loop_has_sixty_degrees_at_every_corner(sized):
+    assert min(sized.autozero["margins"].values()) >= sizing.PHASE_MARGIN_MIN
+
+
+def test_a_failed_check_is_listed_as_a_miss():
+    report = sizing.Report()
+    report.section("block: part")
+    report.check("figure", "1 > 2", False)
+    report.check("other", "2 > 1", True)
+    assert report.misses == ["block figure"]
+    assert "MISSES" in report.text() and "misses: block figure" in report.text()
+
+
+def test_committed_example_is_the_default_report(sized):
+    assert DOC_REPORT.read_text() == sized.report.text()
+
+
+# SIZES INTO THE CELL
+def test_th_stage_takes_every_size_from_the_sizing(sized):
+    generated = sizing.cell_sizes(sized)
+    for device in th_stage.devices():
+        assert (device.finger_um, device.length_um, device.fingers) == tuple(generated[device.name].values())
+    assert "Isource VBP VSS 32u" in th_stage.bias_netlist()
+
+
+def test_given_sizes_still_override_the_sizing():
+    assert th_stage.device("memory", {"memory": {"fingers": 2}}).fingers == 2
+    assert th_stage.device("memory", {"memory": {"fingers": 2}}).finger_um == sizing.default().stage["memory"].finger_um
+
+
+# PROOF AGAINST NGSPICE
+@pytest.mark.parametrize("corner_name", [each.name for each in kit.corners()])
+def test_every_device_within_a_factor_of_1_3_of_its_operating_point(tmp_path, corner_name):
+    rows = operating_point.corner_rows(kit.corner(corner_name), tmp_path)
+    devices = {row[0] for row in rows}
+    assert devices == {device.name for device in th_stage.devices()} | {f"bias.{name}" for name in operating_point.BIAS_DEVICES}
+    outside = [row for row in rows if not row[5]]
+    assert not outside, outside
+
+
+def test_comparison_fails_a_device_outside_the_factor():
+    simulated = {"memory": {"ids": 32e-6, "gm": 6.5e-4, "vgs": 0.45, "vds": 0.25, "gds": 1e-5, "cgg": 1e-15,
+                            "cgsol": 0.0, "cgdol": 0.0}}
+    rows = operating_point.compared({"memory": {"id": 32e-6, "gm": 6.5e-4 * 1.31, "vgs": 0.45}}, simulated)
+    assert [row[5] for row in rows] == [True, False, True]
+    rows = operating_point.compared({"memory": {"id": 32e-6, "gm": 6.5e-4 / 1.29, "vgs": 0.45}}, simulated)
+    assert all(row[5] for row in rows)
+
+
+def test_an_off_device_carrying_current_fails():
+    simulated = {"switch": {"ids": 2e-9, "gm": 0.0, "vgs": 0.7, "vds": 0.0, "gds": 5e-4, "cgg": 0.0,
+                            "cgsol": 0.0, "cgdol": 0.0}}
+    rows = operating_point.compared({"switch": {"id": 0.0, "gm": 0.0, "vgs": 0.7, "ron": 2e3}}, simulated)
+    assert [row[5] for row in rows] == [False, True, True, True]
+
+
+def test_operating_point_with_a_missing_device_fails():
+    text = "device memory\n@n.xcell.xmemory.nsg13_lv_nmos[ids] = 3.2e-05\n"
+    with pytest.raises(kit.KitError, match="no full set"):
+        operating_point.parse(text)
+
+
+# SECOND CALCULATIONS
+def test_time_constant_against_a_transient(tmp_path, sized):
+    """The predicted tau at J - A against the 63 % point of a 0.5 uA step at -A, at tt."""
+    simulated = time_constant.simulated(kit.corner("tt"), -sized.spec.a_ua, tmp_path)
+    ratio = simulated / sized.budget["tau"]["tt"]
+    assert 0.75 < ratio < 1.33, ratio
+
+
+def test_time_constant_run_without_a_step_fails():
+    with pytest.raises(kit.KitError):
+        time_constant.parse("tau = 1e-9\nbefore = 0.4\nafter = 0.4\n")
+    with pytest.raises(kit.KitError):
+        time_constant.parse("tau = 1e-9\nbefore = 0.4\n")
+
+
+def test_injection_against_a_transient(tmp_path, sized):
+    """The predicted error without the dummy at the 0 input against the hold-error transient, at ss_hot."""
+    report = hold_error.point_report(kit.corner("ss_hot"), tmp_path)
+    simulated = report["rows"][0.0]["no_dummy"]
+    ratio = simulated / sized.budget["injection"]["ss_hot"][1]
+    assert 0.67 < ratio < 1.5, ratio
