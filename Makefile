@@ -5,11 +5,17 @@ export PDK ?= ihp-sg13g2
 CELLS := th_stage
 SPICE := $(CELLS:%=build/spice/%.spice) build/spice/th_stage_bias.spice
 GDS := $(CELLS:%=build/gds/%.gds)
-SOURCES := $(wildcard sokbern/*.py)
+SOURCES := $(wildcard sokbern/*.py) $(wildcard tests/cases/gmid/*.csv)
+REPORT := build/sizing/report.txt
 
-.PHONY: all check test signoff gmid benchmark clean
+.PHONY: all check test signoff gmid size benchmark clean
 
-all: $(SPICE) $(GDS)
+all: $(REPORT) $(SPICE) $(GDS)
+
+$(REPORT): $(SOURCES)
+	$(PYTHON) -m sokbern size --out $@
+
+size: $(REPORT)
 
 build/spice/th_stage.spice: $(SOURCES)
 	$(PYTHON) -m sokbern netlist th_stage $@

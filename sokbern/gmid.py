@@ -282,6 +282,9 @@ class Table:
         weight = min(max(weight, 0.0), 1.0)
         curve = {name: (1 - weight) * values[row, lower] + weight * values[row, upper]
                  for name, values in self.values.items()}
+        # Output conductance falls by orders of magnitude past the knee, so it is blended on a log scale.
+        low_gds, high_gds = (np.maximum(self.values["gds_per_um"][row, index], 1e-300) for index in (lower, upper))
+        curve["gds_per_um"] = np.exp((1 - weight) * np.log(low_gds) + weight * np.log(high_gds))
         curve["vgs"] = self.gates
         return curve
 

@@ -416,7 +416,8 @@ def stage_one(spec, current, report, memory=None, gates_f=0.0, title="th_stage (
         f"W = 1 / (R_max g_on) at ss_cold with both ends at the +A node {node_high:.3f} V; "
         f"R_max = {SWITCH_R_MAX / 1e3:g} kOhm, g_on = {per_um * 1e6:.4g} uS/um", up=True)
     sizes["dummy"] = Size("dummy", "nmos", round(sizes["switch"].width_um / 2, 4), length, 1)
-    report.add("dummy", "half the switch's width at its length", f"drawn {sizes['dummy'].text()}")
+    report.add("dummy", f"W = W_switch / 2 = {sizes['switch'].width_um:g} um / 2, at the switch's length",
+               f"drawn {sizes['dummy'].text()}")
     length = LENGTH_UM["output"]
     node_typical = lookup("nmos", TYPICAL, sizes["memory"], current + a, 0.25).vgs
     vdd_typical = corner_of(TYPICAL).vdd
@@ -430,7 +431,8 @@ def stage_one(spec, current, report, memory=None, gates_f=0.0, title="th_stage (
         f"over -A to +A = {OUTPUT_DROP_SHARE:g} x {move * 1000:.3g} mV, "
         f"g_n = {nmos * 1e6:.4g} uS/um, g_p = {pmos * 1e6:.4g} uS/um", up=True)
     sizes["output_p"] = Size("output_p", "pmos", sizes["output"].finger_um, length, 2 * sizes["output"].fingers)
-    report.add("output_p", "twice the NMOS output switch", f"drawn {sizes['output_p'].text()}")
+    report.add("output_p", f"W_p = 2 W_n = 2 x {sizes['output'].width_um:g} um, the NMOS switch's fingers twice over",
+               f"drawn {sizes['output_p'].text()}")
 
     # Hold capacitor from the time constant
     tau_target = (phases(spec)["phase2b"] - EARLY_S) / (2 * settling_taus(spec))
@@ -496,7 +498,7 @@ def injection(sizes, corner_name, current, signal, node, gm, capacitance):
 def stage_budget(spec, sizes, current, report, title, phase_time):
     """Headroom, settling, transmission, injection and switch lines of one stage at every corner."""
     a = spec.a
-    found = {"tau": {}, "injection": {}, "transmission": {}, "margins": {}, "ron": {}}
+    found = {"tau": {}, "injection": {}, "transmission": {}, "dropped": {}, "margins": {}, "ron": {}}
     report.section(f"{title}: headroom, VDS - VDSAT (mV) at the least of -A and +A")
     for name in corner_names():
         margins = {device: 1.0 for device in STACK}
@@ -517,18 +519,23 @@ def stage_budget(spec, sizes, current, report, title, phase_time):
         report.check(f"settling {name}", f"tau = {ff(capacitance)} / {us(points['memory'].gm)} = {ns(tau)}; "
                      f"{ns(phase_time)} / tau = {phase_time / tau:.3g} against ln(2A/eps) = {needed:.3g}",
                      phase_time / tau >= needed)
-    report.section(f"{title}: transmission, (g_out,n + g_out,p) (V_in(J + x) - V_in(J - x) + x R_out) in % of A")
+    report.section(f"{title}: transmission, (g_out,n + g_out,p) (V_in(J + x) - V_in(J - x)), and with the output "
+                   f"switch's drop x R_out added to the move, in % of A")
     for name in corner_names():
-        errors = []
+        errors, dropped = [], []
         for signal in SIGNALS:
             sampled, points = stage_point(sizes, name, current, signal * a)
             following, _ = stage_point(sizes, name, current, -signal * a)
             nmos, pmos = output_conductance(points)
-            move = sampled["in"] - following["in"] + signal * a * output_resistance(sizes, name, following["in"])
+            move = sampled["in"] - following["in"]
+            drop = signal * a * output_resistance(sizes, name, following["in"])
             errors.append((nmos + pmos) * move / a * 100)
+            dropped.append((nmos + pmos) * (move + drop) / a * 100)
         found["transmission"][name] = errors
-        report.add(f"transmission {name}", f"g_out = {(nmos + pmos) * 1e9:.3g} nS at +A",
-                   ", ".join(f"{value:+.3f}" for value in errors) + " % of A at -A, 0, +A")
+        found["dropped"][name] = dropped
+        report.add(f"transmission {name}", f"g_out = {nmos * 1e9:.3g} + {pmos * 1e9:.3g} nS at +A; "
+                   f"{', '.join(f'{value:+.3f}' for value in errors)} % of A at -A, 0, +A",
+                   f"with the drop {', '.join(f'{value:+.3f}' for value in dropped)} % of A")
     report.section(f"{title}: charge injection without the dummy, Q gm / C, and with it (x {DUMMY_RESIDUAL:g})")
     for name in corner_names():
         errors, charges = [], []
@@ -828,10 +835,10 @@ class Sizing:
 
 
 def stage_gain(budget, name=TYPICAL):
-    """Held-current gain of one stage from its transmission and injection lines."""
-    transmission = budget["transmission"][name]
+    """Held-current gain of one stage: an error that rises with the signal makes the held current smaller."""
+    transmission = budget["dropped"][name]
     injected = budget["injection"][name]
-    return 1 + ((transmission[2] - transmission[0]) / 2 + DUMMY_RESIDUAL * (injected[2] - injected[0]) / 2) / 100
+    return 1 - ((transmission[2] - transmission[0]) / 2 + DUMMY_RESIDUAL * (injected[2] - injected[0]) / 2) / 100
 
 
 def size(spec=None, folder=None):
@@ -839,8 +846,8 @@ def size(spec=None, folder=None):
     spec = spec or Spec()
     report = Report(warnings=check(spec))
     before = ACTIVE["folder"]
-    use_tables(folder)
     try:
+        use_tables(folder)
         return sized(spec, report)
     finally:
         ACTIVE["folder"] = before
@@ -876,7 +883,8 @@ def sized(spec, report):
     stage = stage_one(spec, current, report)
     budget = stage_budget(spec, stage, current, report, "th_stage", timing["phase1"] - DECISION_S - EARLY_S)
     gain = stage_gain(budget) ** 2
-    report.add("stage gain", "g = 1 + transmission gain + dummy residual x injection gain at tt, g1 g2 = g^2",
+    report.add("stage gain", "g = 1 - transmission slope with the drop - dummy residual x injection slope, at tt; "
+               "g1 g2 = g^2",
                f"g1 g2 = {gain:.4f}")
     second = stage_two(spec, stage, current, report, gain)
     if second:

@@ -4,7 +4,7 @@ from pathlib import Path
 
 import pytest
 
-from sokbern import cli, gmid, hold_error, kit, operating_point, sizing, th_stage, time_constant
+from sokbern import cli, gmid, headroom, hold_error, kit, operating_point, sizing, th_stage, time_constant
 
 CASES = Path(__file__).parent / "cases"
 DOC_REPORT = kit.ROOT / "doc" / "sizing_report.txt"
@@ -22,13 +22,14 @@ def test_b_outside_one_to_two_is_refused(b):
         sizing.size(sizing.Spec(b=b))
 
 
-@pytest.mark.parametrize("b", [2.0, 1.0001, 1.4143, 1.93])
+@pytest.mark.parametrize("b", [2.0, 1.4143, 1.93])
 def test_b_inside_the_limits_is_taken_without_warning(b):
     assert sizing.check(sizing.Spec(b=b)) == []
 
 
-def test_b_just_below_root_two_is_warned():
-    warnings = sizing.check(sizing.Spec(b=1.4141))
+@pytest.mark.parametrize("b", [1.4141, 1.0001])
+def test_b_below_root_two_is_taken_with_a_warning(b):
+    warnings = sizing.check(sizing.Spec(b=b))
     assert len(warnings) == 1 and "sqrt(2)" in warnings[0]
 
 
@@ -105,7 +106,7 @@ def fresh_bias():
 
 
 def swapped(first, second):
-    """The default tables with two corners' tables exchanged, corners kept."""
+    """The default tables with the tables of two corners of equal supply exchanged, corners kept."""
     found = dict(sizing.tables(str(gmid.FOLDER)))
     found[first], found[second] = ((found[first][0], *found[second][1:]), (found[second][0], *found[first][1:]))
     return found
@@ -114,23 +115,23 @@ def swapped(first, second):
 @pytest.mark.parametrize("order", ["kit", "swapped"])
 def test_memory_follows_the_corner_needing_most(monkeypatch, order):
     if order == "swapped":
-        tables = swapped("ss_hot", "sf")
+        tables = swapped("ss_hot", "ss_cold")
         monkeypatch.setattr(sizing, "tables", lambda folder=None: tables)
     report = sizing.Report()
     sizing.stage_one(sizing.Spec(), 32e-6, report)
     line = next(each for each in report.lines if each.startswith("memory:"))
-    assert ("needing most, ss_hot" if order == "kit" else "needing most, sf") in line
+    assert ("needing most, ss_hot" if order == "kit" else "needing most, ss_cold") in line
 
 
 @pytest.mark.parametrize("order", ["kit", "swapped"])
 def test_capacitor_follows_the_corner_of_least_gm(monkeypatch, order):
     if order == "swapped":
-        tables = swapped("ss_hot", "ff_cold")
+        tables = swapped("ss_hot", "ss_cold")
         monkeypatch.setattr(sizing, "tables", lambda folder=None: tables)
     report = sizing.Report()
     sizing.stage_one(sizing.Spec(), 32e-6, report)
     line = next(each for each in report.lines if each.startswith("capacitor:"))
-    assert ("least gm, ss_hot" if order == "kit" else "least gm, ff_cold") in line
+    assert ("least gm, ss_hot" if order == "kit" else "least gm, ss_cold") in line
 
 
 @pytest.mark.parametrize("values, expected", [({"tt": 1.0, "ss_cold": 2.0}, ("ss_cold", "tt")),
@@ -243,4 +244,11 @@ def test_injection_against_a_transient(tmp_path, sized):
     report = hold_error.point_report(kit.corner("ss_hot"), tmp_path)
     simulated = report["rows"][0.0]["no_dummy"]
     ratio = simulated / sized.budget["injection"]["ss_hot"][1]
+    assert 0.67 < ratio < 1.5, ratio
+
+
+def test_transmission_against_the_headroom_study(tmp_path, sized):
+    """The predicted error at +A from the output conductances against held currents with IN forced, at tt."""
+    simulated = headroom.corner_report(kit.corner("tt"), tmp_path)["transmission_pct"][1.0]
+    ratio = simulated / sized.budget["transmission"]["tt"][2]
     assert 0.67 < ratio < 1.5, ratio
