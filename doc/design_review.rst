@@ -1,7 +1,7 @@
 Design review findings
 ======================
 
-The design review of the architecture found twelve failing cases, and a second reading of the plan after the stage cell was built found five more (13 to 17). This table is the project's own record of them: what fails, how serious it is, the fix that the architecture now carries, and the test or run that covers it. A finding is marked *now* where a test or run of this release covers it, and *later* with the build order step that will cover it.
+The design review of the architecture found twelve failing cases, a second reading of the plan after the stage cell was built found five more (13 to 17), and building the sizing tool found two (18 and 19). This table is the project's own record of them: what fails, how serious it is, the fix that the architecture now carries, and the test or run that covers it. A finding is marked *now* where a test or run of this release covers it, and *later* with the build order step that will cover it.
 
 .. list-table::
    :header-rows: 1
@@ -23,7 +23,7 @@ The design review of the architecture found twelve failing cases, and a second r
      - An uncascoded stage-1 drain moves by about 0.1 V between sampling and output, which gives 1.6 to 2.3 % of A of linearity error.
      - serious
      - Cascoded memory cells and sources, and a transmission-error line in the sizing report.
-     - th_stage is cascoded on both sides. ``python3 -m sokbern.headroom`` gives the DC transmission error at every corner, and tests/test_headroom.py holds it against a second calculation from the output conductance. With the regulated memory cascode and the longer PMOS cascode of this release they are 0.07 to 0.23 % of A at +A (doc/th_stage.md), and the stage bench's stage_linearity row holds the cell within 0.3 % of A. The linearity row itself waits for the transfer bench.
+     - th_stage is cascoded on both sides. ``python3 -m sokbern.headroom`` gives the DC transmission error at every corner, and tests/test_headroom.py holds it against a second calculation from the output conductance. With the regulated memory cascode and the longer PMOS cascode they are 0.08 to 0.23 % of A at +A (doc/th_stage.md), and the stage bench's stage_linearity row holds the cell within 0.3 % of A. The sizing report has a transmission line per stage and corner, and tests/test_sizing.py holds it at tt against the headroom study (0.150 against 0.12 % of A). The linearity row itself waits for the transfer bench.
      - partly now, linearity at step 6
    * - 3
      - Power-up with every node at 0 V locks the loop at the clip, which the planned start-up bench never saw.
@@ -71,19 +71,19 @@ The design review of the architecture found twelve failing cases, and a second r
      - Dumped trim units took the supply budget to 252 to 262 uA.
      - moderate
      - Unselected units are switched off at the gate, and the array's bias comes from the auto-zeroed PMOS memory at the selected code.
-     - supply_current at every corner.
-     - later, steps 4 and 7
+     - The sizing report's supply table (230 uA against 250 uA, no dump branch) now; supply_current at every corner later.
+     - partly now, steps 4 and 7
    * - 11
      - Both ends of the memory switch sit at VGS(J + i), which moves by 0.1 V over the signal range, so early opening leaves 0.9 % gain error and 0.27 % of A of bow per stage.
      - moderate
      - The sizing tool budgets injection at -A, 0 and +A and carries the remainder into the linearity and offset budgets.
-     - ``python3 -m sokbern.hold_error`` separates the held-current error at -A, 0 and +A into switch charge, clock feedthrough, the PMOS source and the memory drain, and tests/test_hold_error.py holds the injection without the dummy against charge over tau. The stage bench's stage_linearity row holds the signal-dependent part after extraction. The sizing budget waits for the sizing tool.
-     - partly now, step 2
+     - ``python3 -m sokbern.hold_error`` separates the held-current error at -A, 0 and +A into switch charge, clock feedthrough, the PMOS source and the memory drain, and tests/test_hold_error.py holds the injection without the dummy against charge over tau. The stage bench's stage_linearity row holds the signal-dependent part after extraction. The sizing report gives the injection at -A, 0 and +A with its signal-dependent part at every corner, and tests/test_sizing.py holds its prediction without the dummy against the hold-error transient at ss_hot (8.80 against 7.23 % of A).
+     - now for the stage, linearity at step 6
    * - 12
      - An sg13_lv_pmos of 48/0.5 with one finger gave 17 uA where four fingers gave 221 uA.
      - moderate
      - Fingers of at most 10 um in the gm/ID sweeps, the sizing tool and the layouts.
-     - The gm/ID sweeps use 5 um fingers. th_stage refuses a finger over 10 um (tests/test_th_stage.py), and the layout draws the netlist's fingers (tests/test_layout.py).
+     - The gm/ID sweeps use 2 um fingers. The sizing tool splits every device into fingers of at most 10 um, th_stage refuses a finger over 10 um (tests/test_th_stage.py), and the layout draws the netlist's fingers (tests/test_layout.py).
      - now
    * - 13
      - Stage 2's memory tracks x[n+1] in phase 2b, so a tap replica tied to its gate makes IOUT the raw iterate for the rest of the cycle, while psd_flatness assumes the phase-1 value.
@@ -95,8 +95,8 @@ The design review of the architecture found twelve failing cases, and a second r
      - The auto-zero loop has three inversions and two integrating nodes, so with inverter 1's pole it has no phase margin.
      - serious
      - Both inverters are diode-loaded in phase 2a, which leaves the discriminator input as the one slow pole. The sizing tool proves 60 degrees of phase margin and settling within phase 2a at every corner before layout.
-     - The sizing tool's auto-zero lines and a transient of the discriminator cell at each corner. Neither is built yet, and the offset pending row carries the rule.
-     - later, steps 2 and 5
+     - The sizing tool's auto-zero lines give 61.9 to 69.3 degrees and settling in 4.8 to 6.6 of the 11 ns at the six corners, from estimated node capacitances (doc/sizing.md). The transient of the discriminator cell waits for step 5, and the offset pending row carries the rule.
+     - partly now, step 5
    * - 15
      - Trimming again inside each corner's run lets every row see a freshly trimmed B, which hides the drift of B with temperature and supply.
      - serious
@@ -115,3 +115,15 @@ The design review of the architecture found twelve failing cases, and a second r
      - The stage accuracy budget: each stage's gain moves by at most 0.3 % from 27 C and 1.2 V, and its signal-dependent error stays below 0.3 % of A. th_stage now has a hold capacitor of about 510 fF on the memory gate, a regulated memory cascode and a longer PMOS cascode.
      - The stage bench, benches/stage.sp, with the rows stage_gain_drift and stage_linearity at six corners after extraction, the fault dummy_removed, and the split of the error in doc/th_stage.md.
      - now
+   * - 18
+     - The gm/ID tables of step 1 (5 um fingers, drains from 0.1 V, no body effect) put the memory switch's on-resistance at ss_cold 2.4 times too low against an operating point of the drawn switch, so a switch sized from them would not settle the load.
+     - serious
+     - The tables use 2 um fingers and a 0.01 V drain, and threshold-rise tables give the body effect. The sizing tool reads them, and its predictions are held against ngspice.
+     - tests/test_sizing.py: every device of th_stage and its bench bias within a factor of 1.3 of its operating point at six corners (the switch's on-resistance within 0.80 to 1.02), and the time constant, injection and transmission against transients and the headroom study.
+     - now
+   * - 19
+     - Stage 2's unit carries J2/N = 0.32 uA. Only a 0.4/0.13 um unit keeps the stage-2 node above its cascode's floor, and its current mismatch (40 % at one sigma by the kit's coefficients) spreads the code 15 to 16 step by 2.2 LSB at one sigma.
+     - serious
+     - None yet. The array compiler has to choose between a shorter N with a half-size LSB unit and a larger J2 with the supply budget reworked.
+     - The sizing report's unit and carry spread lines. trim_carry and b_trimmed wait for the array and the macro.
+     - later, steps 4 and 6

@@ -1,15 +1,15 @@
 # sokbern
 
-sokbern sizes and lays out `bernoulli_noise`, a switched-current chaotic noise source on IHP SG13G2 with the 1.2 V core devices. The loop iterates the Bernoulli map x[n+1] = B x[n] - A sgn(x[n]) and delivers the iterates, whitened, as a white analogue noise current for dither and built-in self-test. The Python package `sokbern` holds the gm/ID tables, the cell netlists and our own klayout.db layout generators.
+sokbern sizes and lays out `bernoulli_noise`, a switched-current chaotic noise source on IHP SG13G2 with the 1.2 V core devices. The loop iterates the Bernoulli map x[n+1] = B x[n] - A sgn(x[n]) and delivers the iterates, whitened, as a white analogue noise current for dither and built-in self-test. The Python package `sokbern` holds the gm/ID tables, the sizing tool, the cell netlists and our own klayout.db layout generators.
 
-This release holds build order step 1, the gm/ID tables and the track-and-hold stage cell `th_stage`, and the redesign of that cell for the stage accuracy budget. th_stage has a settling bench and a stage bench, which measures its held-current gain, its drift from 27 C and 1.2 V and its linearity. The design notes are in doc/.
+This release holds build order steps 1 and 2: the gm/ID tables, the track-and-hold stage cell `th_stage`, and the sizing tool, which sizes every device of the loop from A, B, fclk and the settling target and explains each choice. th_stage takes all its sizes from the tool. It has a settling bench and a stage bench, which measures its held-current gain, its drift from 27 C and 1.2 V and its linearity. The design notes are in doc/, the sizing tool's in doc/sizing.md.
 
 ## Set-up
 
 We need the IHP SG13G2 kit under `PDK_ROOT` (default /opt/pdk), ngspice with the kit's OSDI models, KLayout's Python module, Magic, Netgen and the sign-off command `signoff`.
 
 ```
-make          # every netlist, layout and view for the default specification, into build/
+make          # the sizing report, every netlist, layout and view for the default specification, into build/
 make check    # rebuild from source, run pytest and signoff run signoff/sokbern.toml, print signoff/pending
 ```
 
@@ -23,20 +23,23 @@ make check    # rebuild from source, run pytest and signoff run signoff/sokbern.
 
 | folder | contents |
 |---|---|
-| sokbern/ | the package: kit access, gm/ID sweeps, cell netlists, layout generators, the headroom and hold-error studies and the benchmark |
+| sokbern/ | the package: kit access, gm/ID sweeps, the sizing tool, cell netlists, layout generators, the headroom, hold-error, operating-point and time-constant studies and the benchmark |
 | benches/ | ngspice decks: settling.sp and stage.sp |
 | signoff/ | sokbern.toml, the locked limits and the pending list |
 | tests/ | pytest; tests/cases holds own inputs and the gm/ID tables, tests/faults the planted faults |
-| doc/ | design notes, the design review table and the run-time record |
+| doc/ | design notes, the sizing notes and the default sizing report, the design review table and the run-time record |
 | views/ | committed views (none yet) |
 
 Other commands:
 
 | command | what it does |
 |---|---|
-| `make gmid` | sweeps both devices at the six corners and rewrites tests/cases/gmid/ |
+| `make gmid` | sweeps both devices at the six corners and rewrites tests/cases/gmid/ (gm/ID and threshold-rise tables) |
+| `python3 -m sokbern size` | sizes the loop and writes build/sizing/report.txt; `--help` lists the specification's options |
 | `make benchmark` | core-seconds of one settling run and one stage run on the extracted netlist at each corner |
 | `python3 -m sokbern netlist th_stage PATH` | writes a cell's netlist |
 | `python3 -m sokbern.th_stage_layout PATH` | draws th_stage's layout |
 | `python3 -m sokbern.headroom` | headroom, transmission error and switch resistance of th_stage at each corner |
 | `python3 -m sokbern.hold_error` | th_stage's held-current error at -A, 0 and +A split into its causes, at ss at 27 C and 1.2 V, ss_hot and ss_cold |
+| `python3 -m sokbern.operating_point` | every device of th_stage and its bench bias, the sizing's id, gm and VGS against ngspice, at each corner |
+| `python3 -m sokbern.time_constant` | th_stage's sampling time constant from a transient against the sizing's, at each corner |

@@ -6,16 +6,17 @@ A settling run is the whole deck: the normal transient and the one with a ten-ti
 
 | corner | settling (core-seconds) | error1_pct (% of A) | stage (core-seconds) | gain_drift_pct (%) |
 |---|---|---|---|---|
-| tt | 17.4 | 0.0010 | 12.8 | 0.0000 |
-| ss_hot | 21.1 | 0.0010 | 25.9 | 0.1229 |
-| ss_cold | 22.6 | 0.0000 | 26.0 | 0.1118 |
-| ff_cold | 22.4 | 0.0405 | 27.4 | 0.1316 |
-| sf | 22.4 | 0.0075 | 13.1 | 0.0000 |
-| fs | 21.0 | 0.0000 | 12.3 | 0.0000 |
+| tt | 22.5 | 0.0030 | 13.6 | 0.0000 |
+| ss_hot | 22.9 | 0.0000 | 27.1 | 0.1030 |
+| ss_cold | 22.4 | 0.0005 | 25.8 | 0.1435 |
+| ff_cold | 23.1 | 0.0065 | 27.7 | 0.1272 |
+| sf | 22.9 | 0.0030 | 13.7 | 0.0000 |
+| fs | 22.8 | 0.0010 | 13.9 | 0.0000 |
 
-These figures come from one `make benchmark` run on this release, on an 8-core machine with no other simulation running. The figure columns equal signoff's figures for the same netlist, which checks that the benchmark assembles the decks as signoff does.
+These figures come from one `make benchmark` run on this release, the cell sized by the sizing tool, with only file edits and one short KLayout read running beside it. The figure columns equal signoff's figures for the same netlist, which checks that the benchmark assembles the decks as signoff does.
 
-- Every run stays under 30 core-seconds. The two-pass stage runs are the slowest, with 2.6 to 4.1 seconds to spare.
+- Every run stays under 30 core-seconds. The two-pass stage runs are the slowest, with 2.3 to 4.2 seconds to spare.
+- The previous release's cell, with no other load on the machine, took 17.4 to 22.6 core-seconds for settling and 12.3 to 27.4 for the stage deck.
 - The first form of the stage deck had a tenth cycle before the nine levels, to let the load settle from the floating gate that the operating point leaves it. It took 27.5 to 29.6 core-seconds at every corner. Closing the load's memory switch at the operating point instead, and running the reference pass only where the corner differs from 27 C and 1.2 V, brought it to the figures above.
 - On the first form of the deck, a maximum time step of 200 ps would have cut the stage run to about 18 core-seconds, but moved gain_drift_pct at ff_cold from 0.136 to 0.177 %. At 50 ps it read 0.161 %, so the figure carries about 0.03 % of numerical scatter at the 100 ps that the deck uses.
 - The settling deck once took 47 core-seconds at tt with four cycles and reltol at 1e-5. Starting the run from -A sampled at the operating point saved a cycle.
