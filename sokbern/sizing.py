@@ -860,6 +860,7 @@ def sized(spec, report):
                f"{spec.settling_pct:g} % of A, kit {spec.kit}")
     timing = phases(spec)
     report.add("phases", ", ".join(f"{name} = {PHASE_SHARE[name]:g} T = {ns(value)}" for name, value in timing.items()))
+    cap = None
     for attempt in range(2):
         stage = stage_one(spec, current, Report())
         inner = Report()
@@ -875,9 +876,14 @@ def sized(spec, report):
             break
         slope = sum(value for _, value in supply(spec, 1.0, {"copy": TAP_SCALE, "replica": 0.0, "steered": 0.0}, 0.0)) \
             - sum(value for _, value in supply(spec, 0.0, {"copy": 0.0, "replica": 0.0, "steered": 0.0}, 0.0))
-        current = (SUPPLY_LIMIT - (total - slope * current)) / slope
+        cap = (total, slope, total - slope * current)
+        current = (SUPPLY_LIMIT - cap[2]) / slope
     modulation = spec.a / current
-    report.add("J", f"J1 = J2 = A / m = {ua(spec.a)} / {modulation:.4g}", ua(current))
+    if cap:
+        report.add("J", f"capped: J = (limit - fixed) / slope = ({ua(SUPPLY_LIMIT)} - {ua(cap[2])}) / {cap[1]:.4g}, "
+                   f"since A / {MODULATION:g} gave {ua(cap[0])} in the supply table", ua(current))
+    else:
+        report.add("J", f"J1 = J2 = A / m = {ua(spec.a)} / {modulation:.4g}", ua(current))
     report.check("modulation", f"m = A/J = {modulation:.3g} within {MODULATION_RANGE[0]:g} to {MODULATION_RANGE[1]:g}",
                  MODULATION_RANGE[0] - 1e-9 <= modulation <= MODULATION_RANGE[1] + 1e-9)
     stage = stage_one(spec, current, report)

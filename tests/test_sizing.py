@@ -252,3 +252,12 @@ def test_transmission_against_the_headroom_study(tmp_path, sized):
     simulated = headroom.corner_report(kit.corner("tt"), tmp_path)["transmission_pct"][1.0]
     ratio = simulated / sized.budget["transmission"]["tt"][2]
     assert 0.67 < ratio < 1.5, ratio
+
+
+def test_supply_cap_lowers_j_when_the_table_is_over_the_row():
+    """At A = 24 uA, J = A/m would take the table over 250 uA; the cap lowers J and reports m out of its range."""
+    capped = sizing.size(sizing.Spec(a_ua=24.0))
+    assert capped.current < 24e-6 / sizing.MODULATION
+    assert sum(value for _, value in capped.supply) <= sizing.SUPPLY_LIMIT
+    assert "specification modulation" in capped.report.misses
+    assert any(line.startswith("J: capped") for line in capped.report.lines)
