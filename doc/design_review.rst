@@ -1,7 +1,7 @@
 Design review findings
 ======================
 
-The design review of the architecture found twelve failing cases, a second reading of the plan after the stage cell was built found five more (13 to 17), and building the sizing tool found two (18 and 19). This table is the project's own record of them: what fails, how serious it is, the fix that the architecture now carries, and the test or run that covers it. A finding is marked *now* where a test or run of this release covers it, and *later* with the build order step that will cover it.
+The design review of the architecture found twelve failing cases, a second reading of the plan after the stage cell was built found five more (13 to 17), and building the sizing tool found three (18 to 20). This table is the project's own record of them: what fails, how serious it is, the fix that the architecture now carries, and the test or run that covers it. A finding is marked *now* where a test or run of this release covers it, and *later* with the build order step that will cover it.
 
 .. list-table::
    :header-rows: 1
@@ -127,3 +127,9 @@ The design review of the architecture found twelve failing cases, a second readi
      - None yet. The array compiler has to choose between a shorter N with a half-size LSB unit and a larger J2 with the supply budget reworked.
      - The sizing report's unit and carry spread lines. trim_carry and b_trimmed wait for the array and the macro.
      - later, steps 4 and 6
+   * - 20
+     - Each output copy is to be cascoded for a pin anywhere from 0.4 to 0.8 V. At ss_hot, 1.08 V and 125 C the PMOS source of s J and its cascode have 0.28 V between VDD and a pin at 0.8 V, and the tables give a PMOS at least about 0.15 V of VDSAT there even in weak inversion.
+     - moderate
+     - None yet. The pin range of TOUT, MON and IOUT narrows at low supply, or the PMOS copies lose their cascode there; the choice comes with the macro.
+     - The sizing report's output stack line, -46 mV at ss_hot at gm/ID 18 /V, and the expected failure in tests/misses.md.
+     - later, steps 6 and 8

@@ -777,9 +777,8 @@ def taps(spec, first, second, current, report):
     memory, source = first["memory"], first["source"]
     copy = memory.width_um * scale
     report.add("MON and tap x[n+1]", f"each a copy of stage 1's memory at s = {scale:g} of its width, {memory.width_um:g} um x "
-               f"{scale:g}, with a PMOS copy of its source at {source.width_um:g} um x {scale:g}",
-               f"{copy:.3g} um at L = {memory.length_um:g} um and {source.width_um * scale:.3g} um at L = {source.length_um:g} um, "
-               f"{ua(current * scale)} each")
+               f"{scale:g}, against a PMOS source of s J (its size under 'other stacks')",
+               f"{copy:.3g} um at L = {memory.length_um:g} um, {ua(current * scale)} each")
     coefficient = TAP_G1 + TAP_G2 / spec.b
     units = round(second["units"] * scale * coefficient) if second else 0
     if second:
@@ -792,6 +791,76 @@ def taps(spec, first, second, current, report):
     report.add("tap decision source", f"s |g2| A / B = {scale:g} x {abs(TAP_G2):g} x {ua(spec.a)} / {spec.b:g}", ua(steered))
     return {"copy": current * scale, "replica": units * current / second["units"] if second else 0.0,
             "steered": steered}
+
+
+# OTHER STACKS
+PIN_LOW = 0.4
+PIN_HIGH = 0.8
+OUTPUT_PMOS_GM_IDS = (7.0, 9.0, 11.0, 13.0, 15.0, 18.0)
+
+
+def stacks(spec, current, first, second, sources, autozero_memory, report):
+    """Headroom of the stacks outside the stages: room left over the sum of the devices' VDSAT. The discriminator
+    input sits at its trip point, taken as VDD/2, and an output pin anywhere from 0.4 to 0.8 V."""
+    a = spec.a
+    report.section("other stacks: headroom, room left over the devices' VDSAT (mV)")
+    scale = TAP_SCALE
+    memory, source = first["memory"], first["source"]
+    built = {}
+
+    def build(name, kind, length, gm_over_id, flowing):
+        width = width_for(kind, TYPICAL, length, 0.3, flowing, gm_over_id)
+        finger_um, count = split(width, 4.0)
+        built[name] = Size(name, kind, finger_um, length, count)
+        return width
+
+    for name, kind, length, gm_over_id, flowing in (
+            ("array_cascode", "nmos", 0.35, MEMORY_CASCODE_GM_ID, spec.b * current),
+            ("copy_cascode", "nmos", 0.35, MEMORY_CASCODE_GM_ID, scale * current)):
+        width = build(name, kind, length, gm_over_id, flowing)
+        report.add(name, f"W = {ua(flowing)} / id(gm/ID = {gm_over_id:g} /V, L = {length:g} um, tt)",
+                   f"W = {width:.3g} um, drawn {built[name].text()}")
+    copy = Size("copy", "nmos", memory.width_um * scale, memory.length_um, 1)
+    # A copy of the stage's strong-inversion source leaves no room for a pin at 0.8 V at 1.08 V, so the
+    # output's PMOS pair gets the least gm/ID that fits.
+    flowing = scale * current
+    for gm_over_id in OUTPUT_PMOS_GM_IDS:
+        source_width = build("pcopy", "pmos", source.length_um, gm_over_id, flowing)
+        cascode_width = build("pcopy_cascode", "pmos", 0.5, gm_over_id, flowing)
+        least = min(corner_of(name).vdd - PIN_HIGH - sum(vdsat(lookup("pmos", name, built[each], flowing, 0.3))
+                                                        for each in ("pcopy", "pcopy_cascode"))
+                    for name in corner_names())
+        if least >= MARGIN_V:
+            break
+    chosen = "the first that fits" if least >= MARGIN_V else "none fits, so the last"
+    report.add("output PMOS copy", f"W = s J / id(gm/ID, L = {source.length_um:g} um, tt) and its cascode at L = 0.5 um, at "
+               f"the least gm/ID of {', '.join(f'{each:g}' for each in OUTPUT_PMOS_GM_IDS)} /V that leaves "
+               f"{MARGIN_V * 1000:g} mV over both VDSAT with the pin at {PIN_HIGH:g} V at every corner; {chosen}, "
+               f"{gm_over_id:g} /V, with {least * 1000:+.0f} mV at the worst corner",
+               f"W = {source_width:.3g} and {cascode_width:.3g} um, drawn {built['pcopy'].text()} and "
+               f"{built['pcopy_cascode'].text()}")
+    pcopy = built["pcopy"]
+    unit = second["unit"] if second else memory
+    units = second["units"] if second else 1
+    found = {}
+    for name in corner_names():
+        vdd = corner_of(name).vdd
+        trip = vdd / 2
+
+        def sat(kind, size, flowing):
+            return vdsat(lookup(kind, name, size, flowing, 0.3))
+
+        margins = {
+            "A source": vdd - trip - sat("pmos", sources["a_source"], a) - sat("pmos", sources["a_source_cascode"], a),
+            "A sink": trip - sat("nmos", sources["a_sink"], a) - sat("nmos", sources["a_sink_cascode"], a),
+            "auto-zero memory": vdd - trip - sat("pmos", autozero_memory, spec.b * current),
+            "array": trip - sat("nmos", unit, (current + a) / units) - sat("nmos", built["array_cascode"], spec.b * (current + a)),
+            "NMOS copy to 0.4 V": PIN_LOW - sat("nmos", copy, scale * (current + a)) - sat("nmos", built["copy_cascode"], scale * (current + a)),
+            "PMOS copy to 0.8 V": vdd - PIN_HIGH - sat("pmos", pcopy, scale * current) - sat("pmos", built["pcopy_cascode"], scale * current)}
+        found[name] = margins
+        report.check(f"headroom {name}", ", ".join(f"{key} {value * 1000:+.0f}" for key, value in margins.items()),
+                     min(margins.values()) >= 0)
+    return found
 
 
 # SUPPLY
@@ -898,8 +967,9 @@ def sized(spec, report):
                      "stage 2", timing["phase2b"] - EARLY_S)
     auto = autozero(spec, current, report, second["unit"] if second else stage["memory"],
                     (second["offset"] + 2 ** BITS - 1) if second else 1)
-    discriminator(spec, report)
+    sources = discriminator(spec, report)
     tap = taps(spec, stage, second, current, report)
+    stacks(spec, current, stage, second, sources, auto["memory"], report)
     branches = supply(spec, current, tap, auto["inverter_current"])
     report.section("supply current at the specification point")
     for name, value in branches:

@@ -166,6 +166,17 @@ def test_autozero_loop_has_sixty_degrees_at_every_corner(sized):
     assert min(sized.autozero["margins"].values()) >= sizing.PHASE_MARGIN_MIN
 
 
+@pytest.mark.xfail(strict=True, reason="tests/misses.md: a cascoded PMOS output copy has no room for a pin at 0.8 V at ss_hot")
+def test_default_sizing_meets_every_check(sized):
+    assert sized.report.misses == []
+
+
+def test_the_output_pin_stack_is_the_only_miss(sized):
+    assert sized.report.misses == ["other stacks headroom ss_hot"]
+    line = next(each for each in sized.report.lines if each.startswith("headroom ss_hot: A source"))
+    assert "PMOS copy to 0.8 V -" in line
+
+
 def test_a_failed_check_is_listed_as_a_miss():
     report = sizing.Report()
     report.section("block: part")

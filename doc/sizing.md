@@ -82,7 +82,7 @@ For each stage the report then gives, at each of the six corners:
 - charge injection at -A, 0 and +A without the dummy, Q gm / C, and what the dummy's 3 % residual leaves, with its signal-dependent gain and bow;
 - the memory switch's on-resistance with both ends at the +A node, checked against 20 kOhm at ss_cold.
 
-A check line ends in [meets] or [MISSES], and the report's last line lists the misses. The default report has none.
+A check line ends in [meets] or [MISSES], and the report's last line lists the misses. The default report has one, in the output stacks below.
 
 ## Stage 2 and the B array
 
@@ -99,6 +99,19 @@ The unit's current mismatch is 40 % at one sigma by the kit's Pelgrom coefficien
 - The loop crossover is w_u = 2 ln(8.1 uA / 20 nA) / (phase 2a - early edge) = 1.09 Grad/s, from three sigma of the review's 2.7 uA down to a fifth of the offset row. Both diode-loaded inverters put their poles at four times the crossover at ff_cold, where the PMOS memory's gm is highest, so each pole costs at most 14 degrees. The report gives 61.9 to 69.3 degrees of phase margin and 4.8 to 6.6 ns of settling over the six corners. The inverter gains come out at 0.36 each, below one, because the PMOS memory's gm over the discriminator input's estimated 58 fF is already far above the crossover.
 - The discriminator's sources of A are a PMOS source and cascode and an NMOS sink and cascode with the stage's gm/ID choices.
 - MON and the tap's x[n+1] copy are each a quarter of stage 1's memory with a quarter of its source. The tap's x[n] replica is round(N s (g1 + g2/B)) = 9 units, which draws g1 + g2/B 4.9 % high; the step 3 PSD study has to say whether that matters.
+
+## Other stacks
+
+The report gives the headroom of the stacks outside the stages as the room left over the sum of their devices' VDSAT, at each corner. The discriminator input sits at its trip point, taken as VDD/2 until the inverters are drawn, and an output pin anywhere from 0.4 to 0.8 V (architecture, "Ports"):
+
+- the PMOS source of A under its cascode, down to the discriminator input;
+- the NMOS sink of A under its cascode, up to it;
+- the auto-zero PMOS memory, down to it;
+- the array's units under their common cascode (11 x 3.7/0.35 um at gm/ID 20 /V), up to it;
+- an output copy of stage 1's memory under its cascode (2 x 2.6/0.35 um), to a pin at 0.4 V;
+- the PMOS source of s J under its cascode, to a pin at 0.8 V.
+
+All but the last keep at least 39 mV at every corner. A copy of the stage's PMOS source at gm/ID 7 /V leaves no room for a pin at 0.8 V at 1.08 V, so the tool takes the least gm/ID from 7 to 18 /V that leaves 50 mV at every corner. None does: at ss_hot, 1.08 V and 125 C, the tables give a PMOS no less than about 0.15 V of VDSAT even in weak inversion, while the pair has 0.28 V. At 18 /V (8 x 3.55/1 um under 4 x 3.85/0.5 um) the stack has -46 mV at ss_hot and +69 to +308 mV elsewhere. This is the default report's one miss, and tests/misses.md lists the test that expects none. The pin range has to narrow at low supply, or the output copies lose their cascode there (design review finding 20).
 
 ## Supply current
 
@@ -149,4 +162,5 @@ DRC and LVS are clean and the cell is 576 um2. The sizes that changed against th
 - The auto-zero lines rest on estimates of the discriminator input's and inverter 2's capacitances (20 fF of wiring each, 10 fF of inverter gate). The transient of the discriminator cell at each corner that the architecture asks for comes with step 5.
 - The dummy residual of 3 % is one figure from the hold-error study, used at every corner. The report's injection lines with the dummy are therefore estimates; the stage bench measures the real ones.
 - Stage 2's memory cascode keeps only 4 mV of predicted margin at ss_hot.
+- A cascoded PMOS output copy cannot reach a pin at 0.8 V at ss_hot (above).
 - The output switch is weak at ss_cold, where both its devices sit near threshold. The tables give it 7.0 kOhm there against 0.23 kOhm at tt, so its drop at A, about 0.14 V, dominates the transmission line with the drop at ss_cold. The stage bench's gain drift is largest at ss_cold (0.143 %), and no run has separated the switch's share of it.
