@@ -1,13 +1,10 @@
 import math
 import re
-from dataclasses import dataclass, field, replace
+from dataclasses import dataclass, field
 from functools import lru_cache
 from pathlib import Path
 
 from sokbern import gmid, kit
-
-THERMAL_V = 0.02585
-
 
 class SpecError(ValueError):
     pass
@@ -481,7 +478,7 @@ def node_capacitance(sizes, corner_name, point):
     return point.cgg + capacitor + pair + MG_WIRING_F + sizes.get("array_gates_f", 0.0)
 
 
-def injection(sizes, corner_name, current, signal, node, gm, capacitance):
+def injection(sizes, corner_name, node, gm, capacitance):
     """Error of the held current without the dummy, in A: half the switch's channel charge and its overlap
     charge toward the gate, over tau."""
     vdd = corner_of(corner_name).vdd
@@ -542,7 +539,7 @@ def stage_budget(spec, sizes, current, report, title, phase_time):
         for signal in SIGNALS:
             nodes, points = stage_point(sizes, name, current, signal * a)
             capacitance = node_capacitance(sizes, name, points["memory"])
-            charge, error = injection(sizes, name, current, signal * a, nodes["in"], points["memory"].gm, capacitance)
+            charge, error = injection(sizes, name, nodes["in"], points["memory"].gm, capacitance)
             errors.append(error / a * 100)
             charges.append(charge)
         gain = (errors[2] - errors[0]) / 2
@@ -687,7 +684,6 @@ AUTOZERO_START = 8.1e-6
 AUTOZERO_END = 20e-9
 INVERTER_GM_ID = 15.0
 DIODE_GM_ID = 15.0
-INVERTER_LENGTH_UM = 0.13
 NODE_WIRING_F = 20e-15
 PHASE_MARGIN_MIN = 60.0
 # Each of the two inverter poles at four times the crossover costs 14 degrees, which leaves 62.
@@ -708,7 +704,7 @@ def autozero(spec, current, report, array_unit, array_units):
     vdd = corner_of(TYPICAL).vdd
     point = lookup("pmos", TYPICAL, memory, supply, 0.4)
     gate = vdd - point.vgs
-    charge, _ = injection({"switch": switch}, TYPICAL, supply, 0.0, gate, 1.0, 1.0)
+    charge, _ = injection({"switch": switch}, TYPICAL, gate, 1.0, 1.0)
     residual = charge * DUMMY_RESIDUAL
     needed = point.gm * residual / AUTOZERO_BUDGET
     hold = max(needed - point.cgg, 0.0)
@@ -720,7 +716,6 @@ def autozero(spec, current, report, array_unit, array_units):
     steps = math.log(AUTOZERO_START / AUTOZERO_END)
     time = phases(spec)["phase2a"] - EARLY_S
     crossover = 2 * steps / time
-    inverter = Size("inverter", "nmos", 1.0, INVERTER_LENGTH_UM, 1)
     report.add("loop crossover", f"w_u = 2 ln(I_start / I_end) / (phase 2a - early edge) = 2 ln({ua(AUTOZERO_START)} / "
                f"{ua(AUTOZERO_END)}) / {ns(time)}", f"{crossover / 1e9:.3g} Grad/s")
     fastest, _ = gmid.greatest({name: lookup("pmos", name, memory, supply, 0.4).gm for name in corner_names()})
@@ -774,7 +769,7 @@ def discriminator(spec, report):
 def taps(spec, first, second, current, report):
     report.section("output tap and MON")
     scale = TAP_SCALE
-    memory, source = first["memory"], first["source"]
+    memory = first["memory"]
     copy = memory.width_um * scale
     report.add("MON and tap x[n+1]", f"each a copy of stage 1's memory at s = {scale:g} of its width, {memory.width_um:g} um x "
                f"{scale:g}, against a PMOS source of s J (its size under 'other stacks')",
