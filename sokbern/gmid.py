@@ -251,15 +251,15 @@ class Table:
         if np.any(data[:, 3] <= 0):
             raise TableError(f"{where}: id_per_um must be positive everywhere")
         self.values = {name: data[:, index].reshape(shape) for index, name in enumerate(COLUMNS) if index >= 3}
+        self.indices = {}
 
     def describe(self, length_um, drain):
         return f"{self.device} at {self.corner}, L {length_um:g} um, VDS {drain:g} V"
 
     def length_index(self, length_um):
-        known = self.__dict__.setdefault("_indices", {})
-        if length_um not in known:
-            known[length_um] = self.find_length(length_um)
-        return known[length_um]
+        if length_um not in self.indices:
+            self.indices[length_um] = self.find_length(length_um)
+        return self.indices[length_um]
 
     def find_length(self, length_um):
         found = np.flatnonzero(np.isclose(self.lengths, length_um, rtol=0, atol=5e-4))
@@ -348,27 +348,32 @@ class Table:
 
 
 # LOADING
-def parse(path, device, corner_name):
+def read_rows(path, columns, what, corner_name):
+    """The numbers of a committed table, refused with the file and line of the first fault."""
     path = Path(path)
     if not path.is_file():
-        raise TableError(f"no gm/ID table for {device} at corner {corner_name!r}: {path} is missing; "
-                         f"write it with: {command(path.parent, [corner_name])}")
+        raise TableError(f"no {what}: {path} is missing; write it with: {command(path.parent, [corner_name])}")
     lines = path.read_text().splitlines()
     if not lines or not lines[0].startswith(HEADER):
         raise TableError(f"{path}: first line must be the '{HEADER.strip()}' comment naming its generator")
     body = [(number, line) for number, line in enumerate(lines, 1)
             if line.strip() and not line.startswith("#")]
-    if not body or tuple(word.strip() for word in body[0][1].split(",")) != COLUMNS:
-        raise TableError(f"{path}: column line must be {','.join(COLUMNS)}")
+    if not body or tuple(word.strip() for word in body[0][1].split(",")) != columns:
+        raise TableError(f"{path}: column line must be {','.join(columns)}")
     data = []
     for number, line in body[1:]:
         words = line.split(",")
-        if len(words) != len(COLUMNS):
-            raise TableError(f"{path}:{number}: expected {len(COLUMNS)} values, found {len(words)}")
+        if len(words) != len(columns):
+            raise TableError(f"{path}:{number}: expected {len(columns)} values, found {len(words)}")
         try:
             data.append([float(word) for word in words])
         except ValueError:
             raise TableError(f"{path}:{number}: cannot read a number in {line!r}") from None
+    return data
+
+
+def parse(path, device, corner_name):
+    data = read_rows(path, COLUMNS, f"gm/ID table for {device} at corner {corner_name!r}", corner_name)
     return Table(device, corner_name, data, path)
 
 
@@ -408,24 +413,7 @@ def load_body(device, corner_name, folder=FOLDER):
     if device not in DEVICES:
         raise TableError(f"unknown device {device!r}: tables exist for {', '.join(DEVICES)}")
     path = body_path(device, corner_name, folder)
-    if not path.is_file():
-        raise TableError(f"no threshold table for {device} at corner {corner_name!r}: {path} is missing; "
-                         f"write it with: {command(path.parent, [corner_name])}")
-    lines = path.read_text().splitlines()
-    if not lines or not lines[0].startswith(HEADER):
-        raise TableError(f"{path}: first line must be the '{HEADER.strip()}' comment naming its generator")
-    body = [(number, line) for number, line in enumerate(lines, 1) if line.strip() and not line.startswith("#")]
-    if not body or tuple(word.strip() for word in body[0][1].split(",")) != BODY_COLUMNS:
-        raise TableError(f"{path}: column line must be {','.join(BODY_COLUMNS)}")
-    data = []
-    for number, line in body[1:]:
-        words = line.split(",")
-        if len(words) != len(BODY_COLUMNS):
-            raise TableError(f"{path}:{number}: expected {len(BODY_COLUMNS)} values, found {len(words)}")
-        try:
-            data.append([float(word) for word in words])
-        except ValueError:
-            raise TableError(f"{path}:{number}: cannot read a number in {line!r}") from None
+    data = read_rows(path, BODY_COLUMNS, f"threshold table for {device} at corner {corner_name!r}", corner_name)
     return Body(device, corner_name, data, path)
 
 

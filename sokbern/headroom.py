@@ -2,12 +2,12 @@ import re
 import sys
 from pathlib import Path
 
-from sokbern import kit, th_stage
+from sokbern import kit, sizing, th_stage
 
 AMPLITUDE_UA = 20.0
 INPUTS = (-1.0, 0.0, 1.0)
 RUN = kit.ROOT / "build" / "headroom"
-STACK = ("memory", "memory_cascode", "amplifier", "amplifier_load", "source", "source_cascode")
+STACK = sizing.STACK
 PROBE_PORTS = (*th_stage.PORTS, "mg", "md", "ps")
 # The output switch is held open in every operating point.
 OPEN = {"IN": "in", "OUT": "out", "SE": "0", "SEB": "0", "SO": "0", "SOB": "vdd", "VDD": "vdd", "VSS": "0",

@@ -2,7 +2,7 @@ import re
 import sys
 from pathlib import Path
 
-from sokbern import kit, sizing, th_stage
+from sokbern import headroom, kit, sizing, th_stage
 
 RUN = kit.ROOT / "build" / "operating_point"
 FACTOR = 1.3
@@ -10,18 +10,13 @@ OFF_CURRENT = 1e-9
 # Sampling at the 0 input with the memory switch on; the output switch is off with OUT on IN.
 NETS = {"IN": "in", "OUT": "in", "SE": "vdd", "SEB": "0", "SO": "0", "SOB": "vdd", "VDD": "vdd", "VSS": "0"}
 QUANTITIES = ("ids", "gm", "vgs", "vds", "gds", "cgg", "cgsol", "cgdol")
-BIAS_DEVICES = ("source_replica", "cascode_replica", "ptriode", "pcascode_diode")
 
 
 def probes():
-    """(device key, model, instance path) of every device of th_stage and of its bench bias."""
-    found = [(device.name, device.kind, "xcell.") for device in th_stage.devices()]
-    found += [("bias." + name, "pmos", "xbias.") for name in BIAS_DEVICES]
+    """(figure key, device, instance path) of every device of th_stage and of its bench bias."""
+    found = [(device.name, device, "xcell.") for device in th_stage.devices()]
+    found += [("bias." + device.name, device, "xbias.") for device in th_stage.bias_devices()]
     return found
-
-
-def probe(name, kind, path, quantity):
-    return f"@n.{path}x{name.split('.')[-1]}.n{th_stage.MODELS[kind]}[{quantity}]"
 
 
 def deck(corner):
@@ -31,8 +26,8 @@ def deck(corner):
              th_stage.instance("xbias", "th_stage_bias", {"VDD": "vdd", "VSS": "0"}, th_stage.BIAS_PORTS),
              th_stage.instance("xcell", "th_stage", NETS),
              ".control", "set numdgt=8", "option reltol=1e-6 abstol=1e-15", "op"]
-    for name, kind, path in probes():
-        lines += [f"echo device {name}", f"print {' '.join(probe(name, kind, path, each) for each in QUANTITIES)}"]
+    for name, device, path in probes():
+        lines += [f"echo device {name}", f"print {' '.join(headroom.probe(device, each, path) for each in QUANTITIES)}"]
     lines += [".endc", ".end", ""]
     return "\n".join(lines)
 

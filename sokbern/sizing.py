@@ -322,6 +322,21 @@ def settling_taus(spec):
 TYPICAL = "tt"
 
 
+def ceilings(sizes, current):
+    """Highest cell node that the PMOS source and cascode leave at each corner."""
+    found = {}
+    for name in corner_names():
+        source = lookup("pmos", name, sizes["source"], current, 0.3)
+        cascode = lookup("pmos", name, sizes["source_cascode"], current, 0.3)
+        found[name] = corner_of(name).vdd - vdsat(source) - vdsat(cascode) - 2 * MARGIN_V
+    return found
+
+
+def tau_target(spec):
+    """As long as phase 2b allows, half of it left for the previous stage's output to settle."""
+    return (phases(spec)["phase2b"] - EARLY_S) / (2 * settling_taus(spec))
+
+
 def stage_one(spec, current, report, memory=None, gates_f=0.0, title="th_stage (stage 1)"):
     """Every device of a stage, in the order its equations need them. Stage 2 brings its memory of array units
     and the array's gates on the memory gate."""
@@ -345,20 +360,15 @@ def stage_one(spec, current, report, memory=None, gates_f=0.0, title="th_stage (
         f"W = J / id(gm/ID = {SOURCE_CASCODE_GM_ID:g} /V, L = {length:g} um, tt) = {ua(current)} / {current / width:.3g} A/um")
 
     # Memory from the ceiling of the cell node
-    ceilings = {}
-    for name in corner_names():
-        vdd = corner_of(name).vdd
-        source = lookup("pmos", name, sizes["source"], current, 0.3)
-        cascode = lookup("pmos", name, sizes["source_cascode"], current, 0.3)
-        ceilings[name] = vdd - vdsat(source) - vdsat(cascode) - 2 * MARGIN_V
+    highest = ceilings(sizes, current)
     length = LENGTH_UM["memory"]
     if memory is None:
-        needs = {name: (current + a) / table(name, "nmos").at_gate(length, 0.2, ceilings[name]).id_per_um
-                 for name in ceilings}
+        needs = {name: (current + a) / table(name, "nmos").at_gate(length, 0.2, highest[name]).id_per_um
+                 for name in highest}
         worst, _ = gmid.greatest(needs)
         put("memory", "nmos", needs[worst], length,
             f"W = (J + A) / id(VGS = ceiling, L = {length:g} um) at the corner needing most, {worst}; ceiling = VDD - "
-            f"VDSAT(source) - VDSAT(cascode) - 2 x {MARGIN_V * 1000:g} mV = {ceilings[worst]:.3f} V; "
+            f"VDSAT(source) - VDSAT(cascode) - 2 x {MARGIN_V * 1000:g} mV = {highest[worst]:.3f} V; "
             f"{ua(current + a)} / {(current + a) / needs[worst]:.3g} A/um", up=True)
     else:
         sizes["memory"] = memory
@@ -432,18 +442,18 @@ def stage_one(spec, current, report, memory=None, gates_f=0.0, title="th_stage (
                f"drawn {sizes['output_p'].text()}")
 
     # Hold capacitor from the time constant
-    tau_target = (phases(spec)["phase2b"] - EARLY_S) / (2 * settling_taus(spec))
+    target = tau_target(spec)
     gms = {name: lookup("nmos", name, sizes["memory"], current - a, 0.25) for name in corner_names()}
     slow, _ = gmid.least({name: point.gm for name, point in gms.items()})
     overlap = overlap_per_um("nmos", slow, LENGTH_UM["switch"])
     pair = overlap * (sizes["switch"].width_um + 2 * sizes["dummy"].width_um) / 2
-    hold = tau_target * gms[slow].gm - gms[slow].cgg - pair - MG_WIRING_F - gates_f
+    hold = target * gms[slow].gm - gms[slow].cgg - pair - MG_WIRING_F - gates_f
     node_low = gms[slow].vgs
     per_area = area_capacitance(slow, node_low)
     report.add("tau target", f"(phase 2b - early edge) / (2 ln(2A/eps)) = ({ns(phases(spec)['phase2b'])} - "
-               f"{ns(EARLY_S)}) / (2 x {settling_taus(spec):.3g})", ns(tau_target))
+               f"{ns(EARLY_S)}) / (2 x {settling_taus(spec):.3g})", ns(target))
     equation = (f"C = tau gm(J - A) - C_memory - C_switch pair - C_wiring{' - C_array' if gates_f else ''} at the corner "
-                f"of least gm, {slow}; {ns(tau_target)} x {us(gms[slow].gm)} - {ff(gms[slow].cgg)} - {ff(pair)} - "
+                f"of least gm, {slow}; {ns(target)} x {us(gms[slow].gm)} - {ff(gms[slow].cgg)} - {ff(pair)} - "
                 f"{ff(MG_WIRING_F)}{f' - {ff(gates_f)}' if gates_f else ''} = {ff(hold)}")
     if hold >= CAPACITOR_LEAST_F:
         length = snap(hold / (CAPACITOR_FINGERS * CAPACITOR_FINGER_UM * per_area * 1e-12))
@@ -625,13 +635,8 @@ def stage_two(spec, first, current, report, gain):
     report.check("trim range", f"B at codes 0 and {top} brackets {spec.b:g} with 3 LSB to spare",
                  gain * (offset + 3) / units <= spec.b <= gain * (offset + top - 3) / units)
     gate_units = units + offset + top
-    tau_target = (phases(spec)["phase2b"] - EARLY_S) / (2 * settling_taus(spec))
-    ceilings = {}
-    for name in corner_names():
-        vdd = corner_of(name).vdd
-        source = lookup("pmos", name, first["source"], current, 0.3)
-        cascode = lookup("pmos", name, first["source_cascode"], current, 0.3)
-        ceilings[name] = vdd - vdsat(source) - vdsat(cascode) - 2 * MARGIN_V
+    target = tau_target(spec)
+    highest = ceilings(first, current)
     floors = {}
     for name in corner_names():
         _, points = stage_point(first, name, current, -a)
@@ -641,17 +646,17 @@ def stage_two(spec, first, current, report, gain):
         for width in UNIT_WIDTHS_UM:
             memory = Size("memory", "nmos", width, length, units)
             try:
-                high = {name: lookup("nmos", name, memory, current + a, 0.25) for name in ceilings}
-                low = {name: lookup("nmos", name, memory, current - a, 0.25) for name in ceilings}
+                high = {name: lookup("nmos", name, memory, current + a, 0.25) for name in highest}
+                low = {name: lookup("nmos", name, memory, current - a, 0.25) for name in highest}
             except ValueError:
                 continue
             # The cascode needs its VDSAT above the regulated drain, which sits MARGIN_V over the memory's VDSAT.
-            if any(high[name].vgs > ceilings[name] or low[name].vgs < floors[name] + vdsat(high[name]) + MARGIN_V
-                   for name in ceilings):
+            if any(high[name].vgs > highest[name] or low[name].vgs < floors[name] + vdsat(high[name]) + MARGIN_V
+                   for name in highest):
                 continue
             slow, _ = gmid.least({name: point.gm for name, point in low.items()})
             gates = low[slow].cgg / units * gate_units
-            if gates + MG_WIRING_F > tau_target * low[slow].gm:
+            if gates + MG_WIRING_F > target * low[slow].gm:
                 continue
             unit = Size("unit", "nmos", width, length, 1)
             sigma = current_mismatch("nmos", lookup("nmos", TYPICAL, unit, current / units, 0.25), unit)
@@ -665,7 +670,7 @@ def stage_two(spec, first, current, report, gain):
     report.add("unit", f"the unit of least sigma(dI/I) at J2/N among W {UNIT_WIDTHS_UM[0]:g} to {UNIT_WIDTHS_UM[-1]:g} um and "
                f"L {UNIT_LENGTHS_UM[0]:g} to {UNIT_LENGTHS_UM[-1]:g} um whose N units keep VGS(J2 + A) under the "
                f"ceiling and VGS(J2 - A) over VDSAT(memory) + {MARGIN_V * 1000:g} mV + VDSAT(cascode) at every corner, "
-               f"and whose N + K + {top} gates keep tau under {ns(tau_target)}",
+               f"and whose N + K + {top} gates keep tau under {ns(target)}",
                f"{unit.text()}, sigma(dI/I) = {sigma * 100:.3g} %")
     report.add("carry spread", f"sigma of the code 15 to 16 step = sigma(dI/I) sqrt({top}) in LSB, from the kit's mismatch",
                f"{sigma * math.sqrt(top):.3g} LSB at one sigma")
@@ -673,7 +678,7 @@ def stage_two(spec, first, current, report, gain):
     second = stage_one(spec, current, report, Size("memory", "nmos", unit.finger_um, unit.length_um, units), array,
                        "stage 2")
     return {"sizes": second, "units": units, "offset": offset, "unit": unit, "sigma": sigma,
-            "array_gates_f": array, "tap_units": 0}
+            "array_gates_f": array}
 
 
 # AUTO-ZERO LOOP
@@ -777,7 +782,6 @@ def taps(spec, first, second, current, report):
     coefficient = TAP_G1 + TAP_G2 / spec.b
     units = round(second["units"] * scale * coefficient) if second else 0
     if second:
-        second["tap_units"] = units
         drawn = units / (second["units"] * scale)
         report.add("tap x[n] replica", f"units = round(N s (g1 + g2/B)) = round({second['units']} x {scale:g} x "
                    f"({TAP_G1:g} + {TAP_G2:g}/{spec.b:g}))", f"{units} units; g1 + g2/B drawn {drawn:.4f} against "
@@ -918,44 +922,40 @@ def size(spec=None, folder=None):
 
 
 def sized(spec, report):
-    current = spec.a / MODULATION
     report.section("specification")
     report.add("point", f"A = {spec.a_ua:g} uA, B = {spec.b:g}, fclk = {spec.fclk_mhz:g} MHz, settling to "
                f"{spec.settling_pct:g} % of A, kit {spec.kit}")
-    timing = phases(spec)
-    report.add("phases", ", ".join(f"{name} = {PHASE_SHARE[name]:g} T = {ns(value)}" for name, value in timing.items()))
-    cap = None
-    for attempt in range(2):
-        stage = stage_one(spec, current, Report())
-        inner = Report()
-        budget = stage_budget(spec, stage, current, inner, "th_stage", timing["phase1"] - DECISION_S - EARLY_S)
-        gain = stage_gain(budget) ** 2
-        second = stage_two(spec, stage, current, Report(), gain)
-        auto = autozero(spec, current, Report(), second["unit"] if second else stage["memory"],
-                        (second["offset"] + 2 ** BITS - 1) if second else 1)
-        tap = taps(spec, stage, second, current, Report())
-        branches = supply(spec, current, tap, auto["inverter_current"])
-        total = sum(value for _, value in branches)
-        if total <= SUPPLY_LIMIT or attempt:
-            break
+    report.add("phases", ", ".join(f"{name} = {PHASE_SHARE[name]:g} T = {ns(value)}" for name, value in phases(spec).items()))
+    nominal = spec.a / MODULATION
+    result = blocks(spec, nominal)
+    total = sum(value for _, value in result.supply)
+    if total > SUPPLY_LIMIT:
         slope = sum(value for _, value in supply(spec, 1.0, {"copy": TAP_SCALE, "replica": 0.0, "steered": 0.0}, 0.0)) \
             - sum(value for _, value in supply(spec, 0.0, {"copy": 0.0, "replica": 0.0, "steered": 0.0}, 0.0))
-        cap = (total, slope, total - slope * current)
-        current = (SUPPLY_LIMIT - cap[2]) / slope
-    modulation = spec.a / current
-    if cap:
-        report.add("J", f"capped: J = (limit - fixed) / slope = ({ua(SUPPLY_LIMIT)} - {ua(cap[2])}) / {cap[1]:.4g}, "
-                   f"since A / {MODULATION:g} gave {ua(cap[0])} in the supply table", ua(current))
+        fixed = total - slope * nominal
+        result = blocks(spec, (SUPPLY_LIMIT - fixed) / slope)
+        report.add("J", f"capped: J = (limit - fixed) / slope = ({ua(SUPPLY_LIMIT)} - {ua(fixed)}) / {slope:.4g}, "
+                   f"since A / {MODULATION:g} gave {ua(total)} in the supply table", ua(result.current))
     else:
-        report.add("J", f"J1 = J2 = A / m = {ua(spec.a)} / {modulation:.4g}", ua(current))
+        report.add("J", f"J1 = J2 = A / m = {ua(spec.a)} / {MODULATION:.4g}", ua(nominal))
+    modulation = spec.a / result.current
     report.check("modulation", f"m = A/J = {modulation:.3g} within {MODULATION_RANGE[0]:g} to {MODULATION_RANGE[1]:g}",
                  MODULATION_RANGE[0] - 1e-9 <= modulation <= MODULATION_RANGE[1] + 1e-9)
+    report.lines += result.report.lines
+    report.misses += result.report.misses
+    result.report = report
+    return result
+
+
+def blocks(spec, current):
+    """Every block at one bias J, with its own report."""
+    report = Report()
+    timing = phases(spec)
     stage = stage_one(spec, current, report)
     budget = stage_budget(spec, stage, current, report, "th_stage", timing["phase1"] - DECISION_S - EARLY_S)
     gain = stage_gain(budget) ** 2
     report.add("stage gain", "g = 1 - transmission slope with the drop - dummy residual x injection slope, at tt; "
-               "g1 g2 = g^2",
-               f"g1 g2 = {gain:.4f}")
+               "g1 g2 = g^2", f"g1 g2 = {gain:.4f}")
     second = stage_two(spec, stage, current, report, gain)
     if second:
         stage_budget(spec, second["sizes"] | {"array_gates_f": second["array_gates_f"]}, current, report,

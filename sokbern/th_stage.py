@@ -112,20 +112,23 @@ def write(path, sizes=None):
 
 
 # BENCH BIAS
-def bias_netlist(sizes=None, current_ua=None, name="th_stage_bias"):
-    """Bias of the bench: replicas of the cell's own devices fed by ideal sinks of the sizing's bias current."""
-    current_ua = current_ua or round(sizing.default().current * 1e6, 6)
+def bias_devices(sizes=None):
+    """The bench bias's devices: replicas of the source and its cascode, and the triode under a cascode diode."""
     parts = {device.name: device for device in devices(sizes)}
     source, pcas = parts["source"], parts["source_cascode"]
     ptriode = checked(replace(pcas, **generated(sizes)["ptriode"]))
-    lines = [f".subckt {name} {' '.join(BIAS_PORTS)}",
-             replace(source, name="source_replica", drain="pr", gate="VBP").card(),
-             replace(pcas, name="cascode_replica", drain="VBP", gate="VBPC", source="pr").card(),
-             f"Isource VBP VSS {current_ua:g}u",
-             replace(ptriode, name="ptriode", drain="pb", gate="VBPC", source="VDD", bulk="VDD").card(),
-             replace(pcas, name="pcascode_diode", drain="VBPC", gate="VBPC", source="pb").card(),
-             f"Ipcascode VBPC VSS {current_ua:g}u",
-             f".ends {name}", ""]
+    return (replace(source, name="source_replica", drain="pr", gate="VBP"),
+            replace(pcas, name="cascode_replica", drain="VBP", gate="VBPC", source="pr"),
+            replace(ptriode, name="ptriode", drain="pb", gate="VBPC", source="VDD", bulk="VDD"),
+            replace(pcas, name="pcascode_diode", drain="VBPC", gate="VBPC", source="pb"))
+
+
+def bias_netlist(sizes=None, current_ua=None, name="th_stage_bias"):
+    """Bias of the bench: replicas of the cell's own devices fed by ideal sinks of the sizing's bias current."""
+    current_ua = current_ua or round(sizing.default().current * 1e6, 6)
+    replica, cascode, triode, diode = (device.card() for device in bias_devices(sizes))
+    lines = [f".subckt {name} {' '.join(BIAS_PORTS)}", replica, cascode, f"Isource VBP VSS {current_ua:g}u",
+             triode, diode, f"Ipcascode VBPC VSS {current_ua:g}u", f".ends {name}", ""]
     return "\n".join(lines)
 
 

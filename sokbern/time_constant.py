@@ -2,14 +2,12 @@ import re
 import sys
 from pathlib import Path
 
-from sokbern import kit, sizing, th_stage
+from sokbern import kit, operating_point, sizing, th_stage
 
 RUN = kit.ROOT / "build" / "time_constant"
 STEP_UA = 0.5
 STEP_NS = 5.0
 STOP_NS = 40.0
-# Sampling with the memory switch on; the output switch is off with OUT on IN.
-NETS = {"IN": "in", "OUT": "in", "SE": "vdd", "SEB": "0", "SO": "0", "SOB": "vdd", "VDD": "vdd", "VSS": "0"}
 
 
 def deck(corner, signal_ua):
@@ -22,7 +20,7 @@ def deck(corner, signal_ua):
         th_stage.netlist(name="th_stage_probe", ports=ports), th_stage.bias_netlist(),
         f"vsupply vdd 0 {corner.vdd:g}",
         th_stage.instance("xbias", "th_stage_bias", {"VDD": "vdd", "VSS": "0"}, th_stage.BIAS_PORTS),
-        th_stage.instance("xcell", "th_stage_probe", NETS | {"mg": "mg"}, ports),
+        th_stage.instance("xcell", "th_stage_probe", operating_point.NETS | {"mg": "mg"}, ports),
         f"iinput 0 in pwl(0 {start:.6e} {STEP_NS:g}n {start:.6e} {STEP_NS + 0.01:g}n {end:.6e})",
         ".option reltol=1e-5 abstol=1e-15 vntol=1e-9 method=gear",
         ".control", "set numdgt=8", f"tran 10p {STOP_NS:g}n 0 20p",

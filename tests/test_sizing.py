@@ -68,7 +68,7 @@ def test_garbled_table_is_refused(tmp_path):
 def test_missing_threshold_table_is_refused(tmp_path):
     shutil.copytree(gmid.FOLDER, tmp_path, dirs_exist_ok=True)
     (tmp_path / "body_pmos_ss_cold.csv").unlink()
-    with pytest.raises(gmid.TableError, match="threshold table"):
+    with pytest.raises(gmid.TableError, match="threshold table.*--corner ss_cold"):
         sizing.size(folder=tmp_path)
 
 
@@ -112,26 +112,18 @@ def swapped(first, second):
     return found
 
 
-@pytest.mark.parametrize("order", ["kit", "swapped"])
-def test_memory_follows_the_corner_needing_most(monkeypatch, order):
+@pytest.mark.parametrize("device, words", [("memory", "needing most"), ("capacitor", "least gm")])
+@pytest.mark.parametrize("order, corner", [("kit", "ss_hot"), ("swapped", "ss_cold")])
+def test_worst_corner_follows_the_tables(monkeypatch, device, words, order, corner):
+    """The memory is sized at the corner needing most width, the capacitor at the corner of least gm; both move
+    with the tables when ss_hot and ss_cold trade them."""
     if order == "swapped":
         tables = swapped("ss_hot", "ss_cold")
         monkeypatch.setattr(sizing, "tables", lambda folder=None: tables)
     report = sizing.Report()
     sizing.stage_one(sizing.Spec(), 32e-6, report)
-    line = next(each for each in report.lines if each.startswith("memory:"))
-    assert ("needing most, ss_hot" if order == "kit" else "needing most, ss_cold") in line
-
-
-@pytest.mark.parametrize("order", ["kit", "swapped"])
-def test_capacitor_follows_the_corner_of_least_gm(monkeypatch, order):
-    if order == "swapped":
-        tables = swapped("ss_hot", "ss_cold")
-        monkeypatch.setattr(sizing, "tables", lambda folder=None: tables)
-    report = sizing.Report()
-    sizing.stage_one(sizing.Spec(), 32e-6, report)
-    line = next(each for each in report.lines if each.startswith("capacitor:"))
-    assert ("least gm, ss_hot" if order == "kit" else "least gm, ss_cold") in line
+    line = next(each for each in report.lines if each.startswith(f"{device}:"))
+    assert f"{words}, {corner}" in line
 
 
 @pytest.mark.parametrize("values, expected", [({"tt": 1.0, "ss_cold": 2.0}, ("ss_cold", "tt")),
@@ -208,7 +200,7 @@ def test_given_sizes_still_override_the_sizing():
 def test_every_device_within_a_factor_of_1_3_of_its_operating_point(tmp_path, corner_name):
     rows = operating_point.corner_rows(kit.corner(corner_name), tmp_path)
     devices = {row[0] for row in rows}
-    assert devices == {device.name for device in th_stage.devices()} | {f"bias.{name}" for name in operating_point.BIAS_DEVICES}
+    assert devices == {device.name for device in th_stage.devices()} | {f"bias.{device.name}" for device in th_stage.bias_devices()}
     outside = [row for row in rows if not row[5]]
     assert not outside, outside
 
