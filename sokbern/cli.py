@@ -2,8 +2,9 @@ import argparse
 import sys
 from pathlib import Path
 
-from sokbern import gmid, sizing, th_stage
+from sokbern import gmid, psd, sizing, th_stage
 from sokbern.kit import KitError
+from sokbern.noise_map import MapError
 
 
 def run_gmid(arguments):
@@ -59,6 +60,19 @@ def parser():
     netlist.add_argument("path", type=Path)
     netlist.set_defaults(handler=run_netlist)
 
+    spectrum = commands.add_parser("psd", help="the psd_flatness figure from the extracted map, worst of eight starts")
+    spectrum.add_argument("--figures", type=Path, metavar="FILE",
+                          help="lines 'name = value' as the transfer bench prints them; $SIGNOFF_DIR/run.log when no "
+                          "map is given")
+    spectrum.add_argument("--b", type=float, help="map slope B")
+    spectrum.add_argument("--a-pos-ua", type=float, help="branch constant A+ in uA")
+    spectrum.add_argument("--a-neg-ua", type=float, help="branch constant A- in uA")
+    spectrum.add_argument("--map-offset-na", type=float, help="breakpoint offset referred to the map input, in nA")
+    spectrum.add_argument("--tap-next", type=float, help="the tap's weight of x[n+1]")
+    spectrum.add_argument("--tap-now", type=float, help="the tap's weight of x[n]")
+    spectrum.add_argument("--tap-decision-ua", type=float, help="the tap's steered current for D[n-1] = +1, in uA")
+    spectrum.set_defaults(handler=psd.run)
+
     return top
 
 
@@ -66,6 +80,6 @@ def main(argv=None):
     arguments = parser().parse_args(argv)
     try:
         return arguments.handler(arguments)
-    except (KitError, sizing.SpecError) as error:
+    except (KitError, MapError, sizing.SpecError) as error:
         print(f"sokbern: {error}", file=sys.stderr)
         return 1
