@@ -7,10 +7,11 @@ SPICE := $(CELLS:%=build/spice/%.spice) build/spice/th_stage_bias.spice
 GDS := $(CELLS:%=build/gds/%.gds)
 SOURCES := $(wildcard sokbern/*.py) $(wildcard tests/cases/gmid/*.csv)
 REPORT := build/sizing/report.txt
+MODEL := build/va/bernoulli_noise.osdi
 
 .PHONY: all check test signoff gmid size benchmark clean
 
-all: $(REPORT) $(SPICE) $(GDS)
+all: $(REPORT) $(SPICE) $(GDS) $(MODEL)
 
 $(REPORT): $(SOURCES)
 	$(PYTHON) -m sokbern size --out $@
@@ -25,6 +26,12 @@ build/spice/th_stage_bias.spice: $(SOURCES)
 
 build/gds/th_stage.gds: $(SOURCES)
 	$(PYTHON) -m sokbern.th_stage_layout $@
+
+build/va/bernoulli_noise.va: $(SOURCES)
+	$(PYTHON) -m sokbern.verilog_a $@
+
+$(MODEL): build/va/bernoulli_noise.va
+	openvaf $< -o $@
 
 gmid:
 	$(PYTHON) -m sokbern gmid --out tests/cases/gmid
