@@ -1,7 +1,7 @@
 Design review findings
 ======================
 
-The design review of the architecture found twelve failing cases, a second reading of the plan after the stage cell was built found five more (13 to 17), and building the sizing tool found three (18 to 20). This table is the project's own record of them: what fails, how serious it is, the fix that the architecture now carries, and the test or run that covers it. A finding is marked *now* where a test or run of this release covers it, and *later* with the build order step that will cover it.
+The design review of the architecture found twelve failing cases, a second reading of the plan after the stage cell was built found five more (13 to 17), building the sizing tool found three (18 to 20), and the behavioural map three more (21 to 23). This table is the project's own record of them: what fails, how serious it is, the fix that the architecture now carries, and the test or run that covers it. A finding is marked *now* where a test or run of this release covers it, and *later* with the build order step that will cover it.
 
 .. list-table::
    :header-rows: 1
@@ -29,20 +29,20 @@ The design review of the architecture found twelve failing cases, a second readi
      - Power-up with every node at 0 V locks the loop at the clip, which the planned start-up bench never saw.
      - serious
      - A DOUT counter reseeds stage 1 after 12 equal decisions, and the start-up bench has four start cases.
-     - startup_confined and startup_active over cycles 17 to 64.
-     - later, step 7
+     - The behavioural map with the stage's clip at J = 32 uA: a start at plus or minus J stays in the clip for 64 cycles without the counter, and with it the orbit is back in the box from cycle 13 (doc/noise.md, ``python3 -m sokbern.noise_study``). startup_confined and startup_active over cycles 17 to 64 wait for the closed loop.
+     - partly now, step 7
    * - 4
      - scipy's default per-segment detrending read bin 1 of the PSD 0.79 dB low.
      - serious
      - The record mean is removed once and Welch runs with detrend=False.
-     - Unit tests of the PSD script on white noise, on a first-order sequence and with detrending put back.
-     - later, step 3
+     - tests/test_psd.py: white noise of 2^14 samples spans 0.54 dB against 0.7, a first-order sequence with coefficient 0.5 reads 0.26 dB below its closed form against 0.3, and the patch that puts detrending back makes the white test fail (1.08 dB). All three use seed 0, and the study gives the spread over 50 seeds.
+     - now
    * - 5
      - A first-order tap does not whiten enough, and a tap from stage-2 replicas drifts with the trim.
      - serious
      - The second-order tap from a stage-1 copy, a stage-2 replica and a decision-steered source, with B held within 0.02 of 1.93 by an LSB of at most 0.01.
-     - A behavioural sweep over the trim window and the psd_flatness row with 40 samples.
-     - later, steps 3 and 6
+     - The behavioural sweep over B from 1.88 to 1.98 with the tap's weights fixed at those for 1.93: the binding row holds from 1.905 to 1.960 (doc/noise.md). The psd_flatness row with 40 samples waits for the transfer bench.
+     - partly now, step 6
    * - 6
      - Map tracking compared MON readings with a characteristic taken through TIN and TOUT, so MON's own gain and offset gave 5 to 8 % of A.
      - serious
@@ -107,8 +107,8 @@ The design review of the architecture found twelve failing cases, a second readi
      - A reseed of A/4 leads two iterates later to within 8 to 50 nA of the breakpoint, inside the discriminator's dead zone.
      - moderate
      - The recovery counter reseeds at A/3, whose next four iterates stay more than 0.15 A from the breakpoint for B from 1.88 to 1.98.
-     - The behavioural map (step 3) and the start-up bench. The recovery counter is not built, and its pending row carries the rule.
-     - later, steps 3 and 7
+     - The behavioural map: the next four iterates from A/3 stay at least 0.174 A from the breakpoint for B from 1.88 to 1.98, and the second from A/4 comes to 24.5 nA at 1.93 (doc/noise.md). The counter's circuit waits for the closed loop, and its pending row carries the rule.
+     - partly now, step 7
    * - 17
      - The first th_stage held its current with a gain that fell by about 3 % from 1.2 V to 1.08 V at ss, which would move a trimmed B from 1.93 to about 1.82.
      - serious
@@ -133,3 +133,21 @@ The design review of the architecture found twelve failing cases, a second readi
      - None yet. The pin range of TOUT, MON and IOUT narrows at low supply, or the PMOS copies lose their cascode there; the choice comes with the macro.
      - The sizing report's output stack line, -46 mV at ss_hot at gm/ID 18 /V, and the expected failure in tests/misses.md.
      - later, steps 6 and 8
+   * - 21
+     - The architecture's box [d - A+, d + A-] and its confinement margin are exact only with the breakpoint offset d taken at the discriminator input, where the decision compares B x[n] with d. The transfer bench prints the offset referred to the map input. Taken as it is, it puts the box's edge (B - 1) d away from where the orbit goes, so a confined orbit would be stopped for leaving it.
+     - moderate
+     - The map takes d = B map_offset, and the box and margin use that d.
+     - tests/test_noise_map.py: the scaling of the offset, the margin by hand at both signs of d and of A+ - A-, and an orbit started at the top of the box that stays for a margin of +2 nA and leaves on the first step for -2 nA. The study's margin table marks every negative margin as an orbit that left the box and no positive one.
+     - now
+   * - 22
+     - The ideal map at B = 1.93 with the sizing's tap gives 1.06 dB, above the stretch row's 1.0 dB. The worst of eight starts is itself a noisy figure: sixteen sets of eight starts give 0.78 to 1.30 dB at the same B.
+     - moderate
+     - None. The stretch row gates nothing. The binding row's window, 1.905 to 1.960 on a 0.005 grid, is much wider than the trim's half LSB, and the worst start set keeps 0.2 dB below the binding 1.5 dB.
+     - The noise study's sweep and sensitivity tables (doc/noise.md). The row itself waits for the transfer bench.
+     - partly now, step 6
+   * - 23
+     - The start-up case that steps TRIM from code 31 (B = 2.078) to the trimmed code can leave the loop in the clip past cycle 16 if the step comes late, because the counter reseeds only 12 cycles after the orbit leaves the box.
+     - moderate
+     - The start-up bench steps TRIM by cycle 5. Over 401 starts spread over the box a step after cycle 5 keeps the peak at 100 % of A over cycles 17 to 64, and a step after cycle 6 gives 132 %.
+     - The noise study's recovery table. The startup_confined pending row carries the rule for step 7.
+     - partly now, step 7
