@@ -131,9 +131,13 @@ def window_section(figures):
     rows = []
     for name, limit in (("psd_flatness", 1.5), ("psd_flatness_stretch", 1.0)):
         found = window(figures, limit)
-        rows.append((name, f"{limit:g} dB", f"{found[0]:.3f} to {found[1]:.3f}" if found else "none, 1.93 misses"))
-    return "\n\n".join(["## B window", "Widest run of the 0.005 grid around B = 1.93 whose figure holds the row.",
-                        table(["row", "limit", "B window"], rows)])
+        meeting = ", ".join(f"{b:.3f}" for b in sorted(figures) if figures[b] <= limit)
+        rows.append((name, f"{limit:g} dB", f"{found[0]:.3f} to {found[1]:.3f}" if found else "none, 1.93 misses",
+                     meeting or "none"))
+    return "\n\n".join(["## B window",
+                        "Widest run of the 0.005 grid around B = 1.93 whose figure holds the row, and every B of the "
+                        "grid that holds it.",
+                        table(["row", "limit", "B window", "B that hold it"], rows)])
 
 
 # SENSITIVITY

@@ -67,12 +67,12 @@ Worst of the eight starts in dB. The tap keeps the sizing's weights for B = 1.93
 
 ## B window
 
-Widest run of the 0.005 grid around B = 1.93 whose figure holds the row.
+Widest run of the 0.005 grid around B = 1.93 whose figure holds the row, and every B of the grid that holds it.
 
-| row | limit | B window |
-|---|---|---|
-| psd_flatness | 1.5 dB | 1.905 to 1.960 |
-| psd_flatness_stretch | 1 dB | none, 1.93 misses |
+| row | limit | B window | B that hold it |
+|---|---|---|---|
+| psd_flatness | 1.5 dB | 1.905 to 1.960 | 1.905, 1.910, 1.915, 1.920, 1.925, 1.930, 1.935, 1.940, 1.945, 1.950, 1.955, 1.960 |
+| psd_flatness_stretch | 1 dB | none, 1.93 misses | 1.920, 1.925, 1.935 |
 
 ## Sensitivity at B = 1.93
 
