@@ -64,17 +64,23 @@ def nearest_code(model, target):
 # CASES
 @dataclass(frozen=True)
 class Case:
-    """Inputs per clock cycle. Every case begins with LOOP = 0, so the run counter starts at 0."""
+    """Inputs per clock cycle. Every case begins with LOOP = 0, so the run counter starts at 0. MON is the only
+    reading of x, so MON_EN may be low on the last cycle alone."""
     name: str
     loop: tuple
     tin: tuple
     code: tuple
+    monitor: tuple = None
 
     def __post_init__(self):
-        if not len(self.loop) == len(self.tin) == len(self.code) >= 2:
+        if self.monitor is None:
+            object.__setattr__(self, "monitor", (1,) * len(self.loop))
+        if not len(self.loop) == len(self.tin) == len(self.code) == len(self.monitor) >= 2:
             raise CheckError(f"case {self.name}: the inputs need one value per cycle and at least two cycles")
         if self.loop[0]:
             raise CheckError(f"case {self.name}: the first cycle must have LOOP = 0")
+        if not all(self.monitor[:-1]):
+            raise CheckError(f"case {self.name}: MON_EN may be low on the last cycle only")
 
     @property
     def cycles(self):
@@ -98,7 +104,8 @@ def cases(model=None):
             preloaded("plus_j", model.clip, steady),
             preloaded("minus_j", -model.clip, steady),
             preloaded("trim_step", 0.3 * a, stepped),
-            Case("open_loop", (0,) * (len(levels) + 1), (levels[0], *levels), (code,) * (len(levels) + 1)))
+            Case("open_loop", (0,) * (len(levels) + 2), (levels[0], *levels, 0.5 * a), (code,) * (len(levels) + 2),
+                 (1,) * (len(levels) + 1) + (0,)))
 
 
 # DECK
@@ -117,17 +124,20 @@ def read_times(case):
     return rising, [time - READ_BEFORE for time in falling], [time + EDGE + READ_BEFORE for time in falling]
 
 
-def pwl(values, high=1.0):
-    """A source that takes each cycle's value in the middle of the phase 2 before that cycle."""
+def pwl(values, high=1.0, lead=None):
+    """A source that takes each cycle's value in the middle of the phase 2 before that cycle, or lead before the
+    cycle's rising edge."""
+    lead = period() / 4 if lead is None else lead
     points = [(0.0, values[0] * high)]
     for n in range(1, len(values)):
         if values[n] != values[n - 1]:
-            change = first_edge() + n * period() - period() / 4
+            change = first_edge() + n * period() - lead
             points += [(change, values[n - 1] * high), (change + EDGE, values[n] * high)]
     return "pwl(" + " ".join(f"{time:.6e} {value:.15e}" for time, value in points) + ")"
 
 
 def deck(case, osdi, output):
+    """MON_EN gates MON at once, so it changes just after the rising edge, where the cycle before has been read."""
     stop = first_edge() + case.cycles * period()
     width = period() / 2 - EDGE
     bits = {f"trim{bit}": tuple((code >> bit) & 1 for code in case.code) for bit in range(sizing.BITS)}
@@ -139,7 +149,7 @@ def deck(case, osdi, output):
         f"vclk clk 0 pulse(0 {VDD:g} {first_edge():.6e} {EDGE:.6e} {EDGE:.6e} {width:.6e} {period():.6e})",
         *[f"v{name} {name} 0 {pwl(values, VDD)}" for name, values in bits.items()],
         f"vloop loop 0 {pwl(case.loop, VDD)}",
-        f"vmon_en mon_en 0 {VDD:g}",
+        f"vmon_en mon_en 0 {pwl(case.monitor, VDD, -EDGE)}",
         f"itin 0 tin {pwl(case.tin)}",
         f"iiref vdd iref {IREF:g}",
         *[f"v{pin} {pin} 0 {PIN_VOLTAGE:g}" for pin in ("mon", "iout", "tout")],
@@ -280,6 +290,7 @@ def compare(case, reading, model=None):
     model = model or twin()
     rows = expected(case, reading, model)
     sampled, iout, tout, decision, reseed = (np.array(column) for column in zip(*rows))
+    sampled = np.where(np.array(case.monitor[1:]) > 0, sampled, 0.0)
     return Result(case.name,
                   float(np.max(np.abs(reading.x[1:] - sampled))),
                   float(np.max(np.abs(reading.iout[1:] - iout))),

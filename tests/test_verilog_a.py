@@ -119,6 +119,22 @@ def test_closed_loop_drives_no_tout_and_open_loop_gives_the_map(readings):
         assert reading.tout[n] == pytest.approx(expected, abs=check.X_LIMIT)
 
 
+def test_mon_is_off_with_mon_en_low(readings):
+    case, reading = readings["open_loop"]
+    assert case.monitor[-1] == 0 and all(case.monitor[:-1])
+    assert abs(reading.x[-1]) <= check.X_LIMIT
+    assert abs(reading.x[-2] - case.tin[-2]) <= check.X_LIMIT
+
+
+def test_cases_refuse_what_the_comparison_cannot_read():
+    with pytest.raises(check.CheckError, match="first cycle"):
+        check.Case("closed", (1, 1), (0.0, 0.0), (16, 16))
+    with pytest.raises(check.CheckError, match="MON_EN"):
+        check.Case("blind", (0, 0, 0), (1e-6,) * 3, (16,) * 3, (1, 0, 1))
+    with pytest.raises(check.CheckError, match="one value per cycle"):
+        check.Case("ragged", (0, 1), (1e-6,), (16, 16))
+
+
 @pytest.mark.parametrize("change", [
     {"gain": 1.002},
     {"a_pos": 1.0001},

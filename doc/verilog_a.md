@@ -74,7 +74,7 @@ Stage 2's value changes only in phase 2, so the decision, the map step and the r
 
 ## Comparison with the Python twin
 
-`sokbern/verilog_a_check.py` writes one deck per case and runs it in ngspice on one thread, in its own folder under build/verilog_a/. The deck drives CLK at 10 MHz with a 50 % duty cycle and 0.5 ns edges, so phase 1 lasts about 50 ns instead of the macro's 45 ns. It drives the TRIM pins, LOOP and MON_EN as voltages, and TIN from a current source. MON, IOUT and TOUT sit on 0.6 V sources that read their currents. Each input takes its new value in the middle of the phase 2 before the cycle it belongs to. ngspice writes the pins with wrdata, and we read MON, IOUT, TOUT and DOUT 2 ns before each rising edge. A short, garbled or unnamed table, a missing .osdi and a failed ngspice run each fail the check.
+`sokbern/verilog_a_check.py` writes one deck per case and runs it in ngspice on one thread, in its own folder under build/verilog_a/. The deck drives CLK at 10 MHz with a 50 % duty cycle and 0.5 ns edges, so phase 1 lasts about 50 ns instead of the macro's 45 ns. It drives the TRIM pins, LOOP and MON_EN as voltages, and TIN from a current source. MON_EN gates MON at once, so it changes just after a rising edge, while every other input takes its new value in the middle of the phase 2 before the cycle it belongs to. MON, IOUT and TOUT sit on 0.6 V sources that read their currents. ngspice writes the pins with wrdata, and we read MON, IOUT, TOUT and DOUT 2 ns before each rising edge. A short, garbled or unnamed table, a missing .osdi and a failed ngspice run each fail the check.
 
 Every case begins with three cycles of LOOP = 0, which preload stages 1 and 2 through TIN and latch the decision on the preload with the counter at 0.
 
@@ -84,7 +84,7 @@ Every case begins with three cycles of LOOP = 0, which preload stages 1 and 2 th
 | plus_j | preload +J, then 64 closed-loop cycles at code 16 |
 | minus_j | preload -J, then 64 closed-loop cycles at code 16 |
 | trim_step | preload 0.3 A (6 uA), then 32 closed-loop cycles at code 31 and 32 at code 16 |
-| open_loop | LOOP = 0 with TIN at 0.01, 0.5, -0.5, 0.95, -0.95, 0.02, -0.02 and 0.3 times A, and at +J and -J, one value a cycle |
+| open_loop | LOOP = 0 with TIN at 0.01, 0.5, -0.5, 0.95, -0.95, 0.02, -0.02 and 0.3 times A, and at +J and -J, one value a cycle, then a last cycle with MON_EN low |
 
 The comparison is one step at a time. The map is chaotic and doubles any difference about every cycle, so a model that differs from the twin by a few femtoamperes parts from a free-running twin within some 25 to 35 cycles. For each cycle n from 1 on, we therefore run `noise_map.macro` for one cycle from the model's own state at the end of cycle n - 1: x = 4 MON, dout = DOUT, and the map at that cycle's code. We carry the run count from cycle to cycle by the twin's rule. Because `macro` starts its counter at 0, the cycle on which the carried count reaches 12 is run with the limit at 0, which makes it reseed. With LOOP = 0 the twin's stage 1 takes TIN, its IOUT is formed from the tap's weights, and its TOUT is what `macro` would sample from x. Cycle 0 follows the operating point, where x is exactly 0, and is not compared.
 
@@ -94,6 +94,7 @@ A case passes when every compared cycle meets these limits.
 - IOUT differs by at most 0.25 nA, which is 1 nA of the loop current at the tap's x[n+1] weight of 1/4.
 - TOUT differs by at most 1 nA, since the replica is full scale.
 - DOUT equals the twin's decision and does not move during phase 1.
+- MON reads 0 on the cycle with MON_EN low, where the twin's sample is replaced by 0.
 - IOUT read 2 ns after the falling edge differs from IOUT before the next rising edge by at most 0.25 nA.
 
 `python3 -m sokbern.verilog_a_check` printed this table on this release:
