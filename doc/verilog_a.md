@@ -86,7 +86,7 @@ Every case begins with three cycles of LOOP = 0, which preload stages 1 and 2 th
 | trim_step | preload 0.3 A (6 uA), then 32 closed-loop cycles at code 31 and 32 at code 16 |
 | open_loop | LOOP = 0 with TIN at 0.01, 0.5, -0.5, 0.95, -0.95, 0.02, -0.02 and 0.3 times A, and at +J and -J, one value a cycle, then a last cycle with MON_EN low |
 
-The comparison is one step at a time. The map is chaotic and doubles any difference about every cycle, so a model that differs from the twin by a few femtoamperes parts from a free-running twin within some 25 to 35 cycles. For each cycle n from 1 on, we therefore run `noise_map.macro` for one cycle from the model's own state at the end of cycle n - 1: x = 4 MON, dout = DOUT, and the map at that cycle's code. We carry the run count from cycle to cycle by the twin's rule. Because `macro` starts its counter at 0, the cycle on which the carried count reaches 12 is run with the limit at 0, which makes it reseed. With LOOP = 0 the twin's stage 1 takes TIN, its IOUT is formed from the tap's weights, and its TOUT is what `macro` would sample from x. Cycle 0 follows the operating point, where x is exactly 0, and is not compared.
+The comparison is one step at a time. The map is chaotic and doubles any difference about every cycle, so a model that differs from the twin by a few femtoamperes parts from a free-running twin within some 25 to 35 cycles. For each cycle n from 1 on, we therefore run `noise_map.macro` for one cycle from the model's own state at the end of cycle n - 1, which is x = 4 MON and dout = DOUT, with the map at cycle n's code. We carry the run count from cycle to cycle by the twin's rule. Because `macro` starts its counter at 0, the cycle on which the carried count reaches 12 is run with the limit at 0, which makes it reseed. With LOOP = 0 the twin's stage 1 takes TIN, its IOUT is formed from the tap's weights, and its TOUT is what `macro` would sample from x. Cycle 0 follows the operating point, where x is exactly 0, and is not compared.
 
 A case passes when every compared cycle meets these limits.
 
@@ -97,7 +97,7 @@ A case passes when every compared cycle meets these limits.
 - MON reads 0 on the cycle with MON_EN low, where the twin's sample is replaced by 0.
 - IOUT read 2 ns after the falling edge differs from IOUT before the next rising edge by at most 0.25 nA.
 
-`python3 -m sokbern.verilog_a_check` printed this table on this release:
+`python3 -m sokbern.verilog_a_check` printed this table on this release.
 
 | case | closed-loop cycles | worst x (nA) | worst IOUT (nA) | worst TOUT (nA) | IOUT phase 2 drift (nA) | DOUT misses | DOUT moves in phase 1 | reseeds | free-running twin within 1 nA (cycles) |
 |---|---|---|---|---|---|---|---|---|---|
