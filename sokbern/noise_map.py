@@ -147,14 +147,14 @@ class Cycle:
     reseed: bool
 
 
-def macro(maps, tap, start, clip, dout=1, limit=RUN_LIMIT, reseed=None):
+def macro(maps, tap, start, clip, dout=1, limit=RUN_LIMIT, reseed=None, run=0):
     """The closed loop of the macro, one Cycle per map in maps (a map per clock, so a trim step is a change of map).
     Stage 1 gives out no more than its bias, so every sample is clipped to plus and minus clip. The counter on DOUT
-    counts equal decisions; once it holds limit, stage 1 samples reseed for one cycle and the counter restarts.
-    dout is the decision latched before the first cycle."""
+    counts equal decisions of the closed loop; once it holds limit, stage 1 samples reseed for one cycle and the
+    counter restarts. dout is the decision latched before the first cycle and run the counter's state then; the
+    counter is held at zero while the loop is open, so a preloaded loop starts from run = 0."""
     x = finite("start", start)
     clip = finite("clip", clip)
-    run = 0
     cycles = []
     for chaotic in maps:
         level = chaotic.a * RESEED_SHARE if reseed is None else reseed

@@ -249,15 +249,13 @@ class Result:
 
 def expected(case, reading, model):
     """The twin one cycle at a time from the model's own state at the end of the cycle before, with the run count
-    carried from cycle to cycle as the twin counts it. noise_map.macro starts its counter at 0, so the cycle on which
-    the carried count reaches the limit is run with the limit at 0, which makes it reseed."""
+    carried from cycle to cycle as the twin counts it."""
     run = 0
     rows = []
     for n in range(1, case.cycles):
         x, dout, chaotic = reading.x[n - 1], int(reading.dout[n - 1]), model.map(case.code[n])
         if case.loop[n]:
-            limit = 0 if run >= noise_map.RUN_LIMIT else noise_map.RUN_LIMIT
-            cycle = noise_map.macro([chaotic], model.tap, x, model.clip, dout=dout, limit=limit)[0]
+            cycle = noise_map.macro([chaotic], model.tap, x, model.clip, dout=dout, run=run)[0]
             rows.append((cycle.sampled, cycle.iout, 0.0, cycle.decision, cycle.reseed))
             run = 0 if cycle.reseed else (run + 1 if cycle.decision == dout else 1)
         else:

@@ -129,3 +129,9 @@ def test_reseed_of_a_quarter_lands_near_the_breakpoint():
     # The architecture's hand figure: (1 - B/2)^2 A = 24.5 nA at B = 1.93.
     chaotic = Map(1.93, 20, 20)
     assert chaotic.step(chaotic.step(5.0)) == pytest.approx((1 - 1.93 / 2) ** 2 * 20)
+
+
+def test_counter_state_carries_into_a_run():
+    # With eleven equal decisions counted, the twelfth makes the next cycle reseed.
+    cycles = noise_map.macro([Map(1.93, 20, 20)] * 2, Tap(0.25, 0, 0), 32.0, 32.0, dout=1, run=11)
+    assert [cycle.reseed for cycle in cycles] == [False, True]

@@ -2,11 +2,11 @@
 
 sokbern sizes and lays out `bernoulli_noise`, a switched-current chaotic noise source on IHP SG13G2 with the 1.2 V core devices. The loop iterates the Bernoulli map x[n+1] = B x[n] - A sgn(x[n]) and delivers the iterates, whitened, as a white analogue noise current for dither and built-in self-test. The Python package `sokbern` holds the gm/ID tables, the sizing tool, the cell netlists and our own klayout.db layout generators.
 
-This release holds build order steps 1 and 2: the gm/ID tables, the track-and-hold stage cell `th_stage`, and the sizing tool, which sizes every device of the loop from A, B, fclk and the settling target and explains each choice. th_stage takes all its sizes from the tool. It has a settling bench and a stage bench, which measures its held-current gain, its drift from 27 C and 1.2 V and its linearity. The design notes are in doc/, the sizing tool's in doc/sizing.md.
+This release holds build order steps 1 to 3. They are the gm/ID tables, the track-and-hold stage cell `th_stage`, and the sizing tool, which sizes every device of the loop from A, B, fclk and the settling target and explains each choice. th_stage takes all its sizes from the tool. It has a settling bench and a stage bench, which measures its held-current gain, its drift from 27 C and 1.2 V and its linearity. Step 3 adds the behavioural map of the loop, the PSD figure that the psd_flatness row is computed with, a study of the noise spectrum, confinement and recovery, and a Verilog-A model of the macro. The design notes are in doc/, the sizing tool's in doc/sizing.md and the map's in doc/noise.md.
 
 ## Set-up
 
-We need the IHP SG13G2 kit under `PDK_ROOT` (default /opt/pdk), ngspice with the kit's OSDI models, KLayout's Python module, Magic, Netgen and the sign-off command `signoff`.
+We need the IHP SG13G2 kit under `PDK_ROOT` (default /opt/pdk), ngspice with the kit's OSDI models, OpenVAF (`openvaf`), KLayout's Python module, Magic, Netgen and the sign-off command `signoff`. The package imports NumPy, SciPy (for the PSD estimator's Welch) and klayout, which pip installs from PyPI.
 
 ```
 make          # the sizing report, every netlist, layout and view for the default specification, into build/
@@ -23,12 +23,12 @@ make check    # rebuild from source, run pytest and signoff run signoff/sokbern.
 
 | folder | contents |
 |---|---|
-| sokbern/ | the package: kit access, gm/ID sweeps, the sizing tool, cell netlists, layout generators, the headroom, hold-error, operating-point and time-constant studies and the benchmark |
+| sokbern/ | the package: kit access, gm/ID sweeps, the sizing tool, cell netlists, layout generators, the behavioural map and PSD figure, the Verilog-A model's writer, the studies and the benchmark |
 | benches/ | ngspice decks: settling.sp and stage.sp |
 | signoff/ | sokbern.toml, the locked limits and the pending list |
-| tests/ | pytest; tests/cases holds own inputs and the gm/ID tables, tests/faults the planted faults |
-| doc/ | design notes, the sizing notes and the default sizing report, the design review table and the run-time record |
-| views/ | committed views (none yet) |
+| tests/ | pytest; tests/cases holds own inputs, the gm/ID tables and the patch that plants a bug in the PSD estimator, tests/faults the planted faults |
+| doc/ | design notes, the sizing notes and the default sizing report, the noise study and its tables, the Verilog-A model's note, the design review table and the run-time record |
+| views/ | committed views: the macro's Verilog-A model, which signoff's rebuilt check holds equal to the built one |
 
 Other commands:
 
@@ -43,3 +43,7 @@ Other commands:
 | `python3 -m sokbern.hold_error` | th_stage's held-current error at -A, 0 and +A split into its causes, at ss at 27 C and 1.2 V, ss_hot and ss_cold |
 | `python3 -m sokbern.operating_point` | every device of th_stage and its bench bias, the sizing's id, gm and VGS against ngspice, at each corner |
 | `python3 -m sokbern.time_constant` | th_stage's sampling time constant from a transient against the sizing's, at each corner |
+| `python3 -m sokbern psd --figures FILE` | psd_flatness_db and psd_raw_flatness_db from a map given as `name = value` lines, or as options (`--help`); as a bench's post script it reads $SIGNOFF_DIR/run.log |
+| `python3 -m sokbern.noise_study [PATH]` | the noise study's tables, committed as doc/noise_tables.md |
+| `python3 -m sokbern.verilog_a PATH` | writes the macro's Verilog-A model from the sizing; `make all` writes build/va/bernoulli_noise.va and compiles it with OpenVAF |
+| `python3 -m sokbern.verilog_a_check [CASE ...]` | runs the model in ngspice for 64 cycles per case and prints its worst differences from the Python twin |

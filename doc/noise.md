@@ -106,7 +106,7 @@ We reproduce finding 3 of the design review in the map. Stage 1 is clipped at J 
 | code 31 to cycle 16, then code 16 | 21 | 21 | 160 % of A | 21 |
 | code 31 throughout | 21, 40, 59 | never stays | 160 % of A | 16 |
 
-- After 12 equal decisions the counter makes stage 1 sample A/3, and the orbit stays in the box from then on.
+- After 12 equal decisions the counter makes stage 1 sample A/3, and the orbit stays in the box from then on. The counter counts the decisions of the closed loop. It is held at zero while LOOP = 0, so after a preload DOUT shows the preload's decision and then 12 more equal ones before the reseed.
 - Code 31 is B = 2.078. From a start at 0.3 A the orbit leaves the box at cycle 9 and sits in the clip until the counter reseeds it. Back at code 16 it stays in the box.
 - The reseed at A/3 keeps its next four iterates at least 0.174 A from the breakpoint for B from 1.88 to 1.98 (0.231 A at 1.93). A reseed at A/4 would give a second iterate of 24.5 nA at 1.93 and 2 nA at 1.98.
 - Over 2^21 iterates the longest run of equal decisions is 4 at B = 1.88 and 6 at 1.98, so the counter's 12 never acts on a healthy orbit.

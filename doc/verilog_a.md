@@ -1,10 +1,10 @@
 # Behavioural Verilog-A model of bernoulli_noise
 
-`views/bernoulli_noise.va` is a behavioural model of the whole macro. It runs the macro's cycle as the Python twin `noise_map.macro` does. It has the decision on B x[n], the clipped map step or the reseed in stage 1, the recovery counter on DOUT, the whitening tap on IOUT and the open-loop replica on TOUT. `python3 -m sokbern.verilog_a PATH` writes it, and every default comes from the sizing at the specification point. `make all` writes build/va/bernoulli_noise.va and compiles it with OpenVAF (OpenVAF-reloaded) into build/va/bernoulli_noise.osdi, which ngspice loads with `pre_osdi`. A test holds the committed view equal to what the generator writes.
+`views/bernoulli_noise.va` is a behavioural model of the whole macro. It runs the macro's cycle as the Python twin `noise_map.macro` does. It has the decision on B x[n], the clipped map step or the reseed in stage 1, the recovery counter on DOUT, the whitening tap on IOUT and the open-loop replica on TOUT. `python3 -m sokbern.verilog_a PATH` writes it, and every default comes from the sizing at the specification point. `make all` writes build/va/bernoulli_noise.va and compiles it with OpenVAF (OpenVAF-reloaded) into build/va/bernoulli_noise.osdi, which ngspice loads with `pre_osdi`. signoff's rebuilt check holds the committed view equal to the one that `make all` writes.
 
 ## Model
 
-Every state of the macro is a charge on an internal node. Each memory is a capacitor of 1 pF charged towards its target through 1 mS, a time constant of 1 ns, and a switch factor of 0.5 (1 + tanh(...)) opens that conductance from V(CLK). A leak of 1 fS to VSS gives each node a DC path for the operating point. We keep no state in Verilog-A variables, because a real variable updated in an event does not hold between time points in ngspice-45.
+Every state of the macro is a charge on an internal node. Each memory is a capacitor of 1 pF charged towards its target through 1 mS, a time constant of 1 ns, and a switch factor of 0.5 (1 + tanh(...)) opens that conductance from V(CLK). A leak of 1 fS to VSS gives each node a DC path for the operating point. We keep no state in Verilog-A variables. Our one trial of a counter on a cross event failed its operating point in ngspice-45, and we did not find out why.
 
 Phase 1 is CLK above 0.55 VDD and phase 2 is CLK below 0.45 VDD, with a tanh width of 2 mV. Between the two thresholds no memory tracks, so a master and its slave never see each other through an edge. Every other digital input switches at VDD/2.
 
@@ -86,7 +86,7 @@ Every case begins with three cycles of LOOP = 0, which preload stages 1 and 2 th
 | trim_step | preload 0.3 A (6 uA), then 32 closed-loop cycles at code 31 and 32 at code 16 |
 | open_loop | LOOP = 0 with TIN at 0.01, 0.5, -0.5, 0.95, -0.95, 0.02, -0.02 and 0.3 times A, and at +J and -J, one value a cycle, then a last cycle with MON_EN low |
 
-The comparison is one step at a time. The map is chaotic and doubles any difference about every cycle, so a model that differs from the twin by a few femtoamperes parts from a free-running twin within some 25 to 35 cycles. For each cycle n from 1 on, we therefore run `noise_map.macro` for one cycle from the model's own state at the end of cycle n - 1, which is x = 4 MON and dout = DOUT, with the map at cycle n's code. We carry the run count from cycle to cycle by the twin's rule. Because `macro` starts its counter at 0, the cycle on which the carried count reaches 12 is run with the limit at 0, which makes it reseed. With LOOP = 0 the twin's stage 1 takes TIN, its IOUT is formed from the tap's weights, and its TOUT is what `macro` would sample from x. Cycle 0 follows the operating point, where x is exactly 0, and is not compared.
+The comparison is one step at a time. The map is chaotic and doubles any difference about every cycle, so a model that differs from the twin by a few femtoamperes parts from a free-running twin within some 25 to 35 cycles. For each cycle n from 1 on, we therefore run `noise_map.macro` for one cycle from the model's own state at the end of cycle n - 1, which is x = 4 MON and dout = DOUT, with the map at cycle n's code. We carry the run count from cycle to cycle by the twin's rule and hand it to `macro` as its starting count. With LOOP = 0 the twin's stage 1 takes TIN, its IOUT is formed from the tap's weights, and its TOUT is what `macro` would sample from x. Cycle 0 follows the operating point, where x is exactly 0, and is not compared.
 
 A case passes when every compared cycle meets these limits.
 
