@@ -73,8 +73,8 @@ def b_of(values, code):
 
 
 # Each memory is a capacitor on an internal node, charged towards its target through a conductance that a smooth
-# step of CLK opens, and a leak to VSS so the operating point has a DC path. A real variable set in an event does not
-# hold between time points in ngspice-45, so no state is kept in variables.
+# step of CLK opens, and a leak to VSS so the operating point has a DC path. Our one trial of a counter on a cross
+# event failed its operating point in ngspice-45, so no state is kept in variables.
 HOLDS = (
     ("sampled", "phase1", "stage1"),
     ("held", "phase2", "V(sampled, VSS)"),
