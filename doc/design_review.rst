@@ -89,8 +89,8 @@ The design review of the architecture found twelve failing cases, a second readi
      - Stage 2's memory tracks x[n+1] in phase 2b, so a tap replica tied to its gate makes IOUT the raw iterate for the rest of the cycle, while psd_flatness assumes the phase-1 value.
      - serious
      - The x[n] replica samples stage 2's gate through its own switch in phase 1 and holds it, IOUT is held from the falling CLK edge to the next rising edge, and the start-up bench reads IOUT against that edge.
-     - The start-up bench's IOUT reading. Nothing of the tap is built yet, and the psd_flatness pending row carries the rule.
-     - later, steps 6 and 7
+     - The Verilog-A model holds every term of IOUT through phase 2, and its check reads IOUT 2 ns after the falling edge and again before the next rising edge, within 0.25 nA (doc/verilog_a.md). The start-up bench's IOUT reading waits for the macro, and the psd_flatness pending row carries the rule for the circuit.
+     - partly now, steps 6 and 7
    * - 14
      - The auto-zero loop has three inversions and two integrating nodes, so with inverter 1's pole it has no phase margin.
      - serious

@@ -135,3 +135,9 @@ def test_counter_state_carries_into_a_run():
     # With eleven equal decisions counted, the twelfth makes the next cycle reseed.
     cycles = noise_map.macro([Map(1.93, 20, 20)] * 2, Tap(0.25, 0, 0), 32.0, 32.0, dout=1, run=11)
     assert [cycle.reseed for cycle in cycles] == [False, True]
+
+
+@pytest.mark.parametrize("x, expected", [([1, 2, 3, -1, -2, 4], 3), ([-1, -2, 3, 1, 2, 4, 5], 5), ([1], 1),
+                                         ([-1, 1, -1, 1], 1)])
+def test_longest_run_of_equal_decisions_by_hand(x, expected):
+    assert noise_map.longest_run(Map(1.93, 20, 20), x) == expected
