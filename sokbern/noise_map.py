@@ -117,6 +117,9 @@ class Tap:
         g2 = -self.decision * b / (a * self.next)
         return -self.now / self.next - g2 / b, g2
 
+    def output(self, sampled, held, dout):
+        return self.next * sampled + self.now * held + self.decision * dout
+
     def apply(self, chaotic, x):
         """o[n] for n = 1 to len(x) - 2."""
         x = np.asarray(x)
@@ -145,6 +148,7 @@ class Cycle:
     sampled: float
     iout: float
     reseed: bool
+    run: int
 
 
 def macro(maps, tap, start, clip, dout=1, limit=RUN_LIMIT, reseed=None, run=0):
@@ -164,8 +168,7 @@ def macro(maps, tap, start, clip, dout=1, limit=RUN_LIMIT, reseed=None, run=0):
         else:
             sampled = min(max(chaotic.step(x), -clip), clip)
             run, restarted = (run + 1 if decision == dout else 1), False
-        iout = tap.next * sampled + tap.now * x + tap.decision * dout
-        cycles.append(Cycle(x, decision, sampled, iout, restarted))
+        cycles.append(Cycle(x, decision, sampled, tap.output(sampled, x, dout), restarted, run))
         x, dout = sampled, decision
     return cycles
 

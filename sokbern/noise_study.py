@@ -33,9 +33,7 @@ def spec_map(b, offset=0.0):
 def trim():
     """B at each code as the sizing draws the array, and J."""
     result = sizing.default()
-    gain = sizing.stage_gain(result.budget) ** 2
-    units, offset = result.second["units"], result.second["offset"]
-    return (lambda code: gain * (offset + code) / units), result.current * 1e6
+    return result.b, result.current * 1e6
 
 
 # ESTIMATOR
@@ -47,8 +45,7 @@ def estimator_section():
 
     def detrended(samples):
         _, density = welch(samples - samples.mean(), window="hann", nperseg=psd.SEGMENT, noverlap=psd.SEGMENT // 2)
-        band = density[psd.BINS.start:psd.BINS.stop]
-        return float(10 * np.log10(band.max() / band.min()))
+        return psd.band_span(density)
 
     bins = 2 * np.pi * np.arange(psd.BINS.start, psd.BINS.stop) / psd.SEGMENT
     closed = float(10 * np.log10((1.25 - np.cos(bins)).max() / (1.25 - np.cos(bins)).min()))
@@ -161,14 +158,8 @@ def sensitivity_section(fitted_gains):
              ("A- = 1.01 A+", Map(B_NOMINAL, A_UA * 0.995, A_UA * 1.005))]
     rows = [(name, f"{psd.flatness(chaotic, tap)[0]:.2f}", f"{psd.flatness(chaotic, fitted_tap)[0]:.2f}")
             for name, chaotic in maps]
-    chaotic = spec_map(B_NOMINAL)
-    sets = []
-    for shift in range(START_SETS):
-        worst = 0.0
-        for share in psd.STARTS:
-            x = orbit(chaotic, (share + START_SHIFT * shift) * A_UA, psd.ITERATES)
-            worst = max(worst, psd.span_db(tap.apply(chaotic, x)))
-        sets.append(worst)
+    sets = [psd.flatness(spec_map(B_NOMINAL), tap, [share + START_SHIFT * shift for share in psd.STARTS])[0]
+            for shift in range(START_SETS)]
     scatter = [(START_SETS, f"{min(sets):.2f}", f"{float(np.median(sets)):.2f}", f"{max(sets):.2f}")]
     return "\n\n".join([
         "## Sensitivity at B = 1.93",

@@ -24,6 +24,10 @@ def span_db(samples):
         raise MapError(f"a PSD needs a finite record of at least {4 * SEGMENT} samples, not {samples.shape}")
     _, density = welch(samples - samples.mean(), window="hann", nperseg=SEGMENT, noverlap=SEGMENT // 2,
                        detrend=False)
+    return band_span(density)
+
+
+def band_span(density):
     band = density[BINS.start:BINS.stop]
     if np.any(band <= 0):
         raise MapError("a bin of the PSD is zero")
@@ -36,10 +40,10 @@ def records(chaotic, tap, start_share):
     return x[2:], tap.apply(chaotic, x)
 
 
-def flatness(chaotic, tap):
-    """Worst span over the eight fixed starts, for the tap and for the raw iterate."""
+def flatness(chaotic, tap, starts=STARTS):
+    """Worst span over the starts, in A, for the tap and for the raw iterate."""
     tapped, raw = [], []
-    for share in STARTS:
+    for share in starts:
         x, o = records(chaotic, tap, share)
         tapped.append(span_db(o))
         raw.append(span_db(x))

@@ -901,6 +901,15 @@ class Sizing:
     autozero: dict
     supply: list
 
+    @property
+    def gain(self):
+        """g1 g2, the held-current gain of the two stages at tt."""
+        return stage_gain(self.budget) ** 2
+
+    def b(self, code):
+        """B at a trim code, g1 g2 (K + code) / N."""
+        return self.gain * (self.second["offset"] + code) / self.second["units"]
+
 
 def stage_gain(budget, name=TYPICAL):
     """Held-current gain of one stage: an error that rises with the signal makes the held current smaller."""

@@ -38,14 +38,13 @@ def parameters(result=None):
     result = result or sizing.default()
     spec = result.spec
     tap = noise_map.Tap.from_gains(sizing.TAP_G1, sizing.TAP_G2, spec.b, spec.a)
-    gain = sizing.stage_gain(result.budget) ** 2
     supply = sum(value for _, value in result.supply) - sizing.REFERENCE
     return (
         Parameter("a_pos", "real", spec.a, "from (0:inf)", "A+, subtracted on the upper branch (A)"),
         Parameter("a_neg", "real", spec.a, "from (0:inf)", "A-, added on the lower branch (A)"),
         Parameter("breakpoint", "real", 0.0, "", "d, the breakpoint offset at the discriminator input (A)"),
         Parameter("clip", "real", result.current, "from (0:inf)", "J, the most that stage 1 gives out (A)"),
-        Parameter("gain", "real", gain, "from (0:inf)", "g1 g2, the held-current gain of the two stages"),
+        Parameter("gain", "real", result.gain, "from (0:inf)", "g1 g2, the held-current gain of the two stages"),
         Parameter("memory_units", "integer", result.second["units"], "from [1:inf)", "N, the units of stage 2's memory"),
         Parameter("array_offset", "integer", result.second["offset"], "from [0:inf)",
                   "K, the array's units at code 0"),
@@ -65,11 +64,6 @@ def parameters(result=None):
 
 def defaults(result=None):
     return {parameter.name: parameter.value for parameter in parameters(result)}
-
-
-def b_of(values, code):
-    """B(code) = g1 g2 (K + code) / N, as the sizing's stage_two takes it."""
-    return values["gain"] * (values["array_offset"] + code) / values["memory_units"]
 
 
 # Each memory is a capacitor on an internal node, charged towards its target through a conductance that a smooth

@@ -52,7 +52,7 @@ def twin(result=None):
     """The Python side, built from the sizing as the model's defaults are."""
     result = result or sizing.default()
     spec = result.spec
-    return Twin(sizing.stage_gain(result.budget) ** 2, result.second["offset"], result.second["units"], spec.a,
+    return Twin(result.gain, result.second["offset"], result.second["units"], spec.a,
                 spec.a, 0.0, result.current,
                 noise_map.Tap.from_gains(sizing.TAP_G1, sizing.TAP_G2, spec.b, spec.a))
 
@@ -257,12 +257,11 @@ def expected(case, reading, model):
         if case.loop[n]:
             cycle = noise_map.macro([chaotic], model.tap, x, model.clip, dout=dout, run=run)[0]
             rows.append((cycle.sampled, cycle.iout, 0.0, cycle.decision, cycle.reseed))
-            run = 0 if cycle.reseed else (run + 1 if cycle.decision == dout else 1)
+            run = cycle.run
         else:
             cycle = noise_map.macro([chaotic], model.tap, x, model.clip, dout=dout)[0]
             sampled = case.tin[n]
-            iout = model.tap.next * sampled + model.tap.now * x + model.tap.decision * dout
-            rows.append((sampled, iout, cycle.sampled, cycle.decision, False))
+            rows.append((sampled, model.tap.output(sampled, x, dout), cycle.sampled, cycle.decision, False))
             run = 0
     return rows
 

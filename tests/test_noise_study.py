@@ -19,7 +19,7 @@ def test_window_stops_at_the_first_figure_past_the_limit(figures, expected):
 
 
 def cycles(values):
-    return [Cycle(0.0, 1, value, 0.0, False) for value in values]
+    return [Cycle(0.0, 1, value, 0.0, False, 0) for value in values]
 
 
 def test_rows_figures_by_hand():

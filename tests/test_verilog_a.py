@@ -31,12 +31,13 @@ def test_defaults_come_from_the_sizing():
     assert values["a_pos"] == values["a_neg"] == pytest.approx(result.spec.a, rel=1e-12)
     assert values["clip"] == pytest.approx(result.current, rel=1e-12)
     assert values["gain"] == pytest.approx(sizing.stage_gain(result.budget) ** 2, rel=1e-12)
+    assert result.b(16) == pytest.approx(values["gain"] * (values["array_offset"] + 16) / values["memory_units"])
     assert (values["memory_units"], values["array_offset"]) == (result.second["units"], result.second["offset"])
     assert (values["tap_next"], values["tap_now"], values["tap_decision"]) == pytest.approx(
         (tap.next, tap.now, tap.decision), rel=1e-12)
     assert values["reseed"] == pytest.approx(result.spec.a / 3, rel=1e-12)
     assert values["run_limit"] == noise_map.RUN_LIMIT
-    assert verilog_a.b_of(values, 16) == pytest.approx(check.twin(result).b(16), rel=1e-12)
+    assert result.b(16) == pytest.approx(check.twin(result).b(16), rel=1e-12)
 
 
 def test_written_file_holds_the_source(tmp_path):
