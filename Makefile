@@ -5,7 +5,7 @@ export PDK ?= ihp-sg13g2
 CELLS := th_stage
 SPICE := $(CELLS:%=build/spice/%.spice) build/spice/th_stage_bias.spice
 GDS := $(CELLS:%=build/gds/%.gds)
-SOURCES := $(wildcard sokbern/*.py) $(wildcard tests/cases/gmid/*.csv)
+SOURCES := $(wildcard sokbern/*.py sokbern/cells/*.py) $(wildcard tests/cases/gmid/*.csv)
 REPORT := build/sizing/report.txt
 MODEL := build/va/bernoulli_noise.osdi
 
@@ -25,7 +25,7 @@ build/spice/th_stage_bias.spice: $(SOURCES)
 	$(PYTHON) -m sokbern netlist th_stage_bias $@
 
 build/gds/th_stage.gds: $(SOURCES)
-	$(PYTHON) -m sokbern.th_stage_layout $@
+	$(PYTHON) -m sokbern.cells.th_stage_layout $@
 
 build/va/bernoulli_noise.va: $(SOURCES)
 	$(PYTHON) -m sokbern.verilog_a $@

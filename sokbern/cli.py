@@ -2,7 +2,8 @@ import argparse
 import sys
 from pathlib import Path
 
-from sokbern import gmid, psd, sizing, th_stage
+from sokbern import gmid, psd, sizing
+from sokbern.cells import th_stage
 from sokbern.kit import KitError
 from sokbern.noise_map import MapError
 

@@ -2,7 +2,8 @@ import re
 import sys
 from pathlib import Path
 
-from sokbern import kit, sizing, th_stage
+from sokbern import kit, sizing
+from sokbern.cells import th_stage
 
 AMPLITUDE_UA = 20.0
 INPUTS = (-1.0, 0.0, 1.0)

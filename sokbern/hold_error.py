@@ -3,7 +3,8 @@ import sys
 from dataclasses import replace
 from pathlib import Path
 
-from sokbern import headroom, kit, th_stage
+from sokbern import headroom, kit
+from sokbern.cells import th_stage
 
 AMPLITUDE_UA = 20.0
 INPUTS = (-1.0, 0.0, 1.0)

@@ -2,7 +2,8 @@ import re
 import sys
 from pathlib import Path
 
-from sokbern import headroom, kit, sizing, th_stage
+from sokbern import headroom, kit, sizing
+from sokbern.cells import th_stage
 
 RUN = kit.ROOT / "build" / "operating_point"
 FACTOR = 1.3

@@ -2,7 +2,8 @@ import re
 import sys
 from pathlib import Path
 
-from sokbern import kit, operating_point, sizing, th_stage
+from sokbern import kit, operating_point, sizing
+from sokbern.cells import th_stage
 
 RUN = kit.ROOT / "build" / "time_constant"
 STEP_UA = 0.5

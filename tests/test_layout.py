@@ -4,8 +4,8 @@ from dataclasses import replace
 import klayout.db as db
 import pytest
 
-from sokbern import th_stage, th_stage_layout
-from sokbern.layout import (ACTIV, CONT, GATPOLY, GRID, METAL1, METAL1_TEXT, METAL2, METAL2_TEXT, NWELL, PSD,
+from sokbern.cells import th_stage, th_stage_layout
+from sokbern.cells.layout import (ACTIV, CONT, GATPOLY, GRID, METAL1, METAL1_TEXT, METAL2, METAL2_TEXT, NWELL, PSD,
                             VIA1, LayoutError)
 
 EXTREMES = {

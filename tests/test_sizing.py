@@ -4,7 +4,8 @@ from pathlib import Path
 
 import pytest
 
-from sokbern import cli, gmid, headroom, hold_error, kit, operating_point, sizing, th_stage, time_constant
+from sokbern import cli, gmid, headroom, hold_error, kit, operating_point, sizing, time_constant
+from sokbern.cells import th_stage
 
 CASES = Path(__file__).parent / "cases"
 DOC_REPORT = kit.ROOT / "doc" / "sizing_report.txt"

@@ -2,7 +2,7 @@ import re
 
 import pytest
 
-from sokbern import th_stage
+from sokbern.cells import th_stage
 
 
 def cards(text):

@@ -429,7 +429,7 @@ def build(path, sizes=None):
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(prog="python3 -m sokbern.th_stage_layout", description="Write the GDS of th_stage.")
+    parser = argparse.ArgumentParser(prog="python3 -m sokbern.cells.th_stage_layout", description="Write the GDS of th_stage.")
     parser.add_argument("gds", type=Path)
     arguments = parser.parse_args(argv)
     try:

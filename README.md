@@ -38,7 +38,7 @@ Other commands:
 | `python3 -m sokbern size` | sizes the loop and writes build/sizing/report.txt; `--help` lists the specification's options |
 | `make benchmark` | core-seconds of one settling run and one stage run on the extracted netlist at each corner |
 | `python3 -m sokbern netlist th_stage PATH` | writes a cell's netlist |
-| `python3 -m sokbern.th_stage_layout PATH` | draws th_stage's layout |
+| `python3 -m sokbern.cells.th_stage_layout PATH` | draws th_stage's layout |
 | `python3 -m sokbern.headroom` | headroom, transmission error and switch resistance of th_stage at each corner |
 | `python3 -m sokbern.hold_error` | th_stage's held-current error at -A, 0 and +A split into its causes, at ss at 27 C and 1.2 V, ss_hot and ss_cold |
 | `python3 -m sokbern.operating_point` | every device of th_stage and its bench bias, the sizing's id, gm and VGS against ngspice, at each corner |

@@ -2,7 +2,7 @@
 
 th_stage is the second-generation current memory cell of both delay stages. An NMOS memory transistor samples the current into the cell node IN while the memory switch ties its gate to IN, and holds it on a hold capacitor of about 580 fF when the switch opens. A regulated cascode keeps the memory drain still, and a PMOS source under a long PMOS cascode supplies the bias J. In the output phase the cell gives out J minus the held current, which is minus the sampled signal, through its output switch. The same transistor samples and gives out, so its own mismatch does not appear in the held current.
 
-The sizing tool (doc/sizing.md) sizes the cell from our gm/ID tables. `sokbern/th_stage.py` holds the cell's connections, and its netlist and layout take every size from the tool's output, so no size is set by hand. This release redesigns the cell of the first release for the stage accuracy budget of the architecture (design review finding 17). The section "Stage accuracy" below records why and how.
+The sizing tool (doc/sizing.md) sizes the cell from our gm/ID tables. `sokbern/cells/th_stage.py` holds the cell's connections, and its netlist and layout take every size from the tool's output, so no size is set by hand. This release redesigns the cell of the first release for the stage accuracy budget of the architecture (design review finding 17). The section "Stage accuracy" below records why and how.
 
 ## Ports
 
@@ -193,7 +193,7 @@ Halving the memory still fails settling at ss_cold alone, the pattern of design 
 
 ## Layout
 
-`python3 -m sokbern.th_stage_layout build/gds/th_stage.gds` draws the cell with klayout.db from the same device list, with our own transistors and no kit cell. It is 51.4 x 11.2 um (576 um2 in signoff's figure), against 260 um2 for the first release. The hold capacitor takes most of the growth.
+`python3 -m sokbern.cells.th_stage_layout build/gds/th_stage.gds` draws the cell with klayout.db from the same device list, with our own transistors and no kit cell. It is 51.4 x 11.2 um (576 um2 in signoff's figure), against 260 um2 for the first release. The hold capacitor takes most of the growth.
 
 - The devices stand in one row. From the left come the hold capacitor, the memory group, the memory cascode and the amplifier. Next is one NWell with an n+ ring on VDD, holding the amplifier load, the PMOS source, its cascode and the PMOS output switch. The NMOS output switch stands last. A closed p+ ring on VSS surrounds the whole cell.
 - Gates are joined by poly bars under Metal1 straps. Every net but mg, md and cg rises on Metal2 into a Metal1 routing channel above the row, one track per net, with the clock tracks lowest and IN kept two tracks above any clock near it.
