@@ -9,7 +9,7 @@ from sokbern import kit
 
 # GRID
 DEVICES = {"nmos": "sg13_lv_nmos", "pmos": "sg13_lv_pmos"}
-LENGTHS_UM = (0.13, 0.18, 0.25, 0.35, 0.5, 0.75, 1.0, 1.5, 2.0)
+LENGTHS_UM = (0.13, 0.18, 0.25, 0.35, 0.5, 0.75, 1.0, 1.5, 2.0, 3.0, 4.0)
 DRAIN_VOLTS = (0.01, 0.1, 0.2, 0.4, 0.6)
 GATE_STEP = 0.025
 GATE_STOP = 1.3

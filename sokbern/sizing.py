@@ -193,11 +193,13 @@ def on_conductance_per_um(kind, corner_name, length_um, vgs, body=0.0):
     return table(corner_name, kind).at_gate(length_um, gmid.DRAIN_VOLTS[0], vgs).gds_per_um
 
 
+AREA_LENGTH_UM = 2.0
+
+
 def area_capacitance(corner_name, vgs):
-    """Gate capacitance per um2 of an NMOS in inversion, from the longest device of the table."""
+    """Gate capacitance per um2 of an NMOS in inversion, from a 2 um device of the table."""
     nmos = table(corner_name, "nmos")
-    length_um = float(nmos.lengths[-1])
-    return nmos.at_gate(length_um, 0.1, vgs).cgg_per_um / length_um * 1e12
+    return nmos.at_gate(AREA_LENGTH_UM, 0.1, vgs).cgg_per_um / AREA_LENGTH_UM * 1e12
 
 
 def overlap_per_um(kind, corner_name, length_um):
@@ -678,7 +680,9 @@ def stage_two(spec, first, current, report, gain):
     second = stage_one(spec, current, report, Size("memory", "nmos", unit.finger_um, unit.length_um, units), array,
                        "stage 2")
     return {"sizes": second, "units": units, "offset": offset, "unit": unit, "sigma": sigma,
-            "array_gates_f": array}
+            "array_gates_f": array, "trim_series": 1,
+            "trim_switch": Size("trim_switch", "nmos", 1.0, 0.13, 1),
+            "trim_pulldown": Size("trim_pulldown", "nmos", 0.4, 0.13, 1)}
 
 
 # AUTO-ZERO LOOP
