@@ -4,7 +4,9 @@ from dataclasses import dataclass, field
 from functools import lru_cache
 from pathlib import Path
 
-from sokbern import gmid, kit
+import numpy as np
+
+from sokbern import array_bench, gmid, kit
 
 class SpecError(ValueError):
     pass
@@ -70,6 +72,7 @@ CAPACITOR_LEAST_F = 50e-15
 # R_on of the memory switch at ss_cold with both ends at the +A node, by the tables. In the stage study a 1 um switch
 # (27 kOhm by the tables) left the load unsettled after extraction and a 2 um one injected too much at ff_cold.
 SWITCH_R_MAX = 20e3
+SWITCH_LEAST_UM = 0.8
 OUTPUT_DROP_SHARE = 0.1
 # Share of the switch's charge that the half-width dummy leaves, from the hold-error study at ss, 27 C and 1.2 V
 # (0.28 of 10.2 % of A at the 0 input).
@@ -339,7 +342,7 @@ def tau_target(spec):
     return (phases(spec)["phase2b"] - EARLY_S) / (2 * settling_taus(spec))
 
 
-def stage_one(spec, current, report, memory=None, gates_f=0.0, title="th_stage (stage 1)"):
+def stage_one(spec, current, report, memory=None, gates_f=0.0, title="th_stage (stage 1)", hold=True):
     """Every device of a stage, in the order its equations need them. Stage 2 brings its memory of array units
     and the array's gates on the memory gate."""
     a = spec.a
@@ -420,9 +423,9 @@ def stage_one(spec, current, report, memory=None, gates_f=0.0, title="th_stage (
     vdd = corner_of(ss_cold).vdd
     length = LENGTH_UM["switch"]
     per_um = on_conductance_per_um("nmos", ss_cold, length, vdd - node_high, node_high)
-    width = 2 * snap(1 / (SWITCH_R_MAX * per_um) / 2, up=True)
+    width = max(2 * snap(1 / (SWITCH_R_MAX * per_um) / 2, up=True), SWITCH_LEAST_UM)
     put("switch", "nmos", width, length,
-        f"W = 1 / (R_max g_on) at ss_cold with both ends at the +A node {node_high:.3f} V; "
+        f"W = 1 / (R_max g_on), at least {SWITCH_LEAST_UM:g} um, at ss_cold with both ends at the +A node {node_high:.3f} V; "
         f"R_max = {SWITCH_R_MAX / 1e3:g} kOhm, g_on = {per_um * 1e6:.4g} uS/um", up=True)
     sizes["dummy"] = Size("dummy", "nmos", round(sizes["switch"].width_um / 2, 4), length, 1)
     report.add("dummy", f"W = W_switch / 2 = {sizes['switch'].width_um:g} um / 2, at the switch's length",
@@ -442,6 +445,11 @@ def stage_one(spec, current, report, memory=None, gates_f=0.0, title="th_stage (
     sizes["output_p"] = Size("output_p", "pmos", sizes["output"].finger_um, length, 2 * sizes["output"].fingers)
     report.add("output_p", f"W_p = 2 W_n = 2 x {sizes['output'].width_um:g} um, the NMOS switch's fingers twice over",
                f"drawn {sizes['output_p'].text()}")
+
+    if not hold:
+        report.add("capacitor", "none: the array's gates hold the node, since unit area buys matching and a "
+                   "capacitor buys none")
+        return sizes
 
     # Hold capacitor from the time constant
     target = tau_target(spec)
@@ -504,7 +512,7 @@ def injection(sizes, corner_name, node, gm, capacitance):
     return charge, charge * gm / capacitance
 
 
-def stage_budget(spec, sizes, current, report, title, phase_time):
+def stage_budget(spec, sizes, current, report, title, phase_time, ceiling=None):
     """Headroom, settling, transmission, injection and switch lines of one stage at every corner."""
     a = spec.a
     found = {"tau": {}, "injection": {}, "transmission": {}, "dropped": {}, "margins": {}, "ron": {}}
@@ -525,6 +533,10 @@ def stage_budget(spec, sizes, current, report, title, phase_time):
         capacitance = node_capacitance(sizes, name, points["memory"])
         tau = capacitance / points["memory"].gm
         found["tau"][name] = tau
+        if ceiling:
+            report.check(f"settling {name}", f"tau = {ff(capacitance)} / {us(points['memory'].gm)} = {ns(tau)} "
+                         f"against the ceiling of {ns(ceiling)}", tau <= ceiling)
+            continue
         report.check(f"settling {name}", f"tau = {ff(capacitance)} / {us(points['memory'].gm)} = {ns(tau)}; "
                      f"{ns(phase_time)} / tau = {phase_time / tau:.3g} against ln(2A/eps) = {needed:.3g}",
                      phase_time / tau >= needed)
@@ -619,13 +631,175 @@ LSB_MAX = 0.01
 TAP_SCALE = 0.25
 TAP_G1 = 0.369
 TAP_G2 = -0.050
-UNIT_LENGTHS_UM = (0.13, 0.18, 0.25, 0.35, 0.5, 0.75, 1.0)
-UNIT_WIDTHS_UM = tuple(round(0.4 + 0.1 * step, 2) for step in range(37))
+UNIT_WIDTHS_UM = (0.4, 0.5, 0.6)
+UNIT_LENGTHS_UM = (0.5, 0.75, 1.0, 1.5, 2.0)
+TRIM_SERIES = (1, 2, 3)
+SECOND_CURRENTS_UA = (32, 34, 36, 38, 40)
+NONOVERLAP_S = 2e-9
+# The largest ratio of simulated to predicted tau that python3 -m sokbern.time_constant shows for th_stage.
+TAU_MARGIN = 1.11
+ARRAY_WIRING_F = 0.15e-15
+GAP_MAX = 0.02
+GAP_DRAWS = 300
+GAP_SAMPLES = 40
+GAP_SHARE = 0.99
+# The plan's single-device runs gave 1.15 to 1.19 times the sigma that the kit's coefficients predict.
+SIGMA_MARGIN = 1.2
+TRIM_SWITCH_RATIO = 10.0
 
 
-def stage_two(spec, first, current, report, gain):
-    """Stage 2's memory of N units, the array of K + code units on its gate, and a hold capacitor for what the
-    gates leave of the time constant."""
+def second_ceiling(spec):
+    """Phase 2a returns stage 2 to J2, so phase 2b moves it by at most A: ln(A/eps) time constants after the early
+    edge and the non-overlap."""
+    return (phases(spec)["phase2b"] - EARLY_S - NONOVERLAP_S) / math.log(100 / spec.settling_pct)
+
+
+def second_target(spec):
+    return second_ceiling(spec) / TAU_MARGIN
+
+
+def unit_mismatch(point, size):
+    """sigma(dI/I) of one unit from the kit's coefficients: threshold, beta, and the absolute width and length
+    deltas."""
+    threshold, beta = mismatch()[size.kind]
+    width_delta, length_delta = mismatch_deltas()[size.kind]
+    area = math.sqrt(size.width_um * size.length_um)
+    return math.sqrt((point.gm / point.id * threshold / area) ** 2 + (beta / area) ** 2
+                     + (width_delta / size.width_um) ** 2 + (length_delta / size.length_um) ** 2)
+
+
+@lru_cache(maxsize=1)
+def mismatch_deltas():
+    path = kit.pdk_root() / kit.KIT / "libs.tech" / "ngspice" / "models" / MISMATCH_FILE
+    values = dict(re.findall(r"^\.param\s+(\S+)\s*=\s*(\S+)", path.read_text(), re.M))
+    found = {}
+    for device, model in (("nmos", "sg13g2_lv_nmos"), ("pmos", "sg13g2_lv_pmos")):
+        try:
+            found[device] = (float(values[f"{model}_dw_mm"]) * 1e6, float(values[f"{model}_dl_mm"]) * 1e6)
+        except (KeyError, ValueError):
+            raise kit.KitError(f"{path} gives no readable {model}_dw_mm and {model}_dl_mm") from None
+    return found
+
+
+@lru_cache(maxsize=1)
+def gap_draws(bits=BITS):
+    """Fixed normal draws of every trim unit for the gap model: GAP_DRAWS dies of GAP_SAMPLES samples each, summed
+    per bit group, with the code's bits."""
+    generator = np.random.default_rng(0)
+    draws = generator.standard_normal((GAP_DRAWS, GAP_SAMPLES, 2 ** bits - 1))
+    edges = np.cumsum([0] + [2 ** bit for bit in range(bits)])
+    groups = np.stack([draws[..., edges[bit]:edges[bit + 1]].sum(-1) for bit in range(bits)], -1)
+    codes = np.arange(2 ** bits)
+    selected = (codes[:, None] >> np.arange(bits)) & 1
+    return groups @ selected.T, codes
+
+
+def gap_model(sigma, offset, units, gain):
+    """Largest gap between neighbouring B values of all codes, sorted, for trim units of mismatch sigma: its median
+    over the draws of GAP_SAMPLES samples, and the share of draws whose every sample holds GAP_MAX."""
+    spread, codes = gap_draws()
+    b = gain * (offset + codes + sigma * spread) / units
+    largest = array_bench.largest_gap(b).max(axis=-1)
+    return float(np.median(largest)), float(np.mean(largest <= GAP_MAX))
+
+
+@dataclass
+class Candidate:
+    unit: Size
+    series: int
+    current: float
+    vgs_low: float
+    vgs_high: float
+    gm_over_id: float
+    sigma: float
+    capacitance: float
+    tau: float
+    slow: str
+    fits: bool
+    reason: str = ""
+    gap: float = float("nan")
+    share: float = 0.0
+    room: float = 0.0
+    room_corner: str = ""
+
+    @property
+    def trim_sigma(self):
+        return self.sigma / self.series
+
+    @property
+    def trim_area_um2(self):
+        return self.series ** 2 * self.unit.width_um * self.unit.length_um
+
+    def line(self):
+        name = f"{self.unit.finger_um:g}/{self.unit.length_um:g} um, trim {self.series} x {self.series}"
+        head = (f"J2 = {ua(self.current)}, area {self.unit.width_um * self.unit.length_um:.3g} um2 (trim "
+                f"{self.trim_area_um2:.3g}), VGS {self.vgs_low:.3f} / {self.vgs_high:.3f} V at J2 - A / J2 + A, "
+                f"gm/I {self.gm_over_id:.3g} /V, sigma_u {self.sigma * 100:.3g} %, trim {self.trim_sigma * 100:.3g} %, "
+                f"carry spread {self.trim_sigma * math.sqrt(2 ** BITS - 1):.3g} LSB, C_node {ff(self.capacitance)}, "
+                f"tau {ns(self.tau)} at {self.slow}, cascode room {self.room * 1000:+.0f} mV at {self.room_corner}")
+        tail = (f"gap median {self.gap:.4f}, {self.share * 100:.0f} % of draws hold {GAP_MAX:g}" if self.fits
+                else self.reason)
+        return name, f"{head}; {tail}"
+
+
+def unit_candidate(spec, first, unit, series, current, units, offset, gain, target):
+    a = spec.a
+    top = 2 ** BITS - 1
+    memory = Size("memory", "nmos", unit.finger_um, unit.length_um, units)
+    highest = ceilings(first, spec.a / MODULATION)
+    try:
+        high = {name: lookup("nmos", name, memory, current + a, 0.25) for name in highest}
+        low = {name: lookup("nmos", name, memory, current - a, 0.25) for name in highest}
+        point = lookup("nmos", TYPICAL, unit, current / units, 0.25)
+    except ValueError as error:
+        return Candidate(unit, series, current, 0.0, 0.0, 0.0, 1.0, 0.0, 0.0, "", False, f"off the tables: {error}")
+    floors = {name: vdsat(stage_point(first, name, spec.a / MODULATION, -a)[1]["memory_cascode"]) for name in highest}
+    sigma = unit_mismatch(point, unit)
+    slow, _ = gmid.least({name: each.gm for name, each in low.items()})
+    devices = units + offset + top * series ** 2
+    gates = at_gate("nmos", slow, Size("gates", "nmos", unit.finger_um, unit.length_um, devices), low[slow].vgs, 0.25)
+    capacitance = gates.cgg + MG_WIRING_F + devices * ARRAY_WIRING_F
+    tau = capacitance / low[slow].gm
+    found = Candidate(unit, series, current, low[TYPICAL].vgs, high[TYPICAL].vgs, point.gm / point.id, sigma,
+                      capacitance, tau, slow, True)
+    over = [name for name in highest if high[name].vgs > highest[name]]
+    # The cascode needs its VDSAT above the regulated drain, which sits MARGIN_V over the memory's VDSAT. A long
+    # unit misses this at the hot corners, so it is reported as the cascode's room and gates nothing here.
+    room = {name: low[name].vgs - floors[name] - vdsat(high[name]) - MARGIN_V for name in highest}
+    found.room, found.room_corner = min((value, name) for name, value in room.items())
+    if over:
+        found.fits = False
+        found.reason = f"VGS(J2 + A) over the ceiling at {', '.join(over)}"
+    elif tau > target:
+        found.fits = False
+        found.reason = f"tau over the target of {ns(target)}"
+    else:
+        found.gap, found.share = gap_model(sigma / series * SIGMA_MARGIN, offset, units, gain)
+    return found
+
+
+def choose(candidates):
+    """The candidate of least J2, then fewest trim devices, then least sigma_u and longest unit, of those that hold;
+    with none holding, the one whose share of draws is greatest."""
+    holding = [each for each in candidates if each.fits and each.share >= GAP_SHARE]
+    fitting = [each for each in candidates if each.fits]
+    if holding:
+        return (min(holding, key=lambda each: (each.current, each.series, each.sigma, -each.unit.length_um)),
+                "least J2, then fewest trim devices, then least sigma_u, among those that hold")
+    if fitting:
+        return max(fitting, key=lambda each: each.share), "none holds, so the greatest share of draws"
+    return None, ""
+
+
+def supply_slope(spec):
+    """Supply current per A of J2: the bias, its amplifier and the output array at the trimmed code."""
+    return 1 + AMPLIFIER_SHARE + spec.b
+
+
+def stage_two(spec, first, current, report, gain, spare):
+    """Stage 2's memory of N units and the array of K fixed and 2^bits - 1 trim units on its gate. The unit is the
+    candidate of least J2, then fewest devices, then least mismatch, whose trim units hold the reachable set with
+    tau under its target."""
     a = spec.a
     report.section("stage 2 and the B array")
     units = math.ceil(1 / LSB_MAX - 1e-9)
@@ -636,53 +810,85 @@ def stage_two(spec, first, current, report, gain):
                f"{offset}; B from {gain * offset / units:.4f} at code 0 to {gain * (offset + top) / units:.4f} at code {top}")
     report.check("trim range", f"B at codes 0 and {top} brackets {spec.b:g} with 3 LSB to spare",
                  gain * (offset + 3) / units <= spec.b <= gain * (offset + top - 3) / units)
-    gate_units = units + offset + top
-    target = tau_target(spec)
-    highest = ceilings(first, current)
-    floors = {}
-    for name in corner_names():
-        _, points = stage_point(first, name, current, -a)
-        floors[name] = vdsat(points["memory_cascode"])
-    best = None
-    for length in UNIT_LENGTHS_UM:
+    ceiling = second_ceiling(spec)
+    target = second_target(spec)
+    report.add("tau ceiling", f"(phase 2b - early edge - non-overlap) / ln(A/eps) = ({ns(phases(spec)['phase2b'])} - "
+               f"{ns(EARLY_S)} - {ns(NONOVERLAP_S)}) / {math.log(100 / spec.settling_pct):.3g}", ns(ceiling))
+    report.add("tau target", f"ceiling / {TAU_MARGIN:g}, the largest ratio of simulated to predicted tau of th_stage",
+               ns(target))
+    slope = supply_slope(spec)
+    allowed = [current] + [value * 1e-6 for value in SECOND_CURRENTS_UA
+                           if value * 1e-6 > current * (1 + 1e-9)
+                           and MODULATION_RANGE[0] - 1e-9 <= a / (value * 1e-6) <= MODULATION_RANGE[1] + 1e-9
+                           and (value * 1e-6 - current) * slope <= spare + 1e-12]
+    report.add("J2 range", f"J2 = J1 or above it from {', '.join(f'{each:g}' for each in SECOND_CURRENTS_UA)} uA with "
+               f"m = A/J2 within {MODULATION_RANGE[0]:g} to {MODULATION_RANGE[1]:g} and the supply table's {ua(spare)} "
+               f"to spare; each uA of J2 costs {slope:.3g} uA of supply (J2, its amplifier and B J2)",
+               ", ".join(ua(each) for each in allowed))
+    report.add("gap model", f"largest gap of all {top + 1} codes sorted, {GAP_DRAWS} draws of {GAP_SAMPLES} samples "
+               f"(seed 0), trim units at {SIGMA_MARGIN:g} x sigma_u / s, a draw holds when every sample's gap is at "
+               f"most {GAP_MAX:g}; a candidate holds at {GAP_SHARE * 100:.0f} % of draws")
+    report.section("stage 2: unit candidates, each at the least J2 that fits")
+    candidates = []
+    for series in TRIM_SERIES:
         for width in UNIT_WIDTHS_UM:
-            memory = Size("memory", "nmos", width, length, units)
-            try:
-                high = {name: lookup("nmos", name, memory, current + a, 0.25) for name in highest}
-                low = {name: lookup("nmos", name, memory, current - a, 0.25) for name in highest}
-            except ValueError:
-                continue
-            # The cascode needs its VDSAT above the regulated drain, which sits MARGIN_V over the memory's VDSAT.
-            if any(high[name].vgs > highest[name] or low[name].vgs < floors[name] + vdsat(high[name]) + MARGIN_V
-                   for name in highest):
-                continue
-            slow, _ = gmid.least({name: point.gm for name, point in low.items()})
-            gates = low[slow].cgg / units * gate_units
-            if gates + MG_WIRING_F > target * low[slow].gm:
-                continue
-            unit = Size("unit", "nmos", width, length, 1)
-            sigma = current_mismatch("nmos", lookup("nmos", TYPICAL, unit, current / units, 0.25), unit)
-            if best is None or sigma < best[0]:
-                best = (sigma, unit, slow, gates, low[slow])
+            for length in UNIT_LENGTHS_UM:
+                unit = Size("unit", "nmos", width, length, 1)
+                tried = None
+                for second_current in allowed:
+                    tried = unit_candidate(spec, first, unit, series, second_current, units, offset, gain, target)
+                    if tried.fits:
+                        break
+                if tried is None:
+                    continue
+                candidates.append(tried)
+                name, line = tried.line()
+                report.add(f"candidate {name}", line)
+    report.section("stage 2: the unit")
+    best, rule = choose(candidates)
     if best is None:
-        report.check("unit", "no unit of the search keeps the node between its floor and ceiling and tau under "
-                     "its target", False)
+        report.check("unit", "no candidate keeps the node under its ceiling and tau under its target", False)
         return None
-    sigma, unit, slow, gates, point = best
-    report.add("unit", f"the unit of least sigma(dI/I) at J2/N among W {UNIT_WIDTHS_UM[0]:g} to {UNIT_WIDTHS_UM[-1]:g} um and "
-               f"L {UNIT_LENGTHS_UM[0]:g} to {UNIT_LENGTHS_UM[-1]:g} um whose N units keep VGS(J2 + A) under the "
-               f"ceiling and VGS(J2 - A) over VDSAT(memory) + {MARGIN_V * 1000:g} mV + VDSAT(cascode) at every corner, "
-               f"and whose N + K + {top} gates keep tau under {ns(target)}",
-               f"{unit.text()}, sigma(dI/I) = {sigma * 100:.3g} %")
-    report.add("carry spread", f"sigma of the code 15 to 16 step = sigma(dI/I) sqrt({top}) in LSB, from the kit's mismatch",
-               f"{sigma * math.sqrt(top):.3g} LSB at one sigma")
-    array = gates * (offset + top) / gate_units
-    second = stage_one(spec, current, report, Size("memory", "nmos", unit.finger_um, unit.length_um, units), array,
-                       "stage 2")
-    return {"sizes": second, "units": units, "offset": offset, "unit": unit, "sigma": sigma,
-            "array_gates_f": array, "trim_series": 1,
-            "trim_switch": Size("trim_switch", "nmos", 1.0, 0.13, 1),
-            "trim_pulldown": Size("trim_pulldown", "nmos", 0.4, 0.13, 1)}
+    unit, series, second_current = best.unit, best.series, best.current
+    report.check("unit", f"{rule}: sigma_u^2 = (gm/I)^2 A_VT^2 / (W L) + A_beta^2 / (W L) + (dW/W)^2 + (dL/L)^2 = "
+                 f"{best.sigma * 100:.3g} %; the trim unit is {series} chains of {series} units in series, sigma_u / {series} = "
+                 f"{best.trim_sigma * 100:.3g} %; {best.share * 100:.0f} % of draws hold {GAP_MAX:g}",
+                 best.share >= GAP_SHARE)
+    report.add("unit drawn", f"{unit.text()}, J2 = {ua(second_current)}, J2/N = {ua(second_current / units)} a unit",
+               f"supply {ua((second_current - current) * slope)} over J2 = J1")
+    report.add("carry spread", f"sigma of the code 15 to 16 step = trim sigma sqrt({top}) in LSB",
+               f"{best.trim_sigma * math.sqrt(top):.3g} LSB at one sigma")
+    report.add("node", f"C_node = (N + K + {top} s^2) C_gate + C_wiring = ({units} + {offset} + {top} x {series ** 2}) units "
+               f"at {best.slow}", f"{ff(best.capacitance)}, tau {ns(best.tau)} against {ns(target)}")
+    report.add("trim form", f"{series} chains of {series} units in series, which carry one unit's current to first order "
+               f"at every corner; a single device of {series} W / {series} L at the same W/L does not, since the unit "
+               f"works near weak inversion where the threshold's fall with length sets the current (python3 -m "
+               f"sokbern.array_unit measures both against the unit at every corner)")
+    # Trim switches: each bit's gates follow the memory node through its pass switch during phase 2b.
+    ss_cold = "ss_cold"
+    memory = Size("memory", "nmos", unit.finger_um, unit.length_um, units)
+    node_high = lookup("nmos", ss_cold, memory, second_current + a, 0.25).vgs
+    vdd = corner_of(ss_cold).vdd
+    group = 2 ** (BITS - 1) * series ** 2
+    group_f = at_gate("nmos", ss_cold, Size("group", "nmos", unit.finger_um, unit.length_um, group), node_high, 0.25).cgg
+    per_um = on_conductance_per_um("nmos", ss_cold, LENGTH_UM["output"], vdd - node_high, node_high)
+    width = snap(TRIM_SWITCH_RATIO * group_f / (best.tau * per_um), up=True)
+    finger_um, count = split(max(width, 0.4), 5.0, up=True)
+    trim_switch = Size("trim_switch", "nmos", finger_um, LENGTH_UM["output"], count)
+    report.add("trim_switch", f"W = {TRIM_SWITCH_RATIO:g} C_group / (tau g_on) at ss_cold, the +A node {node_high:.3f} V; "
+               f"C_group = {group} units = {ff(group_f)}, g_on = {per_um * 1e6:.4g} uS/um", f"drawn {trim_switch.text()}")
+    trim_pulldown = Size("trim_pulldown", "nmos", 0.4, LENGTH_UM["output"], 1)
+    report.add("trim_pulldown", "the least device, it only holds an unselected group's gates at VSS",
+               f"drawn {trim_pulldown.text()}")
+    array = best.capacitance - MG_WIRING_F - at_gate(
+        "nmos", best.slow, memory, lookup("nmos", best.slow, memory, second_current - a, 0.25).vgs, 0.25).cgg
+    second = stage_one(spec, second_current, report, memory, array, "stage 2", hold=False)
+    drain = vdsat(lookup("nmos", TYPICAL, memory, second_current + a, 0.25)) + MARGIN_V
+    report.add("array drains", f"the memory drain's target at tt, VDSAT(memory at J2 + A) + {MARGIN_V * 1000:g} mV, where "
+               f"the regulated and the common cascode hold the memory and the output drains", f"{drain:.3f} V")
+    return {"drain_v": drain, "sizes": second, "units": units, "offset": offset, "unit": unit, "sigma": best.sigma,
+            "array_gates_f": array, "trim_series": series, "trim_sigma": best.trim_sigma, "current": second_current,
+            "trim_switch": trim_switch, "trim_pulldown": trim_pulldown, "candidates": candidates, "chosen": best}
 
 
 # AUTO-ZERO LOOP
@@ -792,19 +998,19 @@ def taps(spec, first, second, current, report):
                    f"{coefficient:.4f} ({(drawn / coefficient - 1) * 100:+.2f} %)")
     steered = scale * abs(TAP_G2) * spec.a / spec.b
     report.add("tap decision source", f"s |g2| A / B = {scale:g} x {abs(TAP_G2):g} x {ua(spec.a)} / {spec.b:g}", ua(steered))
-    return {"copy": current * scale, "replica": units * current / second["units"] if second else 0.0,
+    return {"copy": current * scale, "replica": units * second["current"] / second["units"] if second else 0.0,
             "steered": steered}
 
 
 # OTHER STACKS
-PIN_LOW = 0.4
-PIN_HIGH = 0.8
+# The output pins hold their current from PIN_ROOM above VSS to PIN_ROOM below VDD (architecture, "Ports").
+PIN_ROOM = 0.4
 OUTPUT_PMOS_GM_IDS = (7.0, 9.0, 11.0, 13.0, 15.0, 18.0)
 
 
 def stacks(spec, current, first, second, sources, autozero_memory, report):
     """Headroom of the stacks outside the stages: room left over the sum of the devices' VDSAT. The discriminator
-    input sits at its trip point, taken as VDD/2, and an output pin anywhere from 0.4 to 0.8 V."""
+    input sits at its trip point, taken as VDD/2, and an output pin anywhere from 0.4 V to VDD - 0.4 V."""
     a = spec.a
     report.section("other stacks: headroom, room left over the devices' VDSAT (mV)")
     scale = TAP_SCALE
@@ -818,7 +1024,7 @@ def stacks(spec, current, first, second, sources, autozero_memory, report):
         return width
 
     for name, kind, length, gm_over_id, flowing in (
-            ("array_cascode", "nmos", 0.35, MEMORY_CASCODE_GM_ID, spec.b * current),
+            ("array_cascode", "nmos", 0.35, MEMORY_CASCODE_GM_ID, spec.b * (second["current"] if second else current)),
             ("copy_cascode", "nmos", 0.35, MEMORY_CASCODE_GM_ID, scale * current)):
         width = build(name, kind, length, gm_over_id, flowing)
         report.add(name, f"W = {ua(flowing)} / id(gm/ID = {gm_over_id:g} /V, L = {length:g} um, tt)",
@@ -830,7 +1036,7 @@ def stacks(spec, current, first, second, sources, autozero_memory, report):
     for gm_over_id in OUTPUT_PMOS_GM_IDS:
         source_width = build("pcopy", "pmos", source.length_um, gm_over_id, flowing)
         cascode_width = build("pcopy_cascode", "pmos", 0.5, gm_over_id, flowing)
-        least = min(corner_of(name).vdd - PIN_HIGH - sum(vdsat(lookup("pmos", name, built[each], flowing, 0.3))
+        least = min(PIN_ROOM - sum(vdsat(lookup("pmos", name, built[each], flowing, 0.3))
                                                         for each in ("pcopy", "pcopy_cascode"))
                     for name in corner_names())
         if least >= MARGIN_V:
@@ -838,13 +1044,14 @@ def stacks(spec, current, first, second, sources, autozero_memory, report):
     chosen = "the first that fits" if least >= MARGIN_V else "none fits, so the last"
     report.add("output PMOS copy", f"W = s J / id(gm/ID, L = {source.length_um:g} um, tt) and its cascode at L = 0.5 um, at "
                f"the least gm/ID of {', '.join(f'{each:g}' for each in OUTPUT_PMOS_GM_IDS)} /V that leaves "
-               f"{MARGIN_V * 1000:g} mV over both VDSAT with the pin at {PIN_HIGH:g} V at every corner; {chosen}, "
+               f"{MARGIN_V * 1000:g} mV over both VDSAT with the pin at VDD - {PIN_ROOM:g} V at every corner; {chosen}, "
                f"{gm_over_id:g} /V, with {least * 1000:+.0f} mV at the worst corner",
                f"W = {source_width:.3g} and {cascode_width:.3g} um, drawn {built['pcopy'].text()} and "
                f"{built['pcopy_cascode'].text()}")
     pcopy = built["pcopy"]
     unit = second["unit"] if second else memory
     units = second["units"] if second else 1
+    second_current = second["current"] if second else current
     found = {}
     for name in corner_names():
         vdd = corner_of(name).vdd
@@ -857,9 +1064,10 @@ def stacks(spec, current, first, second, sources, autozero_memory, report):
             "A source": vdd - trip - sat("pmos", sources["a_source"], a) - sat("pmos", sources["a_source_cascode"], a),
             "A sink": trip - sat("nmos", sources["a_sink"], a) - sat("nmos", sources["a_sink_cascode"], a),
             "auto-zero memory": vdd - trip - sat("pmos", autozero_memory, spec.b * current),
-            "array": trip - sat("nmos", unit, (current + a) / units) - sat("nmos", built["array_cascode"], spec.b * (current + a)),
-            "NMOS copy to 0.4 V": PIN_LOW - sat("nmos", copy, scale * (current + a)) - sat("nmos", built["copy_cascode"], scale * (current + a)),
-            "PMOS copy to 0.8 V": vdd - PIN_HIGH - sat("pmos", pcopy, scale * current) - sat("pmos", built["pcopy_cascode"], scale * current)}
+            "array": trip - sat("nmos", unit, (second_current + a) / units)
+            - sat("nmos", built["array_cascode"], spec.b * (second_current + a)),
+            f"NMOS copy to {PIN_ROOM:g} V": PIN_ROOM - sat("nmos", copy, scale * (current + a)) - sat("nmos", built["copy_cascode"], scale * (current + a)),
+            f"PMOS copy to VDD - {PIN_ROOM:g} V": PIN_ROOM - sat("pmos", pcopy, scale * current) - sat("pmos", built["pcopy_cascode"], scale * current)}
         found[name] = margins
         report.check(f"headroom {name}", ", ".join(f"{key} {value * 1000:+.0f}" for key, value in margins.items()),
                      min(margins.values()) >= 0)
@@ -874,11 +1082,12 @@ BIAS_SHARE = 1 / 8
 LOGIC = 5e-6
 
 
-def supply(spec, current, tap, inverters):
+def supply(spec, current, tap, inverters, second_current=None):
     """Branch currents at the trimmed code, with the startup bench's MON on."""
+    second_current = current if second_current is None else second_current
     return [("stage 1 bias J1 and its amplifier", current * (1 + AMPLIFIER_SHARE)),
-            ("stage 2 bias J2 and its amplifier", current * (1 + AMPLIFIER_SHARE)),
-            ("output array at the trimmed code, B J2", spec.b * current),
+            ("stage 2 bias J2 and its amplifier", second_current * (1 + AMPLIFIER_SHARE)),
+            ("output array at the trimmed code, B J2", spec.b * second_current),
             ("discriminator source A, one branch at a time", spec.a),
             ("discriminator inverters, diode-loaded in phase 2a", inverters),
             ("output tap, s J1 copy, x[n] replica and decision source", tap["copy"] + tap["replica"] + tap["steered"]),
@@ -942,6 +1151,11 @@ def sized(spec, report):
     nominal = spec.a / MODULATION
     result = blocks(spec, nominal)
     total = sum(value for _, value in result.supply)
+    chosen = result.second["chosen"] if result.second else None
+    if chosen and chosen.share < GAP_SHARE and total < SUPPLY_LIMIT:
+        # Only a higher J2 is left: size again with the supply table's room offered to it.
+        result = blocks(spec, nominal, SUPPLY_LIMIT - total)
+        total = sum(value for _, value in result.supply)
     if total > SUPPLY_LIMIT:
         slope = sum(value for _, value in supply(spec, 1.0, {"copy": TAP_SCALE, "replica": 0.0, "steered": 0.0}, 0.0)) \
             - sum(value for _, value in supply(spec, 0.0, {"copy": 0.0, "replica": 0.0, "steered": 0.0}, 0.0))
@@ -960,8 +1174,8 @@ def sized(spec, report):
     return result
 
 
-def blocks(spec, current):
-    """Every block at one bias J, with its own report."""
+def blocks(spec, current, spare=0.0):
+    """Every block at one bias J1, with its own report; J2 may rise above J1 by what spare allows."""
     report = Report()
     timing = phases(spec)
     stage = stage_one(spec, current, report)
@@ -969,16 +1183,17 @@ def blocks(spec, current):
     gain = stage_gain(budget) ** 2
     report.add("stage gain", "g = 1 - transmission slope with the drop - dummy residual x injection slope, at tt; "
                "g1 g2 = g^2", f"g1 g2 = {gain:.4f}")
-    second = stage_two(spec, stage, current, report, gain)
+    second = stage_two(spec, stage, current, report, gain, spare)
+    second_current = second["current"] if second else current
     if second:
-        stage_budget(spec, second["sizes"] | {"array_gates_f": second["array_gates_f"]}, current, report,
-                     "stage 2", timing["phase2b"] - EARLY_S)
-    auto = autozero(spec, current, report, second["unit"] if second else stage["memory"],
+        stage_budget(spec, second["sizes"] | {"array_gates_f": second["array_gates_f"]}, second_current, report,
+                     "stage 2", timing["phase2b"] - EARLY_S, second_ceiling(spec))
+    auto = autozero(spec, second_current, report, second["unit"] if second else stage["memory"],
                     (second["offset"] + 2 ** BITS - 1) if second else 1)
     sources = discriminator(spec, report)
     tap = taps(spec, stage, second, current, report)
     stacks(spec, current, stage, second, sources, auto["memory"], report)
-    branches = supply(spec, current, tap, auto["inverter_current"])
+    branches = supply(spec, current, tap, auto["inverter_current"], second_current)
     report.section("supply current at the specification point")
     for name, value in branches:
         report.add(name, ua(value))

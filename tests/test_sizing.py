@@ -159,15 +159,21 @@ def test_autozero_loop_has_sixty_degrees_at_every_corner(sized):
     assert min(sized.autozero["margins"].values()) >= sizing.PHASE_MARGIN_MIN
 
 
-@pytest.mark.xfail(strict=True, reason="tests/misses.md: a cascoded PMOS output copy has no room for a pin at 0.8 V at ss_hot")
+@pytest.mark.xfail(strict=True, reason="tests/misses.md: stage 2's memory cascode has no room over a long unit")
 def test_default_sizing_meets_every_check(sized):
     assert sized.report.misses == []
 
 
-def test_the_output_pin_stack_is_the_only_miss(sized):
-    assert sized.report.misses == ["other stacks headroom ss_hot"]
-    line = next(each for each in sized.report.lines if each.startswith("headroom ss_hot: A source"))
-    assert "PMOS copy to 0.8 V -" in line
+def test_stage_two_headroom_is_the_only_miss(sized):
+    assert sized.report.misses == [f"stage 2 headroom {name}" for name in sizing.corner_names()]
+    line = next(each for each in sized.report.lines if each.startswith("headroom ss_hot: memory") and "-" in each)
+    assert "memory_cascode -" in line
+
+
+def test_the_output_pins_hold_from_the_pin_room_to_vdd_less_it(sized):
+    lines = [each for each in sized.report.lines if each.startswith("headroom ") and "PMOS copy" in each]
+    assert len(lines) == len(sizing.corner_names())
+    assert all(each.endswith("[meets]") and f"PMOS copy to VDD - {sizing.PIN_ROOM:g} V +" in each for each in lines)
 
 
 def test_a_failed_check_is_listed_as_a_miss():

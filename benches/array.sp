@@ -1,0 +1,87 @@
+* B of the 5-bit array at every trim code, memory diode-connected and fed with J2, drains held at one voltage
+.include $ROOT/build/spice/b_array_5.spice
+
+.param vdd=1.2
+* J2 and the output drain come from the sizing report (stage 2's J2 and its memory drain target at tt);
+* tests/test_array_bench.py holds both equal to the tool.
+.param bias=36u
+.param drain=0.176
+.option reltol=1e-5 abstol=1e-14 vntol=1e-8
+
+* SUPPLY AND BIAS
+* Stage 2's regulated cascode holds the memory drain where its common cascode holds the output drain. Here an
+* ideal cascode stands in for it: vmemory holds md and fcascode takes the memory's current out of the input node,
+* which the closed switch ties to the memory gate.
+vsupply vdd 0 {vdd}
+ibias vdd in {bias}
+xswitch in vdd mg 0 sg13_lv_nmos w=0.8u l=0.35u ng=1
+fcascode in 0 vmemory 1
+vmemory md 0 {drain}
+voutput od 0 {drain}
+.nodeset v(in)=0.28 v(mg)=0.28
+
+* TRIM
+* The control loop sets each code with alter, so the sample keeps its mismatch and each operating point starts
+* from the last one. alterparam with reset re-reads the deck and restarts from zero, about 1.2 s of one core a
+* code against the 30 core-seconds that a bench run may take.
+vtrim0 trim0 0 0
+vtrim1 trim1 0 0
+vtrim2 trim2 0 0
+vtrim3 trim3 0 0
+vtrim4 trim4 0 0
+vtrimb0 trimb0 0 {vdd}
+vtrimb1 trimb1 0 {vdd}
+vtrimb2 trimb2 0 {vdd}
+vtrimb3 trimb3 0 {vdd}
+vtrimb4 trimb4 0 {vdd}
+
+* ARRAY
+xarray mg md od trim0 trim1 trim2 trim3 trim4 trimb0 trimb1 trimb2 trimb3 trimb4 0 b_array_5
+
+.control
+set noaskquit
+* Vectors made before the first run live in the constant plot and outlast every operating point, so the
+* loop state is kept there and assigned by index.
+let b = vector(32)
+let k = 0
+let supply = 0
+let now = 0
+op
+let supply[0] = v(vdd)
+while k < 32
+  let on0 = supply*(floor(k/1) - 2*floor(k/2))
+  let off0 = supply - on0
+  alter vtrim0 dc = $&on0
+  alter vtrimb0 dc = $&off0
+  let on1 = supply*(floor(k/2) - 2*floor(k/4))
+  let off1 = supply - on1
+  alter vtrim1 dc = $&on1
+  alter vtrimb1 dc = $&off1
+  let on2 = supply*(floor(k/4) - 2*floor(k/8))
+  let off2 = supply - on2
+  alter vtrim2 dc = $&on2
+  alter vtrimb2 dc = $&off2
+  let on3 = supply*(floor(k/8) - 2*floor(k/16))
+  let off3 = supply - on3
+  alter vtrim3 dc = $&on3
+  alter vtrimb3 dc = $&off3
+  let on4 = supply*(floor(k/16) - 2*floor(k/32))
+  let off4 = supply - on4
+  alter vtrim4 dc = $&on4
+  alter vtrimb4 dc = $&off4
+  op
+  let now[0] = i(voutput)/i(vmemory)
+  let b[k] = now
+  echo b_code_$&k = $&now
+  let k[0] = k + 1
+end
+setplot const
+let b_code0 = b[0]
+let b_code15 = b[15]
+let b_code16 = b[16]
+let b_code31 = b[31]
+let lsb = (b[31] - b[0])/31
+let carry_dnl_lsb = (b[16] - b[15])/lsb - 1
+print b_code0 b_code15 b_code16 b_code31 lsb carry_dnl_lsb
+.endc
+.end
