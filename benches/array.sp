@@ -15,7 +15,7 @@
 vsupply vdd 0 {vdd}
 ibias vdd in {bias}
 xswitch in vdd mg 0 sg13_lv_nmos w=0.8u l=0.35u ng=1
-fcascode in 0 vmemory 1
+fcascode 0 in vmemory 1
 vmemory md 0 {drain}
 voutput od 0 {drain}
 .nodeset v(in)=0.28 v(mg)=0.28

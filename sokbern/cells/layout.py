@@ -348,13 +348,28 @@ class Transistor:
         canvas.box(METAL1, self.x + left, rail_top, self.x + right, self.y + top)
 
 
-def tie_ring(canvas, inner, implant=None):
-    """A closed Activ ring outside inner, contacted all round to a Metal1 ring; returns its outer box."""
+def sides(outer, inner):
+    """A frame as four boxes: bottom and top the whole width, left and right between them."""
+    return {"bottom": db.Box(outer.left, outer.bottom, outer.right, inner.bottom),
+            "top": db.Box(outer.left, inner.top, outer.right, outer.top),
+            "left": db.Box(outer.left, inner.bottom, inner.left, inner.top),
+            "right": db.Box(inner.right, inner.bottom, outer.right, inner.top)}
+
+
+def tie_ring(canvas, inner, implant=None, segmented=False):
+    """A closed Activ ring outside inner, contacted all round to a Metal1 ring; returns its outer box.
+    A segmented ring is drawn as four boxes a layer, so that one side can be named and taken away."""
     outer = inner.enlarged(TIE_WIDTH, TIE_WIDTH)
-    canvas.frame(ACTIV, outer, inner)
-    canvas.frame(METAL1, outer.enlarged(-TIE_METAL_INSET, -TIE_METAL_INSET), inner.enlarged(TIE_METAL_INSET, TIE_METAL_INSET))
+    frames = [(ACTIV, outer, inner),
+              (METAL1, outer.enlarged(-TIE_METAL_INSET, -TIE_METAL_INSET), inner.enlarged(TIE_METAL_INSET, TIE_METAL_INSET))]
     if implant:
-        canvas.frame(implant, outer.enlarged(PSD_OVER_TIE, PSD_OVER_TIE), inner.enlarged(-PSD_OVER_TIE, -PSD_OVER_TIE))
+        frames.append((implant, outer.enlarged(PSD_OVER_TIE, PSD_OVER_TIE), inner.enlarged(-PSD_OVER_TIE, -PSD_OVER_TIE)))
+    for layer, frame_outer, frame_inner in frames:
+        if segmented:
+            for box in sides(frame_outer, frame_inner).values():
+                canvas.box(layer, box.left, box.bottom, box.right, box.top)
+        else:
+            canvas.frame(layer, frame_outer, frame_inner)
     across = spread(outer.left + CONTACT_IN_ACTIV, outer.right - CONTACT_IN_ACTIV)
     for y in (outer.bottom + CONTACT_IN_ACTIV, inner.top + CONTACT_IN_ACTIV):
         for x in across:

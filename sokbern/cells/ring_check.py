@@ -1,0 +1,122 @@
+import argparse
+import sys
+from dataclasses import dataclass, field
+from pathlib import Path
+
+import klayout.db as db
+
+from .layout import ACTIV, GATPOLY, METAL1, PSD
+
+RING_LAYERS = {"Activ": ACTIV, "pSD": PSD, "Metal1": METAL1}
+
+
+class RingError(ValueError):
+    pass
+
+
+@dataclass
+class Verdict:
+    cell: str
+    gates: int = 0
+    ring: db.DBox = None
+    faults: list = field(default_factory=list)
+
+    @property
+    def passed(self):
+        return not self.faults
+
+    def lines(self):
+        if self.passed:
+            return [f"{self.cell}: PASS, one closed guard ring of {self.ring.width():g} by {self.ring.height():g} um "
+                    f"encloses all {self.gates} gates"]
+        return [f"{self.cell}: FAIL, {fault}" for fault in self.faults]
+
+
+# READING
+def read_cell(path, name):
+    path = Path(path)
+    if not path.is_file():
+        raise RingError(f"there is no layout file {path}")
+    layout = db.Layout()
+    try:
+        layout.read(str(path))
+    except RuntimeError as error:
+        raise RingError(f"{path} can't be read: {error}") from None
+    cell = layout.cell(name)
+    if cell is None:
+        raise RingError(f"{path} holds no cell {name}")
+    return layout, cell
+
+
+def flat(layout, cell, layer):
+    index = layout.find_layer(*layer)
+    return db.Region() if index is None else db.Region(cell.begin_shapes_rec(index))
+
+
+def place(box, dbu):
+    box = box.to_dtype(dbu)
+    return f"({box.left:g}, {box.bottom:g}) to ({box.right:g}, {box.top:g}) um"
+
+
+# CHECK
+def judge(path, name):
+    layout, cell = read_cell(path, name)
+    drawn = {}
+    for layer_name, layer in RING_LAYERS.items():
+        drawn[layer_name] = flat(layout, cell, layer)
+        if drawn[layer_name].is_empty():
+            raise RingError(f"{name} has no {layer_name} ({layer[0]}/{layer[1]}), so it has no substrate tie to judge")
+    poly = flat(layout, cell, GATPOLY)
+    gates = (drawn["Activ"] & poly).merged()
+    verdict = Verdict(name, gates.count())
+    if gates.is_empty():
+        verdict.faults.append(f"{name} has no GatPoly over Activ, so there is no device for the ring to enclose")
+        return verdict
+
+    # Poly over the tie blocks its implant, and the ring is only as closed as each of its three layers.
+    tie = (drawn["Activ"] & drawn["pSD"]) - poly
+    ring = (tie & drawn["Metal1"]).merged()
+    dbu = layout.dbu
+    loops = [polygon for polygon in ring.each() if polygon.holes()]
+    if not loops:
+        fault = "no piece of the tie (Activ in pSD under Metal1) closes round a hole, so the guard ring is open"
+        if not ring.is_empty():
+            largest = max(ring.each(), key=lambda polygon: polygon.area())
+            fault += f"; its largest piece lies at {place(largest.bbox(), dbu)}"
+        verdict.faults.append(fault)
+        return verdict
+    if len(loops) > 1:
+        verdict.faults.append(f"{len(loops)} separate loops of tie, at "
+                              f"{'; '.join(place(loop.bbox(), dbu) for loop in loops[:4])}, where one guard ring is wanted")
+        return verdict
+    loop = loops[0]
+    if loop.holes() > 1:
+        verdict.faults.append(f"the tie at {place(loop.bbox(), dbu)} encloses {loop.holes()} holes, where one ring has one")
+        return verdict
+    verdict.ring = loop.bbox().to_dtype(dbu)
+    hole = db.Region(db.Polygon(list(loop.each_point_hole(0))))
+    outside = gates - hole
+    if not outside.is_empty():
+        count = gates.interacting(outside).count()
+        verdict.faults.append(f"{count} of {gates.count()} gates lie outside the guard ring, the first at "
+                              f"{place(next(outside.each()).bbox(), dbu)}")
+    return verdict
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="python3 -m sokbern.cells.ring_check",
+                                     description="Check that a cell's guard ring is one closed loop around every gate.")
+    parser.add_argument("gds", type=Path)
+    parser.add_argument("cell")
+    arguments = parser.parse_args(argv)
+    try:
+        verdict = judge(arguments.gds, arguments.cell)
+    except RingError as error:
+        print(f"{arguments.cell}: FAIL, {error}")
+        return 1
+    print("\n".join(verdict.lines()))
+    return 0 if verdict.passed else 1
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,158 @@
+from collections import Counter
+from dataclasses import replace
+
+import klayout.db as db
+import pytest
+
+from sokbern import sizing
+from sokbern.cells import array, array_layout
+from sokbern.cells.layout import ACTIV, GATPOLY, METAL1, METAL1_TEXT
+
+BITS = array.BITS
+
+
+@pytest.fixture(scope="module")
+def second():
+    return sizing.default().second
+
+
+@pytest.fixture(scope="module", params=BITS, ids=[f"{bits}_bits" for bits in BITS])
+def drawn(request, tmp_path_factory):
+    bits = request.param
+    path = tmp_path_factory.mktemp("array") / f"{array.name(bits)}.gds"
+    text = array_layout.build(bits, path)
+    return bits, path, text
+
+
+def cards(text):
+    return [line.split() for line in text.splitlines() if line.startswith("X")]
+
+
+# NETLIST
+@pytest.mark.parametrize("bits", BITS)
+def test_device_counts_per_group(bits, second):
+    plan = array.plan(bits)
+    found = array.floorplan(plan)
+    counts = Counter(device.label for device in array.devices(bits))
+    s = second["trim_series"]
+    assert counts["memory"] == second["units"]
+    assert counts["fixed"] == plan.fixed
+    for bit in range(bits):
+        assert counts[f"trim {bit}"] == 2 ** bit * s * s
+        assert counts[f"switch {bit}"] == second["trim_switch"].fingers
+        assert counts[f"pulldown {bit}"] == second["trim_pulldown"].fingers
+    active = second["units"] + plan.fixed + (2 ** bits - 1) * s * s
+    assert counts["dummy"] == found.rows * found.columns - active
+    assert counts["dummy"] >= 2 * (found.rows + found.columns) - 4
+
+
+@pytest.mark.parametrize("bits", BITS)
+def test_cards_are_one_finger_each_with_no_multiplier(bits):
+    text = array.netlist(bits)
+    assert "m=" not in text.lower()
+    names = [words[0] for words in cards(text)]
+    assert len(names) == len(set(names))
+    for words in cards(text):
+        values = dict(word.split("=") for word in words if "=" in word)
+        assert set(values) == {"w", "l", "ng"} and values["ng"] == "1"
+        assert float(values["w"].rstrip("u")) <= 10.0
+
+
+@pytest.mark.parametrize("bits", BITS)
+def test_ports_in_order(bits):
+    first = array.netlist(bits).splitlines()[0].split()
+    assert first[:2] == [".subckt", f"b_array_{bits}"]
+    assert first[2:] == ["MG", "MD", "OD", *(f"TRIM{i}" for i in range(bits)), *(f"TRIMB{i}" for i in range(bits)), "VSS"]
+
+
+def test_trim_units_are_chains_on_their_bit_gate(second):
+    s = second["trim_series"]
+    trims = [device for device in array.devices(3) if device.group == "trim"]
+    tops = [device for device in trims if device.drain == "OD"]
+    bottoms = [device for device in trims if device.source == "VSS"]
+    assert len(tops) == len(bottoms) == 7 * s
+    assert all(device.gate == f"GB{device.bit}" for device in trims)
+    switches = [device for device in array.devices(3) if device.group in ("switch", "pulldown")]
+    assert {(device.group, device.drain, device.gate, device.source) for device in switches} == \
+        {(group, f"GB{bit}", gate, source) for bit in range(3)
+         for group, gate, source in (("switch", f"TRIM{bit}", "MG"), ("pulldown", f"TRIMB{bit}", "VSS"))}
+
+
+@pytest.mark.parametrize("bits", BITS)
+def test_middle_code_gives_the_default_b(bits):
+    found = sizing.default()
+    plan = array.plan(bits)
+    assert abs(plan.b_at(plan.middle) - found.spec.b) <= found.gain / (2 * plan.units) + 1e-12
+    if bits == 5:
+        assert plan.fixed == found.second["offset"]
+
+
+# LAYOUT
+def test_top_cell_and_every_port_labelled_on_metal(drawn):
+    bits, path, _ = drawn
+    layout = db.Layout()
+    layout.read(str(path))
+    assert [cell.name for cell in layout.top_cells()] == [array.name(bits)]
+    top = layout.top_cell()
+    metal = db.Region(top.begin_shapes_rec(layout.layer(*METAL1)))
+    found = {}
+    for text in db.Texts(top.shapes(layout.layer(*METAL1_TEXT))).each():
+        spot = db.Region(db.Box(text.position(), text.position()).enlarged(1, 1))
+        found[text.string] = not metal.interacting(spot).is_empty()
+    assert found == {port: True for port in array.ports(bits)}
+
+
+def test_group_centroids_share_the_array_centre(drawn):
+    bits, _, text = drawn
+    rows = [line.split("|")[1:-1] for line in text.splitlines() if line.startswith("| ") and "group" not in line]
+    offsets = {label.strip(): (float(x), float(y)) for label, _, x, y in rows}
+    assert set(offsets) == {"memory", "fixed", *(f"trim {bit}" for bit in range(bits))}
+    assert all(abs(x) <= 0.05 and abs(y) <= 0.05 for x, y in offsets.values()), offsets
+
+
+def test_gates_stand_where_the_floorplan_puts_them():
+    drawn = array_layout.draw(3)
+    canvas = drawn.canvas
+    gates = db.Region(canvas.cell.begin_shapes_rec(canvas.layout.layer(*ACTIV))) & \
+        db.Region(canvas.cell.begin_shapes_rec(canvas.layout.layer(*GATPOLY)))
+    units = {(box.center().x, box.center().y) for box in (gate.bbox() for gate in gates.each())}
+    assert set(drawn.places.values()) <= units
+    assert len(drawn.places) == len(drawn.floorplan.slots)
+
+
+# REFUSALS
+def unit_of(second, **fields):
+    return dict(second) | {"unit": replace(second["unit"], **fields)}
+
+
+@pytest.mark.parametrize("bits", [1, 6, 2.5, "4"])
+def test_bit_counts_outside_two_to_five_are_refused(bits):
+    with pytest.raises(array.ArrayError, match="bits"):
+        array.netlist(bits)
+
+
+@pytest.mark.parametrize("fields, words", [
+    ({"finger_um": 0.3}, "unit finger"),
+    ({"finger_um": 1.2}, "unit finger"),
+    ({"length_um": 0.1}, "unit length"),
+    ({"length_um": 2.5}, "unit length"),
+    ({"length_um": 0.752}, "grid"),
+    ({"fingers": 2}, "one finger"),
+])
+def test_units_outside_the_range_are_refused(second, fields, words):
+    with pytest.raises(array.ArrayError, match=words):
+        array.netlist(5, unit_of(second, **fields))
+    with pytest.raises(array.ArrayError, match=words):
+        array_layout.draw(5, unit_of(second, **fields))
+
+
+@pytest.mark.parametrize("series", [0, 4])
+def test_series_outside_one_to_three_is_refused(second, series):
+    with pytest.raises(array.ArrayError, match="trim_series"):
+        array.netlist(4, dict(second) | {"trim_series": series})
+
+
+def test_command_line_says_what_is_wrong(tmp_path, capsys):
+    assert array.main(["netlist", "6", str(tmp_path / "b_array_6.spice")]) == 1
+    assert "bits = 6" in capsys.readouterr().err
+    assert not (tmp_path / "b_array_6.spice").exists()

@@ -39,6 +39,8 @@ Other commands:
 | `make benchmark` | core-seconds of one settling run and one stage run on the extracted netlist at each corner |
 | `python3 -m sokbern netlist th_stage PATH` | writes a cell's netlist |
 | `python3 -m sokbern.cells.th_stage_layout PATH` | draws th_stage's layout |
+| `python3 -m sokbern.cells.array netlist BITS PATH` | writes the B array's netlist for 2 to 5 bits, cell b_array_BITS |
+| `python3 -m sokbern.cells.array layout BITS PATH` | draws the B array's layout and writes its compile report, build/array/b_array_BITS.txt unless `--report` names another |
 | `python3 -m sokbern.headroom` | headroom, transmission error and switch resistance of th_stage at each corner |
 | `python3 -m sokbern.hold_error` | th_stage's held-current error at -A, 0 and +A split into its causes, at ss at 27 C and 1.2 V, ss_hot and ss_cold |
 | `python3 -m sokbern.operating_point` | every device of th_stage and its bench bias, the sizing's id, gm and VGS against ngspice, at each corner |
