@@ -6,9 +6,13 @@ from pathlib import Path
 
 from sokbern import kit
 
-BENCHES = {"settling": "error1_pct", "stage": "gain_drift_pct"}
+BENCHES = {"settling": "error1_pct", "stage": "gain_drift_pct", "array": "carry_dnl_lsb"}
 EXTRACTED = kit.ROOT / "build" / "extracted" / "th_stage.spice"
 BIAS = kit.ROOT / "build" / "spice" / "th_stage_bias.spice"
+ARRAY = kit.ROOT / "build" / "extracted" / "b_array_5.spice"
+CELLS = {"settling": (EXTRACTED, BIAS), "stage": (EXTRACTED, BIAS), "array": (ARRAY,)}
+# The array bench also runs 40 mismatch samples at tt, so one sample is timed beside the corners.
+SAMPLED = {"array"}
 RUN = kit.ROOT / "build" / "benchmark"
 
 
@@ -22,16 +26,19 @@ def deck_path(bench):
     return kit.ROOT / "benches" / f"{bench}.sp"
 
 
-def deck_text(corner, netlist=EXTRACTED, bias=BIAS, deck=None):
-    """A bench deck at one corner, on the given cell netlist, as signoff assembles it."""
+def deck_text(corner, netlist=EXTRACTED, bias=BIAS, deck=None, mismatch=False):
+    """A bench deck at one corner, on the given cell netlists, as signoff assembles it."""
     deck = deck or deck_path("settling")
-    for path in (netlist, bias, deck):
+    netlists = [netlist] if bias is None else [netlist, bias]
+    for path in (*netlists, deck):
         if not Path(path).is_file():
             raise BenchmarkError(f"{path} is missing; run make and signoff extract first")
     body = [line for line in Path(deck).read_text().splitlines()[1:]
             if not re.match(r"\s*\.include\s", line, re.I) and line.strip().lower() != ".end"]
-    lines = [f"* {Path(deck).stem} benchmark at {corner.name}", *kit.model_lines(corner),
-             f".temp {corner.temp:g}", f".include {Path(netlist).resolve()}", f".include {Path(bias).resolve()}",
+    seed = [".option seed=1"] if mismatch else []
+    lines = [f"* {Path(deck).stem} benchmark at {corner.name}", *kit.model_lines(corner, mismatch=mismatch),
+             f".temp {corner.temp:g}", *seed,
+             *(f".include {Path(each).resolve()}" for each in netlists),
              *body, f".param vdd={corner.vdd:g}", ".end", ""]
     return "\n".join(lines)
 
@@ -58,9 +65,11 @@ def figure(text, name="error1_pct"):
         raise BenchmarkError(f"the run printed {name} = {found[0]}, which is no number") from None
 
 
-def run_corner(corner, run=RUN, netlist=EXTRACTED, bench="settling"):
-    folder = kit.prepare_run(Path(run) / bench / corner.name)
-    (folder / f"{bench}.sp").write_text(deck_text(corner, netlist, deck=deck_path(bench)))
+def run_corner(corner, run=RUN, netlist=None, bench="settling", mismatch=False):
+    cells = CELLS[bench] if netlist is None else (netlist, *CELLS[bench][1:])
+    folder = kit.prepare_run(Path(run) / bench / f"{corner.name}{'_mismatch' if mismatch else ''}")
+    (folder / f"{bench}.sp").write_text(deck_text(corner, cells[0], cells[1] if len(cells) > 1 else None,
+                                                  deck_path(bench), mismatch))
     env = dict(os.environ, PDK_ROOT=str(kit.pdk_root()), PDK=kit.KIT, OMP_NUM_THREADS="1")
     seconds, text = core_seconds(["ngspice", "-b", f"{bench}.sp"], folder, env)
     if any(kit.failed(line) for line in text.splitlines()):
@@ -70,8 +79,9 @@ def run_corner(corner, run=RUN, netlist=EXTRACTED, bench="settling"):
 
 def main(run=RUN):
     # Extract every time, so the benchmark never runs on a netlist left from an older layout.
-    subprocess.run(["signoff", "extract", "signoff/sokbern.toml", "th_stage"], cwd=kit.ROOT, check=True)
+    subprocess.run(["signoff", "extract", "signoff/sokbern.toml", "th_stage", "b_array_5"], cwd=kit.ROOT, check=True)
     rows = [(bench, corner.name, *run_corner(corner, run, bench=bench)) for bench in BENCHES for corner in kit.corners()]
+    rows += [(bench, "tt mismatch", *run_corner(kit.corner("tt"), run, bench=bench, mismatch=True)) for bench in SAMPLED]
     lines = ["bench,corner,core_seconds,figure,value"] + [
         f"{bench},{name},{seconds:.2f},{BENCHES[bench]},{value:.4f}" for bench, name, seconds, value in rows]
     Path(run).mkdir(parents=True, exist_ok=True)

@@ -51,3 +51,13 @@ def test_deck_sets_the_corner_supply_last(tmp_path):
     assert params[-1] == ".param vdd=1.08"
     assert ".temp -40" in text
     assert "$ROOT" not in text
+
+
+def test_array_deck_takes_one_netlist_and_a_sample(tmp_path):
+    netlist = tmp_path / "b_array_5.spice"
+    netlist.write_text(".subckt b_array_5\n.ends\n")
+    text = benchmark.deck_text(kit.corner("tt"), netlist=netlist, bias=None, deck=benchmark.deck_path("array"),
+                               mismatch=True)
+    assert text.count(".include ") == 1 and "mos_tt_mismatch" in text and ".option seed=1" in text
+    assert "mos_tt_mismatch" not in benchmark.deck_text(kit.corner("tt"), netlist=netlist, bias=None,
+                                                 deck=benchmark.deck_path("array"))
