@@ -1,19 +1,19 @@
 # sokbern
 
-sokbern sizes and lays out `bernoulli_noise`, a switched-current chaotic noise source on IHP SG13G2 with the 1.2 V core devices. The loop iterates the Bernoulli map x[n+1] = B x[n] - A sgn(x[n]) and delivers the iterates, whitened, as a white analogue noise current for dither and built-in self-test. The Python package `sokbern` holds the gm/ID tables, the sizing tool, the cell netlists and our own klayout.db layout generators.
+sokbern sizes and lays out `bernoulli_noise`, a switched-current chaotic noise source on IHP SG13G2 with the 1.2 V core devices. The loop iterates the Bernoulli map x[n+1] = B x[n] - A sgn(x[n]) and delivers the iterates, whitened, as a white analogue noise current for dither and built-in self-test. The Python package `sokbern` holds the gm/ID tables, the sizing tool, the B array compiler, the cell netlists and our own klayout.db layout generators.
 
-This release holds build order steps 1 to 3. They are the gm/ID tables, the track-and-hold stage cell `th_stage`, and the sizing tool, which sizes every device of the loop from A, B, fclk and the settling target and explains each choice. th_stage takes all its sizes from the tool. It has a settling bench and a stage bench, which measures its held-current gain, its drift from 27 C and 1.2 V and its linearity. Step 3 adds the behavioural map of the loop, the PSD figure that the psd_flatness row is computed with, a study of the noise spectrum, confinement and recovery, and a Verilog-A model of the macro. The design notes are in doc/, the sizing tool's in doc/sizing.md and the map's in doc/noise.md.
+This release holds build order steps 1 to 4. They are the gm/ID tables, the track-and-hold stage cell `th_stage`, and the sizing tool, which sizes every device of the loop from A, B, fclk and the settling target and explains each choice. th_stage takes all its sizes from the tool. It has a settling bench and a stage bench, which measures its held-current gain, its drift from 27 C and 1.2 V and its linearity. Step 3 adds the behavioural map of the loop, the PSD figure that the psd_flatness row is computed with, a study of the noise spectrum, confinement and recovery, and a Verilog-A model of the macro. Step 4 adds the compiler of stage 2's B array for 2 to 5 bits, cells b_array_2 to b_array_5, with the unit chosen for matching by the sizing tool, a common-centroid tiler, our own guard-ring check, a LEF writer and an array bench. The design notes are in doc/, the sizing tool's in doc/sizing.md, the map's in doc/noise.md and the array's in doc/array.md.
 
 ## Set-up
 
-We need the IHP SG13G2 kit under `PDK_ROOT` (default /opt/pdk), ngspice with the kit's OSDI models, OpenVAF (`openvaf`), KLayout's Python module, Magic, Netgen and the sign-off command `signoff`. The package imports NumPy, SciPy (for the PSD estimator's Welch) and klayout, which pip installs from PyPI.
+We need the IHP SG13G2 kit under `PDK_ROOT` (default /opt/pdk), ngspice with the kit's OSDI models, OpenVAF (`openvaf`), KLayout's Python module, Magic, Netgen and the sign-off command `signoff`. The package imports NumPy, SciPy (for the PSD estimator's Welch) and klayout, which pip installs from PyPI into a virtual environment.
 
 ```
 make          # the sizing report, every netlist, layout and view for the default specification, into build/
 make check    # rebuild from source, run pytest and signoff run signoff/sokbern.toml, print signoff/pending
 ```
 
-`.ci/run` installs what it uses (Debian and Python packages) and runs `make check`.
+`.ci/run` installs what it uses and runs `make check`. The Python packages go into a virtual environment of its own, .venv, because a system Python that is externally managed (PEP 668) refuses pip. Python's venv module comes from Debian's python3-venv where it is missing.
 
 ## Sign-off
 
@@ -23,11 +23,12 @@ make check    # rebuild from source, run pytest and signoff run signoff/sokbern.
 
 | folder | contents |
 |---|---|
-| sokbern/ | the package: kit access, gm/ID sweeps, the sizing tool, cell netlists, layout generators, the behavioural map and PSD figure, the Verilog-A model's writer, the studies and the benchmark |
-| benches/ | ngspice decks: settling.sp and stage.sp |
+| sokbern/ | the package: kit access, gm/ID sweeps, the sizing tool, the behavioural map and PSD figure, the Verilog-A model's writer, the array bench's post script, the studies and the benchmark |
+| sokbern/cells/ | the cells: th_stage's netlist and layout, the B array's netlister and tiler, the layout primitives, the LEF writer and the guard-ring check |
+| benches/ | ngspice decks: settling.sp, stage.sp and array.sp |
 | signoff/ | sokbern.toml, the locked limits and the pending list |
 | tests/ | pytest; tests/cases holds own inputs, the gm/ID tables and the patch that plants a bug in the PSD estimator, tests/faults the planted faults |
-| doc/ | design notes, the sizing notes and the default sizing report, the noise study and its tables, the Verilog-A model's note, the design review table and the run-time record |
+| doc/ | design notes, the sizing notes and the default sizing report, the noise study and its tables, the array's note and tables, the Verilog-A model's note, the design review table and the run-time record |
 | views/ | committed views: the macro's Verilog-A model, which signoff's rebuilt check holds equal to the built one |
 
 Other commands:
@@ -36,11 +37,16 @@ Other commands:
 |---|---|
 | `make gmid` | sweeps both devices at the six corners and rewrites tests/cases/gmid/ (gm/ID and threshold-rise tables) |
 | `python3 -m sokbern size` | sizes the loop and writes build/sizing/report.txt; `--help` lists the specification's options |
-| `make benchmark` | core-seconds of one settling run and one stage run on the extracted netlist at each corner |
+| `make benchmark` | core-seconds of one settling, stage and array run on the extracted netlists at each corner, and of one array mismatch sample |
 | `python3 -m sokbern netlist th_stage PATH` | writes a cell's netlist |
 | `python3 -m sokbern.cells.th_stage_layout PATH` | draws th_stage's layout |
 | `python3 -m sokbern.cells.array netlist BITS PATH` | writes the B array's netlist for 2 to 5 bits, cell b_array_BITS |
 | `python3 -m sokbern.cells.array layout BITS PATH` | draws the B array's layout and writes its compile report, build/array/b_array_BITS.txt unless `--report` names another |
+| `python3 -m sokbern.cells.lef GDS CELL PORTS... --out PATH` | writes a cell's LEF from its GDS; `make all` writes build/lef/CELL.lef for every cell |
+| `make ring` | our own guard-ring check, `python3 -m sokbern.cells.ring_check GDS CELL`, on every cell |
+| `python3 -m sokbern.array_unit` | the array unit and its trim forms at every corner and over 40 mismatch copies at tt |
+| `python3 -m sokbern.array_study [PATH]` | the array's tables, committed as doc/array_tables.md |
+| `python3 -m sokbern.array_bench [LOG]` | gap_max from the array bench's log; as the bench's post script it reads $SIGNOFF_DIR/run.log |
 | `python3 -m sokbern.headroom` | headroom, transmission error and switch resistance of th_stage at each corner |
 | `python3 -m sokbern.hold_error` | th_stage's held-current error at -A, 0 and +A split into its causes, at ss at 27 C and 1.2 V, ss_hot and ss_cold |
 | `python3 -m sokbern.operating_point` | every device of th_stage and its bench bias, the sizing's id, gm and VGS against ngspice, at each corner |
