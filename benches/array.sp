@@ -5,7 +5,7 @@
 * J2 and the output drain come from the sizing report (stage 2's J2 and its memory drain target at tt);
 * tests/test_array_bench.py holds both equal to the tool.
 .param bias=36u
-.param drain=0.176
+.param drain=0.179
 .option reltol=1e-5 abstol=1e-14 vntol=1e-8
 
 * SUPPLY AND BIAS

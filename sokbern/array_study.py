@@ -17,7 +17,7 @@ def candidates_table(result):
     for each in second["candidates"]:
         unit = each.unit
         chosen = " (chosen)" if each is second["chosen"] else ""
-        held = f"{each.share * 100:.0f} %" if each.fits else each.reason
+        held = f"{each.share * 100:.1f} %" if each.fits else each.reason
         gap = f"{each.gap:.4f}" if each.fits else ""
         lines.append(
             f"| {unit.finger_um:g}/{unit.length_um:g}{chosen} | {each.series} x {each.series} | {each.current * 1e6:.0f} | "

@@ -638,7 +638,8 @@ SECOND_CURRENTS_UA = (32, 34, 36, 38, 40)
 NONOVERLAP_S = 2e-9
 # The largest ratio of simulated to predicted tau that python3 -m sokbern.time_constant shows for th_stage.
 TAU_MARGIN = 1.11
-ARRAY_WIRING_F = 0.15e-15
+# Wiring of MG and the five GB nets per gate device: the extracted b_array_5 gives 144 fF over 557 devices.
+ARRAY_WIRING_F = 0.3e-15
 GAP_MAX = 0.02
 GAP_DRAWS = 300
 GAP_SAMPLES = 40
@@ -737,7 +738,7 @@ class Candidate:
                 f"gm/I {self.gm_over_id:.3g} /V, sigma_u {self.sigma * 100:.3g} %, trim {self.trim_sigma * 100:.3g} %, "
                 f"carry spread {self.trim_sigma * math.sqrt(2 ** BITS - 1):.3g} LSB, C_node {ff(self.capacitance)}, "
                 f"tau {ns(self.tau)} at {self.slow}, cascode room {self.room * 1000:+.0f} mV at {self.room_corner}")
-        tail = (f"gap median {self.gap:.4f}, {self.share * 100:.0f} % of draws hold {GAP_MAX:g}" if self.fits
+        tail = (f"gap median {self.gap:.4f}, {self.share * 100:.1f} % of draws hold {GAP_MAX:g}" if self.fits
                 else self.reason)
         return name, f"{head}; {tail}"
 
@@ -852,7 +853,7 @@ def stage_two(spec, first, current, report, gain, spare):
     unit, series, second_current = best.unit, best.series, best.current
     report.check("unit", f"{rule}: sigma_u^2 = (gm/I)^2 A_VT^2 / (W L) + A_beta^2 / (W L) + (dW/W)^2 + (dL/L)^2 = "
                  f"{best.sigma * 100:.3g} %; the trim unit is {series} chains of {series} units in series, sigma_u / {series} = "
-                 f"{best.trim_sigma * 100:.3g} %; {best.share * 100:.0f} % of draws hold {GAP_MAX:g}",
+                 f"{best.trim_sigma * 100:.3g} %; {best.share * 100:.1f} % of draws hold {GAP_MAX:g}",
                  best.share >= GAP_SHARE)
     report.add("unit drawn", f"{unit.text()}, J2 = {ua(second_current)}, J2/N = {ua(second_current / units)} a unit",
                f"supply {ua((second_current - current) * slope)} over J2 = J1")
@@ -1076,6 +1077,7 @@ def stacks(spec, current, first, second, sources, autozero_memory, report):
 
 # SUPPLY
 SUPPLY_LIMIT = 250e-6
+SPARE_TRIES = 4
 REFERENCE = 10e-6
 BIAS_BRANCHES = 2
 BIAS_SHARE = 1 / 8
@@ -1153,9 +1155,16 @@ def sized(spec, report):
     total = sum(value for _, value in result.supply)
     chosen = result.second["chosen"] if result.second else None
     if chosen and chosen.share < GAP_SHARE and total < SUPPLY_LIMIT:
-        # Only a higher J2 is left: size again with the supply table's room offered to it.
-        result = blocks(spec, nominal, SUPPLY_LIMIT - total)
-        total = sum(value for _, value in result.supply)
+        # Only a higher J2 is left: size again with the supply table's room offered to it. The inverters and the
+        # tap follow J2 too, beyond the slope that the J2 range uses, so the room shrinks by any overshoot.
+        spare = SUPPLY_LIMIT - total
+        for _ in range(SPARE_TRIES):
+            trial = blocks(spec, nominal, spare)
+            trial_total = sum(value for _, value in trial.supply)
+            if trial_total <= SUPPLY_LIMIT:
+                result, total = trial, trial_total
+                break
+            spare -= trial_total - SUPPLY_LIMIT
     if total > SUPPLY_LIMIT:
         slope = sum(value for _, value in supply(spec, 1.0, {"copy": TAP_SCALE, "replica": 0.0, "steered": 0.0}, 0.0)) \
             - sum(value for _, value in supply(spec, 0.0, {"copy": 0.0, "replica": 0.0, "steered": 0.0}, 0.0))

@@ -42,8 +42,18 @@ def test_device_counts_per_group(bits, second):
         assert counts[f"switch {bit}"] == second["trim_switch"].fingers
         assert counts[f"pulldown {bit}"] == second["trim_pulldown"].fingers
     active = second["units"] + plan.fixed + (2 ** bits - 1) * s * s
-    assert counts["dummy"] == found.rows * found.columns - active
-    assert counts["dummy"] >= 2 * (found.rows + found.columns) - 4
+    assert counts["dummy"] == len(found.slots) - active
+    edge = [(row, column) for row in range(found.rows) for column in range(found.columns)
+            if row in (0, found.rows - 1) or column in (0, found.columns - 1)]
+    assert all(found.slots[place].device.group == "dummy" for place in edge)
+
+
+@pytest.mark.parametrize("bits", BITS)
+def test_every_row_run_has_one_gate_net(bits):
+    found = array.floorplan(array.plan(bits))
+    for row in range(found.rows):
+        for first, last in array_layout.runs(found, row):
+            assert len({found.device(row, column).gate for column in range(first, last + 1)}) == 1
 
 
 @pytest.mark.parametrize("bits", BITS)
@@ -118,6 +128,41 @@ def test_gates_stand_where_the_floorplan_puts_them():
     units = {(box.center().x, box.center().y) for box in (gate.bbox() for gate in gates.each())}
     assert set(drawn.places.values()) <= units
     assert len(drawn.places) == len(drawn.floorplan.slots)
+
+
+# EXTRACTED WIRING
+EXTRACTED = """* b_array_2, extracted by Magic
+.subckt b_array_2 MG MD OD TRIM0 TRIM1 TRIMB0 TRIMB1 VSS
+X0 OD MG VSS VSS sg13_lv_nmos w=0.6u l=0.75u
+C0 MG VSS 2e-15
+C1 MD MG 0.5f
+C2 gb1 MG 1.5e-15
+C3 gb1 VSS 1e-15
+.ends b_array_2
+"""
+
+
+def test_wiring_sums_every_card_of_a_net(tmp_path):
+    (tmp_path / "b_array_2.spice").write_text(EXTRACTED)
+    found = array.wiring(2, tmp_path)
+    assert found["MG"] == pytest.approx(4e-15)
+    assert found["GB1"] == pytest.approx(2.5e-15)
+    assert found["MD"] == pytest.approx(0.5e-15)
+    assert found["VSS"] == pytest.approx(3e-15)
+
+
+def test_wiring_refuses_a_missing_or_garbled_netlist(tmp_path):
+    with pytest.raises(array.ArrayError, match="no extracted netlist"):
+        array.wiring(2, tmp_path)
+    (tmp_path / "b_array_2.spice").write_text(EXTRACTED.replace("0.5f", "half"))
+    with pytest.raises(array.ArrayError, match="line 5"):
+        array.wiring(2, tmp_path)
+    (tmp_path / "b_array_2.spice").write_text(EXTRACTED.replace(".ends b_array_2\n", ""))
+    with pytest.raises(array.ArrayError, match="whole subcircuit"):
+        array.wiring(2, tmp_path)
+    (tmp_path / "b_array_2.spice").write_text(EXTRACTED.replace("extracted by Magic", "written by hand"))
+    with pytest.raises(array.ArrayError, match="not signoff's extraction"):
+        array.wiring(2, tmp_path)
 
 
 # REFUSALS

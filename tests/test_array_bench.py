@@ -1,10 +1,12 @@
 import re
+import subprocess
 from dataclasses import replace
 
 import numpy as np
 import pytest
 
 from sokbern import array_bench, array_unit, kit, sizing
+from sokbern.cells import array
 
 DECK = kit.ROOT / "benches" / "array.sp"
 
@@ -130,10 +132,11 @@ def test_the_gap_model_grows_with_the_trim_mismatch():
         sizing.gap_model(0.08, second["offset"], second["units"], gain)[1]
 
 
-def test_the_chosen_unit_holds_and_fits():
+def test_the_chosen_unit_fits_with_the_greatest_share():
     second = sizing.default().second
     chosen = second["chosen"]
-    assert chosen.share >= sizing.GAP_SHARE
+    fitting = [each for each in second["candidates"] if each.fits]
+    assert chosen.share == max(each.share for each in fitting)
     assert chosen.tau <= sizing.second_target(sizing.default().spec)
     assert second["trim_sigma"] == pytest.approx(second["sigma"] / second["trim_series"])
 
@@ -163,3 +166,19 @@ def test_a_study_line_missing_fails():
         array_unit.parse("current 0 0 1e-7\ncurrent 0 1 1e-7\n", names, 2)
     with pytest.raises(array_unit.StudyError):
         array_unit.parse("current 0 0 1e-7x\n", names, 1)
+
+
+# WIRING AGAINST THE EXTRACTION
+def test_the_sizing_wiring_against_the_extracted_array():
+    """MG and every GB net join at code 31; their extracted wiring over the gate devices is what the sizing puts on
+    each device of the node."""
+    if not (kit.ROOT / "build" / "gds" / "b_array_5.gds").is_file():
+        pytest.fail("build/gds/b_array_5.gds is missing; run make first")
+    subprocess.run(["signoff", "extract", "signoff/sokbern.toml", "b_array_5"], cwd=kit.ROOT, check=True,
+                   capture_output=True)
+    nets = array.wiring(5)
+    extracted = nets["MG"] + sum(nets[f"GB{bit}"] for bit in range(5))
+    second = sizing.default().second
+    devices = second["units"] + second["offset"] + (2 ** 5 - 1) * second["trim_series"] ** 2
+    ratio = sizing.ARRAY_WIRING_F * devices / extracted
+    assert 1.0 <= ratio <= 1.25, ratio

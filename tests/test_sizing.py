@@ -159,13 +159,14 @@ def test_autozero_loop_has_sixty_degrees_at_every_corner(sized):
     assert min(sized.autozero["margins"].values()) >= sizing.PHASE_MARGIN_MIN
 
 
-@pytest.mark.xfail(strict=True, reason="tests/misses.md: stage 2's memory cascode has no room over a long unit")
+@pytest.mark.xfail(strict=True, reason="tests/misses.md: stage 2's memory cascode has no room over a long unit, and "
+                   "the chosen unit holds the gap model in 98.7 % of draws against 99 %")
 def test_default_sizing_meets_every_check(sized):
     assert sized.report.misses == []
 
 
-def test_stage_two_headroom_is_the_only_miss(sized):
-    assert sized.report.misses == [f"stage 2 headroom {name}" for name in sizing.corner_names()]
+def test_stage_two_misses_its_headroom_and_the_unit_share(sized):
+    assert sized.report.misses == ["stage 2 unit", *(f"stage 2 headroom {name}" for name in sizing.corner_names())]
     line = next(each for each in sized.report.lines if each.startswith("headroom ss_hot: memory") and "-" in each)
     assert "memory_cascode -" in line
 

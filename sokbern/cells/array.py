@@ -14,11 +14,14 @@ UNIT_LENGTH_UM = (0.13, 2.0)
 SERIES = (1, 2, 3)
 FINGER_MAX_UM = 10.0
 
-# Rough slot pitches for choosing the grid's shape: a slot is 0.92 um plus L wide, and a row is W plus
-# 2.1 um high plus a routing track of 0.42 um for each net that it carries.
-SLOT_WIDTH_UM = 0.92
-ROW_HEIGHT_UM = 2.1
-TRACK_UM = 0.42
+# Rough pitches for choosing the grid's width: a column is W plus 0.22 um, a row 2 x 0.34 um plus L plus 0.21 um,
+# a tie band 0.51 um, and the side channels and the switches add about 3 and 6 um.
+COLUMN_GAP_UM = 0.22
+ROW_EXTRA_UM = 0.89
+TIE_UM = 0.51
+SIDE_UM = 3.0
+SWITCHES_UM = 6.0
+REACH_RANGE = range(3, 61)
 
 
 class ArrayError(ValueError):
@@ -116,7 +119,7 @@ def plan(bits, second=None, b=None, gain=None):
 # FLOORPLAN
 @dataclass(frozen=True)
 class Slot:
-    """One unit device's place: row and column of the whole grid, dummy ring included."""
+    """One unit device's place: row and column of the whole grid, dummy rows and columns included."""
 
     row: int
     column: int
@@ -125,27 +128,37 @@ class Slot:
 
 @dataclass
 class Floorplan:
+    """The grid of unit slots. Every row is a line of gate poly broken into runs by empty slots, and each run
+    has one gate net. The centre column is the spine, where the gate heads of both half rows meet; drains leave
+    at the outer ends. ties holds the rows that have a substrate tie band below them."""
+
     plan: Plan
     rows: int
     columns: int
     slots: dict
+    ties: frozenset
+    reach: int
+
+    @property
+    def spine(self):
+        return (self.columns - 1) // 2
 
     @property
     def core(self):
-        """Rows and tile columns inside the dummy ring."""
-        return self.rows - 2, (self.columns - 2) // self.plan.series
+        """Rows and columns inside the dummy rows and columns."""
+        return self.rows - 2, self.columns - 2
 
-    def row_nets(self, row):
-        nets = []
-        for column in range(self.columns):
-            device = self.slots[row, column].device
-            nets += [net for net in (device.gate, device.drain) if net in routed(self.plan.bits)]
-        return [net for net in routed(self.plan.bits) if net in nets]
+    def device(self, row, column):
+        slot = self.slots.get((row, column))
+        return slot.device if slot else None
 
 
-def routed(bits):
-    """The nets that run in the row channels, in track order from the bottom."""
-    return ("MG", "MD", "OD", *(f"GB{i}" for i in range(bits)))
+def balanced(count, most):
+    """Lengths of the fewest runs of at most `most` that hold count, as even as they can be."""
+    if count <= 0:
+        return []
+    runs = -(-count // most)
+    return [count // runs + (index < count % runs) for index in range(runs)]
 
 
 def spread_evenly(demands):
@@ -160,132 +173,141 @@ def spread_evenly(demands):
     return order
 
 
-def grid_shape(plan, tiles):
-    """Odd counts of rows and tile columns holding the tiles, for the squarest cell."""
-    width = plan.series * (SLOT_WIDTH_UM + plan.unit.length_um)
-    height = ROW_HEIGHT_UM + plan.unit.finger_um + TRACK_UM * len(routed(plan.bits))
-    best = None
-    for columns in range(1, tiles + 2, 2):
-        rows = math.ceil(tiles / columns)
-        rows += 1 - rows % 2
-        side = max((columns + 2 / plan.series) * width, (rows + 2) * height)
-        if best is None or (side, rows * columns) < best[0]:
-            best = (side, rows * columns), rows, columns
-    return best[1], best[2]
+def half_row(reach, content):
+    """Columns from the outer edge to the spine of one half row: dummies, an empty slot, then the run."""
+    if content is None:
+        return ["dummy"] * (reach + 2)
+    group, length = content
+    return ["dummy"] * (reach + 1 - length) + [None] + [group] * length
 
 
-def orbits(rows, columns, width, height):
-    """Pairs of places that a half turn about the centre exchanges, nearest the centre first; the centre stands alone."""
-    found = set()
-    for row in range(rows):
-        for column in range(columns):
-            found.add(tuple(sorted({(row, column), (rows - 1 - row, columns - 1 - column)})))
-
-    def distance(orbit):
-        row, column = orbit[0]
-        dx, dy = (column - (columns - 1) / 2) * width, (row - (rows - 1) / 2) * height
-        return math.hypot(dx, dy), math.atan2(dy, dx) % math.pi, orbit
-
-    return sorted(found, key=distance)
-
-
-def floorplan(plan):
-    """Every unit of the array in common centroid. A trim chain fills one tile of s slots in a row, and a tile
-    that holds no chain holds s single units. The tiles are paired by a half turn about the centre and handed
-    out nearest first in even shares, so that each group's places reach from the centre to the edge alike."""
-    s = plan.series
-    chains = {bit: plan.chains(bit) for bit in range(plan.bits)}
-    singles = plan.units + plan.fixed
-    single_tiles = math.ceil((singles + 2) / s)
-    rows, columns = grid_shape(plan, sum(chains.values()) + single_tiles)
-    width = s * (SLOT_WIDTH_UM + plan.unit.length_um)
-    height = ROW_HEIGHT_UM + plan.unit.finger_um + TRACK_UM * len(routed(plan.bits))
-    pairs = orbits(rows, columns, width, height)
-
-    # TILES
-    tiles = {}
-    if pairs[0][0] == pairs[0][-1] and len(pairs[0]) == 1:
-        centre = pairs.pop(0)[0]
-        odd = [bit for bit, count in chains.items() if count % 2]
-        tiles[centre] = odd[0] if odd else "single"
-        if odd:
-            chains[odd[0]] -= 1
-    demands = {bit: count // 2 for bit, count in chains.items()}
-    taken_single = sum(value == "single" for value in tiles.values())
-    demands["single"] = max(0, math.ceil((single_tiles - taken_single) / 2))
-    spare = len(pairs) - sum(demands.values())
-    if spare < 0:
-        raise ArrayError("the grid is too small for the array")
-    for orbit, group in zip(pairs, spread_evenly(demands) + ["single"] * spare):
-        for place in orbit:
-            tiles[place] = group
-
-    # SLOTS
-    def slot_of(tile, index):
-        return tile[0] + 1, 1 + tile[1] * s + index
-
-    single_pairs = []
-    for orbit in [tuple(sorted(places)) for places in orbits(rows, columns, width, height)]:
-        if tiles[orbit[0]] != "single":
-            continue
-        a, b = orbit[0], orbit[-1]
-        for index in range(s):
-            pair = tuple(sorted({slot_of(a, index), slot_of(b, s - 1 - index)}))
-            if pair not in single_pairs:
-                single_pairs.append(pair)
-    single_pairs.sort(key=lambda pair: (pair[0] != pair[-1], math.hypot((pair[0][1] - (columns * s + 1) / 2) * width / s,
-                                                                      (pair[0][0] - (rows + 1) / 2) * height), pair))
+def arrangement(plan, reach):
+    """The rows of the core, bottom up, as lists of column contents, and the index of the first row of each layer.
+    Layers below the centre hold a band of trim chains or s half rows of memory or fixed units on each side; the
+    layers above are their images under a half turn, so that every group's centroid is the grid's centre."""
+    s, m = plan.series, reach + 2
+    width = 2 * m + 1
     counts = {"memory": plan.units, "fixed": plan.fixed}
-    places = {"memory": [], "fixed": []}
-    # A lone centre slot goes to a group of odd count; every other group fills whole pairs, nearest first.
-    if single_pairs and len(single_pairs[0]) == 1:
-        lone = single_pairs.pop(0)[0]
-        odd = [group for group, count in counts.items() if count % 2]
-        if odd:
-            places[odd[0]].append(lone)
-    need = {group: (count - len(places[group])) // 2 for group, count in counts.items()}
-    left_over = [group for group in counts if (counts[group] - len(places[group])) % 2]
-    order = spread_evenly(need)
-    if len(order) > len(single_pairs):
-        raise ArrayError("the grid is too small for the array")
-    for pair, group in zip(single_pairs, order):
-        places[group] += list(pair)
-    free = single_pairs[len(order):]
-    # A group of odd count that found no centre takes one place of the nearest free pair.
-    for group in left_over:
-        if not free:
-            raise ArrayError("the grid is too small for the array")
-        places[group].append(free.pop(0)[0])
+    chains = {bit: plan.chains(bit) for bit in range(plan.bits)}
+    centre = []
+    # CENTRE
+    if s % 2:
+        first = m - (s - 1) // 2
+        if first < 2:
+            return None
+        row = ["dummy"] * (first - 1) + [None] + [("trim", 0)] * s + [None] + ["dummy"] * (width - first - s - 1)
+        centre = [list(row) for _ in range(s)]
+        chains[0] = 0
+    elif odd := [group for group, count in counts.items() if count % 2]:
+        group = odd[0]
+        length = min(width - 4, counts[group] - (counts[group] + 1) % 2)
+        if length < 1:
+            return None
+        pad = (width - length - 2) // 2
+        centre = [["dummy"] * pad + [None] + [group] * length + [None] + ["dummy"] * pad]
+        counts[group] -= length
+    extra = [group for group, count in counts.items() if count % 2]
 
-    slots = {}
-    for group in ("memory", "fixed"):
-        drain = "MD" if group == "memory" else "OD"
-        for index, (row, column) in enumerate(sorted(places[group])):
-            device = unit_device(plan, f"{group}{index}", drain, "MG", "VSS", group)
-            slots[row, column] = Slot(row, column, device)
-    count = {bit: 0 for bit in range(plan.bits)}
-    for tile in sorted(tiles):
-        bit = tiles[tile]
-        if bit == "single":
-            continue
-        chain = count[bit]
-        count[bit] += 1
-        unit, branch = divmod(chain, s)
-        for element in range(s):
-            tag = f"{bit}_{unit}_{branch}"
-            source = "VSS" if element == 0 else f"t{tag}_{element - 1}"
-            drain = "OD" if element == s - 1 else f"t{tag}_{element}"
-            device = unit_device(plan, f"trim{tag}_{element}", drain, f"GB{bit}", source, "trim", bit)
-            row, column = slot_of(tile, element)
-            slots[row, column] = Slot(row, column, device)
-    dummies = 0
-    for row in range(rows + 2):
-        for column in range(columns * s + 2):
-            if (row, column) not in slots:
-                device = unit_device(plan, f"dummy{dummies}", "VSS", "VSS", "VSS", "dummy")
+    # LOWER HALF
+    bands = [("band", bit, count) for bit in sorted(chains) for count in balanced(chains[bit] // 2, reach)]
+    halves = {group: balanced(count // 2, reach) for group, count in counts.items()}
+    order = spread_evenly({group: len(lengths) for group, lengths in halves.items() if lengths})
+    taken = dict.fromkeys(halves, 0)
+    rows = []
+    for group in order:
+        rows.append((group, halves[group][taken[group]]))
+        taken[group] += 1
+    blocks = [("mg", rows[index:index + s] + [None] * (s - len(rows[index:index + s]))) for index in range(0, len(rows), s)]
+    sides = []
+    for kind in spread_evenly({"band": len(bands), "mg": len(blocks)}):
+        sides.append(bands.pop(0) if kind == "band" else blocks.pop(0))
+    if len(sides) % 2:
+        sides.append(("mg", [None] * s))
+    layers = [(sides[index], sides[index + 1]) for index in range(0, len(sides), 2)]
+
+    def side_rows(side):
+        if side[0] == "band":
+            _, bit, count = side
+            return [half_row(reach, (("trim", bit), count)) for _ in range(s)]
+        return [half_row(reach, content) for content in side[1]]
+
+    def join(left, right):
+        return [list(a) + [None] + list(reversed(b)) for a, b in zip(left, right)]
+
+    # The lower layers run from the centre outward; an image keeps a band's element order but turns the rows of
+    # memory and fixed units upside down with the rest.
+    lower, upper = [], []
+    for left, right in layers:
+        lower.insert(0, join(side_rows(left), side_rows(right)))
+        turned_left = side_rows(right) if right[0] == "band" else list(reversed(side_rows(right)))
+        turned_right = side_rows(left) if left[0] == "band" else list(reversed(side_rows(left)))
+        upper.append(join(turned_left, turned_right))
+    # A group of odd count that found no centre takes one more unit beside the spine in the layer nearest it.
+    for group in extra:
+        for layer in reversed(lower):
+            row = next((row for row in layer if row[m - 1] == group and row[m - 1 - reach] == "dummy"), None)
+            if row:
+                length = sum(each == group for each in row[:m])
+                row[m - length - 2], row[m - length - 1] = None, group
+                break
+        else:
+            return None
+    stack = lower + ([centre] if centre else []) + upper
+    core, starts = [], []
+    for layer in stack:
+        starts.append(len(core))
+        core.extend(layer)
+    return core, starts
+
+
+def estimate(plan, reach, arranged):
+    core, starts = arranged
+    width = (2 * reach + 5) * (plan.unit.finger_um + COLUMN_GAP_UM) + 2 * SIDE_UM
+    height = (len(core) + 2) * (plan.unit.length_um + ROW_EXTRA_UM) + (len(starts) + 1) * TIE_UM + SWITCHES_UM
+    return width * height * max(1.0, width / height / 1.5, height / width / 1.5)
+
+
+def floorplan(plan, reach=None):
+    """Every unit of the array in common centroid: the reach (units in a half row) that gives the least area."""
+    tried = [(reach, arrangement(plan, reach))] if reach else [(each, arrangement(plan, each)) for each in REACH_RANGE]
+    tried = [(each, found) for each, found in tried if found]
+    if not tried:
+        raise ArrayError("no grid holds the array")
+    reach, (core, starts) = min(tried, key=lambda pair: estimate(plan, *pair))
+    width = 2 * reach + 5
+    grid = [["dummy"] * width] + core + [["dummy"] * width]
+    ties = frozenset([start + 1 for start in starts] + [len(grid) - 1])
+
+    # DEVICES
+    s = plan.series
+    slots, numbers = {}, {"memory": 0, "fixed": 0, "dummy": 0}
+    chain = {bit: 0 for bit in range(plan.bits)}
+    for column in range(width):
+        row = 0
+        while row < len(grid):
+            content = grid[row][column]
+            if isinstance(content, tuple):
+                bit = content[1]
+                unit, branch = divmod(chain[bit], s)
+                chain[bit] += 1
+                tag = f"{bit}_{unit}_{branch}"
+                for element in range(s):
+                    source = "VSS" if element == 0 else f"t{tag}_{element - 1}"
+                    drain = "OD" if element == s - 1 else f"t{tag}_{element}"
+                    device = unit_device(plan, f"trim{tag}_{element}", drain, f"GB{bit}", source, "trim", bit)
+                    slots[row + element, column] = Slot(row + element, column, device)
+                row += s
+                continue
+            if content is not None:
+                net = {"memory": ("MD", "MG", "VSS"), "fixed": ("OD", "MG", "VSS"), "dummy": ("VSS", "VSS", "VSS")}[content]
+                device = unit_device(plan, f"{content}{numbers[content]}", *net, content)
+                numbers[content] += 1
                 slots[row, column] = Slot(row, column, device)
-                dummies += 1
-    return Floorplan(plan, rows + 2, columns * s + 2, slots)
+            row += 1
+    if numbers["memory"] != plan.units or numbers["fixed"] != plan.fixed or any(
+            chain[bit] != plan.chains(bit) for bit in chain):
+        raise ArrayError("the grid does not hold every unit")
+    return Floorplan(plan, len(grid), width, slots, ties, reach)
 
 
 def unit_device(plan, label, drain, gate, source, group, bit=None):
@@ -332,6 +354,53 @@ def netlist(bits, second=None, b=None, gain=None):
               f"w={device.finger_um:g}u l={device.length_um:g}u ng=1" for device in devices(bits, second, b, gain)]
     lines += [f".ends {cell}", ""]
     return "\n".join(lines)
+
+
+# EXTRACTED WIRING
+SCALES = {"a": 1e-18, "f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3}
+
+
+def farads(text):
+    """A SPICE value such as 2.27e-13 or 0.23f, in farads."""
+    number = text.lower().rstrip("f") if text.lower().endswith("ff") else text.lower()
+    scale = 1.0
+    if number and number[-1] in SCALES:
+        number, scale = number[:-1], SCALES[number[-1]]
+    value = float(number) * scale
+    if not math.isfinite(value) or value < 0:
+        raise ValueError(text)
+    return value
+
+
+def wiring(bits, folder="build/extracted"):
+    """The extracted wiring of each net of b_array_BITS in farads: every C card that touches the net, coupling to
+    other nets included. Net names are upper case, so that Magic's gb4 and the port GB4 are one."""
+    bits = whole(bits, "bits", BITS[0], BITS[-1])
+    path = Path(folder) / f"{name(bits)}.spice"
+    if not path.is_file():
+        raise ArrayError(f"there is no extracted netlist {path}; run signoff extract signoff/sokbern.toml {name(bits)}")
+    lines = path.read_text(errors="replace").splitlines()
+    if not lines or not lines[0].startswith(f"* {name(bits)}, extracted by"):
+        raise ArrayError(f"{path} is not signoff's extraction of {name(bits)}")
+    if not any(line.split()[:2] == [".subckt", name(bits)] for line in lines if line.strip()) or \
+            not any(line.split()[:2] == [".ends", name(bits)] for line in lines if line.strip()):
+        raise ArrayError(f"{path} holds no whole subcircuit {name(bits)}")
+    found = {}
+    for number, line in enumerate(lines, 1):
+        words = line.split()
+        if not words or not words[0][0] in "Cc":
+            continue
+        try:
+            if len(words) != 4:
+                raise ValueError(line)
+            value = farads(words[3])
+        except ValueError:
+            raise ArrayError(f"{path}, line {number}: {line.strip()!r} is no capacitor card") from None
+        for net in {words[1].upper(), words[2].upper()}:
+            found[net] = found.get(net, 0.0) + value
+    if not found:
+        raise ArrayError(f"{path} holds no capacitor card")
+    return found
 
 
 def write(bits, path):

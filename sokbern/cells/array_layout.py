@@ -1,119 +1,280 @@
-from dataclasses import dataclass
+from dataclasses import dataclass, field
 from pathlib import Path
 
 import klayout.db as db
 
 from . import array
-from .layout import (ACTIV, CONTACT, CONTACT_IN_ACTIV, CONTACT_IN_POLY, COLUMN, COLUMN_INSET, END_DIFFUSION,
-                     GATPOLY, METAL1, METAL1_TEXT, METAL2, METAL2_MIN_AREA, METAL2_WIDTH, METAL_ENDCAP, PSD,
-                     PSD_OVER_TIE, PSD_TO_NFET_GATE, RING_CLEARANCE, TIE_METAL_INSET, TIE_WIDTH, VIA1_SIZE, Canvas,
-                     LayoutError, Riser, Transistor, on_grid, sides, spread, tie_ring, to_nm, up_to_grid)
+from .layout import (ACTIV, CONTACT, CONTACT_IN_ACTIV, CONTACT_IN_POLY, END_DIFFUSION, GATE_ENDCAP, GATPOLY, METAL1,
+                     METAL1_TEXT, METAL2, METAL2_MIN_AREA, METAL2_WIDTH, METAL3, METAL_ENDCAP, POLY_SPACE, PSD,
+                     PSD_OVER_TIE, RING_CLEARANCE, TIE_METAL_INSET, TIE_WIDTH, VIA1_SIZE, Canvas, LayoutError,
+                     Transistor, on_grid, sides, spread, tie_ring, to_nm, up_to_grid, via2)
 
-# FLOORPLAN (nm)
-UNIT_GAP = 240
-# The gate's poly head stands over the source column, where no Metal1 of the column reaches, so that the
-# gate and drain risers of a slot lie half a slot apart in Metal2.
-HEAD_POLY_BOTTOM = 140
-HEAD_CONTACT = 210
-PAD_TOP = 610
-TRACK = 240
-TRACK_PITCH = 420
-TRACK_FLOOR = PAD_TOP + 200
-TRACK_GAP = 300
-TRACK_MIN_LENGTH = 600
-CHANNEL_CLEARANCE = 220
-# Each row has its substrate tie under its VSS rail, since the kit's LU.b wants a tie within 20 um of every NMOS.
-TIE_TOP = -(PSD_TO_NFET_GATE + PSD_OVER_TIE)
-TIE_BOTTOM = TIE_TOP - TIE_WIDTH
-RAIL_BOTTOM = TIE_BOTTOM + TIE_METAL_INSET
-# A tie's implant stays more than the 0.31 um pSD space (pSD.b) from the ring's, so that the two are never merged.
-TIE_TO_RING = 400
-SPINE_GAP = 600
-SPINE_PITCH = METAL2_WIDTH + 210
-SWITCH_GAP = 300
-REACH = VIA1_SIZE // 2 + METAL_ENDCAP
+# UNIT GEOMETRY (nm)
+ISLAND_GAP = 210
+# A gate head's contact stands this far from its island, so that the Metal1 bar around it clears the island's
+# strips corner to corner.
+HEAD_OFFSET = 200
+HEAD_REACH = HEAD_OFFSET + CONTACT + CONTACT_IN_POLY
+# An empty slot holds the heads of the runs on both its sides.
+SLOT_CLEAR = 2 * HEAD_REACH + POLY_SPACE
+POLY_PAD = CONTACT + 2 * CONTACT_IN_POLY
+CONTACT_ROW = CONTACT_IN_ACTIV + CONTACT // 2
+# The head stubs run 0.21 um above and below the gate line, one level for each side of the spine.
+LEVEL = 210
+BAR = VIA1_SIZE + 20
+VIA_CAP = VIA1_SIZE // 2 + METAL_ENDCAP
+# The diffusion of a short unit is lengthened so that its drain's Metal2 clears the gate's head and its rows
+# leave room for two head levels.
+DRAIN_CLEAR = 540
+ROW_LEAST = 1050
+TIE_GAP = 2 * ISLAND_GAP + TIE_WIDTH
 SHORTEST_M2 = up_to_grid(-(-METAL2_MIN_AREA // METAL2_WIDTH))
 
+# CHANNELS (nm)
+# Gate tracks stand 0.64 um apart, and away from the drains' tracks at the sides, to keep their coupling low.
+SPINE_PITCH = 840
+SIDE_GAP = 640
+SIDE_PITCH = 840
+TRACK = 240
+CHANNEL_PITCH = 840
+CHANNEL_GAP = 600
+TRACK_GAP = 300
+TRACK_MIN_LENGTH = 600
+SWITCH_GAP = 300
+SPINE_CLEAR = 600
+RING_GAP = 400
 
-# UNIT GEOMETRY
+
+# UNIT
 @dataclass(frozen=True)
 class Unit:
-    """One unit slot, relative to its Activ's lower left corner: source column left, drain column right."""
+    """One unit turned a quarter: W across, the gate line along the row, source contacts below and drain above."""
 
     finger: int
     length: int
 
     @property
-    def activ_length(self):
-        return 2 * END_DIFFUSION + self.length
+    def end(self):
+        return max(END_DIFFUSION, up_to_grid(DRAIN_CLEAR - self.length // 2), up_to_grid(-(-(ROW_LEAST - self.length) // 2)))
+
+    @property
+    def height(self):
+        return 2 * self.end + self.length
+
+    @property
+    def gap(self):
+        return max(ISLAND_GAP, up_to_grid(-(-(SLOT_CLEAR - self.finger) // 2)))
 
     @property
     def pitch(self):
-        return self.activ_length + UNIT_GAP
+        return self.finger + self.gap
 
     @property
-    def source_x(self):
-        return CONTACT_IN_ACTIV + CONTACT // 2
+    def gate_y(self):
+        return self.end + on_grid(self.length // 2)
 
     @property
-    def drain_x(self):
-        return self.activ_length - self.source_x
+    def levels(self):
+        return {"source": CONTACT_ROW, "drain": self.height - CONTACT_ROW}
 
     @property
-    def gate_centre(self):
-        return END_DIFFUSION + self.length // 2, self.finger // 2
+    def contacts(self):
+        return spread(CONTACT_IN_ACTIV, self.finger - CONTACT_IN_ACTIV)
+
+
+# ROWS
+def runs(found, row):
+    """Maximal runs of devices in a row between empty slots, as (first, last) columns."""
+    found_runs, start = [], None
+    for column in range(found.columns + 1):
+        here = column < found.columns and (row, column) in found.slots
+        if here and start is None:
+            start = column
+        if not here and start is not None:
+            found_runs.append((start, column - 1))
+            start = None
+    return found_runs
+
+
+@dataclass
+class Head:
+    net: str
+    column: int
+    side: str
+    x: int = 0
+    y: int = 0
+
+
+@dataclass
+class Row:
+    index: int
+    y: int
+    heads: list = field(default_factory=list)
+    exits: list = field(default_factory=list)
+
+
+def plan_heads(found, row):
+    """Each run's gate head: a dummy run's at its outer ends, any other run's in the empty slot on its spine side.
+    A run's drain leaves through its other slot."""
+    heads, exits, last_column = [], {}, found.columns - 1
+    for first, last in runs(found, row.index):
+        gates = {found.device(row.index, column).gate for column in range(first, last + 1)}
+        if len(gates) != 1:
+            raise LayoutError(f"row {row.index}, columns {first} to {last}: one gate line carries {sorted(gates)}")
+        gate = gates.pop()
+        if gate == "VSS":
+            if first == 0:
+                heads.append(Head(gate, first, "outer left"))
+            if last == last_column:
+                heads.append(Head(gate, last, "outer right"))
+            if first != 0 and last != last_column:
+                raise LayoutError(f"row {row.index}: the dummy run at columns {first} to {last} reaches no edge")
+            continue
+        if first < 2 or last > last_column - 2:
+            raise LayoutError(f"row {row.index}: the run at columns {first} to {last} has no slot for its head")
+        left = abs(first - 1 - found.spine) <= abs(last + 1 - found.spine)
+        heads.append(Head(gate, first, "left") if left else Head(gate, last, "right"))
+        exits[first, last] = "right" if left else "left"
+    return heads, exits
+
+
+# DRAWING
+class Tiler:
+    def __init__(self, found, unit, canvas, base):
+        self.found, self.unit, self.canvas = found, unit, canvas
+        self.xs = [column * unit.pitch for column in range(found.columns)]
+        ys = [base]
+        for index in range(1, found.rows):
+            ys.append(ys[-1] + unit.height + (TIE_GAP if index in found.ties else ISLAND_GAP))
+        self.rows = [Row(index, y) for index, y in enumerate(ys)]
+        self.stubs, self.hops, self.labels = [], {}, {}
 
     @property
-    def middle(self):
-        return on_grid(self.finger // 2)
+    def left_edge(self):
+        return self.xs[0]
 
     @property
-    def head_via(self):
-        return self.source_x, self.finger + HEAD_CONTACT + CONTACT + VIA1_SIZE // 2
+    def right_edge(self):
+        return self.xs[-1] + self.unit.finger
 
-    def row_height(self, tracks):
-        top = self.finger + TRACK_FLOOR + max(tracks, 1) * TRACK_PITCH - (TRACK_PITCH - TRACK)
-        return top + CHANNEL_CLEARANCE - RAIL_BOTTOM
+    def head_x(self, column, side):
+        """Centre of the head's contact beside the island at column, on the given side of it."""
+        offset = HEAD_OFFSET + CONTACT // 2
+        return self.xs[column] - offset if "left" in side else self.xs[column] + self.unit.finger + offset
 
-    def track_y(self, index):
-        return self.finger + TRACK_FLOOR + TRACK // 2 + index * TRACK_PITCH
+    def draw_row(self, row):
+        found, unit, canvas = self.found, self.unit, self.canvas
+        y0, w = row.y, unit.finger
+        for (index, column), slot in found.slots.items():
+            if index != row.index:
+                continue
+            x = self.xs[column]
+            canvas.box(ACTIV, x, y0, x + w, y0 + unit.height)
+            for level in unit.levels.values():
+                for left in unit.contacts:
+                    canvas.contact(x + left, y0 + level - CONTACT // 2)
+        heads, exits = plan_heads(found, row)
+        row.heads = heads
 
-    def draw(self, canvas, x, y, device):
-        """The device, its columns joined to the rail where they are on VSS; returns its risers."""
-        w, length, a = self.finger, self.length, self.activ_length
-        canvas.box(ACTIV, x, y, x + a, y + w)
-        head_bottom = y + w + HEAD_POLY_BOTTOM
-        head_top = y + w + HEAD_CONTACT + CONTACT + CONTACT_IN_POLY
-        canvas.box(GATPOLY, x + END_DIFFUSION, y - 180, x + END_DIFFUSION + length, head_top)
-        canvas.box(GATPOLY, x, head_bottom, x + END_DIFFUSION + length, head_top)
-        canvas.contact(x + self.source_x - CONTACT // 2, y + w + HEAD_CONTACT)
-        pad = canvas.box(METAL1, x + self.source_x - CONTACT // 2 - METAL_ENDCAP, y + w + HEAD_CONTACT - METAL_ENDCAP,
-                         x + self.source_x + CONTACT // 2 + METAL_ENDCAP, y + w + PAD_TOP)
-        half = COLUMN // 2
-        for centre, net in ((self.source_x, device.source), (self.drain_x, device.drain)):
-            for bottom in spread(CONTACT_IN_ACTIV, w - CONTACT_IN_ACTIV):
-                canvas.contact(x + centre - CONTACT // 2, y + bottom)
-            low = RAIL_BOTTOM if net == "VSS" else COLUMN_INSET
-            canvas.box(METAL1, x + centre - half, y + low, x + centre + half, y + w - COLUMN_INSET)
-        risers = []
-        if device.gate == "VSS":
-            canvas.box(METAL1, pad.left, y + w - COLUMN_INSET, pad.right, pad.bottom)
-        else:
-            vx, vy = self.head_via
-            canvas.via1(x + vx, y + vy)
-            risers.append(Riser(device.gate, x + vx, y + vy - REACH))
-        if device.drain in ("MD", "OD"):
-            canvas.via1(x + self.drain_x, y + self.middle)
-            risers.append(Riser(device.drain, x + self.drain_x, y + self.middle - REACH))
-        return risers
+        # GATE LINES
+        poly_low, poly_high = y0 + unit.end, y0 + unit.end + unit.length
+        for first, last in runs(found, row.index):
+            left = self.xs[first] - GATE_ENDCAP
+            right = self.xs[last] + w + GATE_ENDCAP
+            for head in heads:
+                if head.column == first and "left" in head.side:
+                    left = self.xs[first] - HEAD_REACH
+                if head.column == last and "right" in head.side:
+                    right = self.xs[last] + w + HEAD_REACH
+            canvas.box(GATPOLY, left, poly_low, right, poly_high)
+        gate = y0 + unit.gate_y
+        for head in heads:
+            head.x = self.head_x(head.column, head.side)
+            canvas.contact(head.x - CONTACT // 2, gate - CONTACT // 2)
+            if unit.length < POLY_PAD:
+                canvas.box(GATPOLY, head.x - POLY_PAD // 2, gate - POLY_PAD // 2, head.x + POLY_PAD // 2, gate + POLY_PAD // 2)
+            if head.side.startswith("outer"):
+                levels = unit.levels
+                canvas.box(METAL1, head.x - BAR // 2, y0 + levels["source"] - CONTACT // 2,
+                           head.x + BAR // 2, y0 + levels["drain"] + CONTACT // 2)
+                continue
+            # A run right of its slot takes the lower level, one left of it the upper.
+            head.y = gate - LEVEL if head.side == "left" else gate + LEVEL
+            low, high = sorted((gate, head.y))
+            canvas.box(METAL1, head.x - BAR // 2, low - CONTACT // 2 - METAL_ENDCAP if low == gate else low - VIA_CAP,
+                       head.x + BAR // 2, high + CONTACT // 2 + METAL_ENDCAP if high == gate else high + VIA_CAP)
+            canvas.via1(head.x, head.y)
+            self.stubs.append(head)
+        crowded = {head.column - 1 if head.side == "left" else head.column + 1 for head in heads if not head.side.startswith("outer")}
 
-    def bridge(self, canvas, x, y):
-        """Join this slot's drain column to the next slot's source column: a chain's inner node."""
-        half = CONTACT // 2
-        canvas.box(METAL1, x + self.drain_x, y + self.middle - half, x + self.pitch + self.source_x, y + self.middle + half)
+        # STRIPS
+        for level_name, level in unit.levels.items():
+            segments = []
+            for column in range(found.columns):
+                device = found.device(row.index, column)
+                if device is None:
+                    continue
+                net = device.source if level_name == "source" else device.drain
+                if net.startswith("t"):
+                    continue
+                if segments and segments[-1][0] == net and (segments[-1][2] == column - 1 or (
+                        segments[-1][2] == column - 2 and column - 1 not in crowded
+                        and found.device(row.index, column - 1) is None)):
+                    segments[-1][2] = column
+                else:
+                    segments.append([net, column, column])
+            for net, first, last in segments:
+                left = self.xs[first] + unit.contacts[0] - METAL_ENDCAP
+                right = self.xs[last] + unit.contacts[-1] + CONTACT + METAL_ENDCAP
+                y = y0 + level
+                if net == "VSS":
+                    if first != 0 and last != found.columns - 1:
+                        raise LayoutError(f"row {row.index}: the VSS strip at columns {first} to {last} reaches no edge")
+                    if first == 0:
+                        left = self.head_x(0, "outer left") - BAR // 2
+                    if last == found.columns - 1:
+                        right = self.head_x(last, "outer right") + BAR // 2
+                else:
+                    side = next((exits[key] for key in exits if key[0] <= first <= key[1] or key[0] <= last <= key[1]), None)
+                    if side is None:
+                        raise LayoutError(f"row {row.index}: the {net} strip at columns {first} to {last} has no way out")
+                    column = first if side == "left" else last
+                    if (column - 1 if side == "left" else column + 1) in crowded:
+                        raise LayoutError(f"row {row.index}: the {net} strip leaves through a slot that holds a head")
+                    x = self.head_x(column, side)
+                    canvas.box(METAL1, x - VIA_CAP, y - BAR // 2, x + VIA_CAP, y + BAR // 2)
+                    canvas.via1(x, y)
+                    left, right = min(left, x), max(right, x)
+                    self.hops.setdefault((side, net), []).append((x, y))
+                    self.labels.setdefault(net, (on_grid((left + right) // 2), y))
+                canvas.box(METAL1, left, y - CONTACT // 2, right, y + CONTACT // 2)
+
+        # CHAIN NODES
+        upper = row.index + 1
+        if upper < found.rows:
+            for column in range(found.columns):
+                below, above = found.device(row.index, column), found.device(upper, column)
+                if below and above and below.drain == above.source and below.drain.startswith("t"):
+                    x = self.xs[column]
+                    top = self.rows[upper].y + unit.levels["source"] + CONTACT // 2 + METAL_ENDCAP
+                    canvas.box(METAL1, x + unit.contacts[0] - METAL_ENDCAP, y0 + unit.levels["drain"] - CONTACT // 2 - METAL_ENDCAP,
+                               x + unit.contacts[-1] + CONTACT + METAL_ENDCAP, top)
 
 
-# CHANNELS
+def metal2(canvas, x1, x2, y):
+    """A horizontal Metal2 line between two via centres, at least its least area long."""
+    left, right = min(x1, x2) - VIA_CAP, max(x1, x2) + VIA_CAP
+    if right - left < SHORTEST_M2:
+        grow = up_to_grid(-(-(SHORTEST_M2 - (right - left)) // 2))
+        left, right = left - grow, right + grow
+    canvas.box(METAL2, left, y - METAL2_WIDTH // 2, right, y + METAL2_WIDTH // 2)
+
+
+def metal3(canvas, x, low, high):
+    canvas.box(METAL3, x - METAL2_WIDTH // 2, low - VIA_CAP, x + METAL2_WIDTH // 2, high + VIA_CAP)
+
+
+# SWITCH CHANNEL
 def pack(spans):
     """Left-edge track assignment of the spans {net: (left, right)}."""
     tracks, chosen = [], {}
@@ -131,36 +292,13 @@ def pack(spans):
 
 
 def span(xs):
-    left, right = min(xs) - REACH, max(xs) + REACH
+    left, right = min(xs) - VIA_CAP, max(xs) + VIA_CAP
     if right - left < TRACK_MIN_LENGTH:
         grow = up_to_grid(-(-(TRACK_MIN_LENGTH - (right - left)) // 2))
         left, right = left - grow, right + grow
     return left, right
 
 
-def draw_tracks(canvas, risers, tracks, level, spines):
-    """One Metal1 track a net at the given heights, the risers brought up to it in Metal2 and, for a net with
-    a spine, the track run out to the spine; returns {net: track centre}."""
-    pins = {}
-    for riser in risers:
-        pins.setdefault(riser.net, []).append(riser)
-    centres = {}
-    for net, found in pins.items():
-        y = level(tracks[net])
-        xs = [pin.x for pin in found] + ([spines[net]] if net in spines else [])
-        left, right = span(xs)
-        canvas.box(METAL1, left, y - TRACK // 2, right, y + TRACK // 2)
-        centres[net] = on_grid((left + right) // 2), y
-        for pin in found:
-            canvas.via1(pin.x, y)
-            canvas.box(METAL2, pin.x - METAL2_WIDTH // 2, pin.bottom, pin.x + METAL2_WIDTH // 2,
-                       max(y + REACH, pin.bottom + SHORTEST_M2))
-        if net in spines:
-            canvas.via1(spines[net], y)
-    return centres
-
-
-# CELL
 def switch_transistors(plan):
     parts = []
     for bit in range(plan.bits):
@@ -171,6 +309,50 @@ def switch_transistors(plan):
     return parts
 
 
+def gate_tracks(found, unit):
+    """The x of each gate net's track beside the spine. A head's stub must end clear of the drain via at the
+    other end of its run, so the nets with the shortest runs take the places nearest the spine."""
+    xs = [column * unit.pitch for column in range(found.columns)]
+    offset = HEAD_OFFSET + CONTACT // 2
+
+    def head_x(column, side):
+        return xs[column] - offset if "left" in side else xs[column] + unit.finger + offset
+
+    # A short stub is lengthened at both ends to Metal2's least area, which the clearance allows for.
+    clear = 2 * VIA_CAP + ISLAND_GAP + (SHORTEST_M2 - 2 * VIA_CAP) // 2
+    bounds = {}
+    for row in range(found.rows):
+        heads, exits = plan_heads(found, Row(row, 0))
+        vias = [head_x(first, "left") if side == "left" else head_x(last, "right") for (first, last), side in exits.items()]
+        # Only the head of a run left of its slot has its stub on the upper level, near the drains' Metal2.
+        for head in heads:
+            if head.side != "right":
+                continue
+            bound = bounds.setdefault(head.net, [-10 ** 9, 10 ** 9])
+            x = head_x(head.column, head.side)
+            for via in vias:
+                if via < x:
+                    bound[0] = max(bound[0], via + clear)
+                else:
+                    bound[1] = min(bound[1], via - clear)
+    nets = ["MG", *(f"GB{bit}" for bit in range(found.plan.bits))]
+    for net in nets:
+        bounds.setdefault(net, [-10 ** 9, 10 ** 9])
+    spine = xs[found.spine] + unit.finger // 2
+    places = sorted((spine + (2 * index - (len(nets) - 1)) * SPINE_PITCH // 2 for index in range(len(nets))),
+                    key=lambda x: (abs(x - spine), x))
+    chosen = {}
+    for net in sorted(nets, key=lambda net: (bounds[net][1] - bounds[net][0], net)):
+        low, high = bounds[net]
+        place = next((x for x in places if low <= x <= high), None)
+        if place is None:
+            raise LayoutError(f"no track beside the spine lets every head of {net} reach it clear of its drain vias")
+        places.remove(place)
+        chosen[net] = place
+    return chosen
+
+
+# CELL
 @dataclass
 class Drawn:
     canvas: Canvas
@@ -188,101 +370,134 @@ def draw(bits, second=None, b=None, gain=None):
     plan = found.plan
     unit = Unit(to_nm(plan.unit.finger_um), to_nm(plan.unit.length_um))
     canvas = Canvas(array.name(bits))
-    nets = array.routed(bits)
-    spines = {net: -SPINE_GAP - index * SPINE_PITCH for index, net in enumerate(nets)}
+    xs = [column * unit.pitch for column in range(found.columns)]
+    track_x = gate_tracks(found, unit)
+    nets = sorted(track_x, key=track_x.get)
+    band = (min(track_x.values()) - SPINE_CLEAR, max(track_x.values()) + SPINE_CLEAR)
 
     # SWITCHES
     switches = switch_transistors(plan)
-    base = max(RING_CLEARANCE - min(each.local_box().bottom for each in switches), PSD_TO_NFET_GATE + PSD_OVER_TIE)
-    left = unit.pitch
+    left = xs[0]
     for each in switches:
-        each.place(left, base)
+        width = each.local_box().width()
+        if left < band[1] and left + width > band[0]:
+            left = band[1]
+        each.place(left, 0)
         left = each.box().right + SWITCH_GAP
         each.draw(canvas)
     switch_top = max(each.box().top for each in switches)
-    switch_risers = [riser for each in switches for riser in each.risers]
+    risers = [riser for each in switches for riser in each.risers]
     spans = {}
-    for riser in switch_risers:
+    for riser in risers:
         spans.setdefault(riser.net, []).append(riser.x)
-    switch_tracks = pack({net: span(xs + ([spines[net]] if net in spines else [])) for net, xs in spans.items()})
+    for net in nets:
+        spans.setdefault(net, []).append(track_x[net])
+    chosen = pack({net: span(places) for net, places in spans.items()})
+    channel = switch_top + RING_CLEARANCE + TRACK // 2
+    track_y = {net: channel + index * CHANNEL_PITCH for net, index in chosen.items()}
+    centres = {}
+    for net, places in spans.items():
+        y = track_y[net]
+        low, high = span(places)
+        canvas.box(METAL1, low, y - TRACK // 2, high, y + TRACK // 2)
+        centres[net] = on_grid((low + high) // 2), y
+    for riser in risers:
+        y = track_y[riser.net]
+        canvas.via1(riser.x, y)
+        canvas.box(METAL2, riser.x - METAL2_WIDTH // 2, riser.bottom, riser.x + METAL2_WIDTH // 2,
+                   max(y + VIA_CAP, riser.bottom + SHORTEST_M2))
+    for net in nets:
+        x, y = track_x[net], track_y[net]
+        canvas.via1(x, y)
+        canvas.box(METAL2, x - METAL2_WIDTH // 2, y - VIA_CAP, x + METAL2_WIDTH // 2, y - VIA_CAP + SHORTEST_M2)
+        via2(canvas, x, y)
 
     # ROWS
-    tracks = max(len(nets), max(switch_tracks.values()) + 1)
-    height = unit.row_height(tracks)
-    first = switch_top + RING_CLEARANCE - RAIL_BOTTOM
-    lowest_track = unit.track_y(0) + first
-    if lowest_track - TRACK // 2 < switch_top + RING_CLEARANCE:
-        raise LayoutError("the switch channel overlaps the switches")
-    places, risers = {}, {}
-    for (row, column), slot in found.slots.items():
-        x, y = column * unit.pitch, first + row * height
-        places[slot.device.name] = (x + unit.gate_centre[0], y + unit.gate_centre[1])
-        risers.setdefault(row, []).extend(unit.draw(canvas, x, y, slot.device))
-        nxt = found.slots.get((row, column + 1))
-        if nxt and slot.device.drain == nxt.device.source and slot.device.drain.startswith("t"):
-            unit.bridge(canvas, x, y)
-    array_right = (found.columns - 1) * unit.pitch + unit.activ_length
-    for row in range(found.rows):
-        y = first + row * height
-        canvas.box(ACTIV, 0, y + TIE_BOTTOM, array_right, y + TIE_TOP)
-        canvas.box(PSD, -PSD_OVER_TIE, y + TIE_BOTTOM - PSD_OVER_TIE, array_right + PSD_OVER_TIE, y + TIE_TOP + PSD_OVER_TIE)
-        for x in spread(CONTACT_IN_ACTIV, array_right - CONTACT_IN_ACTIV):
-            canvas.contact(x, y + TIE_BOTTOM + CONTACT_IN_ACTIV)
+    base = max(track_y.values()) + TRACK // 2 + CHANNEL_GAP
+    tiler = Tiler(found, unit, canvas, base)
+    for row in tiler.rows:
+        tiler.draw_row(row)
+    places = {}
+    for (index, column), slot in found.slots.items():
+        y = tiler.rows[index].y
+        centre = db.Box(xs[column], y + unit.end, xs[column] + unit.finger, y + unit.end + unit.length).center()
+        places[slot.device.name] = (centre.x, centre.y)
 
-    # CHANNELS
-    centres = {}
-    landings = {net: [] for net in nets}
-    bottom_row = first
-    channel = draw_tracks(canvas, switch_risers, switch_tracks, lambda index: unit.track_y(index) + bottom_row, spines)
-    centres.update(channel)
-    for net in channel:
-        if net in spines:
-            landings[net].append(channel[net][1])
-    for row, found_risers in sorted(risers.items()):
-        y = first + row * height
-        order = {net: index for index, net in enumerate(nets)}
-        channel = draw_tracks(canvas, found_risers, order, lambda index: unit.track_y(index) + y, spines)
-        for net, place in channel.items():
-            centres.setdefault(net, place)
-            landings[net].append(place[1])
-    for net, heights in landings.items():
-        if heights:
-            x = spines[net]
-            canvas.box(METAL2, x - METAL2_WIDTH // 2, min(heights) - REACH, x + METAL2_WIDTH // 2,
-                       max(max(heights) + REACH, min(heights) - REACH + SHORTEST_M2))
+    # GATE TRACKS
+    reached = {net: [track_y[net]] for net in nets}
+    for head in tiler.stubs:
+        if head.net not in track_x:
+            raise LayoutError(f"the gate net {head.net} has no track")
+        metal2(canvas, head.x, track_x[head.net], head.y)
+        via2(canvas, track_x[head.net], head.y)
+        reached[head.net].append(head.y)
+    for net, heights in reached.items():
+        metal3(canvas, track_x[net], min(heights), max(heights))
+
+    # DRAIN TRACKS
+    inner_left, inner_right = tiler.left_edge - HEAD_REACH - SIDE_GAP, tiler.right_edge + HEAD_REACH + SIDE_GAP
+    side_x = {}
+    for index, net in enumerate(("OD", "MD")):
+        side_x["left", net] = inner_left - METAL2_WIDTH // 2 - index * SIDE_PITCH
+        side_x["right", net] = inner_right + METAL2_WIDTH // 2 + index * SIDE_PITCH
+    top = tiler.rows[-1].y + unit.height + CHANNEL_GAP
+    for index, net in enumerate(("MD", "OD")):
+        join = top + METAL2_WIDTH // 2 + index * SIDE_PITCH
+        for side in ("left", "right"):
+            x = side_x[side, net]
+            heights = [join]
+            for hop_x, y in tiler.hops.get((side, net), []):
+                metal2(canvas, hop_x, x, y)
+                via2(canvas, x, y)
+                heights.append(y)
+            metal3(canvas, x, min(heights), max(heights))
+            via2(canvas, x, join)
+        metal2(canvas, side_x["left", net], side_x["right", net], join)
+
+    # TIES
+    tie_left, tie_right = tiler.left_edge - HEAD_REACH, tiler.right_edge + HEAD_REACH
+    tie_rows = []
+    for index in sorted(found.ties):
+        bottom = tiler.rows[index].y - ISLAND_GAP - TIE_WIDTH
+        canvas.box(ACTIV, tie_left, bottom, tie_right, bottom + TIE_WIDTH)
+        canvas.box(PSD, tie_left - PSD_OVER_TIE, bottom - PSD_OVER_TIE, tie_right + PSD_OVER_TIE, bottom + TIE_WIDTH + PSD_OVER_TIE)
+        for x in spread(tie_left + CONTACT_IN_ACTIV, tie_right - CONTACT_IN_ACTIV):
+            canvas.contact(x, bottom + CONTACT_IN_ACTIV)
+        tie_rows.append(bottom + CONTACT_IN_ACTIV)
 
     # RING
-    top_row = first + (found.rows - 1) * height
     content = canvas.cell.bbox()
-    guard = PSD_TO_NFET_GATE + PSD_OVER_TIE
-    inner = db.Box(min(content.left - RING_CLEARANCE, -TIE_TO_RING), 0,
-                   max(content.right + RING_CLEARANCE, array_right + TIE_TO_RING),
-                   max(content.top + RING_CLEARANCE, top_row + unit.finger + guard))
+    inner = content.enlarged(RING_GAP, RING_GAP)
     outer = tie_ring(canvas, inner, PSD, segmented=True)
     rail_left, rail_right = inner.left - TIE_WIDTH // 2, inner.right + TIE_WIDTH // 2
-    for row in range(found.rows):
-        y = first + row * height
-        canvas.box(METAL1, rail_left, y + RAIL_BOTTOM, rail_right, y + TIE_TOP - TIE_METAL_INSET)
+    for bottom in tie_rows:
+        canvas.box(METAL1, rail_left, bottom, rail_right, bottom + CONTACT)
+    source = unit.levels["source"]
+    for row in tiler.rows:
+        y = row.y + source
+        canvas.box(METAL1, rail_left, y - CONTACT // 2, tiler.head_x(0, "outer left"), y + CONTACT // 2)
+        canvas.box(METAL1, tiler.head_x(found.columns - 1, "outer right"), y - CONTACT // 2, rail_right, y + CONTACT // 2)
     for each in switches:
         if not each.source_riser:
             each.tie_down(canvas, inner.bottom - TIE_WIDTH // 2)
 
     # LABELS
+    centres.update(tiler.labels)
     centres["VSS"] = on_grid((outer.left + outer.right) // 2), outer.bottom + TIE_WIDTH // 2
     for port in array.ports(bits):
         if port not in centres:
             raise LayoutError(f"the port {port} reaches no device")
         canvas.text(METAL1_TEXT, port, *centres[port])
 
-    middle = ((found.columns - 1) * unit.pitch / 2 + unit.gate_centre[0],
-              first + (found.rows - 1) * height / 2 + unit.gate_centre[1])
+    first_row, last_row = tiler.rows[0].y, tiler.rows[-1].y
+    middle = ((xs[0] + xs[-1] + unit.finger) / 2, (first_row + last_row) / 2 + unit.end + unit.length / 2)
     box = canvas.cell.bbox()
     shift = db.Vector(-box.left, -box.bottom)
     canvas.move_to_origin()
     places = {name: (x + shift.x, y + shift.y) for name, (x, y) in places.items()}
     middle = (middle[0] + shift.x, middle[1] + shift.y)
     ring = {side: each.moved(shift) for side, each in sides(outer, inner).items()}
-    return Drawn(canvas, found, unit, height, places, middle, (box.width(), box.height()), ring)
+    return Drawn(canvas, found, unit, unit.height + ISLAND_GAP, places, middle, (box.width(), box.height()), ring)
 
 
 # COMPILE REPORT
@@ -301,13 +516,14 @@ def centroids(drawn):
 
 def report(drawn):
     found, plan = drawn.floorplan, drawn.floorplan.plan
-    rows, tiles = found.core
+    rows, columns = found.core
+    empty = found.rows * found.columns - len(found.slots)
     lines = [f"{array.name(plan.bits)}: {plan.units} memory units, {plan.fixed} fixed units, "
              f"{2 ** plan.bits - 1} trim units of {plan.series} x {plan.series} devices, unit {plan.unit.finger_um:g}/"
              f"{plan.unit.length_um:g} um",
-             f"grid {found.rows} rows x {found.columns} columns with the dummy ring, core {rows} rows x {tiles} tiles "
-             f"of {plan.series} slots, pitch {drawn.unit.pitch / 1000:g} um x "
-             f"{drawn.height / 1000:g} um",
+             f"grid {found.rows} rows x {found.columns} columns with the dummy rows and columns, core {rows} x {columns}, "
+             f"{found.reach} units a half row, {empty} empty slots, pitch {drawn.unit.pitch / 1000:g} um x "
+             f"{drawn.height / 1000:g} um, {len(found.ties)} tie bands",
              f"cell {drawn.size[0] / 1000:g} um x {drawn.size[1] / 1000:g} um = {drawn.size[0] * drawn.size[1] / 1e6:.0f} um2",
              f"dummies {sum(slot.device.group == 'dummy' for slot in found.slots.values())}",
              "", "| group | devices | centroid x (um) | centroid y (um) |", "|---|---|---|---|"]

@@ -425,3 +425,14 @@ class Turned:
         """Join the source strap to a ring whose Metal1 reaches rail_x on its left."""
         strap = self.source_strap()
         canvas.box(METAL1, rail_x, strap.bottom, strap.right, strap.top)
+
+
+# UPPER METALS
+VIA2 = (29, 0)
+METAL3 = (30, 0)
+VIA2_SIZE = 190
+
+
+def via2(canvas, x, y):
+    half = VIA2_SIZE // 2
+    canvas.box(VIA2, x - half, y - half, x - half + VIA2_SIZE, y - half + VIA2_SIZE)

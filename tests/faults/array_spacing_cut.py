@@ -24,12 +24,11 @@ def main():
         sys.exit("array_spacing_cut: the centre unit has no neighbour on its left")
     neighbour = max(row, key=lambda box: box.right)
     shift = db.Vector(neighbour.right + LEFT_SPACE - unit.left, 0)
-    # The unit is its Activ, its gate with the poly head above, and the contacts on both.
-    area = db.Box(unit.left, unit.bottom - 200, unit.right, unit.top + 800)
-    for layer in (ACTIV, GATPOLY, CONT):
+    # The unit is its Activ island and the contacts on it; the gate line it shares with its run stays.
+    for layer in (ACTIV, CONT):
         shapes = top.shapes(layout.layer(*layer))
         for shape in list(shapes.each()):
-            if area.contains(shape.bbox().p1) and area.contains(shape.bbox().p2):
+            if unit.contains(shape.bbox().p1) and unit.contains(shape.bbox().p2):
                 shape.transform(db.Trans(shift))
     layout.write(str(GDS))
     print(f"array_spacing_cut: moved the unit at {unit.to_dtype(layout.dbu)} by {shift.x * layout.dbu:g} um")
