@@ -1,7 +1,7 @@
 Design review findings
 ======================
 
-The design review of the architecture found twelve failing cases, a second reading of the plan after the stage cell was built found five more (13 to 17), building the sizing tool found three (18 to 20), and the behavioural map three more (21 to 23). This table is the project's own record of them: what fails, how serious it is, the fix that the architecture now carries, and the test or run that covers it. A finding is marked *now* where a test or run of this release covers it, and *later* with the build order step that will cover it.
+The design review of the architecture found twelve failing cases, a second reading of the plan after the stage cell was built found five more (13 to 17), building the sizing tool found three (18 to 20), and the behavioural map three more (21 to 23). The plan's third reading, on the array, stage 2 and the discriminator, found seven (24 to 30, of which 26 and 27 come into this table with the steps that cover them), and building the array compiler three more (31 to 33). This table is the project's own record of them: what fails, how serious it is, the fix that the architecture now carries, and the test or run that covers it. A finding is marked *now* where a test or run of this release covers it, and *later* with the build order step that will cover it.
 
 .. list-table::
    :header-rows: 1
@@ -124,15 +124,15 @@ The design review of the architecture found twelve failing cases, a second readi
    * - 19
      - Stage 2's unit carries J2/N = 0.32 uA. Only a 0.4/0.13 um unit keeps the stage-2 node above its cascode's floor, and its current mismatch (40 % at one sigma by the kit's coefficients) spreads the code 15 to 16 step by 2.2 LSB at one sigma.
      - serious
-     - None yet. The array compiler has to choose between a shorter N with a half-size LSB unit and a larger J2 with the supply budget reworked.
-     - The sizing report's unit and carry spread lines. trim_carry and b_trimmed wait for the array and the macro.
-     - later, steps 4 and 6
+     - The array is held by its reachable set, with a long unit and trim units of 3 x 3 units (finding 24).
+     - See finding 24.
+     - partly now, b_trimmed at step 6
    * - 20
      - Each output copy is to be cascoded for a pin anywhere from 0.4 to 0.8 V. At ss_hot, 1.08 V and 125 C the PMOS source of s J and its cascode have 0.28 V between VDD and a pin at 0.8 V, and the tables give a PMOS at least about 0.15 V of VDSAT there even in weak inversion.
      - moderate
-     - None yet. The pin range of TOUT, MON and IOUT narrows at low supply, or the PMOS copies lose their cascode there; the choice comes with the macro.
-     - The sizing report's output stack line, -46 mV at ss_hot at gm/ID 18 /V, and the expected failure in tests/misses.md.
-     - later, steps 6 and 8
+     - The architecture's pins now hold their current from 0.4 V to VDD - 0.4 V (finding 25).
+     - See finding 25.
+     - now
    * - 21
      - The architecture's box [d - A+, d + A-] and its confinement margin are exact only with the breakpoint offset d taken at the discriminator input, where the decision compares B x[n] with d. The transfer bench prints the offset referred to the map input. Taken as it is, it puts the box's edge (B - 1) d away from where the orbit goes, so a confined orbit would be stopped for leaving it.
      - moderate
@@ -151,3 +151,51 @@ The design review of the architecture found twelve failing cases, a second readi
      - The start-up bench steps TRIM by cycle 5. Over 401 starts spread over the box a step after cycle 5 keeps the peak at 100 % of A over cycles 17 to 64, and a step after cycle 6 gives 132 %.
      - The noise study's recovery table. The startup_confined pending row carries the rule for step 7.
      - partly now, step 7
+   * - 24
+     - The sizing tool's 0.4/0.13 um array unit has 46 % current mismatch at one sigma, so the carry step spreads by 2.6 LSB. Every unit's gate sits on stage 2's node, so area costs time constant, and no plain array holds the carry within 0.5 LSB on every sample at this clock.
+     - serious
+     - The node's capacitance is spent as unit area with no separate capacitor, longer units are preferred, J2 may rise within the supply table, and the array is held by its reachable set: neighbouring codes at most 0.02 apart on every one of 40 samples. The sizing tool chooses 0.5/0.75 um at J2 = 36 uA with trim units of 3 chains of 3 units (finding 31).
+     - The sizing report's unit candidates and choice (doc/array_tables.md). ``python3 -m sokbern.array_unit`` gives sigma_u 12.6 % against 13.4 % predicted and 4.2 % against 4.5 % for the trim unit, held within a factor of 1.5 by tests/test_array_bench.py. On the extracted b_array_5, signoff's array_gap row gives 0.0145 at worst over 40 samples and the carry spread is 0.250 LSB at one sigma against 0.248 predicted (doc/array.md).
+     - now
+   * - 25
+     - A cascoded PMOS output copy cannot reach a pin at 0.8 V at 1.08 V. At ss_hot it has 0.28 V for two devices, -46 mV of headroom by the sizing tool.
+     - moderate
+     - The output pins hold their current from 0.4 V to VDD - 0.4 V.
+     - The sizing report's output stack line meets at six corners, +74 mV at ss_hot at gm/ID 18 /V, and tests/test_sizing.py holds every corner's line.
+     - now
+   * - 28
+     - The stage budget assumed a trim within 0.005 of 1.93 while the array section accepted a code 0.015 away, so trim residual and drift spent the same 0.02 window.
+     - serious
+     - The window is split into 0.01 of trim residual, neighbouring codes at most 0.02 apart on every sample, and 0.5 % of drift for both stages together.
+     - array_gap over 40 samples on the extracted array (0.0145). stage_gain_drift holds stage 1 within 0.3 %. b_drift with stage 2's cell and psd_flatness with the transfer bench come later.
+     - partly now, steps 4 second part and 6
+   * - 29
+     - The settling ceilings had no margin: stage 1 steps by 2A and needs 6.9 tau, and stage 2's 4.8 ns used the whole phase with nothing for the early opening.
+     - moderate
+     - 6.2 ns for stage 1 and 4.4 ns for stage 2, both ceilings. The sizing tool computes stage 2's as (phase 2b - early edge - non-overlap)/ln(A/eps) = 4.34 ns and aims at it over 1.11, the largest ratio of simulated to predicted tau that th_stage showed.
+     - The sizing report's stage-2 tau lines (3.68 ns at ss_hot with the array's extracted wiring per device) and settling_stage1 at six corners. settling_stage2 comes with stage 2's cell.
+     - partly now, step 4 second part
+   * - 30
+     - Does alterparam with reset draw a new mismatch sample?
+     - none
+     - No change: the plan's own runs kept the sample through alterparam and reset. The array bench steps its codes with alter on the trim sources, which also keeps the sample and saves re-reading the deck.
+     - A trial of both on one mismatch sample gave equal B at each of the 17 codes compared (doc/array.md).
+     - now
+   * - 31
+     - A trim unit larger than the fixed unit at the same W/L carries 1.9 to 3.6 fixed units over the corners, not one, because the unit works near weak inversion where the threshold's fall with length sets the current. B would move by several percent with temperature.
+     - serious
+     - A trim unit is s chains of s units in series, which carries one unit to first order and has 1/s of a unit's mismatch.
+     - ``python3 -m sokbern.array_unit``: 0.926 to 0.948 units for the chain form over six corners against 1.892 to 3.627 for one 1.5/2.25 um device, held by tests/test_array_bench.py.
+     - now
+   * - 32
+     - Near weak inversion the long unit's VGS at J2 - A is 0.22 to 0.35 V, while stage 2's regulated memory drain and its cascode need 0.25 to 0.37 V under the input node, so the memory cascode has -116 to -199 mV of headroom.
+     - serious
+     - None yet. The stage-2 cell has to find the room, with the switch closing on the memory drain or a cascode that needs less.
+     - The sizing report's stage-2 headroom lines and the expected failure in tests/misses.md.
+     - later, step 4 second part
+   * - 33
+     - The first array floorplan ran a Metal1 track for every net beside every row, which put 453 fF of wiring on MG and 1,537 fF on MG and the GB nets that join it at code 31, against about 1 pF of gates, and took 6,779 um2.
+     - serious
+     - Rotated units share gate poly along each row, six Metal3 gate tracks run beside a centre spine, and the drains leave at the sides. The sizing takes its wiring per gate device from the extraction.
+     - The extracted b_array_5 gives 58 fF on MG and 144 fF with the GB nets in 2,638 um2. tests/test_array_bench.py holds the sizing's 0.3 fF a device within 1.0 to 1.25 times the extraction.
+     - now

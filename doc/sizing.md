@@ -28,9 +28,9 @@ The tool refuses B above 2, where orbits diverge, and B at or below 1, where the
 
 The sizing reads three things per corner from tests/cases/gmid, all written by `python3 -m sokbern gmid --out tests/cases/gmid`:
 
-- the gm/ID tables of both devices, now swept with one 2 um finger at VDS of 0.01, 0.1, 0.2, 0.4 and 0.6 V, with PSP's VDSAT as a column;
+- the gm/ID tables of both devices, swept with one 2 um finger at lengths from 0.13 to 4 um and VDS of 0.01, 0.1, 0.2, 0.4 and 0.6 V, with PSP's VDSAT as a column (the 3 and 4 um lengths came with step 4, and the area capacitance keeps reading the 2 um device);
 - the threshold-rise tables, the rise of PSP's threshold with source-bulk voltage from 0 to 1.4 V for every length;
-- the kit's Pelgrom coefficients, read from its mismatch model file (3.9 mV um and 0.5 % um for the NMOS).
+- the kit's mismatch coefficients, read from its mismatch model file (3.9 mV um and 0.5 % um for the NMOS, and absolute deltas of 4 nm of width and 2 nm of length).
 
 The first tables of step 1 used 5 um fingers, started at 0.1 V of drain and had no body effect. With them the memory switch's on-resistance at ss_cold came out 2.4 times too low against an operating point of the drawn 1.5 um switch. At 0.1 V of drain the threshold of a 0.35 um device is already about 55 mV lower than at zero (drain-induced barrier lowering), the switch's source sits 0.56 V above its bulk, and a 1.5 um finger conducts about a third less per um than a 5 um one. The 2 um finger lies in the middle of the cell's fingers, the 0.01 V sweep gives a switch's conductance directly, and every lookup adds the threshold rise for its source-bulk voltage. Output conductance is blended between two drain voltages on a log scale, since it falls by orders of magnitude past the knee.
 
@@ -82,53 +82,58 @@ For each stage the report then gives, at each of the six corners:
 - charge injection at -A, 0 and +A without the dummy, Q gm / C, and what the dummy's 3 % residual leaves, with its signal-dependent gain and bow;
 - the memory switch's on-resistance with both ends at the +A node, checked against 20 kOhm at ss_cold.
 
-A check line ends in [meets] or [MISSES], and the report's last line lists the misses. The default report has one, in the output stacks below.
+A check line ends in [meets] or [MISSES], and the report's last line lists the misses. The default report has two kinds, both in stage 2 below: the unit's share of the gap model and the memory cascode's headroom.
 
 ## Stage 2 and the B array
 
 - N = ceil(1 / LSB_max) = 100, so the LSB is 0.01.
 - K = round(N B / (g1 g2)) - 16 = 178, with g1 g2 = 0.9942 from the transmission and injection slopes at tt. The 5-bit code then spans B from 1.770 to 2.078, and the tool checks that 1.93 lies at least 3 LSB inside.
-- The unit is the one of least current mismatch at J2/N among W of 0.4 to 4 um and L of 0.13 to 1 um, whose 100 units keep the stage-2 node under the PMOS ceiling at J2 + A and above its regulated cascode's floor at J2 - A at every corner, and whose N + K + 31 gates keep tau under its target. Only the smallest unit, 0.4/0.13 um, passes the floor, because each unit carries 0.32 uA.
-- Stage 2's remaining devices follow stage 1's equations with that memory. The array's gates take part of the hold capacitance, so its capacitor is 4 x 10/1.15 um.
+- Stage 2's tau ceiling is (phase 2b - early edge - non-overlap)/ln(A/eps) = 4.34 ns, since phase 2a has returned the stage to J2 and phase 2b moves it by at most A. The tool aims at 3.91 ns, the ceiling over 1.11, the largest ratio of simulated to predicted tau that th_stage showed.
+- The unit study tries units of 0.4 to 0.6 um by 0.5 to 2 um with trim units of 1, 2 x 2 or 3 x 3 units in series-parallel, each at the least J2 from J1 upward whose node keeps tau under the target. The node counts N + K + 31 s^2 gates, 10 fF of stage wiring and 0.3 fF of array wiring per gate device, taken from the extracted array. It reports each candidate's area, VGS, gm/I, sigma_u from the kit's coefficients, carry spread, node and tau, and the share of 300 model dies of 40 samples that keep every neighbouring gap within 0.02 with the trim units at 1.2 times their predicted sigma.
+- The choice is the least J2, then the fewest trim devices, then the least sigma_u among the candidates that hold in 99 % of the dies. None does, so the tool takes the one of greatest share that fits: 0.5/0.75 um with 3 x 3 trim units at J2 = 36 uA, 98.7 %, 1,109 fF and 3.68 ns at ss_hot. The report lists the unit as a miss. doc/array.md gives the study, the measured gap and the reason for trim units of chained units.
+- J2 may rise from J1 in the steps of the J2 range while the supply table allows it, at 2.99 uA of supply per uA of J2. The inverters and the tap follow J2 beyond that slope, so a second sizing that overshoots 250 uA is retried with less room.
+- Stage 2 has no hold capacitor, since unit area buys matching and a capacitor buys none.
+- The trim switches pass MG to a bit's gates at W = 10 C_group/(tau g_on) at ss_cold, 2 x 3.5/0.13 um, and the pull-downs are the least device, 0.4/0.13 um.
+- The array's drains sit at the memory drain's target at tt, 0.179 V, which the array bench holds.
 
-The unit's current mismatch is 40 % at one sigma by the kit's Pelgrom coefficients, which puts the code 15 to 16 step at 2.2 LSB at one sigma. The trim_carry row is judged without mismatch, but the trim search and b_trimmed run with 40 samples, so this is the array compiler's first problem (step 4). Ways out are a shorter N with a half-size LSB unit, or a larger J2 with the supply budget reworked.
+The long unit sits near weak inversion, so its VGS at J2 - A is 0.22 to 0.35 V over the corners. The regulated memory drain and the memory cascode need 0.25 to 0.37 V under the input node, and the stage-2 headroom lines miss at every corner, by 199 mV at ss_hot. Every candidate of the study misses by 139 to 170 mV at its worst corner. tests/misses.md lists it, and the stage-2 cell of the next step has to find the room.
 
 ## Auto-zero loop, discriminator sources, tap and MON
 
-- The auto-zero PMOS memory carries B J2 = 62 uA at gm/ID 8 /V and L = 0.5 um (4 x 3.5 um). Its gate needs C >= gm Q_res / 200 nA, with Q_res the dummy's residual of an 0.8/0.35 um switch; the memory's own 64 fF nearly suffices, and 11 fF is added.
+- The auto-zero PMOS memory carries B J2 = 69.5 uA at gm/ID 8 /V and L = 0.5 um (4 x 3.95 um). Its gate needs C >= gm Q_res / 200 nA, with Q_res the dummy's residual of an 0.8/0.35 um switch. The memory's own 72 fF nearly suffices, and 12 fF is added.
 - The loop crossover is w_u = 2 ln(8.1 uA / 20 nA) / (phase 2a - early edge) = 1.09 Grad/s, from three sigma of the review's 2.7 uA down to a fifth of the offset row. Both diode-loaded inverters put their poles at four times the crossover at ff_cold, where the PMOS memory's gm is highest, so each pole costs at most 14 degrees. The report gives 61.9 to 69.3 degrees of phase margin and 4.8 to 6.6 ns of settling over the six corners. The inverter gains come out at 0.36 each, below one, because the PMOS memory's gm over the discriminator input's estimated 58 fF is already far above the crossover.
 - The discriminator's sources of A are a PMOS source and cascode and an NMOS sink and cascode with the stage's gm/ID choices.
 - MON and the tap's x[n+1] copy are each a quarter of stage 1's memory with a quarter of its source. The tap's x[n] replica is round(N s (g1 + g2/B)) = 9 units, which draws g1 + g2/B 4.9 % high; the step 3 PSD study has to say whether that matters.
 
 ## Other stacks
 
-The report gives the headroom of the stacks outside the stages as the room left over the sum of their devices' VDSAT, at each corner. The discriminator input sits at its trip point, taken as VDD/2 until the inverters are drawn, and an output pin anywhere from 0.4 to 0.8 V (architecture, "Ports"):
+The report gives the headroom of the stacks outside the stages as the room left over the sum of their devices' VDSAT, at each corner. The discriminator input sits at its trip point, taken as VDD/2 until the inverters are drawn, and an output pin anywhere from 0.4 V to VDD - 0.4 V (architecture, "Ports"):
 
 - the PMOS source of A under its cascode, down to the discriminator input;
 - the NMOS sink of A under its cascode, up to it;
 - the auto-zero PMOS memory, down to it;
-- the array's units under their common cascode (11 x 3.7/0.35 um at gm/ID 20 /V), up to it;
+- the array's units under their common cascode (12 x 3.8/0.35 um at gm/ID 20 /V), up to it;
 - an output copy of stage 1's memory under its cascode (2 x 2.6/0.35 um), to a pin at 0.4 V;
-- the PMOS source of s J under its cascode, to a pin at 0.8 V.
+- the PMOS source of s J under its cascode, to a pin at VDD - 0.4 V.
 
-All but the last keep at least 39 mV at every corner. A copy of the stage's PMOS source at gm/ID 7 /V leaves no room for a pin at 0.8 V at 1.08 V, so the tool takes the least gm/ID from 7 to 18 /V that leaves 50 mV at every corner. None does: at ss_hot, 1.08 V and 125 C, the tables give a PMOS no less than about 0.15 V of VDSAT even in weak inversion, while the pair has 0.28 V. At 18 /V (8 x 3.55/1 um under 4 x 3.85/0.5 um) the stack has -46 mV at ss_hot and +69 to +308 mV elsewhere. This is the default report's one miss, and tests/misses.md lists the test that expects none. The pin range has to narrow at low supply, or the output copies lose their cascode there (design review finding 20).
+All keep at least 39 mV at every corner. The output pins hold their current from 0.4 V to VDD - 0.4 V, which leaves the PMOS pair 0.4 V at every supply (design review finding 25). A copy of the stage's PMOS source at gm/ID 7 /V still leaves no room there, so the tool takes the least gm/ID from 7 to 18 /V that leaves 50 mV at every corner. That is 18 /V (8 x 3.55/1 um under 4 x 3.85/0.5 um), with +74 mV at ss_hot. The earlier range to 0.8 V gave -46 mV there (design review finding 20).
 
 ## Supply current
 
 | branch | uA |
 |---|---|
 | stage 1 bias J1 and its amplifier | 34.0 |
-| stage 2 bias J2 and its amplifier | 34.0 |
-| output array at the trimmed code, B J2 | 61.8 |
+| stage 2 bias J2 and its amplifier | 38.3 |
+| output array at the trimmed code, B J2 | 69.5 |
 | discriminator source A, one branch at a time | 20.0 |
-| discriminator inverters, diode-loaded in phase 2a | 38.6 |
-| output tap | 11.0 |
+| discriminator inverters, diode-loaded in phase 2a | 41.7 |
+| output tap | 11.4 |
 | MON | 8.0 |
 | reference IREF and two bias branches of J/8 | 18.0 |
 | clock generator, counter and logic, the plan's bound | 5.0 |
-| total, against the supply_current row's 250 | 230.3 |
+| total, against the supply_current row's 250 | 245.8 |
 
-J is capped against this table. Were the total over 250 uA, the tool would lower J to the value that meets it and report m = A/J against its 0.5 to 0.7. The inverters' 38.6 uA are not in the architecture's budget table, and the reference, bias branches and logic are estimates until those blocks exist.
+J is capped against this table. Were the total over 250 uA, the tool would lower J to the value that meets it and report m = A/J against its 0.5 to 0.7. The inverters' 41.7 uA are not in the architecture's budget table, and the reference, bias branches and logic are estimates until those blocks exist.
 
 ## Against ngspice
 
@@ -157,10 +162,9 @@ DRC and LVS are clean and the cell is 576 um2. The sizes that changed against th
 
 ## Open items
 
-- Only th_stage and its bench bias are generated cells, so only their devices are proven against operating points. Stage 2, the array, the auto-zero loop, the discriminator and the tap are sized but not drawn, and the proof:sizing_against_op pending row stays open for them.
-- The array unit's mismatch gives 2.2 LSB of carry spread at one sigma (above).
+- Only th_stage and its bench bias are proven against operating points. The array is drawn and its unit's mismatch, trim ratio and wiring are held against simulation and extraction (doc/array.md), but stage 2, the auto-zero loop, the discriminator and the tap are sized and not drawn, and the proof:sizing_against_op pending row stays open for them.
+- The array's unit holds the gap model in 98.7 % of dies against 99 % (above). The array bench's array_gap row is met on the extracted cell.
 - The auto-zero lines rest on estimates of the discriminator input's and inverter 2's capacitances (20 fF of wiring each, 10 fF of inverter gate). The transient of the discriminator cell at each corner that the architecture asks for comes with step 5.
 - The dummy residual of 3 % is one figure from the hold-error study, used at every corner. The report's injection lines with the dummy are therefore estimates; the stage bench measures the real ones.
-- Stage 2's memory cascode keeps only 4 mV of predicted margin at ss_hot.
-- A cascoded PMOS output copy cannot reach a pin at 0.8 V at ss_hot (above).
+- Stage 2's memory cascode has no headroom over the long unit (above).
 - The output switch is weak at ss_cold, where both its devices sit near threshold. The tables give it 7.0 kOhm there against 0.23 kOhm at tt, so its drop at A, about 0.14 V, dominates the transmission line with the drop at ss_cold. The stage bench's gain drift is largest at ss_cold (0.143 %), and no run has separated the switch's share of it.
