@@ -6,24 +6,27 @@
 * tests/test_array_bench.py holds both equal to the tool.
 .param bias=36u
 .param drain=0.179
-.option reltol=1e-5 abstol=1e-14 vntol=1e-8
+* The inner nodes of an unselected chain float between devices that are off, which sent ngspice into gmin
+* stepping at most operating points of a cold or mismatched run. rshunt gives each node 100 GOhm to ground and
+* moves carry_dnl_lsb by at most 1.3e-4 LSB against a run without it.
+.option reltol=1e-5 abstol=1e-14 vntol=1e-8 rshunt=1e11
 
 * SUPPLY AND BIAS
-* Stage 2's regulated cascode holds the memory drain where its common cascode holds the output drain. Here an
-* ideal cascode stands in for it: vmemory holds md and fcascode takes the memory's current out of the input node,
-* which the closed switch ties to the memory gate.
+* Stage 2's regulated cascode holds the memory drain where its common cascode holds the output drain, so both
+* sources hold their drains at one voltage. The closed switch ties the memory gate to the node that feeds it. A
+* current source there would make a diode of the memory, and PSP needs gmin stepping for every operating point of
+* such a diode that starts away from its nodeset (40 core-seconds at ss_cold). So the control section drives that
+* node with vfeed and moves it until the memory carries J2, which is the diode's own operating point.
 vsupply vdd 0 {vdd}
-ibias vdd in {bias}
+vbias bias 0 {bias}
+vfeed in 0 0.3
 xswitch in vdd mg 0 sg13_lv_nmos w=0.8u l=0.35u ng=1
-fcascode 0 in vmemory 1
 vmemory md 0 {drain}
 voutput od 0 {drain}
-.nodeset v(in)=0.28 v(mg)=0.28
 
 * TRIM
-* The control loop sets each code with alter, so the sample keeps its mismatch and each operating point starts
-* from the last one. alterparam with reset re-reads the deck and restarts from zero, about 1.2 s of one core a
-* code against the 30 core-seconds that a bench run may take.
+* The control loop sets each code with alter, so the sample keeps its mismatch. alterparam with reset re-reads
+* the deck each time, about 1.2 s of one core a code against the 30 core-seconds that a bench run may take.
 vtrim0 trim0 0 0
 vtrim1 trim1 0 0
 vtrim2 trim2 0 0
@@ -46,8 +49,43 @@ let b = vector(32)
 let k = 0
 let supply = 0
 let now = 0
+let feed = vector(2)
+let current = vector(2)
+let step = 0
+let miss = 1
+let target = 0
+* FEED THE MEMORY WITH J2
+* Newton's method on the log of the memory current, from two points 10 mV apart, to 1e-4 of J2,
+* which moves B by far less than the operating point's own tolerance.
+let feed[0] = 0.3
+let feed[1] = 0.31
 op
+let current[0] = -i(vmemory)
 let supply[0] = v(vdd)
+let target[0] = v(bias)
+alter vfeed dc = 0.31
+op
+let current[1] = -i(vmemory)
+while step < 8
+  let slope = (ln(current[1]) - ln(current[0]))/(feed[1] - feed[0])
+  let next = feed[1] + (ln(target) - ln(current[1]))/slope
+  let feed[0] = feed[1]
+  let current[0] = current[1]
+  let feed[1] = next
+  alter vfeed dc = $&next
+  op
+  let current[1] = -i(vmemory)
+  let miss[0] = abs(current[1]/target - 1)
+  if miss < 1e-4
+    break
+  end
+  let step[0] = step + 1
+end
+echo feed_error = $&miss
+* A feed that did not converge prints no B, so the run gives no figures and fails.
+if miss > 1e-4
+  let k[0] = 32
+end
 while k < 32
   let on0 = supply*(floor(k/1) - 2*floor(k/2))
   let off0 = supply - on0
@@ -76,6 +114,10 @@ while k < 32
   let k[0] = k + 1
 end
 setplot const
+if miss > 1e-4
+  echo the memory feed did not reach J2
+  quit 1
+end
 let b_code0 = b[0]
 let b_code15 = b[15]
 let b_code16 = b[16]
