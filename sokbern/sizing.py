@@ -764,8 +764,8 @@ def unit_candidate(spec, first, unit, series, current, units, offset, gain, targ
     found = Candidate(unit, series, current, low[TYPICAL].vgs, high[TYPICAL].vgs, point.gm / point.id, sigma,
                       capacitance, tau, slow, True)
     over = [name for name in highest if high[name].vgs > highest[name]]
-    # The cascode needs its VDSAT above the regulated drain, which sits MARGIN_V over the memory's VDSAT. A long
-    # unit misses this at the hot corners, so it is reported as the cascode's room and gates nothing here.
+    # The cascode needs its VDSAT above the regulated drain, which sits MARGIN_V over the memory's VDSAT. Every
+    # unit of the study misses this, so it is reported as the cascode's room and gates nothing here.
     room = {name: low[name].vgs - floors[name] - vdsat(high[name]) - MARGIN_V for name in highest}
     found.room, found.room_corner = min((value, name) for name, value in room.items())
     if over:

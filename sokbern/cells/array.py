@@ -5,7 +5,7 @@ from dataclasses import dataclass
 from numbers import Integral, Real
 from pathlib import Path
 
-from sokbern import sizing
+from sokbern import kit, sizing
 from sokbern.cells.th_stage import Device
 
 BITS = (2, 3, 4, 5)
@@ -372,7 +372,7 @@ def farads(text):
     return value
 
 
-def wiring(bits, folder="build/extracted"):
+def wiring(bits, folder=kit.ROOT / "build" / "extracted"):
     """The extracted wiring of each net of b_array_BITS in farads: every C card that touches the net, coupling to
     other nets included. Net names are upper case, so that Magic's gb4 and the port GB4 are one."""
     bits = whole(bits, "bits", BITS[0], BITS[-1])
