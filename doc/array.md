@@ -63,15 +63,17 @@ tests/test_array_bench.py holds the unit's and the trim unit's sigma within a fa
 
 ## The array bench
 
-benches/array.sp holds b_array_5 with its memory units diode-connected through a closed switch and fed with J2 = 36 uA. Stage 2's regulated cascode holds the memory drain where its common cascode holds the output drain, so the bench holds both at the memory drain's target, 0.179 V at tt from the sizing. An ideal cascode in the bench passes the memory current from the input node to the held drain. It prints B of every code, b_code0, b_code15, b_code16, b_code31, lsb = (B(31) - B(0))/31 and carry_dnl_lsb = (B(16) - B(15))/lsb - 1. The post script `python3 -m sokbern.array_bench` sorts the 32 values and prints gap_max, the largest gap between neighbours.
+benches/array.sp holds b_array_5 with its memory gate tied through a closed switch to the node that feeds it, and the memory carrying J2 = 36 uA. Stage 2's regulated cascode holds the memory drain where its common cascode holds the output drain, so the bench holds both at the memory drain's target, 0.179 V at tt from the sizing. It prints B of every code, b_code0, b_code15, b_code16, b_code31, lsb = (B(31) - B(0))/31 and carry_dnl_lsb = (B(16) - B(15))/lsb - 1. The post script `python3 -m sokbern.array_bench` sorts the 32 values and prints gap_max, the largest gap between neighbours.
+
+A current source on the feeding node would make a diode of the memory, as in the cell. PSP then needed gmin stepping at nearly every operating point that started away from its nodeset, 39.9 core-seconds at ss_cold. So the bench drives the node with a voltage source and moves it by Newton's method on the log of the memory current until the memory carries J2 within 1e-4, which is the diode's own operating point. The inner nodes of unselected chains float between devices that are off, and rshunt gives each node 100 GOhm to ground, which moves carry_dnl_lsb by at most 1.3e-4 LSB. A run takes 8.7 to 15.0 core-seconds (doc/runtime.md).
 
 The bench steps the codes with alter on the trim sources, not with alterparam. Both keep the sample's mismatch. A trial of both on one mismatch sample of an earlier netlist gave equal B at each of the 17 codes compared. alterparam with reset re-reads the deck and starts each operating point from zero, about 1.2 s of one core a code, so 32 codes would pass the 30 core-seconds that a bench run may take.
 
-Rows of our own configuration, from signoff run signoff/sokbern.toml on the extracted cell:
+Rows of our own configuration, from `signoff run signoff/sokbern.toml` on the extracted cell:
 
 | row | limit | worst | where |
 |---|---|---|---|
-| array_carry, carry_dnl_lsb without mismatch | -0.5 to 0.5 LSB | -0.00003 LSB | ss_hot, six corners |
+| array_carry, carry_dnl_lsb without mismatch | -0.5 to 0.5 LSB | -0.00013 LSB | ss_cold, six corners |
 | array_gap, gap_max | at most 0.02 | 0.0145 | tt sample 17 of 40 |
 | array_range_bottom, B(0) | at most 1.85 | 1.7806 | ss_hot |
 | array_range_top, B(31) | at least 2.01 | 2.0726 | ss_cold |

@@ -1,21 +1,23 @@
 # Bench run time
 
-The architecture allows each bench run on the extracted netlist 30 seconds of one core, so that six corners, the Monte Carlo samples and the planted faults fit in CI. `make benchmark` (`python3 -m sokbern.benchmark`) first runs `signoff extract signoff/sokbern.toml th_stage`, so that it never times a netlist left from an older layout. It then runs the settling deck and the stage deck once at each corner on build/extracted/th_stage.spice, with the bench bias beside it and the corner's models, temperature and supply as signoff sets them. It counts the user and system time of the ngspice process and writes build/benchmark/runtime.csv. It is a record, not a timed test.
+The architecture allows each bench run on the extracted netlist 30 seconds of one core, so that six corners, the Monte Carlo samples and the planted faults fit in CI. `make benchmark` (`python3 -m sokbern.benchmark`) first runs `signoff extract signoff/sokbern.toml th_stage b_array_5`, so that it never times a netlist left from an older layout. It then runs the settling deck and the stage deck once at each corner on build/extracted/th_stage.spice, with the bench bias beside it, and the array deck once at each corner and once on a mismatch sample at tt on build/extracted/b_array_5.spice, with the corner's models, temperature and supply as signoff sets them. It counts the user and system time of the ngspice process and writes build/benchmark/runtime.csv. It is a record, not a timed test.
 
 A settling run is the whole deck: the normal transient and the one with a ten-times-longer sampling phase, three clock cycles each. A stage run is nine clock cycles at the corner and nine more at 27 C and 1.2 V, or the first nine alone where the corner is already at 27 C and 1.2 V. Both decks use reltol 1e-4 and Gear's method.
 
-| corner | settling (core-seconds) | error1_pct (% of A) | stage (core-seconds) | gain_drift_pct (%) |
-|---|---|---|---|---|
-| tt | 22.5 | 0.0030 | 13.6 | 0.0000 |
-| ss_hot | 22.9 | 0.0000 | 27.1 | 0.1030 |
-| ss_cold | 22.4 | 0.0005 | 25.8 | 0.1435 |
-| ff_cold | 23.1 | 0.0065 | 27.7 | 0.1272 |
-| sf | 22.9 | 0.0030 | 13.7 | 0.0000 |
-| fs | 22.8 | 0.0010 | 13.9 | 0.0000 |
+| corner | settling (core-seconds) | error1_pct (% of A) | stage (core-seconds) | gain_drift_pct (%) | array (core-seconds) | carry_dnl_lsb (LSB) |
+|---|---|---|---|---|---|---|
+| tt | 23.7 | 0.0030 | 11.6 | 0.0000 | 11.5 | -0.0000 |
+| ss_hot | 21.1 | 0.0000 | 22.5 | 0.1030 | 12.5 | -0.0001 |
+| ss_cold | 22.7 | 0.0005 | 22.7 | 0.1435 | 8.7 | -0.0001 |
+| ff_cold | 19.4 | 0.0065 | 22.7 | 0.1272 | 9.9 | -0.0000 |
+| sf | 18.9 | 0.0030 | 11.0 | 0.0000 | 10.8 | -0.0000 |
+| fs | 19.0 | 0.0010 | 11.1 | 0.0000 | 15.0 | -0.0000 |
+| tt, one mismatch sample (seed 1) | | | | | 12.0 | -0.4787 |
 
-These figures come from one `make benchmark` run on this release, the cell sized by the sizing tool, with only file edits and one short KLayout read running beside it. The figure columns equal signoff's figures for the same netlist, which checks that the benchmark assembles the decks as signoff does.
+These figures come from one `make benchmark` run on this release, with a signoff run and file edits beside it on the other cores. The figure columns equal signoff's figures for the same netlist, which checks that the benchmark assembles the decks as signoff does.
 
-- Every run stays under 30 core-seconds. The two-pass stage runs are the slowest, with 2.3 to 4.2 seconds to spare.
+- Every run stays under 30 core-seconds. The settling runs are the slowest, with 6 to 11 seconds to spare.
+- An array run is two to ten operating points that move the memory's gate node until it carries J2, then one for each of the 32 codes. Its first form fed the memory from a current source through the switch, as a diode, and PSP needed gmin stepping at nearly every operating point at ss_cold, 39.9 core-seconds. Driving the node and giving the floating inner nodes of unselected chains 100 GOhm to ground (rshunt) took that run to 8.7.
 - The previous release's cell, with no other load on the machine, took 17.4 to 22.6 core-seconds for settling and 12.3 to 27.4 for the stage deck.
 - The first form of the stage deck had a tenth cycle before the nine levels, to let the load settle from the floating gate that the operating point leaves it. It took 27.5 to 29.6 core-seconds at every corner. Closing the load's memory switch at the operating point instead, and running the reference pass only where the corner differs from 27 C and 1.2 V, brought it to the figures above.
 - On the first form of the deck, a maximum time step of 200 ps would have cut the stage run to about 18 core-seconds, but moved gain_drift_pct at ff_cold from 0.136 to 0.177 %. At 50 ps it read 0.161 %, so the figure carries about 0.03 % of numerical scatter at the 100 ps that the deck uses.
