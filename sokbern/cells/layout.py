@@ -1,4 +1,5 @@
 from dataclasses import dataclass, field, replace
+from pathlib import Path
 
 import klayout.db as db
 
@@ -436,3 +437,20 @@ VIA2_SIZE = 190
 def via2(canvas, x, y):
     half = VIA2_SIZE // 2
     canvas.box(VIA2, x - half, y - half, x - half + VIA2_SIZE, y - half + VIA2_SIZE)
+
+
+# READING
+def read_cell(path, name, error=LayoutError):
+    """A layout file's cell, or the given error for a missing or unreadable file or a missing cell."""
+    path = Path(path)
+    if not path.is_file():
+        raise error(f"there is no layout file {path}")
+    layout = db.Layout()
+    try:
+        layout.read(str(path))
+    except RuntimeError as failure:
+        raise error(f"{path} can't be read: {failure}") from None
+    cell = layout.cell(name)
+    if cell is None:
+        raise error(f"{path} holds no cell {name}")
+    return layout, cell

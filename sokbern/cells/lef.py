@@ -4,7 +4,7 @@ from pathlib import Path
 
 import klayout.db as db
 
-from .layout import METAL1, METAL1_TEXT, METAL2, METAL2_TEXT
+from .layout import METAL1, METAL1_TEXT, METAL2, METAL2_TEXT, read_cell
 
 # LAYERS
 # The tech LEF's name of each metal, its drawing layer and its text layer, from the kit's sg13g2.map.
@@ -34,21 +34,6 @@ class Abstract:
 
 
 # READING
-def read_cell(path, name):
-    path = Path(path)
-    if not path.is_file():
-        raise LefError(f"there is no layout file {path}")
-    layout = db.Layout()
-    try:
-        layout.read(str(path))
-    except RuntimeError as error:
-        raise LefError(f"{path} can't be read: {error}") from None
-    cell = layout.cell(name)
-    if cell is None:
-        raise LefError(f"{path} holds no cell {name}")
-    return layout, cell
-
-
 def metal(layout, cell, layer):
     index = layout.find_layer(*layer)
     if index is None:
@@ -63,7 +48,7 @@ def labels(layout, cell, layer):
 
 
 def abstract(path, name, ports):
-    layout, cell = read_cell(path, name)
+    layout, cell = read_cell(path, name, LefError)
     if cell.bbox().empty():
         raise LefError(f"{name} in {path} is empty")
     found = Abstract(name, cell.bbox(), layout.dbu)

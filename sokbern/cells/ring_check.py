@@ -5,7 +5,7 @@ from pathlib import Path
 
 import klayout.db as db
 
-from .layout import ACTIV, GATPOLY, METAL1, PSD
+from .layout import ACTIV, GATPOLY, METAL1, PSD, read_cell
 
 RING_LAYERS = {"Activ": ACTIV, "pSD": PSD, "Metal1": METAL1}
 
@@ -33,21 +33,6 @@ class Verdict:
 
 
 # READING
-def read_cell(path, name):
-    path = Path(path)
-    if not path.is_file():
-        raise RingError(f"there is no layout file {path}")
-    layout = db.Layout()
-    try:
-        layout.read(str(path))
-    except RuntimeError as error:
-        raise RingError(f"{path} can't be read: {error}") from None
-    cell = layout.cell(name)
-    if cell is None:
-        raise RingError(f"{path} holds no cell {name}")
-    return layout, cell
-
-
 def flat(layout, cell, layer):
     index = layout.find_layer(*layer)
     return db.Region() if index is None else db.Region(cell.begin_shapes_rec(index))
@@ -60,7 +45,7 @@ def place(box, dbu):
 
 # CHECK
 def judge(path, name):
-    layout, cell = read_cell(path, name)
+    layout, cell = read_cell(path, name, RingError)
     drawn = {}
     for layer_name, layer in RING_LAYERS.items():
         drawn[layer_name] = flat(layout, cell, layer)
