@@ -7,7 +7,7 @@ from . import array
 from .layout import (ACTIV, CONTACT, CONTACT_IN_ACTIV, CONTACT_IN_POLY, END_DIFFUSION, GATE_ENDCAP, GATPOLY, METAL1,
                      METAL1_TEXT, METAL2, METAL2_MIN_AREA, METAL2_WIDTH, METAL3, METAL_ENDCAP, POLY_SPACE, PSD,
                      PSD_OVER_TIE, RING_CLEARANCE, TIE_METAL_INSET, TIE_WIDTH, VIA1_SIZE, Canvas, LayoutError,
-                     Transistor, on_grid, sides, spread, tie_ring, to_nm, up_to_grid, via2)
+                     Transistor, on_grid, pack_tracks, sides, spread, tie_ring, to_nm, up_to_grid, via2)
 
 # UNIT GEOMETRY (nm)
 ISLAND_GAP = 210
@@ -277,18 +277,7 @@ def metal3(canvas, x, low, high):
 # SWITCH CHANNEL
 def pack(spans):
     """Left-edge track assignment of the spans {net: (left, right)}."""
-    tracks, chosen = [], {}
-    for net in sorted(spans, key=lambda net: (spans[net][0], net)):
-        left, right = spans[net]
-        for index in range(len(tracks) + 1):
-            if index == len(tracks):
-                tracks.append([])
-            if any(left < other_right + TRACK_GAP and other_left < right + TRACK_GAP for other_left, other_right in tracks[index]):
-                continue
-            tracks[index].append((left, right))
-            chosen[net] = index
-            break
-    return chosen
+    return pack_tracks(spans, sorted(spans, key=lambda net: (spans[net][0], net)), TRACK_GAP)
 
 
 def span(xs):

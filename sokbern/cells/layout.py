@@ -454,3 +454,23 @@ def read_cell(path, name, error=LayoutError):
     if cell is None:
         raise error(f"{path} holds no cell {name}")
     return layout, cell
+
+
+# TRACKS
+def pack_tracks(spans, order, gap, refuse=None):
+    """Left-edge assignment of the spans {net: (left, right)} to tracks in the given net order, each span at least
+    gap from the others on its track; refuse(net, index, chosen) may turn a free track down."""
+    tracks, chosen = [], {}
+    for net in order:
+        left, right = spans[net]
+        for index in range(len(tracks) + 1):
+            if index == len(tracks):
+                tracks.append([])
+            if any(left < other_right + gap and other_left < right + gap for other_left, other_right in tracks[index]):
+                continue
+            if refuse and refuse(net, index, chosen):
+                continue
+            tracks[index].append((left, right))
+            chosen[net] = index
+            break
+    return chosen

@@ -12,7 +12,7 @@ from .layout import (CONTACT, CONTACT_IN_ACTIV, CONTACT_SPACE, COLUMN_INSET, DRA
                      GATE_STRAP, GATPOLY, METAL1, METAL1_TEXT, METAL2, METAL2_MIN_AREA, METAL2_SPACE, METAL2_WIDTH,
                      METAL_ENDCAP, NWELL, NWELL_OVER_NTAP, NWELL_TO_PTAP, POLY_SPACE, PSD, PSD_OVER_PFET_GATE,
                      PSD_OVER_TIE, PSD_TO_NFET_GATE, RING_CLEARANCE, RISER_PITCH, TIE_WIDTH, VIA1_SIZE, Canvas,
-                     LayoutError, Transistor, Turned, on_grid, tie_ring, to_nm, up_to_grid)
+                     LayoutError, Transistor, Turned, on_grid, pack_tracks, tie_ring, to_nm, up_to_grid)
 
 NAME = "th_stage"
 ORDER = ("capacitor", "memory", "switch", "dummy", "memory_cascode", "amplifier",
@@ -288,21 +288,13 @@ def assign_tracks(spans):
     """Left-edge track assignment, clocks first and lowest so that their risers stay short,
     and the quiet net kept two tracks above any clock near it."""
     ranked = sorted(spans, key=lambda net: (net not in CLOCKS, net in QUIET, spans[net][0], net))
-    tracks, chosen = [], {}
-    for net in ranked:
+
+    def near_clock(net, index, chosen):
         left, right = spans[net]
-        for index in range(len(tracks) + 1):
-            if index == len(tracks):
-                tracks.append([])
-            if any(left < other_right + TRACK_GAP and other_left < right + TRACK_GAP for other_left, other_right in tracks[index]):
-                continue
-            if net in QUIET and any(abs(index - chosen[clock]) < 2 and left < spans[clock][1] + CLOCK_REACH
-                                    and spans[clock][0] < right + CLOCK_REACH for clock in CLOCKS if clock in chosen):
-                continue
-            tracks[index].append((left, right))
-            chosen[net] = index
-            break
-    return chosen
+        return net in QUIET and any(abs(index - chosen[clock]) < 2 and left < spans[clock][1] + CLOCK_REACH
+                                    and spans[clock][0] < right + CLOCK_REACH for clock in CLOCKS if clock in chosen)
+
+    return pack_tracks(spans, ranked, TRACK_GAP, near_clock)
 
 
 def route(canvas, risers, floor):
