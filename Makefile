@@ -3,8 +3,8 @@ export PDK_ROOT ?= /opt/pdk
 export PDK ?= ihp-sg13g2
 
 ARRAYS := $(foreach bits,2 3 4 5,b_array_$(bits))
-CELLS := th_stage $(ARRAYS)
-SPICE := $(CELLS:%=build/spice/%.spice) build/spice/th_stage_bias.spice
+CELLS := th_stage th_stage2 $(ARRAYS)
+SPICE := $(CELLS:%=build/spice/%.spice) build/spice/th_stage_bias.spice build/spice/th_stage2_bias.spice
 GDS := $(CELLS:%=build/gds/%.gds)
 LEF := $(CELLS:%=build/lef/%.lef)
 SOURCES := $(wildcard sokbern/*.py sokbern/cells/*.py) $(wildcard tests/cases/gmid/*.csv)
@@ -31,6 +31,18 @@ build/gds/th_stage.gds: $(SOURCES)
 
 build/lef/th_stage.lef: build/gds/th_stage.gds $(SOURCES)
 	$(PYTHON) -m sokbern.cells.lef $< th_stage $(shell $(PYTHON) -c 'from sokbern.cells.th_stage import PORTS; print(*PORTS)') --out $@
+
+build/spice/th_stage2.spice: $(SOURCES)
+	$(PYTHON) -m sokbern.cells.th_stage2 netlist $@
+
+build/spice/th_stage2_bias.spice: $(SOURCES)
+	$(PYTHON) -m sokbern.cells.th_stage2 bias $@
+
+build/gds/th_stage2.gds: $(SOURCES)
+	$(PYTHON) -m sokbern.cells.th_stage2_layout $@
+
+build/lef/th_stage2.lef: build/gds/th_stage2.gds $(SOURCES)
+	$(PYTHON) -m sokbern.cells.lef $< th_stage2 $(shell $(PYTHON) -c 'from sokbern.cells.th_stage2 import PORTS; print(*PORTS)') --out $@
 
 build/spice/b_array_%.spice: $(SOURCES)
 	$(PYTHON) -m sokbern.cells.array netlist $* $@

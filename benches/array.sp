@@ -4,8 +4,8 @@
 .param vdd=1.2
 * J2 and the output drain come from the sizing report (stage 2's J2 and its memory drain target at tt);
 * tests/test_array_bench.py holds both equal to the tool.
-.param bias=36u
-.param drain=0.179
+.param bias=38u
+.param drain=0.176
 * The inner nodes of an unselected chain float between devices that are off, which sent ngspice into gmin
 * stepping at most operating points of a cold or mismatched run. rshunt gives each node 100 GOhm to ground and
 * moves carry_dnl_lsb by at most 1.3e-4 LSB against a run without it.

@@ -1,33 +1,47 @@
-* settling of stage 1 into a th_stage load, full-scale steps against a ten-times-longer sampling phase
+* settling of stage 1 into stage 2 and of stage 2 into the discriminator input, full-scale steps against ten-times-longer phases
 .include $ROOT/build/spice/th_stage.spice
 .include $ROOT/build/spice/th_stage_bias.spice
+.include $ROOT/build/spice/th_stage2.spice
+.include $ROOT/build/spice/th_stage2_bias.spice
 
 .param vdd=1.2
 .param amp=20u
-.param stretch=1
+.param first=1
+.param second=1
 .param edge=0.2n
-.param sink=0.45
-.param sample={45n*stretch}
-.param period={55n + sample}
-.param hold={sample + 16n}
-.option reltol=1e-4 abstol=1e-13 vntol=1e-7 method=gear
+.param sample={45n*first}
+.param zero={12n*second}
+.param take={30n*second}
+.param period={13n + 45n*first + 42n*second}
+.param zeroing={sample + 2n}
+.param hold={zeroing + zero + 2n}
+.option reltol=1e-4 abstol=1e-13 vntol=1e-7 method=gear rshunt=1e11
 
 * SUPPLY AND BIAS
 vsupply vdd 0 {vdd}
-xbias vbp vbpc vdd 0 th_stage_bias
+xbias1 vbp1 vbpc1 vdd 0 th_stage_bias
+xbias2 vbp2 vbpc2 vdd 0 th_stage2_bias
+* The discriminator input sits at its trip point, taken as VDD/2.
+vout out 0 {vdd/2}
 
 * PHASES
-* Stage 1 samples in phase 1 and gives out in phase 2b, where its load samples.
-* Only phase 1 is stretched, so both runs hold for the same time before the read-out.
-* Phase 1 is on at the operating point, which starts the run with -A sampled and settled.
+* Phase 1 (stage 1 samples), phase 2a (stage 2's memory is a diode with no input and returns to J2) and phase 2b
+* (stage 1 gives out and stage 2 samples) are 45, 12 and 30 ns at normal length, with 2 ns between them. One long
+* run stretches phase 1 for stage 1's error, the other phases 2a and 2b for stage 2's, so that in each the stage
+* under test holds for as long as in the normal run before it is read. Stage 2's switch is closed through 2a and 2b
+* and opens 1 ns early, and in phase 1 its hold cascode feeds the memory while J2 is off. Phase 1 is on at the
+* operating point, which starts the run with -A sampled in stage 1 and J2 in stage 2, whose switch is also closed
+* there and opens in the first edge.
 vp1e p1e 0 pulse({vdd} 0 {sample - 1n} {edge} {edge} {period - sample + 1n - 2*edge} {period})
 vp1eb p1eb 0 pulse(0 {vdd} {sample - 1n} {edge} {edge} {period - sample + 1n - 2*edge} {period})
-vp1 p1 0 pulse({vdd} 0 {sample} {edge} {edge} {period - sample - 2*edge} {period})
-vp1b p1b 0 pulse(0 {vdd} {sample} {edge} {edge} {period - sample - 2*edge} {period})
-vp2e p2e 0 pulse(0 {vdd} {hold} {edge} {edge} 29n {period})
-vp2eb p2eb 0 pulse({vdd} 0 {hold} {edge} {edge} 29n {period})
-vp2 p2 0 pulse(0 {vdd} {hold} {edge} {edge} 30n {period})
-vp2b p2b 0 pulse({vdd} 0 {hold} {edge} {edge} 30n {period})
+vp2 p2 0 pulse(0 {vdd} {hold} {edge} {edge} {take - 2*edge} {period})
+vp2b p2b 0 pulse({vdd} 0 {hold} {edge} {edge} {take - 2*edge} {period})
+vse se se_start pulse(0 {vdd} {zeroing} {edge} {edge} {zero + take + 1n - 2*edge} {period})
+vse_start se_start 0 pwl(0 {vdd} {edge} 0)
+vseb seb seb_start pulse({vdd} 0 {zeroing} {edge} {edge} {zero + take + 1n - 2*edge} {period})
+vseb_start seb_start 0 pwl(0 {-vdd} {edge} 0)
+vholdb holdb holdb_start pulse({vdd} 0 {hold + take + 0.5n} {edge} {edge} {period - zero - take - 5n - 2*edge} {period})
+vholdb_start holdb_start 0 pwl(0 0 {2*edge} 0 {3*edge} {-vdd} {zeroing - 1n} {-vdd} {zeroing - 1n + edge} 0)
 
 * INPUT
 * The input current flows only in phase 1, as through the discriminator's switch: -A, +A, -A.
@@ -35,41 +49,86 @@ iinput 0 in1 pwl(0 {-amp} {sample} {-amp} {sample+edge} 0
 + {period} 0 {period+edge} {amp} {period+sample} {amp} {period+sample+edge} 0
 + {2*period} 0 {2*period+edge} {-amp} {2*period+sample} {-amp} {2*period+sample+edge} 0)
 
+* TRIM
+* Code 16, the array's nominal code.
+vtrim trim 0 {vdd}
+vtrimb trimb 0 0
+
 * STAGES
-xstage1 in1 out1 p1e p1eb p2 p2b vbp vbpc vdd 0 th_stage
+xstage1 in1 out1 p1e p1eb p2 p2b vbp1 vbpc1 vdd 0 th_stage
 vmeter out1 in2 0
-xstage2 in2 out2 p2e p2eb p1 p1b vbp vbpc vdd 0 th_stage
-vsink out2 0 {sink}
+xstage2 in2 out se seb holdb 0 0 0 0 trim vdd vdd vdd vdd trimb vbp2 vbpc2 vdd 0 th_stage2
 
 .control
 set noaskquit
 let amp = 20e-6
-foreach stretch 1 10
-  alterparam stretch = $stretch
-  reset
-  let period = 55e-9 + 45e-9*$stretch
-  let readout = 44.5e-9 + 45e-9*$stretch
-  let stop = 2*period + readout
-  let rise_from = period + readout - 2e-9
-  let rise_to = period + readout
-  let fall_from = 2*period + readout - 2e-9
-  let fall_to = 2*period + readout
-  tran 50p $&stop 0 100p
-  meas tran held_rise avg i(vmeter) from=$&rise_from to=$&rise_to
-  meas tran held_fall avg i(vmeter) from=$&fall_from to=$&fall_to
-  if $stretch = 1
-    set short_rise = $&held_rise
-    set short_fall = $&held_fall
-  else
-    set long_rise = $&held_rise
-    set long_fall = $&held_fall
+* Vectors made before the first run live in the constant plot and outlast every run.
+* Runs: normal, phase 1 ten times longer, phases 2a and 2b ten times longer.
+let fed = vector(9)
+let given = vector(6)
+let firsts = vector(3)
+let seconds = vector(3)
+let firsts[0] = 1
+let firsts[1] = 10
+let firsts[2] = 1
+let seconds[0] = 1
+let seconds[1] = 1
+let seconds[2] = 10
+let run = 0
+let period = 0
+let sample = 0
+let taking = 0
+let stop = 0
+let tmax = 0
+let at = 0
+let cycle = 0
+let factor = 0
+while run < 3
+  if run > 0
+    let factor[0] = firsts[run]
+    alterparam first = $&factor
+    let factor[0] = seconds[run]
+    alterparam second = $&factor
+    reset
   end
+  let sample[0] = 45e-9*firsts[run]
+  let period[0] = 13e-9 + 45e-9*firsts[run] + 42e-9*seconds[run]
+  let taking[0] = sample + 4e-9 + 12e-9*seconds[run]
+  let stop[0] = 2*period + taking + 30e-9*seconds[run]
+  * A long run's phases are flat for most of their length, so its largest step grows with them.
+  let tmax[0] = 1e-9*max(firsts[run], seconds[run])
+  tran 50p $&stop 0 $&tmax
+  * Stage 1's held current 1.5 ns before stage 2's switch opens in phase 2b of cycles 0 to 2, and stage 2's output
+  * 1 ns before the end of phase 1 in cycles 1 and 2: a step of A from J2, then the full-scale swing through phase 2a.
+  * Each is read at one time, since an average over 2 ns finds no time point in a long run's flat phases.
+  let cycle[0] = 0
+  while cycle < 3
+    let at[0] = cycle*period + taking + 30e-9*seconds[run] - 2.5e-9
+    meas tran reading find i(vmeter) at=$&at
+    let fed[3*run + cycle] = reading
+    if cycle > 0
+      let at[0] = cycle*period + sample - 1e-9
+      meas tran reading find i(vout) at=$&at
+      let given[2*run + cycle - 1] = -reading
+    end
+    let cycle[0] = cycle + 1
+  end
+  let run[0] = run + 1
 end
-let error1_rise_pct = 100*abs($short_rise - $long_rise)/amp
-let error1_fall_pct = 100*abs($short_fall - $long_fall)/amp
+setplot const
+let error1_rise_pct = 100*abs(fed[1] - fed[4])/amp
+let error1_fall_pct = 100*abs(fed[2] - fed[5])/amp
 let error1_pct = max(error1_rise_pct, error1_fall_pct)
-let held_rise_ua = $long_rise*1e6
-let held_fall_ua = $long_fall*1e6
-print error1_rise_pct error1_fall_pct error1_pct held_rise_ua held_fall_ua
+let held_rise_ua = fed[4]*1e6
+let held_fall_ua = fed[5]*1e6
+* Stage 2's own error: the change of its output between the normal run and the one with long phases 2a and 2b,
+* less the change of what stage 1 gave it, referred to the memory by the ratio of output to input in that run.
+let ratio_2 = abs((given[5] - given[4])/(fed[7] - fed[6]))
+let error2_step_pct = 100*abs((given[0] - given[4]) - ratio_2*(fed[0] - fed[6]))/(ratio_2*amp)
+let error2_swing_pct = 100*abs((given[1] - given[5]) - ratio_2*(fed[1] - fed[7]))/(ratio_2*amp)
+let error2_pct = max(error2_step_pct, error2_swing_pct)
+let given_step_ua = given[4]*1e6
+let given_swing_ua = given[5]*1e6
+print error1_rise_pct error1_fall_pct error1_pct held_rise_ua held_fall_ua error2_step_pct error2_swing_pct error2_pct ratio_2 given_step_ua given_swing_ua
 .endc
 .end

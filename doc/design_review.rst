@@ -1,7 +1,7 @@
 Design review findings
 ======================
 
-The design review of the architecture found twelve failing cases, a second reading of the plan after the stage cell was built found five more (13 to 17), building the sizing tool found three (18 to 20), and the behavioural map three more (21 to 23). The plan's third reading, on the array, stage 2 and the discriminator, found seven (24 to 30, of which 26 and 27 come into this table with the steps that cover them), and building the array compiler three more (31 to 33). This table is the project's own record of them: what fails, how serious it is, the fix that the architecture now carries, and the test or run that covers it. A finding is marked *now* where a test or run of this release covers it, and *later* with the build order step that will cover it.
+The design review of the architecture found twelve failing cases, a second reading of the plan after the stage cell was built found five more (13 to 17), building the sizing tool found three (18 to 20), and the behavioural map three more (21 to 23). The plan's third reading, on the array, stage 2 and the discriminator, found seven (24 to 30, of which 27 comes into this table with the step that covers it), building the array compiler three more (31 to 33), and the stage-2 cell three (34 to 36). This table is the project's own record of them: what fails, how serious it is, the fix that the architecture now carries, and the test or run that covers it. A finding is marked *now* where a test or run of this release covers it, and *later* with the build order step that will cover it.
 
 .. list-table::
    :header-rows: 1
@@ -40,8 +40,8 @@ The design review of the architecture found twelve failing cases, a second readi
    * - 5
      - A first-order tap does not whiten enough, and a tap from stage-2 replicas drifts with the trim.
      - serious
-     - The second-order tap from a stage-1 copy, a stage-2 replica and a decision-steered source, with B held within 0.02 of 1.93 by an LSB of at most 0.01.
-     - The behavioural sweep over B from 1.88 to 1.98 with the tap's weights fixed at those for 1.93: the binding row holds from 1.905 to 1.960 (doc/noise.md). The psd_flatness row with 40 samples waits for the transfer bench.
+     - The second-order tap from a stage-1 copy and two decision-steered sources (finding 26), with B held within 0.02 of 1.93 by an LSB of at most 0.01.
+     - The behavioural sweep over B from 1.88 to 1.98 with the tap's weights fixed at those for 1.93: the binding row holds from 1.900 to 1.960 (doc/noise.md). The psd_flatness row with 40 samples waits for the transfer bench.
      - partly now, step 6
    * - 6
      - Map tracking compared MON readings with a characteristic taken through TIN and TOUT, so MON's own gain and offset gave 5 to 8 % of A.
@@ -88,8 +88,8 @@ The design review of the architecture found twelve failing cases, a second readi
    * - 13
      - Stage 2's memory tracks x[n+1] in phase 2b, so a tap replica tied to its gate makes IOUT the raw iterate for the rest of the cycle, while psd_flatness assumes the phase-1 value.
      - serious
-     - The x[n] replica samples stage 2's gate through its own switch in phase 1 and holds it, IOUT is held from the falling CLK edge to the next rising edge, and the start-up bench reads IOUT against that edge.
-     - The Verilog-A model holds every term of IOUT through phase 2, and its check reads IOUT 2 ns after the falling edge and again before the next rising edge, within 0.25 nA (doc/verilog_a.md). The start-up bench's IOUT reading waits for the macro, and the psd_flatness pending row carries the rule for the circuit.
+     - The tap has no copy of stage 2 (finding 26). Its copy on stage 1's gate and its two steered sources hold from the falling CLK edge to the next rising edge, and the start-up bench reads IOUT against that edge.
+     - The Verilog-A model holds every term of IOUT through phase 2, and its check reads IOUT 2 ns after the falling edge and again before the next rising edge, within 0.206 nA (doc/verilog_a.md). The start-up bench's IOUT reading waits for the macro, and the psd_flatness pending row carries the rule for the circuit.
      - partly now, steps 6 and 7
    * - 14
      - The auto-zero loop has three inversions and two integrating nodes, so with inverter 1's pole it has no phase margin.
@@ -142,7 +142,7 @@ The design review of the architecture found twelve failing cases, a second readi
    * - 22
      - The ideal map at B = 1.93 with the sizing's tap gives 1.06 dB, above the stretch row's 1.0 dB. The worst of eight starts is itself a noisy figure: sixteen sets of eight starts give 0.78 to 1.30 dB at the same B.
      - moderate
-     - None. The stretch row gates nothing. The binding row's window, 1.905 to 1.960 on a 0.005 grid, is much wider than the trim's half LSB, and the worst start set keeps 0.2 dB below the binding 1.5 dB.
+     - None. The stretch row gates nothing. The binding row's window, 1.900 to 1.960 on a 0.005 grid, is much wider than the trim's half LSB, and the worst start set keeps 0.2 dB below the binding 1.5 dB.
      - The noise study's sweep and sensitivity tables (doc/noise.md). The row itself waits for the transfer bench.
      - partly now, step 6
    * - 23
@@ -163,6 +163,12 @@ The design review of the architecture found twelve failing cases, a second readi
      - The output pins hold their current from 0.4 V to VDD - 0.4 V.
      - The sizing report's output stack line meets at six corners, +74 mV at ss_hot at gm/ID 18 /V, and tests/test_sizing.py holds every corner's line.
      - now
+   * - 26
+     - The tap's x[n] replica took its gate from stage 2's held gate through a switch closed in phase 1. At the start of phase 1 that switch joined a gate holding x[n-1] to the gate holding x[n]. With 8.6 replica units against 294 on the node and 24 mV between the two gates, step 7 of the map-tracking case from 0.3 A moved B x[n] by 1.27 uA, 6.3 % of A, against 2 % per step. A DC transfer never sees it.
+     - serious
+     - The tap takes x[n] from the map, x[n] = (x[n+1] + A D[n])/B, and draws s (1 - g1/B - g2/B^2) x[n+1] from a copy on stage 1's memory gate with sources of s (g1/B + g2/B^2) A and s (g2/B) A steered by D[n] and D[n-1]. The sizing tool draws the copy as 1 x 3.8/0.13 um, 0.47 % above its weight.
+     - tests/test_psd.py::test_figure_with_the_new_tap_is_that_of_the_old_form holds the figure of the ideal map at B = 1.93 equal to the old form's, 1.06 dB, within 1e-9 dB on the same iterates. tests/test_noise_map.py::test_tap_equals_the_second_order_filter_on_the_orbit and tests/test_noise_map.py::test_macro_output_is_the_filter_of_the_iterates hold the tap and the macro's IOUT against s (x[n+1] - g1 x[n] - g2 x[n-1]). tests/test_verilog_a.py::test_model_follows_the_twin_every_cycle holds the model's IOUT, formed from stage 1 and the two decision nodes, within 0.206 nA through phase 2. map_tracking with IOUT read against the tap computed from MON waits for the closed loop.
+     - partly now, step 7
    * - 28
      - The stage budget assumed a trim within 0.005 of 1.93 while the array section accepted a code 0.015 away, so trim residual and drift spent the same 0.02 window.
      - serious
@@ -190,12 +196,30 @@ The design review of the architecture found twelve failing cases, a second readi
    * - 32
      - Near weak inversion the long unit's VGS at J2 - A is 0.22 to 0.35 V, while stage 2's regulated memory drain and its cascode need 0.25 to 0.37 V under the input node, so the memory cascode has -116 to -199 mV of headroom.
      - serious
-     - None yet. The stage-2 cell has to find the room, with the switch closing on the memory drain or a cascode that needs less.
-     - The sizing report's stage-2 headroom lines and the expected failure in tests/misses.md.
-     - later, step 4 second part
+     - The stage-2 cell lets its memory cascode work in triode while sampling, with the regulation still holding the memory drain, and sets the drain at half the memory's current density below the node, a drop that grows with temperature like the memory's saturation voltage.
+     - The sizing report's "stage 2 cell: headroom" lines. settling_stage2 and stage2_linearity at six corners (doc/stage2.md). The tables' triode point still misses at ss_cold (tests/misses.md).
+     - now
    * - 33
      - The first array floorplan ran a Metal1 track for every net beside every row, which put 453 fF of wiring on MG and 1,537 fF on MG and the GB nets that join it at code 31, against about 1 pF of gates, and took 6,779 um2.
      - serious
      - Rotated units share gate poly along each row, six Metal3 gate tracks run beside a centre spine, and the drains leave at the sides. The sizing takes its wiring per gate device from the extraction.
      - The extracted b_array_5 gives 58 fF on MG and 144 fF with the GB nets in 2,638 um2. tests/test_array_bench.py holds the sizing's 0.3 fF a device within 1.0 to 1.25 times the extraction.
      - now
+   * - 34
+     - Stage 2's memory gives out nothing in phase 1, so its held current must come from somewhere at the drain voltage where it sampled. A pull-up of the input to VDD left the node there, and closing the switch at the start of phase 2a put 0.2 V on the memory gate and 1 mA through the array, from which the stage did not settle in phase 2.
+     - serious
+     - J2 stops in phase 1, the input and the node float at their sampled voltages, and a hold cascode on the memory cascode's gate feeds the memory from VDD through a switch at its drain, so that no gate of the regulation is switched.
+     - settling_stage2 on the settling bench at six corners (doc/stage2.md).
+     - now
+   * - 35
+     - The long unit's node sits near 0.25 V. Stage 1 giving into it works with its own cascode near triode, and with the node as stage 2's input the settling bench's error2_pct reached 0.243 % of A at ss_hot.
+     - moderate
+     - A PMOS level shift in common gate on VSS, in a well of its own, holds stage 2's input one VSG above VSS and passes J2 + x to the node.
+     - The settling bench with the level shift shorted against the drawn cell, on the schematic (doc/stage2.md).
+     - now
+   * - 36
+     - The trim chains' ratio to the unit moves with temperature, so B at code 16 falls by 0.30 % of B from 27 C to ss_cold at the operating point alone, and b_drift_pct reaches 0.35 % there against the 0.3 % that stage 2 may take.
+     - moderate
+     - None yet. A trim form whose ratio holds over temperature, or a longer unit that works further from weak inversion, is for the array compiler.
+     - The stage-2 bench's b_drift row and the error split (doc/stage2.md). b_drift and b_drift_mismatch stay on the pending list.
+     - later, array compiler

@@ -6,11 +6,17 @@ from pathlib import Path
 
 from sokbern import kit
 
-BENCHES = {"settling": "error1_pct", "stage": "gain_drift_pct", "array": "carry_dnl_lsb"}
+BENCHES = {"settling": "error2_pct", "stage": "gain_drift_pct", "array": "carry_dnl_lsb", "stage2": "b_drift_pct",
+           "stage2_carry": "b_step_lsb"}
 EXTRACTED = kit.ROOT / "build" / "extracted" / "th_stage.spice"
 BIAS = kit.ROOT / "build" / "spice" / "th_stage_bias.spice"
 ARRAY = kit.ROOT / "build" / "extracted" / "b_array_5.spice"
-CELLS = {"settling": (EXTRACTED, BIAS), "stage": (EXTRACTED, BIAS), "array": (ARRAY,)}
+SECOND = kit.ROOT / "build" / "extracted" / "th_stage2.spice"
+SECOND_BIAS = kit.ROOT / "build" / "spice" / "th_stage2_bias.spice"
+# The extracted stage 2 holds its array, so the array's own netlist is not included beside it.
+CELLS = {"settling": (EXTRACTED, BIAS, SECOND, SECOND_BIAS), "stage": (EXTRACTED, BIAS), "array": (ARRAY,),
+         "stage2": (SECOND, SECOND_BIAS), "stage2_carry": (SECOND, SECOND_BIAS)}
+EXTRACT = ("th_stage", "b_array_5", "th_stage2")
 # The array bench also runs 40 mismatch samples at tt, so one sample is timed beside the corners.
 SAMPLED = {"array"}
 RUN = kit.ROOT / "build" / "benchmark"
@@ -26,15 +32,14 @@ def deck_path(bench):
     return kit.ROOT / "benches" / f"{bench}.sp"
 
 
-def deck_text(corner, netlist=EXTRACTED, bias=BIAS, deck=None, mismatch=False):
+def deck_text(corner, netlists=(EXTRACTED, BIAS), deck=None, mismatch=False):
     """A bench deck at one corner, on the given cell netlists, as signoff assembles it."""
     deck = deck or deck_path("settling")
-    netlists = [netlist] if bias is None else [netlist, bias]
     for path in (*netlists, deck):
         if not Path(path).is_file():
             raise BenchmarkError(f"{path} is missing; run make and signoff extract first")
-    body = [line for line in Path(deck).read_text().splitlines()[1:]
-            if not re.match(r"\s*\.include\s", line, re.I) and line.strip().lower() != ".end"]
+    body = [line for line in Path(deck).read_text().replace("$ROOT", str(kit.ROOT)).splitlines()[1:]
+            if not (re.match(r"\s*\.include\s", line, re.I) and "/build/" in line) and line.strip().lower() != ".end"]
     seed = [".option seed=1"] if mismatch else []
     lines = [f"* {Path(deck).stem} benchmark at {corner.name}", *kit.model_lines(corner, mismatch=mismatch),
              f".temp {corner.temp:g}", *seed,
@@ -68,8 +73,7 @@ def figure(text, name="error1_pct"):
 def run_corner(corner, run=RUN, netlist=None, bench="settling", mismatch=False):
     cells = CELLS[bench] if netlist is None else (netlist, *CELLS[bench][1:])
     folder = kit.prepare_run(Path(run) / bench / f"{corner.name}{'_mismatch' if mismatch else ''}")
-    (folder / f"{bench}.sp").write_text(deck_text(corner, cells[0], cells[1] if len(cells) > 1 else None,
-                                                  deck_path(bench), mismatch))
+    (folder / f"{bench}.sp").write_text(deck_text(corner, cells, deck_path(bench), mismatch))
     env = dict(os.environ, PDK_ROOT=str(kit.pdk_root()), PDK=kit.KIT, OMP_NUM_THREADS="1")
     seconds, text = core_seconds(["ngspice", "-b", f"{bench}.sp"], folder, env)
     if any(kit.failed(line) for line in text.splitlines()):
@@ -79,7 +83,7 @@ def run_corner(corner, run=RUN, netlist=None, bench="settling", mismatch=False):
 
 def main(run=RUN):
     # Extract every time, so the benchmark never runs on a netlist left from an older layout.
-    subprocess.run(["signoff", "extract", "signoff/sokbern.toml", "th_stage", "b_array_5"], cwd=kit.ROOT, check=True)
+    subprocess.run(["signoff", "extract", "signoff/sokbern.toml", *EXTRACT], cwd=kit.ROOT, check=True)
     rows = [(bench, corner.name, *run_corner(corner, run, bench=bench)) for bench in BENCHES for corner in kit.corners()]
     rows += [(bench, "tt mismatch", *run_corner(kit.corner("tt"), run, bench=bench, mismatch=True)) for bench in SAMPLED]
     lines = ["bench,corner,core_seconds,figure,value"] + [

@@ -70,8 +70,10 @@ def parser():
     spectrum.add_argument("--a-neg-ua", type=float, help="branch constant A- in uA")
     spectrum.add_argument("--map-offset-na", type=float, help="breakpoint offset referred to the map input, in nA")
     spectrum.add_argument("--tap-next", type=float, help="the tap's weight of x[n+1]")
-    spectrum.add_argument("--tap-now", type=float, help="the tap's weight of x[n]")
-    spectrum.add_argument("--tap-decision-ua", type=float, help="the tap's steered current for D[n-1] = +1, in uA")
+    spectrum.add_argument("--tap-decision-now-ua", type=float,
+                          help="the tap's steered current for D[n] = +1, the decision latched in this cycle, in uA")
+    spectrum.add_argument("--tap-decision-before-ua", type=float,
+                          help="the tap's steered current for D[n-1] = +1, the decision of the cycle before, in uA")
     spectrum.set_defaults(handler=psd.run)
 
     return top

@@ -95,35 +95,47 @@ def decisions(chaotic, x):
 # TAP
 @dataclass(frozen=True)
 class Tap:
-    """o[n] = next x[n+1] + now x[n] + decision D[n-1], with D[n-1] = +1 where x[n-1] took the upper branch.
-    These are the three weights that the macro draws: the stage-1 copy, the held x[n] replica and the steered
-    source."""
+    """o[n] = next x[n+1] + decision_now D[n] + decision_before D[n-1], with D as decisions() gives it, +1 where the
+    iterate took the upper branch. These are the three weights that the macro draws: the copy on stage 1's memory
+    gate and the sources steered by the decision of this cycle and of the cycle before."""
     next: float
-    now: float
-    decision: float
+    decision_now: float
+    decision_before: float
 
     def __post_init__(self):
-        for name in ("next", "now", "decision"):
+        for name in ("next", "decision_now", "decision_before"):
             finite(f"tap {name}", getattr(self, name))
         if self.next == 0:
             raise MapError("the tap's x[n+1] weight is zero")
 
     @classmethod
     def from_gains(cls, g1, g2, b, a, scale=0.25):
-        """From o[n] = x[n+1] - g1 x[n] - g2 x[n-1], using x[n-1] = (x[n] + A D[n-1]) / B."""
-        return cls(scale, -scale * (g1 + g2 / b), -scale * g2 * a / b)
+        for name, value in (("g1", g1), ("g2", g2), ("b", b), ("a", a), ("scale", scale)):
+            finite(name, value)
+        if b <= 1:
+            raise MapError(f"the tap's B = {b:g} is at or below 1: the map is not chaotic")
+        # A negative A would swap the sign of D and with it both steered sources.
+        if a <= 0:
+            raise MapError(f"the tap's A = {a:g} must be positive")
+        # s (x[n+1] - g1 x[n] - g2 x[n-1]) with x[n] = (x[n+1] + A D[n]) / B and x[n-1] = (x[n] + A D[n-1]) / B.
+        # A carries the unit of the decision weights.
+        now = g1 / b + g2 / b ** 2
+        return cls(scale * (1 - now), -scale * now * a, -scale * g2 * a / b)
 
     def gains(self, b, a):
-        g2 = -self.decision * b / (a * self.next)
-        return -self.now / self.next - g2 / b, g2
+        """g1 and g2 back from the weights; s = next - decision_now / A."""
+        scale = self.next - self.decision_now / a
+        g2 = -self.decision_before * b / (a * scale)
+        return -self.decision_now * b / (a * scale) - g2 / b, g2
 
-    def output(self, sampled, held, dout):
-        return self.next * sampled + self.now * held + self.decision * dout
+    def output(self, sampled, decision, previous):
+        return self.next * sampled + self.decision_now * decision + self.decision_before * previous
 
     def apply(self, chaotic, x):
         """o[n] for n = 1 to len(x) - 2."""
         x = np.asarray(x)
-        return self.next * x[2:] + self.now * x[1:-1] + self.decision * decisions(chaotic, x[:-2])
+        signs = decisions(chaotic, x[:-1])
+        return self.next * x[2:] + self.decision_now * signs[1:] + self.decision_before * signs[:-1]
 
 
 def fit(x):
@@ -168,7 +180,7 @@ def macro(maps, tap, start, clip, dout=1, limit=RUN_LIMIT, reseed=None, run=0):
         else:
             sampled = min(max(chaotic.step(x), -clip), clip)
             run, restarted = (run + 1 if decision == dout else 1), False
-        cycles.append(Cycle(x, decision, sampled, tap.output(sampled, x, dout), restarted, run))
+        cycles.append(Cycle(x, decision, sampled, tap.output(sampled, decision, dout), restarted, run))
         x, dout = sampled, decision
     return cycles
 

@@ -13,7 +13,7 @@ ITERATES = 2 ** 14 + 2
 STARTS = tuple(0.1234 + 0.0517 * k for k in range(8))
 SEGMENT = 32
 BINS = range(1, 10)
-FIGURES = ("b", "a_pos_ua", "a_neg_ua", "map_offset_na", "tap_next", "tap_now", "tap_decision_ua")
+FIGURES = ("b", "a_pos_ua", "a_neg_ua", "map_offset_na", "tap_next", "tap_decision_now_ua", "tap_decision_before_ua")
 
 
 def span_db(samples):
@@ -83,7 +83,7 @@ def read_figures(path):
 
 def from_figures(figures):
     chaotic = Map.from_figures(figures["b"], figures["a_pos_ua"], figures["a_neg_ua"], figures["map_offset_na"])
-    return chaotic, Tap(figures["tap_next"], figures["tap_now"], figures["tap_decision_ua"])
+    return chaotic, Tap(figures["tap_next"], figures["tap_decision_now_ua"], figures["tap_decision_before_ua"])
 
 
 def figures_from(arguments):

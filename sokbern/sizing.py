@@ -1,12 +1,12 @@
 import math
 import re
-from dataclasses import dataclass, field
+from dataclasses import dataclass, field, replace
 from functools import lru_cache
 from pathlib import Path
 
 import numpy as np
 
-from sokbern import array_bench, gmid, kit
+from sokbern import array_bench, gmid, kit, noise_map
 
 class SpecError(ValueError):
     pass
@@ -380,18 +380,19 @@ def stage_one(spec, current, report, memory=None, gates_f=0.0, title="th_stage (
         report.add("memory", "N units of the array's unit", f"drawn {memory.text()}")
 
     # Regulated cascode
-    share_width = sizes["source"].width_um * AMPLIFIER_SHARE
-    sizes["amplifier_load"] = Size("amplifier_load", "pmos", snap(share_width), sizes["source"].length_um, 1)
-    report.add("amplifier_load", f"a copy of the source at {AMPLIFIER_SHARE:.4g} of its width, "
-               f"W = {sizes['source'].width_um:g} um x {AMPLIFIER_SHARE:.4g}", f"drawn {sizes['amplifier_load'].text()}")
-    load_current = current * sizes["amplifier_load"].width_um / sizes["source"].width_um
-    length = LENGTH_UM["amplifier"]
-    targets = {name: vdsat(lookup("nmos", name, sizes["memory"], current + a, 0.25)) + MARGIN_V for name in corner_names()}
-    widths = {name: load_current / table(name, "nmos").at_gate(length, 0.6, targets[name]).id_per_um for name in targets}
-    worst, _ = gmid.least(widths)
-    put("amplifier", "nmos", widths[worst], length,
-        f"W = I_amp / id(VGS = md target, L = {length:g} um) at the corner allowing least, {worst}; md target = "
-        f"VDSAT(memory at J + A) + {MARGIN_V * 1000:g} mV = {targets[worst]:.3f} V; I_amp = {ua(load_current)}")
+    if hold:
+        share_width = sizes["source"].width_um * AMPLIFIER_SHARE
+        sizes["amplifier_load"] = Size("amplifier_load", "pmos", snap(share_width), sizes["source"].length_um, 1)
+        report.add("amplifier_load", f"a copy of the source at {AMPLIFIER_SHARE:.4g} of its width, "
+                   f"W = {sizes['source'].width_um:g} um x {AMPLIFIER_SHARE:.4g}", f"drawn {sizes['amplifier_load'].text()}")
+        load_current = current * sizes["amplifier_load"].width_um / sizes["source"].width_um
+        length = LENGTH_UM["amplifier"]
+        targets = {name: vdsat(lookup("nmos", name, sizes["memory"], current + a, 0.25)) + MARGIN_V for name in corner_names()}
+        widths = {name: load_current / table(name, "nmos").at_gate(length, 0.6, targets[name]).id_per_um for name in targets}
+        worst, _ = gmid.least(widths)
+        put("amplifier", "nmos", widths[worst], length,
+            f"W = I_amp / id(VGS = md target, L = {length:g} um) at the corner allowing least, {worst}; md target = "
+            f"VDSAT(memory at J + A) + {MARGIN_V * 1000:g} mV = {targets[worst]:.3f} V; I_amp = {ua(load_current)}")
     # Bench bias
     length = LENGTH_UM["ptriode"]
     source = lookup("pmos", TYPICAL, sizes["source"], current, 0.3)
@@ -404,18 +405,19 @@ def stage_one(spec, current, report, memory=None, gates_f=0.0, title="th_stage (
         f"{MARGIN_V * 1000:g} mV = {drop:.3f} V")
 
     # Memory cascode: the shortest L that keeps the stack saturated
-    for length in CASCODE_LENGTHS_UM:
-        width = width_for("nmos", TYPICAL, length, 0.2, current, MEMORY_CASCODE_GM_ID)
-        finger_um, count = split(width, FINGER_MAX_UM["memory_cascode"])
-        sizes["memory_cascode"] = Size("memory_cascode", "nmos", finger_um, length, count)
-        least = min(points[device].vds - vdsat(points[device]) for name in corner_names() for signal in (-a, a)
-                    for points in [stage_point(sizes, name, current, signal)[1]] for device in STACK)
-        if least >= 0:
-            break
-    report.add("memory_cascode", f"W = J / id(gm/ID = {MEMORY_CASCODE_GM_ID:g} /V, L, tt) at the shortest L of "
-               f"{', '.join(f'{each:g}' for each in CASCODE_LENGTHS_UM)} um that keeps every stack device's VDS above its "
-               f"VDSAT at every corner and at -A and +A (least {least * 1000:+.0f} mV); {ua(current)} / "
-               f"{current / width:.3g} A/um", f"W = {width:.3g} um, drawn {sizes['memory_cascode'].text()}")
+    if hold:
+        for length in CASCODE_LENGTHS_UM:
+            width = width_for("nmos", TYPICAL, length, 0.2, current, MEMORY_CASCODE_GM_ID)
+            finger_um, count = split(width, FINGER_MAX_UM["memory_cascode"])
+            sizes["memory_cascode"] = Size("memory_cascode", "nmos", finger_um, length, count)
+            least = min(points[device].vds - vdsat(points[device]) for name in corner_names() for signal in (-a, a)
+                        for points in [stage_point(sizes, name, current, signal)[1]] for device in STACK)
+            if least >= 0:
+                break
+        report.add("memory_cascode", f"W = J / id(gm/ID = {MEMORY_CASCODE_GM_ID:g} /V, L, tt) at the shortest L of "
+                   f"{', '.join(f'{each:g}' for each in CASCODE_LENGTHS_UM)} um that keeps every stack device's VDS above its "
+                   f"VDSAT at every corner and at -A and +A (least {least * 1000:+.0f} mV); {ua(current)} / "
+                   f"{current / width:.3g} A/um", f"W = {width:.3g} um, drawn {sizes['memory_cascode'].text()}")
 
     # Memory switch, dummy, output switch
     ss_cold = "ss_cold"
@@ -430,21 +432,22 @@ def stage_one(spec, current, report, memory=None, gates_f=0.0, title="th_stage (
     sizes["dummy"] = Size("dummy", "nmos", round(sizes["switch"].width_um / 2, 4), length, 1)
     report.add("dummy", f"W = W_switch / 2 = {sizes['switch'].width_um:g} um / 2, at the switch's length",
                f"drawn {sizes['dummy'].text()}")
-    length = LENGTH_UM["output"]
-    node_typical = lookup("nmos", TYPICAL, sizes["memory"], current + a, 0.25).vgs
-    vdd_typical = corner_of(TYPICAL).vdd
-    nmos = on_conductance_per_um("nmos", TYPICAL, length, vdd_typical - node_typical, node_typical)
-    pmos = on_conductance_per_um("pmos", TYPICAL, length, node_typical, vdd_typical - node_typical)
-    move = node_typical - lookup("nmos", TYPICAL, sizes["memory"], current - a, 0.25).vgs
-    drop = OUTPUT_DROP_SHARE * move
-    width = spec.a / (drop * (nmos + 2 * pmos))
-    put("output", "nmos", width, length,
-        f"W_n = A / (dV_max (g_n + 2 g_p)) at tt, the +A node; dV_max = {OUTPUT_DROP_SHARE:g} x the node's move "
-        f"over -A to +A = {OUTPUT_DROP_SHARE:g} x {move * 1000:.3g} mV, "
-        f"g_n = {nmos * 1e6:.4g} uS/um, g_p = {pmos * 1e6:.4g} uS/um", up=True)
-    sizes["output_p"] = Size("output_p", "pmos", sizes["output"].finger_um, length, 2 * sizes["output"].fingers)
-    report.add("output_p", f"W_p = 2 W_n = 2 x {sizes['output'].width_um:g} um, the NMOS switch's fingers twice over",
-               f"drawn {sizes['output_p'].text()}")
+    if hold:
+        length = LENGTH_UM["output"]
+        node_typical = lookup("nmos", TYPICAL, sizes["memory"], current + a, 0.25).vgs
+        vdd_typical = corner_of(TYPICAL).vdd
+        nmos = on_conductance_per_um("nmos", TYPICAL, length, vdd_typical - node_typical, node_typical)
+        pmos = on_conductance_per_um("pmos", TYPICAL, length, node_typical, vdd_typical - node_typical)
+        move = node_typical - lookup("nmos", TYPICAL, sizes["memory"], current - a, 0.25).vgs
+        drop = OUTPUT_DROP_SHARE * move
+        width = spec.a / (drop * (nmos + 2 * pmos))
+        put("output", "nmos", width, length,
+            f"W_n = A / (dV_max (g_n + 2 g_p)) at tt, the +A node; dV_max = {OUTPUT_DROP_SHARE:g} x the node's move "
+            f"over -A to +A = {OUTPUT_DROP_SHARE:g} x {move * 1000:.3g} mV, "
+            f"g_n = {nmos * 1e6:.4g} uS/um, g_p = {pmos * 1e6:.4g} uS/um", up=True)
+        sizes["output_p"] = Size("output_p", "pmos", sizes["output"].finger_um, length, 2 * sizes["output"].fingers)
+        report.add("output_p", f"W_p = 2 W_n = 2 x {sizes['output'].width_um:g} um, the NMOS switch's fingers twice over",
+                   f"drawn {sizes['output_p'].text()}")
 
     if not hold:
         report.add("capacitor", "none: the array's gates hold the node, since unit area buys matching and a "
@@ -884,12 +887,255 @@ def stage_two(spec, first, current, report, gain, spare):
     array = best.capacitance - MG_WIRING_F - at_gate(
         "nmos", best.slow, memory, lookup("nmos", best.slow, memory, second_current - a, 0.25).vgs, 0.25).cgg
     second = stage_one(spec, second_current, report, memory, array, "stage 2", hold=False)
+    second.update(second_cell(spec, second, second_current, report, (offset + top) / units, first, current))
     drain = vdsat(lookup("nmos", TYPICAL, memory, second_current + a, 0.25)) + MARGIN_V
     report.add("array drains", f"the memory drain's target at tt, VDSAT(memory at J2 + A) + {MARGIN_V * 1000:g} mV, where "
                f"the regulated and the common cascode hold the memory and the output drains", f"{drain:.3f} V")
     return {"drain_v": drain, "sizes": second, "units": units, "offset": offset, "unit": unit, "sigma": best.sigma,
             "array_gates_f": array, "trim_series": series, "trim_sigma": best.trim_sigma, "current": second_current,
             "trim_switch": trim_switch, "trim_pulldown": trim_pulldown, "candidates": candidates, "chosen": best}
+
+
+# STAGE 2 CELL
+# In sampling the memory cascode of the long unit works in triode: the input node sits at the memory's VGS, which
+# near weak inversion leaves too little above the memory drain for a saturated cascode. Its regulation still holds
+# the memory drain, and the pull-up saturates it in phase 1, where the drain must stay where it sampled.
+SECOND_AMPLIFIER_DENSITY = 0.5
+SECOND_AMPLIFIER_SHARE = 1 / 32
+SECOND_CASCODE_LENGTH_UM = 0.13
+SECOND_DROP_LEAST_V = 0.03
+GATE_SWITCH_UM = 0.4
+HOLD_DROP_V = 0.2
+LEVEL_SHIFT_LENGTH_UM = 0.35
+LEVEL_SHIFT_DROP_V = 0.2
+OUTPUT_CASCODE_LENGTH_UM = 0.13
+SECOND_DEVICES = ("source", "source_cascode", "level_shift", "memory_cascode", "hold_cascode", "amplifier",
+                  "amplifier_load", "hold_switch", "source_pass", "source_off", "switch", "dummy", "output_cascode", "output_amplifier",
+                  "output_amplifier_load")
+
+
+def second_cell(spec, sizes, current, report, top_ratio, first, first_current):
+    """The devices of stage 2 around its array: the input's level shift, the regulated memory cascode, the phase-1
+    pull-up of the input and the common cascode of the output array, regulated by a copy of the memory's
+    amplifier."""
+    a = spec.a
+    report.section("stage 2 cell: sizes")
+    found = {}
+
+    def put(name, kind, width_um, length_um, equation, finger_max=5.0, up=False):
+        finger_um, count = split(width_um, finger_max, up)
+        found[name] = Size(name, kind, finger_um, length_um, count)
+        report.add(name, equation, f"W = {width_um:.3g} um, drawn {found[name].text()}")
+
+    memory, source = sizes["memory"], sizes["source"]
+    found["amplifier_load"] = Size("amplifier_load", "pmos", snap(source.width_um * SECOND_AMPLIFIER_SHARE),
+                                   source.length_um, 1)
+    report.add("amplifier_load", f"a copy of the source at {SECOND_AMPLIFIER_SHARE:.4g} of its width, W = "
+               f"{source.width_um:g} um x {SECOND_AMPLIFIER_SHARE:.4g}", f"drawn {found['amplifier_load'].text()}")
+    load_current = current * found["amplifier_load"].width_um / source.width_um
+    # The amplifier is a long device like the unit, at a fixed share of the memory's current density at J2 - A.
+    # Its VGS then falls below the memory's by n kT/q ln(1/share), a drop that grows with temperature as the
+    # memory's saturation voltage does, where a fixed drop would starve the memory when hot.
+    length = memory.length_um
+    density = SECOND_AMPLIFIER_DENSITY * (current - a) / memory.width_um
+    put("amplifier", "nmos", load_current / density, length,
+        f"W = I_amp / ({SECOND_AMPLIFIER_DENSITY:g} (J2 - A) / W_memory) at the memory's L = {length:g} um; "
+        f"I_amp = {ua(load_current)}, (J2 - A) / W_memory = {ua(current - a)} / {memory.width_um:g} um", finger_max=10.0)
+    staged = {**sizes, **found}
+
+    # Common cascode of the output array
+    length = OUTPUT_CASCODE_LENGTH_UM
+    flowing = top_ratio * (current + a)
+    width = width_for("nmos", TYPICAL, length, 0.3, flowing, MEMORY_CASCODE_GM_ID)
+    put("output_cascode", "nmos", width, length,
+        f"W = (K + {2 ** BITS - 1}) / N (J2 + A) / id(gm/ID = {MEMORY_CASCODE_GM_ID:g} /V, L = {length:g} um, tt) = "
+        f"{ua(flowing)} / {flowing / width:.3g} A/um")
+    found["output_amplifier"] = replace(found["amplifier"], name="output_amplifier")
+    found["output_amplifier_load"] = replace(found["amplifier_load"], name="output_amplifier_load")
+    report.add("output_amplifier", "a copy of the memory's amplifier and its load, so that the output drain sits where "
+               "the memory drain sampled", f"drawn {found['output_amplifier'].text()} and "
+               f"{found['output_amplifier_load'].text()}")
+    # Level shift of the input
+    # The memory's node sits at the long unit's VGS, near 0.25 V, where stage 1's output would leave its own
+    # cascode in triode. A PMOS in common gate on VSS carries J2 + x from the input to the node and holds the
+    # input where stage 1 sampled, at one VSG above VSS. It passes its source current to its drain whether or not
+    # it is saturated, so its headroom line asks only that the input stay above the node.
+    length = LEVEL_SHIFT_LENGTH_UM
+    target = lookup("nmos", TYPICAL, first["memory"], first_current, 0.25).vgs
+    vdd = corner_of(TYPICAL).vdd
+    per_um = at_gate("pmos", TYPICAL, Size("probe", "pmos", 1.0, length, 1), target, LEVEL_SHIFT_DROP_V).id
+    put("level_shift", "pmos", current / per_um, length,
+        f"W = J2 / id(VSG = stage 1's node at J1 = {target:.3f} V, VSD = {LEVEL_SHIFT_DROP_V * 1000:g} mV, "
+        f"L = {length:g} um, tt), in a well of its own on its source, so that no body effect raises its VSG", up=True)
+
+    # Memory cascode in triode while sampling
+    # Its gate in sampling is set equal to the output cascode's in phase 1 at J2 and tt. The two amplifiers then
+    # sit at one output voltage and their drains at one input voltage, so the memory drain where it sampled and
+    # the output drain where the array copies it differ only by the amplifiers' mismatch. A narrower cascode needs
+    # more gate in sampling, and near the memory's knee when hot each mV between the drains moves B.
+    length = SECOND_CASCODE_LENGTH_UM
+    nodes, _ = second_point({**staged, **found}, TYPICAL, current, 0.0, top_ratio)
+    drive = nodes["ocg"] - nodes["md"]
+    drop = nodes["node"] - nodes["md"]
+    per_um = at_gate("nmos", TYPICAL, Size("probe", "nmos", 1.0, length, 1), drive, drop, nodes["md"]).id
+    put("memory_cascode", "nmos", current / per_um, length,
+        f"W = J2 / id(VGS = ocg - md = {drive:.3f} V, VDS = node - md = {drop * 1000:.0f} mV, L = {length:g} um, tt), "
+        f"the output cascode's gate at J2", up=True)
+
+    # Hold cascode
+    # In phase 1 the memory draws its held current from VDD through a cascode of its own on the same gate, switched
+    # in at its drain, so no gate of the regulation is switched and its output does not have to slew back. The
+    # hold cascode is the output cascode scaled to J2, so all three cascodes ask the amplifiers for one gate
+    # voltage at J2.
+    output = found["output_cascode"]
+    fingers = max(1, round(output.fingers / top_ratio))
+    found["hold_cascode"] = Size("hold_cascode", "nmos", output.finger_um, output.length_um, fingers)
+    report.add("hold_cascode", f"the output cascode's finger at 1 / ((K + {2 ** BITS - 1}) / N) of its fingers, "
+               f"{output.fingers} / {top_ratio:.3g}", f"drawn {found['hold_cascode'].text()}")
+    ss_cold = "ss_cold"
+    vdd = corner_of(ss_cold).vdd
+    per_um = on_conductance_per_um("pmos", ss_cold, LENGTH_UM["output"], vdd)
+    put("hold_switch", "pmos", max((current + a) / (HOLD_DROP_V * per_um), SWITCH_LEAST_UM), LENGTH_UM["output"],
+        f"W = (J2 + A) / (dV g_on) at ss_cold with VSG = VDD; dV = {HOLD_DROP_V * 1000:g} mV, g_on = "
+        f"{per_um * 1e6:.4g} uS/um, at least {SWITCH_LEAST_UM:g} um", up=True)
+
+    # J2 off in phase 1
+    # In phase 1 the source's cascode gate goes to VDD, so J2 stops and the input and the node float at their
+    # sampled voltages instead of running to a rail; phase 2a then starts without a charge to share with the gate.
+    # VBPC sits near 0.4 V, where a PMOS pass with its gate at VSS would barely conduct, so an NMOS passes it.
+    found["source_pass"] = Size("source_pass", "nmos", GATE_SWITCH_UM, LENGTH_UM["output"], 1)
+    found["source_off"] = Size("source_off", "pmos", GATE_SWITCH_UM, LENGTH_UM["output"], 1)
+    report.add("source gate switches", "an NMOS from VBPC and a PMOS from VDD to the source cascode's gate; they carry "
+               "no current, so each is the least device", f"drawn 1 x {GATE_SWITCH_UM:g}/{LENGTH_UM['output']:g} um each")
+    return found
+
+
+def second_point(sizes, corner_name, current, signal, ratio):
+    """Node voltages and device points of stage 2 sampling J2 + signal, its output array at ratio of the memory's
+    current into the discriminator input at VDD/2."""
+    vdd = corner_of(corner_name).vdd
+    bias, _ = bias_point(sizes, corner_name, current)
+    load_current = current * sizes["amplifier_load"].width_um / sizes["source"].width_um
+    flowing = current + signal
+    points = {"amplifier": lookup("nmos", corner_name, sizes["amplifier"], load_current, 0.6)}
+    md = points["amplifier"].vgs
+    points["memory"] = lookup("nmos", corner_name, sizes["memory"], flowing, md)
+    node = points["memory"].vgs
+    entry = node + 0.2
+    if "level_shift" in sizes:
+        for _ in range(6):
+            points["level_shift"] = lookup("pmos", corner_name, sizes["level_shift"], flowing, entry - node)
+            entry = points["level_shift"].vgs
+    cg = None
+    if "memory_cascode" in sizes:
+        points["memory_cascode"] = lookup("nmos", corner_name, sizes["memory_cascode"], flowing, max(node - md, 0.0), md)
+        cg = md + points["memory_cascode"].vgs
+        points["amplifier"] = lookup("nmos", corner_name, sizes["amplifier"], load_current, cg)
+        points["amplifier_load"] = lookup("pmos", corner_name, sizes["amplifier_load"], load_current, vdd - cg)
+    ps = vdd - 0.3
+    for _ in range(6):
+        points["source"] = lookup("pmos", corner_name, sizes["source"], current, vdd - ps)
+        points["source_cascode"] = lookup("pmos", corner_name, sizes["source_cascode"], current, ps - entry, vdd - ps)
+        ps = bias["vbpc"] + points["source_cascode"].vgs
+    out = vdd / 2
+    points["output_amplifier"] = lookup("nmos", corner_name, sizes["output_amplifier"], load_current, 0.6)
+    od = points["output_amplifier"].vgs
+    points["output_cascode"] = lookup("nmos", corner_name, sizes["output_cascode"], ratio * flowing, out - od, od)
+    ocg = od + points["output_cascode"].vgs
+    points["output_amplifier"] = lookup("nmos", corner_name, sizes["output_amplifier"], load_current, ocg)
+    points["output_amplifier_load"] = lookup("pmos", corner_name, sizes["output_amplifier_load"], load_current, vdd - ocg)
+    nodes = {"in": entry, "node": node, "mg": node, "md": md, "cg": cg, "ps": ps, "od": od, "ocg": ocg, "out": out,
+             **bias}
+    return nodes, points
+
+
+def second_node_capacitance(sizes, corner_name, point):
+    """The memory gate with the array's gates, and the node that the closed switch ties to it."""
+    drains = sum(overlap_per_um(kind, corner_name, sizes[name].length_um) / 2 * sizes[name].width_um
+                 for name, kind in (("memory_cascode", "nmos"), ("level_shift", "pmos")))
+    return node_capacitance(sizes, corner_name, point) + drains
+
+
+def second_budget(spec, sizes, current, report, ratio, ceiling):
+    """Headroom in sampling and hold, settling, injection and the switch of stage 2 at every corner."""
+    a = spec.a
+    found = {"tau": {}, "injection": {}, "margins": {}, "nodes": {}}
+    report.section("stage 2 cell: headroom (mV) at the least of -A and +A, sampling and in phase 1")
+    for name in corner_names():
+        vdd = corner_of(name).vdd
+        margins = {}
+        for signal in (-1.0, 1.0):
+            nodes, points = second_point(sizes, name, current, signal * a, ratio)
+            found["nodes"][name, signal] = nodes
+            hold = lookup("nmos", name, sizes["hold_cascode"], current + signal * a, vdd - HOLD_DROP_V - nodes["md"],
+                          nodes["md"])
+            ceiling_cg = vdd - vdsat(points["amplifier_load"]) - MARGIN_V
+            values = {"memory": nodes["md"] - vdsat(points["memory"]),
+                      "cascode drop": nodes["node"] - nodes["md"] - SECOND_DROP_LEAST_V,
+                      "level shift": nodes["in"] - nodes["node"] - SECOND_DROP_LEAST_V,
+                      "cascode gate": ceiling_cg - nodes["cg"],
+                      "hold cascode": vdd - HOLD_DROP_V - nodes["md"] - vdsat(hold),
+                      "source": vdd - nodes["in"] - vdsat(points["source"]) - vdsat(points["source_cascode"]),
+                      "output cascode": nodes["out"] - nodes["od"] - vdsat(points["output_cascode"]),
+                      "output array": nodes["od"] - vdsat(lookup("nmos", name, sizes["memory"], current + signal * a,
+                                                                  nodes["od"]))}
+            for key, value in values.items():
+                margins[key] = min(margins.get(key, 1.0), value)
+        found["margins"][name] = margins
+        report.check(f"headroom {name}", ", ".join(f"{key} {value * 1000:+.0f}" for key, value in margins.items()),
+                     min(margins.values()) >= 0)
+    report.section("stage 2 cell: settling, tau = (C_gates + C_input) / gm(J2 - A)")
+    for name in corner_names():
+        nodes, points = second_point(sizes, name, current, -a, ratio)
+        capacitance = second_node_capacitance(sizes, name, points["memory"])
+        tau = capacitance / points["memory"].gm
+        found["tau"][name] = tau
+        report.check(f"settling {name}", f"tau = {ff(capacitance)} / {us(points['memory'].gm)} = {ns(tau)} against the "
+                     f"ceiling of {ns(ceiling)}", tau <= ceiling)
+    report.section(f"stage 2 cell: charge injection without the dummy, Q gm / C, and with it (x {DUMMY_RESIDUAL:g}), "
+                   f"referred to the memory's current")
+    for name in corner_names():
+        errors = []
+        for signal in SIGNALS:
+            nodes, points = second_point(sizes, name, current, signal * a, ratio)
+            capacitance = second_node_capacitance(sizes, name, points["memory"])
+            _, error = injection(sizes, name, nodes["node"], points["memory"].gm, capacitance)
+            errors.append(error / a * 100)
+        found["injection"][name] = errors
+        report.add(f"injection {name}", f"without dummy {', '.join(f'{each:+.2f}' for each in errors)} % of A at -A, 0, +A",
+                   f"with dummy {errors[1] * DUMMY_RESIDUAL:+.3f} % of A at 0, signal-dependent gain "
+                   f"{(errors[2] - errors[0]) / 2 * DUMMY_RESIDUAL:+.3f} %")
+    return found
+
+
+def second_devices(sizes, corner_name, current, signal, ratio):
+    """Predicted id, gm, VGS and VDS of every device of th_stage2 and its bench bias, sampling J2 + signal with the
+    switch closed and HOLD low. The array is two entries, its memory on MD and its output at ratio of the memory's
+    current on OD, each with the gates' capacitance. Switches carry no current; their figure is the on-resistance.
+    The hold cascode carries nothing while its switch is open."""
+    vdd = corner_of(corner_name).vdd
+    nodes, points = second_point(sizes, corner_name, current, signal, ratio)
+    _, bias = bias_point(sizes, corner_name, current)
+    node, vbpc = nodes["node"], nodes["vbpc"]
+    memory = points.pop("memory")
+    output_units = replace(sizes["memory"], name="output", fingers=round(ratio * sizes["memory"].fingers))
+    output = lookup("nmos", corner_name, output_units, ratio * (current + signal), nodes["od"])
+    predicted = {name: dict(id=point.id, gm=point.gm, vgs=point.vgs, vds=point.vds) for name, point in points.items()}
+    for name, point in (("array.memory", memory), ("array.output", output)):
+        predicted[name] = dict(id=point.id, gm=point.gm, vgs=point.vgs, vds=point.vds, cgg=point.cgg)
+    off = dict(id=0.0, gm=0.0)
+    switch, gate = sizes["switch"], sizes["source_pass"]
+    switch_on = on_conductance_per_um("nmos", corner_name, switch.length_um, vdd - node, node) * switch.width_um
+    gate_on = on_conductance_per_um("nmos", corner_name, gate.length_um, vdd - vbpc, vbpc) * gate.width_um
+    predicted["switch"] = dict(off, vgs=vdd - node, vds=0.0, ron=1 / switch_on)
+    predicted["dummy"] = dict(off, vgs=-node, vds=0.0)
+    predicted["source_pass"] = dict(off, vgs=vdd - vbpc, vds=0.0, ron=1 / gate_on)
+    predicted["source_off"] = dict(off, vgs=0.0, vds=vdd - vbpc)
+    predicted["hold_cascode"] = dict(off, vgs=nodes["cg"] - nodes["md"], vds=0.0)
+    predicted["hold_switch"] = dict(off, vgs=0.0, vds=vdd - nodes["md"])
+    for name, point in bias.items():
+        predicted["bias." + name] = dict(id=point.id, gm=point.gm, vgs=point.vgs, vds=point.vds)
+    return nodes, predicted
 
 
 # AUTO-ZERO LOOP
@@ -982,25 +1228,34 @@ def discriminator(spec, report):
     return found
 
 
+def tap_copy(memory, tap):
+    """The tap's copy of stage 1's memory at the tap's weight of x[n+1], in fingers of the memory's own limit."""
+    finger_um, fingers = split(memory.width_um * tap.next, FINGER_MAX_UM["memory"])
+    return Size("tap_copy", "nmos", finger_um, memory.length_um, fingers)
+
+
 def taps(spec, first, second, current, report):
     report.section("output tap and MON")
     scale = TAP_SCALE
     memory = first["memory"]
-    copy = memory.width_um * scale
-    report.add("MON and tap x[n+1]", f"each a copy of stage 1's memory at s = {scale:g} of its width, {memory.width_um:g} um x "
-               f"{scale:g}, against a PMOS source of s J (its size under 'other stacks')",
-               f"{copy:.3g} um at L = {memory.length_um:g} um, {ua(current * scale)} each")
-    coefficient = TAP_G1 + TAP_G2 / spec.b
-    units = round(second["units"] * scale * coefficient) if second else 0
-    if second:
-        drawn = units / (second["units"] * scale)
-        report.add("tap x[n] replica", f"units = round(N s (g1 + g2/B)) = round({second['units']} x {scale:g} x "
-                   f"({TAP_G1:g} + {TAP_G2:g}/{spec.b:g}))", f"{units} units; g1 + g2/B drawn {drawn:.4f} against "
-                   f"{coefficient:.4f} ({(drawn / coefficient - 1) * 100:+.2f} %)")
-    steered = scale * abs(TAP_G2) * spec.a / spec.b
-    report.add("tap decision source", f"s |g2| A / B = {scale:g} x {abs(TAP_G2):g} x {ua(spec.a)} / {spec.b:g}", ua(steered))
-    return {"copy": current * scale, "replica": units * second["current"] / second["units"] if second else 0.0,
-            "steered": steered}
+    report.add("MON", f"a copy of stage 1's memory at s = {scale:g} of its width, {memory.width_um:g} um x {scale:g}, "
+               f"against a PMOS source of s J (its size under 'other stacks')",
+               f"{memory.width_um * scale:.3g} um at L = {memory.length_um:g} um, {ua(current * scale)}")
+    tap = noise_map.Tap.from_gains(TAP_G1, TAP_G2, spec.b, spec.a, scale)
+    share = tap.next / scale
+    copy = tap_copy(memory, tap)
+    drawn = copy.width_um / memory.width_um
+    report.add("tap x[n+1] copy", f"a copy of stage 1's memory at s (1 - g1/B - g2/B^2) = {scale:g} x (1 - {TAP_G1:g}/"
+               f"{spec.b:g} - ({TAP_G2:g})/{spec.b:g}^2) = {tap.next:.4f} of its width, {memory.width_um:g} um x "
+               f"{tap.next:.4f}, against a PMOS source of the same share of J (MON's at {share:.4f} of its width)",
+               f"drawn {copy.text()}, {drawn:.4f} of the memory ({(drawn / tap.next - 1) * 100:+.2f} %), "
+               f"{ua(current * tap.next)}")
+    now, before = abs(tap.decision_now), abs(tap.decision_before)
+    report.add("tap D[n] source", f"s (g1/B + g2/B^2) A = {scale:g} x ({TAP_G1:g}/{spec.b:g} + ({TAP_G2:g})/"
+               f"{spec.b:g}^2) x {ua(spec.a)}, steered by the decision latched at the end of phase 1", ua(now))
+    report.add("tap D[n-1] source", f"s |g2/B| A = {scale:g} x {abs(TAP_G2):g}/{spec.b:g} x {ua(spec.a)}, steered by "
+               f"the decision before it", ua(before))
+    return {"monitor": current * scale, "copy": current * tap.next, "steered": now + before}
 
 
 # OTHER STACKS
@@ -1092,8 +1347,8 @@ def supply(spec, current, tap, inverters, second_current=None):
             ("output array at the trimmed code, B J2", spec.b * second_current),
             ("discriminator source A, one branch at a time", spec.a),
             ("discriminator inverters, diode-loaded in phase 2a", inverters),
-            ("output tap, s J1 copy, x[n] replica and decision source", tap["copy"] + tap["replica"] + tap["steered"]),
-            ("MON, s J1", tap["copy"]),
+            ("output tap, x[n+1] copy with its source and two steered sources", tap["copy"] + tap["steered"]),
+            ("MON, s J1", tap["monitor"]),
             (f"reference IREF and {BIAS_BRANCHES} bias branches of J/{round(1 / BIAS_SHARE)}",
              REFERENCE + BIAS_BRANCHES * BIAS_SHARE * current),
             ("clock generator, counter and logic (the plan's bound)", LOGIC)]
@@ -1166,8 +1421,10 @@ def sized(spec, report):
                 break
             spare -= trial_total - SUPPLY_LIMIT
     if total > SUPPLY_LIMIT:
-        slope = sum(value for _, value in supply(spec, 1.0, {"copy": TAP_SCALE, "replica": 0.0, "steered": 0.0}, 0.0)) \
-            - sum(value for _, value in supply(spec, 0.0, {"copy": 0.0, "replica": 0.0, "steered": 0.0}, 0.0))
+        share = noise_map.Tap.from_gains(TAP_G1, TAP_G2, spec.b, spec.a, TAP_SCALE).next
+        per_ampere = {"monitor": TAP_SCALE, "copy": share, "steered": 0.0}
+        slope = sum(value for _, value in supply(spec, 1.0, per_ampere, 0.0)) \
+            - sum(value for _, value in supply(spec, 0.0, {"monitor": 0.0, "copy": 0.0, "steered": 0.0}, 0.0))
         fixed = total - slope * nominal
         result = blocks(spec, (SUPPLY_LIMIT - fixed) / slope)
         report.add("J", f"capped: J = (limit - fixed) / slope = ({ua(SUPPLY_LIMIT)} - {ua(fixed)}) / {slope:.4g}, "
@@ -1195,8 +1452,9 @@ def blocks(spec, current, spare=0.0):
     second = stage_two(spec, stage, current, report, gain, spare)
     second_current = second["current"] if second else current
     if second:
-        stage_budget(spec, second["sizes"] | {"array_gates_f": second["array_gates_f"]}, second_current, report,
-                     "stage 2", timing["phase2b"] - EARLY_S, second_ceiling(spec))
+        second["budget"] = second_budget(spec, second["sizes"] | {"array_gates_f": second["array_gates_f"]},
+                                         second_current, report, (second["offset"] + 2 ** (BITS - 1)) / second["units"],
+                                         second_ceiling(spec))
     auto = autozero(spec, second_current, report, second["unit"] if second else stage["memory"],
                     (second["offset"] + 2 ** BITS - 1) if second else 1)
     sources = discriminator(spec, report)

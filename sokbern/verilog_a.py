@@ -49,8 +49,9 @@ def parameters(result=None):
         Parameter("array_offset", "integer", result.second["offset"], "from [0:inf)",
                   "K, the array's units at code 0"),
         Parameter("tap_next", "real", tap.next, "", "the tap's weight on x[n+1]"),
-        Parameter("tap_now", "real", tap.now, "", "the tap's weight on x[n]"),
-        Parameter("tap_decision", "real", tap.decision, "", "the tap's steered current per unit of D[n-1] (A)"),
+        Parameter("tap_decision_now", "real", tap.decision_now, "", "the tap's steered current per unit of D[n] (A)"),
+        Parameter("tap_decision_before", "real", tap.decision_before, "",
+                  "the tap's steered current per unit of D[n-1] (A)"),
         Parameter("run_limit", "integer", noise_map.RUN_LIMIT, "from [1:inf)",
                   "equal decisions that start a reseed"),
         Parameter("reseed", "real", spec.a * noise_map.RESEED_SHARE, "", "the current stage 1 samples on a reseed (A)"),
@@ -72,7 +73,6 @@ def defaults(result=None):
 HOLDS = (
     ("sampled", "phase1", "stage1"),
     ("held", "phase2", "V(sampled, VSS)"),
-    ("held_copy", "phase1", "V(held, VSS)"),
     ("decided", "phase1", "decision"),
     ("latched", "phase2", "V(decided, VSS)"),
     ("latched_copy", "phase1", "V(latched, VSS)"),
@@ -152,8 +152,8 @@ def source(result=None):
         *holds,
         "",
         "        // PINS",
-        "        I(IOUT, VSS) <+ tap_next * V(sampled, VSS) * unit + tap_now * V(held_copy, VSS) * unit"
-        " + tap_decision * V(latched_copy, VSS);",
+        "        I(IOUT, VSS) <+ tap_next * V(sampled, VSS) * unit + tap_decision_now * V(decided, VSS)"
+        " + tap_decision_before * V(latched_copy, VSS);",
         f"        I(MON, VSS) <+ enable * {MONITOR_SHARE!r} * V(sampled, VSS) * unit;",
         "        I(TOUT, VSS) <+ V(replica, VSS) * unit;",
         "        I(DOUT, VSS) <+ (V(DOUT, VSS) - (V(latched, VSS) > 0 ? vdd : 0)) / dout_resistance;",

@@ -20,8 +20,8 @@ CYCLES = 64
 PRELOAD_CYCLES = 3
 TRIM_STEP_CYCLE = 32
 X_LIMIT = 1e-9
-# IOUT carries x[n+1] at the tap's weight of 1/4, so 1 nA of the loop current is 0.25 nA at the pin.
-IOUT_LIMIT = X_LIMIT * verilog_a.MONITOR_SHARE
+# IOUT carries x[n+1] at the tap's weight, 0.206 at B = 1.93, so 1 nA of the loop current is 0.206 nA at the pin.
+IOUT_LIMIT = X_LIMIT * noise_map.Tap.from_gains(sizing.TAP_G1, sizing.TAP_G2, sizing.Spec.b, 1.0, sizing.TAP_SCALE).next
 COLUMNS = ("time", "mon", "iout", "tout", "dout")
 
 
@@ -261,7 +261,8 @@ def expected(case, reading, model):
         else:
             cycle = noise_map.macro([chaotic], model.tap, x, model.clip, dout=dout)[0]
             sampled = case.tin[n]
-            rows.append((sampled, model.tap.output(sampled, x, dout), cycle.sampled, cycle.decision, False))
+            iout = model.tap.output(sampled, cycle.decision, dout)
+            rows.append((sampled, iout, cycle.sampled, cycle.decision, False))
             run = 0
     return rows
 

@@ -6,7 +6,7 @@ import pytest
 
 from sokbern import sizing
 from sokbern.cells import array, array_layout
-from sokbern.cells.layout import ACTIV, GATPOLY, METAL1, METAL1_TEXT
+from sokbern.cells.layout import ACTIV, GATPOLY, METAL1, METAL1_TEXT, Canvas, LayoutError
 
 BITS = array.BITS
 
@@ -43,9 +43,44 @@ def test_device_counts_per_group(bits, second):
         assert counts[f"pulldown {bit}"] == second["trim_pulldown"].fingers
     active = second["units"] + plan.fixed + (2 ** bits - 1) * s * s
     assert counts["dummy"] == len(found.slots) - active
-    edge = [(row, column) for row in range(found.rows) for column in range(found.columns)
-            if row in (0, found.rows - 1) or column in (0, found.columns - 1)]
-    assert all(found.slots[place].device.group == "dummy" for place in edge)
+    edge = {(row, column) for row in range(found.rows) for column in range(found.columns)
+            if row in (0, found.rows - 1) or column in (0, found.columns - 1)}
+    assert {place for place, slot in found.slots.items() if slot.device.group == "dummy"} == edge
+    assert counts["dummy"] == 2 * (found.rows + found.columns) - 4
+
+
+# FLOORPLAN
+@pytest.mark.parametrize("length", [1, 12, 13])
+def test_a_half_row_keeps_one_dummy_at_the_edge(length):
+    assert array.half_row(13, ("fixed", length)) == ["dummy"] + [None] * (14 - length) + ["fixed"] * length
+
+
+def test_an_empty_half_row_keeps_only_its_edge_dummy():
+    assert array.half_row(13, None) == ["dummy"] + [None] * 14
+
+
+def test_an_odd_group_lengthens_only_a_run_shorter_than_the_reach(second):
+    """101 memory units leave 50 a side and one over. At a reach of 25 both memory half rows are full and the grid
+    is refused; at 26 one run grows to 26 beside the spine and keeps the edge dummy and one empty slot outside it."""
+    plan = array.plan(5, dict(second) | {"units": 101})
+    assert array.arrangement(plan, 25) is None
+    core, _ = array.arrangement(plan, 26)
+    m = 26 + 2
+    halves = [row[:m] for row in core] + [list(reversed(row[m + 1:])) for row in core]
+    lengths = sorted(half.count("memory") for half in halves if half[m - 1] == "memory")
+    assert lengths == [25, 25, 25, 26]
+    grown = next(half for half in halves if half.count("memory") == 26)
+    assert grown == ["dummy", None] + ["memory"] * 26
+    assert all(row[0] == row[-1] == "dummy" and "dummy" not in row[1:-1] for row in core)
+
+
+@pytest.mark.parametrize("series", array.SERIES)
+@pytest.mark.parametrize("units", [99, 100, 101])
+def test_dummies_stand_only_at_the_edge_for_every_trim_form(second, series, units):
+    found = array.floorplan(array.plan(4, dict(second) | {"units": units, "trim_series": series}))
+    for (row, column), slot in found.slots.items():
+        at_edge = row in (0, found.rows - 1) or column in (0, found.columns - 1)
+        assert (slot.device.group == "dummy") == at_edge, (row, column)
 
 
 @pytest.mark.parametrize("bits", BITS)
@@ -128,6 +163,46 @@ def test_gates_stand_where_the_floorplan_puts_them():
     units = {(box.center().x, box.center().y) for box in (gate.bbox() for gate in gates.each())}
     assert set(drawn.places.values()) <= units
     assert len(drawn.places) == len(drawn.floorplan.slots)
+
+
+# STRIPS
+def one_row(contents):
+    """A floorplan of one row from a string: d a dummy, F a fixed unit, . an empty slot."""
+    plan = array.plan(2)
+    nets = {"d": ("VSS", "VSS", "VSS", "dummy"), "F": ("OD", "MG", "VSS", "fixed")}
+    slots = {(0, column): array.Slot(0, column, array.unit_device(plan, f"{kind}{column}", *nets[kind]))
+             for column, kind in enumerate(contents) if kind != "."}
+    return array.Floorplan(plan, 1, len(contents), slots, frozenset(), 4)
+
+
+def drawn_row(contents):
+    found = one_row(contents)
+    unit = array_layout.Unit(500, 750)
+    canvas = Canvas("row")
+    tiler = array_layout.Tiler(found, unit, canvas, 0)
+    tiler.draw_row(tiler.rows[0])
+    return tiler, canvas
+
+
+def test_a_source_strip_crosses_empty_slots_to_the_edge_dummy():
+    tiler, canvas = drawn_row("d.....F...d")
+    unit = tiler.unit
+    y = unit.levels["source"]
+    strip = db.Region(db.Box(tiler.xs[6] + unit.contacts[0], y - 10, tiler.head_x(10, "outer right"), y + 10))
+    metal = db.Region(canvas.cell.begin_shapes_rec(canvas.layout.layer(*METAL1)))
+    assert (strip - metal).is_empty()
+
+
+def test_a_head_in_the_way_stops_the_source_strip():
+    with pytest.raises(LayoutError, match="VSS strip at columns 6 to 6 reaches no edge"):
+        drawn_row("d.....F.F.d")
+
+
+def test_a_run_without_its_edge_dummy_is_refused():
+    with pytest.raises(LayoutError, match="VSS strip at columns 6 to 6 reaches no edge"):
+        drawn_row("d.....F....")
+    with pytest.raises(LayoutError, match="dummy run at columns 3 to 3 reaches no edge"):
+        drawn_row("...d..F...d")
 
 
 # EXTRACTED WIRING

@@ -40,13 +40,13 @@ def test_unknown_bench_fails():
 
 def test_deck_needs_its_netlists(tmp_path):
     with pytest.raises(benchmark.BenchmarkError):
-        benchmark.deck_text(kit.corner("tt"), netlist=tmp_path / "missing.spice", bias=tmp_path / "missing.spice")
+        benchmark.deck_text(kit.corner("tt"), (tmp_path / "missing.spice", tmp_path / "missing.spice"))
 
 
 def test_deck_sets_the_corner_supply_last(tmp_path):
     netlist = tmp_path / "cell.spice"
     netlist.write_text(".subckt th_stage\n.ends\n")
-    text = benchmark.deck_text(kit.corner("ss_cold"), netlist=netlist, bias=netlist)
+    text = benchmark.deck_text(kit.corner("ss_cold"), (netlist, netlist))
     params = [line for line in text.splitlines() if line.startswith(".param vdd")]
     assert params[-1] == ".param vdd=1.08"
     assert ".temp -40" in text
@@ -56,8 +56,14 @@ def test_deck_sets_the_corner_supply_last(tmp_path):
 def test_array_deck_takes_one_netlist_and_a_sample(tmp_path):
     netlist = tmp_path / "b_array_5.spice"
     netlist.write_text(".subckt b_array_5\n.ends\n")
-    text = benchmark.deck_text(kit.corner("tt"), netlist=netlist, bias=None, deck=benchmark.deck_path("array"),
-                               mismatch=True)
+    text = benchmark.deck_text(kit.corner("tt"), (netlist,), deck=benchmark.deck_path("array"), mismatch=True)
     assert text.count(".include ") == 1 and "mos_tt_mismatch" in text and ".option seed=1" in text
-    assert "mos_tt_mismatch" not in benchmark.deck_text(kit.corner("tt"), netlist=netlist, bias=None,
-                                                 deck=benchmark.deck_path("array"))
+    assert "mos_tt_mismatch" not in benchmark.deck_text(kit.corner("tt"), (netlist,), deck=benchmark.deck_path("array"))
+
+
+def test_stage2_deck_keeps_its_shared_include_and_drops_the_cells(tmp_path):
+    netlist = tmp_path / "th_stage2.spice"
+    netlist.write_text(".subckt th_stage2\n.ends\n")
+    text = benchmark.deck_text(kit.corner("tt"), (netlist, netlist), deck=benchmark.deck_path("stage2"))
+    includes = [line for line in text.splitlines() if line.startswith(".include")]
+    assert len(includes) == 3 and includes[-1].endswith("benches/stage2_cell.inc") and "$ROOT" not in text

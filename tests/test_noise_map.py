@@ -73,16 +73,67 @@ def test_orbit_is_never_clipped():
 
 # TAP
 def test_tap_from_gains_by_hand():
+    # g1/B + g2/B^2 = 0.369/1.93 - 0.050/3.7249 = 0.191192 - 0.013423 = 0.177769
+    # x[n+1]: 0.25 x (1 - 0.177769) = 0.205558; D[n]: -0.25 x 0.177769 x 20 = -0.888843 uA;
+    # D[n-1]: 0.25 x 0.050 x 20 / 1.93 = +0.129534 uA
     tap = Tap.from_gains(0.369, -0.050, 1.93, 20)
-    assert (tap.next, tap.now, tap.decision) == pytest.approx((0.25, -0.25 * (0.369 - 0.05 / 1.93), 0.25 * 0.05 * 20 / 1.93))
+    assert (tap.next, tap.decision_now, tap.decision_before) == pytest.approx((0.205558, -0.888843, 0.129534), abs=2e-6)
     assert tap.gains(1.93, 20) == pytest.approx((0.369, -0.050))
 
 
-def test_tap_equals_the_second_order_filter_on_the_orbit():
+def test_decision_is_plus_one_where_the_map_subtracts_a():
+    # The tap's weights rest on x[n] = (x[n+1] + A D[n]) / B with D from decisions().
+    chaotic = Map(1.93, 20, 20, 0.3)
+    x = noise_map.orbit(chaotic, 2.468, 200)
+    signs = noise_map.decisions(chaotic, x)
+    assert set(signs) == {1.0, -1.0}
+    assert np.allclose(x[:-1], (x[1:] + 20 * signs[:-1]) / 1.93)
+    assert [chaotic.decision(value) for value in x] == list(signs)
+
+
+@pytest.mark.parametrize("scale", [1.0, 0.25])
+@pytest.mark.parametrize("offset", [0.0, 0.3, -0.3])
+def test_tap_equals_the_second_order_filter_on_the_orbit(scale, offset):
+    chaotic = Map(1.93, 20, 20, offset)
+    x = noise_map.orbit(chaotic, 2.468, 200)
+    tapped = Tap.from_gains(0.369, -0.050, 1.93, 20, scale=scale).apply(chaotic, x)
+    assert np.allclose(tapped, scale * (x[2:] - 0.369 * x[1:-1] + 0.050 * x[:-2]), rtol=0, atol=1e-9)
+
+
+def test_tap_with_the_decision_signs_swapped_parts_from_the_filter():
     chaotic = Map(1.93, 20, 20)
     x = noise_map.orbit(chaotic, 2.468, 200)
-    tapped = Tap.from_gains(0.369, -0.050, 1.93, 20, scale=1.0).apply(chaotic, x)
-    assert np.allclose(tapped, x[2:] - 0.369 * x[1:-1] + 0.050 * x[:-2])
+    tap = Tap.from_gains(0.369, -0.050, 1.93, 20)
+    swapped = Tap(tap.next, -tap.decision_now, -tap.decision_before)
+    error = swapped.apply(chaotic, x) - 0.25 * (x[2:] - 0.369 * x[1:-1] + 0.050 * x[:-2])
+    assert np.min(np.abs(error)) > 1.0
+
+
+@pytest.mark.parametrize("a_pos, a_neg", [(20.2, 19.8), (19.8, 20.2)])
+def test_tap_on_unequal_branches_is_the_filter_and_a_constant(a_pos, a_neg):
+    # With h = (A+ - A-)/2 the map is x[n+1] = B x[n] - A D[n] - h, so a tap that steers A = (A+ + A-)/2 reads x[n]
+    # low by h/B and x[n-1] low by h/B + h/B^2: the filter plus g1 h/B + g2 (h/B + h/B^2), the same every cycle.
+    chaotic = Map(1.93, a_pos, a_neg)
+    x = noise_map.orbit(chaotic, 2.468, 200)
+    error = Tap.from_gains(0.369, -0.050, 1.93, chaotic.a, scale=1.0).apply(chaotic, x) \
+        - (x[2:] - 0.369 * x[1:-1] + 0.050 * x[:-2])
+    half = (a_pos - a_neg) / 2
+    assert np.allclose(error, 0.369 * half / 1.93 - 0.050 * (half / 1.93 + half / 1.93 ** 2), rtol=0, atol=1e-9)
+
+
+@pytest.mark.parametrize("fields", [(0.0, -0.889, 0.130), (float("nan"), -0.889, 0.130), (0.206, float("inf"), 0.130),
+                                    (0.206, -0.889, None), ("0.206", -0.889, 0.130), (0.206, True, 0.130)])
+def test_bad_tap_is_refused(fields):
+    with pytest.raises(MapError):
+        Tap(*fields)
+
+
+@pytest.mark.parametrize("gains", [(0.369, -0.050, 1.0, 20), (0.369, -0.050, -1.93, 20), (0.369, -0.050, 1.93, -20),
+                                   (0.369, -0.050, 1.93, 0), (0.369, -0.050, 1.93, float("nan")),
+                                   (0.369, None, 1.93, 20), (0.369, -0.050, "1.93", 20)])
+def test_bad_gains_are_refused(gains):
+    with pytest.raises(MapError):
+        Tap.from_gains(*gains)
 
 
 def test_fit_recovers_a_known_predictor():
@@ -104,10 +155,20 @@ def test_fit_at_the_specification_point_agrees_with_the_sizing():
 # MACRO
 def test_macro_follows_the_map_inside_the_box():
     chaotic = Map(1.93, 20, 20)
-    cycles = noise_map.macro([chaotic] * 64, Tap(0.25, -0.08578, 0.1295), 6.0, 32.0, dout=1)
+    cycles = noise_map.macro([chaotic] * 64, Tap.from_gains(0.369, -0.050, 1.93, 20), 6.0, 32.0, dout=1)
     x = noise_map.orbit(chaotic, 6.0, 65)
     assert [cycle.sampled for cycle in cycles] == pytest.approx(list(x[1:]))
     assert not any(cycle.reseed for cycle in cycles)
+
+
+def test_macro_output_is_the_filter_of_the_iterates():
+    # IOUT in cycle n from x[n+1], D[n] and the D[n-1] latched before, against s (x[n+1] - g1 x[n] - g2 x[n-1]).
+    chaotic = Map(1.93, 20, 20)
+    x = noise_map.orbit(chaotic, 2.468, 66)
+    cycles = noise_map.macro([chaotic] * 64, Tap.from_gains(0.369, -0.050, 1.93, 20), x[1], 32.0,
+                             dout=chaotic.decision(x[0]))
+    expected = 0.25 * (x[2:] - 0.369 * x[1:-1] + 0.050 * x[:-2])
+    assert [cycle.iout for cycle in cycles] == pytest.approx(list(expected), abs=1e-9)
 
 
 @pytest.mark.parametrize("start", [32.0, -32.0])

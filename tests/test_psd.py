@@ -10,11 +10,12 @@ import pytest
 from scipy.signal import lfilter
 
 from sokbern import cli, psd
-from sokbern.noise_map import Map, MapError, Tap
+from sokbern.noise_map import Map, MapError, Tap, orbit
 
 ROOT = Path(__file__).resolve().parents[1]
 SEED = 0
-TAP = ["--tap-next", "0.25", "--tap-now", "-0.08578", "--tap-decision-ua", "0.1295"]
+TAP = ["--tap-next", "0.205558", "--tap-decision-now-ua", "-0.888843", "--tap-decision-before-ua", "0.129534"]
+WEIGHTS = (0.205558, -0.888843, 0.129534)
 
 
 def white():
@@ -86,10 +87,40 @@ def test_figure_prints_both_lines(capsys):
 def test_worst_of_the_eight_starts(monkeypatch):
     spans = iter([0.5, 3.0, 1.2, 4.0] + [0.1, 0.2] * 6)
     monkeypatch.setattr(psd, "span_db", lambda samples: next(spans))
-    assert psd.flatness(Map(1.93, 20, 20), Tap(0.25, -0.08578, 0.1295)) == (1.2, 4.0)
+    assert psd.flatness(Map(1.93, 20, 20), Tap(*WEIGHTS)) == (1.2, 4.0)
     spans = iter([1.2, 4.0, 0.5, 3.0] + [0.1, 0.2] * 6)
     monkeypatch.setattr(psd, "span_db", lambda samples: next(spans))
-    assert psd.flatness(Map(1.93, 20, 20), Tap(0.25, -0.08578, 0.1295)) == (1.2, 4.0)
+    assert psd.flatness(Map(1.93, 20, 20), Tap(*WEIGHTS)) == (1.2, 4.0)
+
+
+def test_figure_with_the_new_tap_is_that_of_the_old_form():
+    # The old form read x[n] and x[n-1] from stage 2: o[n] = x[n+1] - g1 x[n] - g2 x[n-1] on the same iterates.
+    chaotic = Map(1.93, 20, 20)
+    old = max(psd.span_db(x[2:] - 0.369 * x[1:-1] + 0.050 * x[:-2])
+              for x in (orbit(chaotic, share * 20, psd.ITERATES) for share in psd.STARTS))
+    new, _ = psd.flatness(chaotic, Tap.from_gains(0.369, -0.050, 1.93, 20))
+    assert 1.0 < old < 1.1
+    assert abs(new - old) <= 1e-9
+
+
+@pytest.mark.parametrize("a_pos, a_neg", [(20.3, 19.7), (19.7, 20.3)])
+def test_unequal_branches_move_the_tap_by_a_constant_that_the_mean_removes(a_pos, a_neg):
+    chaotic = Map(1.93, a_pos, a_neg)
+    old = max(psd.span_db(x[2:] - 0.369 * x[1:-1] + 0.050 * x[:-2])
+              for x in (orbit(chaotic, share * chaotic.a, psd.ITERATES) for share in psd.STARTS))
+    assert abs(psd.flatness(chaotic, Tap.from_gains(0.369, -0.050, 1.93, chaotic.a))[0] - old) <= 1e-9
+
+
+def test_figure_from_the_hand_weights_is_that_of_the_gains(capsys):
+    code, out, _ = run(["--b", "1.93", "--a-pos-ua", "20", "--a-neg-ua", "20", "--map-offset-na", "0", *TAP], capsys)
+    figure = float(out.splitlines()[0].split(" = ")[1])
+    exact, _ = psd.flatness(Map(1.93, 20, 20), Tap.from_gains(0.369, -0.050, 1.93, 20))
+    assert code == 0 and figure == pytest.approx(exact, abs=1e-3)
+
+
+def test_tap_with_swapped_decision_signs_does_not_whiten():
+    tap = Tap(WEIGHTS[0], -WEIGHTS[1], -WEIGHTS[2])
+    assert psd.flatness(Map(1.93, 20, 20), tap)[0] > 1.5
 
 
 def test_escaping_orbit_fails(capsys):
@@ -99,12 +130,26 @@ def test_escaping_orbit_fails(capsys):
 
 def test_escaping_orbit_at_half_a_microampere_at_the_discriminator_fails():
     with pytest.raises(MapError, match="left the box"):
-        psd.flatness(Map(1.98, 20, 20, 0.5), Tap(0.25, -0.08578, 0.1295))
+        psd.flatness(Map(1.98, 20, 20, 0.5), Tap(*WEIGHTS))
 
 
 def test_missing_option_fails(capsys):
     code, _, err = run(["--b", "1.93", "--a-pos-ua", "20", "--a-neg-ua", "20", *TAP], capsys)
     assert code == 1 and "--map-offset-na" in err
+
+
+@pytest.mark.parametrize("flag", ["--tap-next", "--tap-decision-now-ua", "--tap-decision-before-ua"])
+def test_missing_tap_weight_fails(capsys, flag):
+    given = TAP[:TAP.index(flag)] + TAP[TAP.index(flag) + 2:]
+    code, _, err = run(["--b", "1.93", "--a-pos-ua", "20", "--a-neg-ua", "20", "--map-offset-na", "0", *given], capsys)
+    assert code == 1 and f"missing {flag}" in err
+
+
+def test_old_tap_option_is_refused(capsys):
+    with pytest.raises(SystemExit) as stopped:
+        run(["--b", "1.93", "--a-pos-ua", "20", "--a-neg-ua", "20", "--map-offset-na", "0", *TAP,
+             "--tap-now", "-0.0858"], capsys)
+    assert stopped.value.code == 2
 
 
 def test_nothing_given_outside_signoff_fails(monkeypatch, capsys):
@@ -118,9 +163,9 @@ b = 1.93
 a_pos_ua = 20.0
 a_neg_ua = 20.0
 map_offset_na = 0
-tap_next = 0.25
-tap_now = -0.08578
-tap_decision_ua = 0.1295
+tap_next = 0.205558
+tap_decision_now_ua = -0.888843
+tap_decision_before_ua = 0.129534
 """
 
 
@@ -134,8 +179,12 @@ def test_post_script_reads_the_run_log(monkeypatch, tmp_path, capsys):
 @pytest.mark.parametrize("text, words", [
     (FIGURES.replace("b = 1.93", "b = 1.9x3"), "does not give b"),
     (FIGURES.replace("a_neg_ua = 20.0", "a_neg_ua = nan"), "does not give a_neg_ua"),
-    (FIGURES.replace("tap_now = -0.08578", "tap_now = -0.08578 uA"), "does not give tap_now"),
-    (FIGURES.replace("tap_next = 0.25\n", ""), "lacks tap_next"),
+    (FIGURES.replace("tap_decision_now_ua = -0.888843", "tap_decision_now_ua = -0.888843 uA"),
+     "does not give tap_decision_now_ua"),
+    (FIGURES.replace("tap_next = 0.205558\n", ""), "lacks tap_next"),
+    (FIGURES.replace("tap_decision_before_ua = 0.129534\n", ""), "lacks tap_decision_before_ua"),
+    (FIGURES.replace("tap_decision_now_ua", "tap_now"), "lacks tap_decision_now_ua"),
+    (FIGURES.replace("tap_next = 0.205558", "tap_next = 0"), "x\\[n\\+1\\] weight is zero"),
     (FIGURES + "b = 1.95\n", "given twice"),
     (FIGURES.replace("b = 1.93", "b = 0.98"), "not chaotic"),
     (FIGURES.replace("a_pos_ua = 20.0", "a_pos_ua = -20"), "must be positive"),

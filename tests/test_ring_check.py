@@ -112,6 +112,48 @@ def test_two_rings_fail(tmp_path):
     assert not result.passed and "2 separate loops" in result.faults[0]
 
 
+# NESTED RINGS
+OUTER = INNER.enlarged(3000, 3000)
+
+
+def nested():
+    """The guarded cell inside a second ring, with one more device between the two."""
+    canvas = guarded()
+    device(canvas, INNER.left - 2200, 0)
+    tie_ring(canvas, OUTER, PSD)
+    return canvas
+
+
+def test_ring_inside_a_ring_passes(tmp_path, capsys):
+    path = written(nested(), tmp_path)
+    result = verdict(path)
+    assert result.passed and result.gates == 6 and result.inner == 1
+    assert ring_check.main([str(path), NAME]) == 0
+    assert "with 1 closed ring inside it" in capsys.readouterr().out
+
+
+def test_gap_in_the_outer_of_two_rings_fails(tmp_path):
+    canvas = nested()
+    cut(canvas, [ACTIV], db.Box(OUTER.right - 100, 400, OUTER.right + 500, 800))
+    result = verdict(written(canvas, tmp_path))
+    assert not result.passed and "2 of 6 gates lie outside" in result.faults[0]
+
+
+def test_gap_in_the_inner_of_two_rings_passes(tmp_path):
+    canvas = nested()
+    cut(canvas, [ACTIV], right_side())
+    result = verdict(written(canvas, tmp_path))
+    assert result.passed and result.inner == 0
+
+
+def test_crossbar_in_the_inner_of_two_rings_fails(tmp_path):
+    canvas = nested()
+    for layer in (ACTIV, PSD, METAL1):
+        canvas.box(layer, 1300, INNER.bottom - 100, 1700, INNER.top + 100)
+    result = verdict(written(canvas, tmp_path))
+    assert not result.passed and "2 holes" in result.faults[0]
+
+
 def test_ring_with_a_crossbar_fails(tmp_path):
     canvas = guarded()
     for layer in (ACTIV, PSD, METAL1):

@@ -4,8 +4,8 @@ from pathlib import Path
 
 import pytest
 
-from sokbern import cli, gmid, headroom, hold_error, kit, operating_point, sizing, time_constant
-from sokbern.cells import th_stage
+from sokbern import cli, gmid, headroom, hold_error, kit, noise_map, operating_point, sizing, time_constant
+from sokbern.cells import th_stage, th_stage2
 
 CASES = Path(__file__).parent / "cases"
 DOC_REPORT = kit.ROOT / "doc" / "sizing_report.txt"
@@ -159,22 +159,50 @@ def test_autozero_loop_has_sixty_degrees_at_every_corner(sized):
     assert min(sized.autozero["margins"].values()) >= sizing.PHASE_MARGIN_MIN
 
 
-@pytest.mark.xfail(strict=True, reason="tests/misses.md: stage 2's memory cascode has no room over a long unit, and "
-                   "the chosen unit holds the gap model in 98.7 % of draws against 99 %")
+@pytest.mark.xfail(strict=True, reason="tests/misses.md: the table model puts stage 2's memory cascode in sampling "
+                   "above its gate's ceiling at ss_cold, where the schematic keeps 0.3 V to spare")
 def test_default_sizing_meets_every_check(sized):
     assert sized.report.misses == []
 
 
-def test_stage_two_misses_its_headroom_and_the_unit_share(sized):
-    assert sized.report.misses == ["stage 2 unit", *(f"stage 2 headroom {name}" for name in sizing.corner_names())]
-    line = next(each for each in sized.report.lines if each.startswith("headroom ss_hot: memory") and "-" in each)
-    assert "memory_cascode -" in line
+def test_stage_two_misses_only_its_cascode_gate_at_ss_cold(sized):
+    assert sized.report.misses == ["stage 2 cell headroom ss_cold"]
+    line = next(each for each in sized.report.lines if each.startswith("headroom ss_cold: memory") and "cascode gate" in each)
+    assert "cascode gate -" in line
+    assert "unit: " in "\n".join(sized.report.lines) and sized.second["chosen"].share >= sizing.GAP_SHARE
 
 
 def test_the_output_pins_hold_from_the_pin_room_to_vdd_less_it(sized):
     lines = [each for each in sized.report.lines if each.startswith("headroom ") and "PMOS copy" in each]
     assert len(lines) == len(sizing.corner_names())
     assert all(each.endswith("[meets]") and f"PMOS copy to VDD - {sizing.PIN_ROOM:g} V +" in each for each in lines)
+
+
+def test_tap_is_a_stage_one_copy_and_two_steered_sources(sized):
+    # By hand at A = 20 uA and B = 1.93: s (g1/B + g2/B^2) A = 0.8888 uA and s |g2/B| A = 0.1295 uA.
+    tap = noise_map.Tap.from_gains(sizing.TAP_G1, sizing.TAP_G2, 1.93, 20e-6, sizing.TAP_SCALE)
+    branches = dict(sized.supply)
+    expected = sized.current * tap.next + 0.8888e-6 + 0.1295e-6
+    line = "output tap, x[n+1] copy with its source and two steered sources"
+    assert branches[line] == pytest.approx(expected, abs=1e-10)
+    assert branches["MON, s J1"] == pytest.approx(sized.current / 4, rel=1e-12)
+    lines = [each for each in sized.report.lines if each.startswith("tap ")]
+    assert [each.split(":")[0] for each in lines] == ["tap x[n+1] copy", "tap D[n] source", "tap D[n-1] source"]
+    assert lines[1].endswith("-> 0.8888 uA") and lines[2].endswith("-> 0.1295 uA")
+    memory = sized.stage["memory"]
+    copy = sizing.tap_copy(memory, tap)
+    assert f"drawn {copy.text()}" in lines[0]
+    assert copy.width_um / memory.width_um == pytest.approx(tap.next, rel=0.01)
+
+
+@pytest.mark.parametrize("fingers, expected", [(4, (1, 3.8)), (10, (3, 3.45))])
+def test_tap_copy_keeps_the_memory_finger_limit(fingers, expected):
+    # 4 x 4.6 um x 0.20556 = 3.78 um in one finger; 10 x 5 um x 0.20556 = 10.28 um in three of 3.45 um.
+    tap = noise_map.Tap.from_gains(sizing.TAP_G1, sizing.TAP_G2, 1.93, 20e-6, sizing.TAP_SCALE)
+    memory = sizing.Size("memory", "nmos", 4.6 if fingers == 4 else 5.0, 0.13, fingers)
+    copy = sizing.tap_copy(memory, tap)
+    assert (copy.fingers, copy.finger_um) == expected
+    assert copy.finger_um <= sizing.FINGER_MAX_UM["memory"] and copy.length_um == memory.length_um
 
 
 def test_a_failed_check_is_listed_as_a_miss():
@@ -235,12 +263,101 @@ def test_operating_point_with_a_missing_device_fails():
         operating_point.parse(text)
 
 
+SECOND_MISSES = {
+    "ss_hot": "the memory switch feeds MG's 3.5 nA of leakage into the eight open trim switches, above the 1 nA of "
+              "an off device",
+    "ss_cold": "source_pass's on-resistance is 1.31 times the prediction; its 0.4 um finger conducts 0.75 of the "
+               "2 um table finger's conductance per um",
+    "ff_cold": "the four amplifier devices carry 1.31 times J2 W_load / W_source; the 0.45 um load finger carries "
+               "1.24 times the source's 2 um fingers per um",
+    "sf": "source_pass's on-resistance is 1.33 times the prediction, the narrow finger as at ss_cold",
+}
+
+
+@pytest.mark.parametrize("corner_name", [
+    pytest.param(each.name, marks=pytest.mark.xfail(strict=True, reason="tests/misses.md: " + SECOND_MISSES[each.name]))
+    if each.name in SECOND_MISSES else each.name for each in kit.corners()])
+def test_every_stage2_device_within_a_factor_of_1_3_of_its_operating_point(tmp_path, corner_name):
+    rows = operating_point.second_rows(kit.corner(corner_name), tmp_path)
+    devices = {row[0] for row in rows}
+    assert devices == ({device.name for device in th_stage2.devices()} | {"array.memory", "array.output"}
+                       | {f"bias.{name}" for name, _ in operating_point.card_models(th_stage2.bias_netlist())})
+    outside = [row for row in rows if not row[5]]
+    assert not outside, outside
+
+
+SIMULATED_MEMORY = {"array.memory": {"ids": 38e-6, "gm": 8.1e-4, "vgs": 0.29, "vds": 0.19, "gds": 1e-6,
+                                     "cgg": 2.4e-13, "cgsol": 1e-14, "cgdol": 1e-14}}
+
+
+@pytest.mark.parametrize("factor, within", [(1.31, False), (1 / 1.31, False), (1.29, True), (1 / 1.29, True)])
+def test_stage2_comparison_holds_the_factor_in_both_directions(factor, within):
+    rows = operating_point.compared({"array.memory": {"id": 38e-6, "gm": 8.1e-4 * factor, "vgs": 0.29,
+                                                      "cgg": 2.6e-13}}, SIMULATED_MEMORY)
+    assert [row[5] for row in rows] == [True, within, True, True]
+
+
+def test_a_gate_predicted_at_zero_volts_is_held_within_a_millivolt():
+    simulated = {"hold_switch": {"ids": 0.0, "gm": 0.0, "vgs": 2e-3, "vds": 0.9, "gds": 0.0, "cgg": 0.0,
+                                 "cgsol": 0.0, "cgdol": 0.0}}
+    rows = operating_point.compared({"hold_switch": {"id": 0.0, "gm": 0.0, "vgs": 0.0}}, simulated)
+    assert [row[5] for row in rows] == [True, True, False]
+    simulated["hold_switch"]["vgs"] = -0.5e-3
+    rows = operating_point.compared({"hold_switch": {"id": 0.0, "gm": 0.0, "vgs": 0.0}}, simulated)
+    assert all(row[5] for row in rows)
+
+
+def test_array_units_fold_into_their_entries():
+    unit = dict.fromkeys(operating_point.QUANTITIES, 1.0)
+    found = {"array.memory/memory0": unit | {"vgs": 0.2}, "array.memory/memory1": unit | {"ids": 3.0, "vgs": 0.4},
+             "array.output/fixed0": unit, "switch": unit}
+    entries = operating_point.grouped(found, {"array.output": 2.5})
+    assert entries["array.memory"]["ids"] == 4.0 and entries["array.memory"]["vgs"] == pytest.approx(0.3)
+    assert entries["array.output"]["gm"] == 2.5 and entries["array.output"]["vds"] == 1.0
+    assert entries["switch"] is unit
+
+
+def test_stage2_operating_point_with_a_missing_unit_fails():
+    probes = operating_point.second_probes()
+    lines = []
+    for name, prefix in probes[:-1]:
+        lines += [f"device {name}", *(f"{prefix}[{each}] = 1e-06" for each in operating_point.QUANTITIES)]
+    expected = [name for name, _ in probes]
+    with pytest.raises(kit.KitError, match=f"no full set of figures for {probes[-1][0]}"):
+        operating_point.parse("\n".join(lines), expected)
+    lines += [f"device {probes[-1][0]}", *(f"{probes[-1][1]}[{each}] = 1e-06" for each in operating_point.QUANTITIES)]
+    assert len(operating_point.parse("\n".join(lines), expected)) == len(probes)
+    with pytest.raises(kit.KitError, match="no number"):
+        operating_point.parse("\n".join(lines[:-1] + [f"{probes[-1][1]}[cgdol] = 1e-06x"]), expected)
+
+
 # SECOND CALCULATIONS
 def test_time_constant_against_a_transient(tmp_path, sized):
     """The predicted tau at J - A against the 63 % point of a 0.5 uA step at -A, at tt."""
     simulated = time_constant.simulated(kit.corner("tt"), -sized.spec.a_ua, tmp_path)
     ratio = simulated / sized.budget["tau"]["tt"]
     assert 0.75 < ratio < 1.33, ratio
+
+
+def test_stage2_time_constant_against_a_transient(tmp_path, sized):
+    """Stage 2's predicted tau at J2 - A against the 63 % point of a 0.5 uA step at -A on MG, at tt and code 31."""
+    simulated = time_constant.second_simulated(kit.corner("tt"), -sized.spec.a_ua, tmp_path)
+    ratio = simulated / sized.second["budget"]["tau"]["tt"]
+    assert 1 / 1.5 < ratio < 1.5, ratio
+
+
+def test_stage2_time_constant_deck_probes_the_array_gate_at_every_trim():
+    text = time_constant.second_deck(kit.corner("tt"), -20.0)
+    assert "find v(xcell.mg) at=4.5n" in text
+    cell = next(line for line in text.splitlines() if line.startswith("xcell "))
+    assert cell.split()[6:16] == ["vdd"] * 5 + ["0"] * 5
+
+
+def test_garbled_time_constant_run_fails():
+    with pytest.raises(kit.KitError, match="no number"):
+        time_constant.parse("tau = 3.0e-09\nbefore = 0.29\nafter = 0.29l\n")
+    with pytest.raises(kit.KitError, match="no tau"):
+        time_constant.parse("tua = 3.0e-09\nbefore = 0.29\nafter = 0.30\n")
 
 
 def test_time_constant_run_without_a_step_fails():
@@ -266,9 +383,9 @@ def test_transmission_against_the_headroom_study(tmp_path, sized):
 
 
 def test_supply_cap_lowers_j_when_the_table_is_over_the_row():
-    """At A = 24 uA, J = A/m would take the table over 250 uA; the cap lowers J and reports m out of its range."""
-    capped = sizing.size(sizing.Spec(a_ua=24.0))
-    assert capped.current < 24e-6 / sizing.MODULATION
+    """At A = 25 uA, J = A/m would take the table over 250 uA; the cap lowers J and reports m out of its range."""
+    capped = sizing.size(sizing.Spec(a_ua=25.0))
+    assert capped.current < 25e-6 / sizing.MODULATION
     assert sum(value for _, value in capped.supply) <= sizing.SUPPLY_LIMIT
     assert "specification modulation" in capped.report.misses
     assert any(line.startswith("J: capped") for line in capped.report.lines)

@@ -15,7 +15,8 @@ def run_stage(corner, folder):
     if not SCHEMATIC.is_file():
         pytest.fail(f"{SCHEMATIC} is missing; run make first")
     folder = kit.prepare_run(folder)
-    (folder / "stage.sp").write_text(benchmark.deck_text(corner, netlist=SCHEMATIC, deck=benchmark.deck_path("stage")))
+    deck = benchmark.deck_text(corner, (SCHEMATIC, benchmark.BIAS), deck=benchmark.deck_path("stage"))
+    (folder / "stage.sp").write_text(deck)
     env = dict(os.environ, PDK_ROOT=str(kit.pdk_root()), PDK=kit.KIT, OMP_NUM_THREADS="1")
     _, text = benchmark.core_seconds(["ngspice", "-b", "stage.sp"], folder, env)
     assert not any(kit.failed(line) for line in text.splitlines())

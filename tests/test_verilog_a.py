@@ -33,8 +33,8 @@ def test_defaults_come_from_the_sizing():
     assert values["gain"] == pytest.approx(sizing.stage_gain(result.budget) ** 2, rel=1e-12)
     assert result.b(16) == pytest.approx(values["gain"] * (values["array_offset"] + 16) / values["memory_units"])
     assert (values["memory_units"], values["array_offset"]) == (result.second["units"], result.second["offset"])
-    assert (values["tap_next"], values["tap_now"], values["tap_decision"]) == pytest.approx(
-        (tap.next, tap.now, tap.decision), rel=1e-12)
+    assert (values["tap_next"], values["tap_decision_now"], values["tap_decision_before"]) == pytest.approx(
+        (tap.next, tap.decision_now, tap.decision_before), rel=1e-12)
     assert values["reseed"] == pytest.approx(result.spec.a / 3, rel=1e-12)
     assert values["run_limit"] == noise_map.RUN_LIMIT
     assert result.b(16) == pytest.approx(check.twin(result).b(16), rel=1e-12)
@@ -136,13 +136,18 @@ def test_cases_refuse_what_the_comparison_cannot_read():
     {"gain": 1.002},
     {"a_pos": 1.0001},
     {"clip": 0.999},
-    {"tap_now": 1.01},
+    {"tap_next": 1.001},
+    {"decision_now": 1.01},
+    {"decision_before": 1.01},
+    {"decision_now": -1},
 ])
 def test_a_wrong_twin_is_caught(readings, change):
     (field, factor), = change.items()
     model = check.twin()
-    if field == "tap_now":
-        model = replace(model, tap=replace(model.tap, now=model.tap.now * factor))
+    if field.startswith("decision"):
+        model = replace(model, tap=replace(model.tap, **{field: getattr(model.tap, field) * factor}))
+    elif field == "tap_next":
+        model = replace(model, tap=replace(model.tap, next=model.tap.next * factor))
     else:
         model = replace(model, **{field: getattr(model, field) * factor})
     results = [check.compare(case, reading, model) for case, reading in readings.values()]

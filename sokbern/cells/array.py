@@ -10,6 +10,8 @@ from sokbern.cells.th_stage import Device
 
 BITS = (2, 3, 4, 5)
 UNIT_FINGER_UM = (0.4, 1.0)
+# A memory unit may be narrower than the others, down to the least active that holds one contact.
+MEMORY_FINGER_UM = (0.3, 1.0)
 UNIT_LENGTH_UM = (0.13, 2.0)
 SERIES = (1, 2, 3)
 FINGER_MAX_UM = 10.0
@@ -60,6 +62,7 @@ class Plan:
     pulldown: sizing.Size
     b: float
     gain: float
+    memory: sizing.Size = None
 
     @property
     def middle(self):
@@ -113,7 +116,12 @@ def plan(bits, second=None, b=None, gain=None):
     fixed = round(units * b / gain) - 2 ** (bits - 1)
     if fixed < 1:
         raise ArrayError(f"{bits} bits leave {fixed} fixed units for B = {b:g} at a gain of {gain:.4f}")
-    return Plan(bits, units, fixed, series, unit, switch, pulldown, b, gain)
+    # The memory's units are stage 2's memory transistor, which the sizing gives as N fingers of the unit.
+    drawn = second.get("sizes", {}).get("memory", unit)
+    memory = checked_size(sizing.Size("memory", "nmos", drawn.finger_um, drawn.length_um, 1), "memory", MEMORY_FINGER_UM)
+    if memory.length_um != unit.length_um:
+        raise ArrayError(f"the memory's L of {memory.length_um:g} um differs from the unit's {unit.length_um:g} um")
+    return Plan(bits, units, fixed, series, unit, switch, pulldown, b, gain, memory)
 
 
 # FLOORPLAN
@@ -174,11 +182,11 @@ def spread_evenly(demands):
 
 
 def half_row(reach, content):
-    """Columns from the outer edge to the spine of one half row: dummies, an empty slot, then the run."""
+    """Columns from the outer edge to the spine of one half row: the edge dummy, empty slots, then the run."""
     if content is None:
-        return ["dummy"] * (reach + 2)
+        return ["dummy"] + [None] * (reach + 1)
     group, length = content
-    return ["dummy"] * (reach + 1 - length) + [None] + [group] * length
+    return ["dummy"] + [None] * (reach + 1 - length) + [group] * length
 
 
 def arrangement(plan, reach):
@@ -195,7 +203,7 @@ def arrangement(plan, reach):
         first = m - (s - 1) // 2
         if first < 2:
             return None
-        row = ["dummy"] * (first - 1) + [None] + [("trim", 0)] * s + [None] + ["dummy"] * (width - first - s - 1)
+        row = ["dummy"] + [None] * (first - 1) + [("trim", 0)] * s + [None] * (width - first - s - 1) + ["dummy"]
         centre = [list(row) for _ in range(s)]
         chains[0] = 0
     elif odd := [group for group, count in counts.items() if count % 2]:
@@ -204,7 +212,7 @@ def arrangement(plan, reach):
         if length < 1:
             return None
         pad = (width - length - 2) // 2
-        centre = [["dummy"] * pad + [None] + [group] * length + [None] + ["dummy"] * pad]
+        centre = [["dummy"] + [None] * pad + [group] * length + [None] * pad + ["dummy"]]
         counts[group] -= length
     extra = [group for group, count in counts.items() if count % 2]
 
@@ -245,10 +253,9 @@ def arrangement(plan, reach):
     # A group of odd count that found no centre takes one more unit beside the spine in the layer nearest it.
     for group in extra:
         for layer in reversed(lower):
-            row = next((row for row in layer if row[m - 1] == group and row[m - 1 - reach] == "dummy"), None)
+            row = next((row for row in layer if row[m - 1] == group and row[:m].count(group) < reach), None)
             if row:
-                length = sum(each == group for each in row[:m])
-                row[m - length - 2], row[m - length - 1] = None, group
+                row[m - row[:m].count(group) - 1] = group
                 break
         else:
             return None
@@ -311,7 +318,8 @@ def floorplan(plan, reach=None):
 
 
 def unit_device(plan, label, drain, gate, source, group, bit=None):
-    return ArrayDevice(label, "nmos", drain, gate, source, "VSS", plan.unit.finger_um, plan.unit.length_um, 1, group, bit)
+    size = plan.memory if group == "memory" and plan.memory else plan.unit
+    return ArrayDevice(label, "nmos", drain, gate, source, "VSS", size.finger_um, size.length_um, 1, group, bit)
 
 
 def switches(plan):
@@ -376,15 +384,20 @@ def wiring(bits, folder=kit.ROOT / "build" / "extracted"):
     """The extracted wiring of each net of b_array_BITS in farads: every C card that touches the net, coupling to
     other nets included. Net names are upper case, so that Magic's gb4 and the port GB4 are one."""
     bits = whole(bits, "bits", BITS[0], BITS[-1])
-    path = Path(folder) / f"{name(bits)}.spice"
+    return extracted_wiring(name(bits), folder)
+
+
+def extracted_wiring(cell, folder=kit.ROOT / "build" / "extracted", error=ArrayError):
+    """The same for any cell that signoff has extracted, refused with the given error."""
+    path = Path(folder) / f"{cell}.spice"
     if not path.is_file():
-        raise ArrayError(f"there is no extracted netlist {path}; run signoff extract signoff/sokbern.toml {name(bits)}")
+        raise error(f"there is no extracted netlist {path}; run signoff extract signoff/sokbern.toml {cell}")
     lines = path.read_text(errors="replace").splitlines()
-    if not lines or not lines[0].startswith(f"* {name(bits)}, extracted by"):
-        raise ArrayError(f"{path} is not signoff's extraction of {name(bits)}")
-    if not any(line.split()[:2] == [".subckt", name(bits)] for line in lines if line.strip()) or \
-            not any(line.split()[:2] == [".ends", name(bits)] for line in lines if line.strip()):
-        raise ArrayError(f"{path} holds no whole subcircuit {name(bits)}")
+    if not lines or not lines[0].startswith(f"* {cell}, extracted by"):
+        raise error(f"{path} is not signoff's extraction of {cell}")
+    if not any(line.split()[:2] == [".subckt", cell] for line in lines if line.strip()) or \
+            not any(line.split()[:2] == [".ends", cell] for line in lines if line.strip()):
+        raise error(f"{path} holds no whole subcircuit {cell}")
     found = {}
     for number, line in enumerate(lines, 1):
         words = line.split()
@@ -395,11 +408,11 @@ def wiring(bits, folder=kit.ROOT / "build" / "extracted"):
                 raise ValueError(line)
             value = farads(words[3])
         except ValueError:
-            raise ArrayError(f"{path}, line {number}: {line.strip()!r} is no capacitor card") from None
+            raise error(f"{path}, line {number}: {line.strip()!r} is no capacitor card") from None
         for net in {words[1].upper(), words[2].upper()}:
             found[net] = found.get(net, 0.0) + value
     if not found:
-        raise ArrayError(f"{path} holds no capacitor card")
+        raise error(f"{path} holds no capacitor card")
     return found
 
 

@@ -169,9 +169,10 @@ class Tiler:
             if index != row.index:
                 continue
             x = self.xs[column]
-            canvas.box(ACTIV, x, y0, x + w, y0 + unit.height)
+            finger = to_nm(slot.device.finger_um)
+            canvas.box(ACTIV, x, y0, x + finger, y0 + unit.height)
             for level in unit.levels.values():
-                for left in unit.contacts:
+                for left in (unit.contacts if finger == w else spread(CONTACT_IN_ACTIV, finger - CONTACT_IN_ACTIV)):
                     canvas.contact(x + left, y0 + level - CONTACT // 2)
         heads, exits = plan_heads(found, row)
         row.heads = heads
@@ -217,9 +218,9 @@ class Tiler:
                 net = device.source if level_name == "source" else device.drain
                 if net.startswith("t"):
                     continue
-                if segments and segments[-1][0] == net and (segments[-1][2] == column - 1 or (
-                        segments[-1][2] == column - 2 and column - 1 not in crowded
-                        and found.device(row.index, column - 1) is None)):
+                gap = range(segments[-1][2] + 1, column) if segments else ()
+                if segments and segments[-1][0] == net and not crowded.intersection(gap) and all(
+                        found.device(row.index, each) is None for each in gap):
                     segments[-1][2] = column
                 else:
                     segments.append([net, column, column])

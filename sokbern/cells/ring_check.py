@@ -19,6 +19,7 @@ class Verdict:
     cell: str
     gates: int = 0
     ring: db.DBox = None
+    inner: int = 0
     faults: list = field(default_factory=list)
 
     @property
@@ -27,8 +28,9 @@ class Verdict:
 
     def lines(self):
         if self.passed:
+            within = f", with {self.inner} closed ring{'s' * (self.inner > 1)} inside it" if self.inner else ""
             return [f"{self.cell}: PASS, one closed guard ring of {self.ring.width():g} by {self.ring.height():g} um "
-                    f"encloses all {self.gates} gates"]
+                    f"encloses all {self.gates} gates{within}"]
         return [f"{self.cell}: FAIL, {fault}" for fault in self.faults]
 
 
@@ -70,16 +72,21 @@ def judge(path, name):
             fault += f"; its largest piece lies at {place(largest.bbox(), dbu)}"
         verdict.faults.append(fault)
         return verdict
-    if len(loops) > 1:
-        verdict.faults.append(f"{len(loops)} separate loops of tie, at "
-                              f"{'; '.join(place(loop.bbox(), dbu) for loop in loops[:4])}, where one guard ring is wanted")
+    crossed = next((loop for loop in loops if loop.holes() > 1), None)
+    if crossed:
+        verdict.faults.append(f"the tie at {place(crossed.bbox(), dbu)} encloses {crossed.holes()} holes, where one ring has one")
         return verdict
-    loop = loops[0]
-    if loop.holes() > 1:
-        verdict.faults.append(f"the tie at {place(loop.bbox(), dbu)} encloses {loop.holes()} holes, where one ring has one")
+    # A sub-cell's own ring inside the cell's ring, as the array's inside th_stage2, is a second ring and no fault.
+    holes = [db.Region(db.Polygon(list(loop.each_point_hole(0)))) for loop in loops]
+    outermost = [index for index, loop in enumerate(loops)
+                 if not any(other != index and db.Region(loop).inside(holes[other]).count() for other in range(len(loops)))]
+    if len(outermost) > 1:
+        verdict.faults.append(f"{len(outermost)} separate loops of tie, at "
+                              f"{'; '.join(place(loops[index].bbox(), dbu) for index in outermost[:4])}, where one guard ring is wanted")
         return verdict
+    loop, hole = loops[outermost[0]], holes[outermost[0]]
     verdict.ring = loop.bbox().to_dtype(dbu)
-    hole = db.Region(db.Polygon(list(loop.each_point_hole(0))))
+    verdict.inner = len(loops) - 1
     outside = gates - hole
     if not outside.is_empty():
         count = gates.interacting(outside).count()

@@ -284,21 +284,22 @@ def well_frame(pmos, ntap_inner_bottom):
 
 
 # CHANNEL
-def assign_tracks(spans):
+def assign_tracks(spans, clocks=CLOCKS, quiet=QUIET):
     """Left-edge track assignment, clocks first and lowest so that their risers stay short,
-    and the quiet net kept two tracks above any clock near it."""
-    ranked = sorted(spans, key=lambda net: (net not in CLOCKS, net in QUIET, spans[net][0], net))
+    and the quiet nets kept two tracks above any clock near them."""
+    ranked = sorted(spans, key=lambda net: (net not in clocks, net in quiet, spans[net][0], net))
 
     def near_clock(net, index, chosen):
         left, right = spans[net]
-        return net in QUIET and any(abs(index - chosen[clock]) < 2 and left < spans[clock][1] + CLOCK_REACH
-                                    and spans[clock][0] < right + CLOCK_REACH for clock in CLOCKS if clock in chosen)
+        return net in quiet and any(abs(index - chosen[clock]) < 2 and left < spans[clock][1] + CLOCK_REACH
+                                    and spans[clock][0] < right + CLOCK_REACH for clock in clocks if clock in chosen)
 
     return pack_tracks(spans, ranked, TRACK_GAP, near_clock)
 
 
-def route(canvas, risers, floor):
-    """Join each net's risers with one Metal1 track; returns {net: (track centre x, y)} and the channel's extent."""
+def route(canvas, risers, floor, clocks=CLOCKS, quiet=QUIET):
+    """Join each net's risers with one Metal1 track; returns {net: (track centre x, y)} and the channel's extent.
+    A stub {net: (left, right)} is a track that no riser reaches, for a port that no device uses."""
     pins = defaultdict(list)
     for riser in risers:
         pins[riser.net].append(riser)
@@ -310,7 +311,7 @@ def route(canvas, risers, floor):
             grow = up_to_grid(-(-(TRACK_MIN_LENGTH - (right - left)) // 2))
             left, right = left - grow, right + grow
         spans[net] = left, right
-    chosen = assign_tracks(spans)
+    chosen = assign_tracks(spans, clocks, quiet)
     centres, channel = {}, db.Box()
     shortest = up_to_grid(-(-METAL2_MIN_AREA // METAL2_WIDTH))
     for net, index in chosen.items():

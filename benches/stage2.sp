@@ -1,0 +1,77 @@
+* held current of stage 2 over plus and minus A at code 16, at the corner and at 27 C and 1.2 V
+.include $ROOT/build/spice/th_stage2.spice
+.include $ROOT/build/spice/th_stage2_bias.spice
+.include $ROOT/benches/stage2_cell.inc
+
+.control
+set noaskquit
+* Vectors made before the first run live in the constant plot and outlast every run, so the loop state is
+* kept there and assigned by index. vector(n) counts from 0, so the codes are set one by one.
+let amp = 20e-6
+let inputs = amp*(vector(9)/4 - 1)
+let held = vector(9)
+* Cases: code 16 at the corner and at 27 C and 1.2 V.
+let codes = vector(2)
+let codes[0] = 16
+let codes[1] = 16
+let slopes = vector(2)
+let residuals = vector(2)
+let cases = 2
+let supply = 0
+let case = 0
+let k = 0
+let bit = 0
+let on = 0
+let high = 0
+let low = 0
+let now = 0
+op
+let supply[0] = v(vdd)
+while case < cases
+  * The second case keeps the process and the sample and moves to 27 C and 1.2 V. reset restores the deck's
+  * .temp and every altered source, so the temperature is set after it and the code below it.
+  if case = 1
+    alterparam vdd = 1.2
+    reset
+    option temp = 27
+    let supply[0] = 1.2
+  end
+  let bit[0] = 0
+  while bit < 5
+    let on[0] = floor(codes[case]/2^bit) - 2*floor(codes[case]/2^(bit + 1))
+    let high[0] = supply*on
+    let low[0] = supply*(1 - on)
+    alter vtrim$&bit dc = $&high
+    alter vtrimb$&bit dc = $&low
+    let bit[0] = bit + 1
+  end
+  let k[0] = 0
+  while k < 9
+    let now[0] = inputs[k]
+    alter vlevel dc = $&now
+    tran 0.1n 45n 0 1n
+    meas tran reading avg i(vout) from=44n to=45n
+    let held[k] = -reading
+    let k[0] = k + 1
+  end
+  let slopes[case] = (mean(inputs*held) - mean(inputs)*mean(held))/(mean(inputs*inputs) - mean(inputs)^2)
+  let residuals[case] = 100*vecmax(abs(held - mean(held) - slopes[case]*(inputs - mean(inputs))))/amp
+  if case = 0
+    * A corner already at 27 C and 1.2 V is its own reference.
+    if $temp = 27
+      if abs(supply - 1.2) < 1e-9
+        let slopes[1] = slopes[0]
+        let cases[0] = 1
+      end
+    end
+  end
+  let case[0] = case + 1
+end
+setplot const
+let b_stage2 = slopes[0]
+let b_stage2_reference = slopes[1]
+let stage2_linearity_pct = residuals[0]
+let b_drift_pct = 100*abs(b_stage2 - b_stage2_reference)/b_stage2_reference
+print b_stage2 b_stage2_reference stage2_linearity_pct b_drift_pct
+.endc
+.end

@@ -11,7 +11,7 @@ The B array is stage 2's memory and output in one cell. Its N memory units sampl
 | trim bit i | 2^i trim units, each 3 chains of 3 units in series | OD | GB i | VSS |
 | pass switch of bit i | trim_switch, 2 x 3.5/0.13 um at 5 bits, one device a finger | GB i | TRIM i | MG |
 | pull-down of bit i | trim_pulldown, 0.4/0.13 um | GB i | TRIMB i | VSS |
-| dummies | units on every side and in empty slots | VSS | VSS | VSS |
+| dummies | units on every side of the grid | VSS | VSS | VSS |
 
 - The unit is one sg13_lv_nmos of 0.5/0.75 um with ng=1. Every device is its own instance line and nothing carries m=.
 - A set bit ties its group's gates to MG through the pass switch. A clear bit ties them to VSS through the pull-down, so unselected units carry nothing.
@@ -57,7 +57,7 @@ The unit works near weak inversion, where the threshold's fall with length sets 
 |---|---|---|---|
 | sigma_u of the unit | 13.4 % | 12.6 % | `python3 -m sokbern.array_unit`, 40 copies at tt |
 | sigma of the trim unit | 4.45 % | 4.2 % | the same run |
-| carry spread, sigma of (B(16) - B(15))/LSB - 1 | 0.248 LSB | 0.250 LSB | array bench, 40 samples at tt, signoff run on the extracted b_array_5 |
+| carry spread, sigma of (B(16) - B(15))/LSB - 1 | 0.248 LSB | 0.213 LSB | array bench, 40 samples at tt, `signoff sim signoff/sokbern.toml array --samples 40 --corner tt` on the extracted b_array_5 with edge dummies |
 
 tests/test_array_bench.py holds the unit's and the trim unit's sigma within a factor of 1.5 of the prediction.
 
@@ -65,45 +65,59 @@ tests/test_array_bench.py holds the unit's and the trim unit's sigma within a fa
 
 benches/array.sp holds b_array_5 with its memory gate tied through a closed switch to the node that feeds it, and the memory carrying J2 = 36 uA. Stage 2's regulated cascode holds the memory drain where its common cascode holds the output drain, so the bench holds both at the memory drain's target, 0.179 V at tt from the sizing. It prints B of every code, b_code0, b_code15, b_code16, b_code31, lsb = (B(31) - B(0))/31 and carry_dnl_lsb = (B(16) - B(15))/lsb - 1. The post script `python3 -m sokbern.array_bench` sorts the 32 values and prints gap_max, the largest gap between neighbours.
 
-A current source on the feeding node would make a diode of the memory, as in the cell. PSP then needed gmin stepping at nearly every operating point that started away from its nodeset, 39.9 core-seconds at ss_cold. So the bench drives the node with a voltage source and moves it by Newton's method on the log of the memory current until the memory carries J2 within 1e-4, which is the diode's own operating point. The inner nodes of unselected chains float between devices that are off, and rshunt gives each node 100 GOhm to ground, which moves carry_dnl_lsb by at most 1.3e-4 LSB. A run takes 8.7 to 15.0 core-seconds (doc/runtime.md).
+A current source on the feeding node would make a diode of the memory, as in the cell. PSP then needed gmin stepping at nearly every operating point that started away from its nodeset, 39.9 core-seconds at ss_cold. So the bench drives the node with a voltage source and moves it by Newton's method on the log of the memory current until the memory carries J2 within 1e-4, which is the diode's own operating point. The inner nodes of unselected chains float between devices that are off, and rshunt gives each node 100 GOhm to ground, which moves carry_dnl_lsb by at most 1.3e-4 LSB. doc/runtime.md records 8.7 to 15.0 core-seconds a run for the floorplan that filled every empty slot with a dummy. With dummies only at the edge, the six corner decks of `signoff sim signoff/sokbern.toml array` took 4.0 to 7.1 core-seconds, against 6.6 to 10.8 for the same decks on the last floorplan's extraction, timed in one session.
 
 The bench steps the codes with alter on the trim sources, not with alterparam. Both keep the sample's mismatch. A trial of both on one mismatch sample of an earlier netlist gave equal B at each of the 17 codes compared. alterparam with reset re-reads the deck and starts each operating point from zero, about 1.2 s of one core a code, so 32 codes would pass the 30 core-seconds that a bench run may take.
 
-Rows of our own configuration, from `signoff run signoff/sokbern.toml` on the extracted cell:
+Rows of our own configuration on the extracted cell with dummies only at the edge, from `signoff sim signoff/sokbern.toml array --samples 0` at the six corners and `signoff sim signoff/sokbern.toml array --samples 40 --corner tt` for the samples:
 
 | row | limit | worst | where |
 |---|---|---|---|
 | array_carry, carry_dnl_lsb without mismatch | -0.5 to 0.5 LSB | -0.00013 LSB | ss_cold, six corners |
-| array_gap, gap_max | at most 0.02 | 0.0145 | tt sample 17 of 40 |
+| array_gap, gap_max | at most 0.02 | 0.0142 | tt sample 23 of 40 |
 | array_range_bottom, B(0) | at most 1.85 | 1.7806 | ss_hot |
 | array_range_top, B(31) | at least 2.01 | 2.0726 | ss_cold |
 
-- gap_max over the 40 samples has a median of 0.0111 and a largest value of 0.0145, so array_gap is met on the first attempt.
-- carry_dnl_lsb over the same 40 samples spans -0.48 to +0.58 LSB. A plain carry row with mismatch would miss on some samples, which is why the array is held by its reachable set.
-- B(0) over the 40 samples is 1.735 to 1.871, with a sigma of 0.031, from the memory and fixed units' mismatch. The trim search removes that.
+- The corner figures are those of the last floorplan, which filled every empty slot with a dummy, to within 3e-10 LSB of carry. Its 40 samples gave a gap_max of 0.0145 at sample 17. The samples of the new extraction draw other mismatch, since its netlist holds other instances.
+- gap_max over the 40 samples has a median of 0.0106 and a largest value of 0.0142, so array_gap is met on the first attempt.
+- carry_dnl_lsb over the same 40 samples spans -0.49 to +0.46 LSB. A plain carry row with mismatch would miss on some samples, which is why the array is held by its reachable set.
+- B(0) over the 40 samples is 1.721 to 1.833, with a sigma of 0.029, from the memory and fixed units' mismatch. The trim search removes that.
 
 ## Floorplan
 
 - Each unit is turned a quarter, so its gate poly runs along the row. Every stretch of units between empty slots shares one poly line of one gate net, with one gate contact a stretch.
 - An empty spine column runs down the centre. Both half-rows bring their gate to it, and short Metal2 stubs lead to six Metal3 gate tracks, MG and GB0 to GB4, 0.84 um apart beside the spine, which run down to the switches.
-- Drains leave at the outer ends of the rows on Metal2 to the MD and OD tracks at the two sides, far from the gate tracks. Sources run out on Metal1 through the dummies to the guard ring.
+- Drains leave at the outer ends of the rows on Metal2 to the MD and OD tracks at the two sides, far from the gate tracks. Sources run out on Metal1 across the empty slots at the row's end and the edge dummy to the guard ring.
 - The rows above the centre are the half-turn images of the rows below, so every group's centroid lies at the centre. The compile report prints each group's offset, 0.0000 um in x and y for every group at every width.
 - The trim chains run up the rows in bands of three. The odd trim group sits in a centred band.
-- Dummy units fill the outer rows and columns and every empty slot. Substrate tie bands lie between groups of rows, and a segmented guard ring of pSD Activ under Metal1 closes around the whole.
+- Substrate tie bands lie between groups of rows, and a segmented guard ring of pSD Activ under Metal1 closes around the whole.
 
-| cell | grid with dummies (rows x columns) | dummies | size (um) | area (um2) |
-|---|---|---|---|---|
-| b_array_2 | 17 x 39 | 302 | 35.53 x 41.75 | 1,483 |
-| b_array_3 | 23 x 31 | 300 | 29.37 x 53.45 | 1,570 |
-| b_array_4 | 23 x 39 | 416 | 35.53 x 54.29 | 1,929 |
-| b_array_5 | 23 x 55 | 648 | 47.85 x 55.13 | 2,638 |
+### Dummies
 
-The extracted wiring of b_array_5 is 58 fF on MG and 144 fF on MG and the five GB nets together, which join at code 31. The sizing puts 0.3 fF of wiring on each of the 557 gate devices, 167 fF, and tests/test_array_bench.py holds that within 1.0 to 1.25 times the extraction. The first floorplan, with Metal1 tracks for every net beside every row, gave 453 fF on MG alone and 1,537 fF with the GB nets, and was 6,779 um2.
+Dummy units stand only at the grid's edge: the first and the last row, and the outermost column at both ends of every row. Each unit at the array's edge thus has a neighbour of the same kind. The slots between the edge dummy and the empty slot at a run's outer end stay empty, as do the half rows and the centre rows' sides that hold no run. Every dummy is a PSP instance of the extracted netlist and costs simulation time in every bench that holds the array.
+
+- A dummy run's gate head is at its outer end, so every dummy run must touch column 0 or the last column. The edge dummies are single-unit runs that do.
+- A row's VSS source strip runs from a run across any empty slots that hold no gate head to the edge dummy, and from there to the ring. A head in the way, or a missing edge dummy, stops the compile with a LayoutError.
+- Every unit keeps the slot that it had when the padding was dummies too, and every group's centroid offset stays 0.0000 um.
+- The tiler rule that needed the padding was only that strip, which bridged one empty slot. It now bridges any number, so no dummy stands inside the grid.
+
+The compile reports of `make all` (build/array/b_array_N.txt) give these grids and counts. The last floorplan filled every empty slot with a dummy at the same grid and cell sizes.
+
+| cell | grid with dummies (rows x columns) | dummies | last floorplan's dummies | empty slots | size (um) | area (um2) |
+|---|---|---|---|---|---|---|
+| b_array_2 | 17 x 39 | 108 | 302 | 236 | 35.53 x 41.75 | 1,483 |
+| b_array_3 | 23 x 31 | 104 | 300 | 256 | 29.37 x 53.45 | 1,570 |
+| b_array_4 | 23 x 39 | 120 | 416 | 356 | 35.53 x 54.29 | 1,929 |
+| b_array_5 | 23 x 55 | 152 | 648 | 556 | 47.85 x 55.13 | 2,638 |
+
+We timed a transient of the extracted b_array_5 with a switch and a current into the memory gate (`tran 0.5n 300n` at tt, one thread, ngspice -b under /usr/bin/time). It took 8.1 to 8.4 core-seconds with the 152 edge dummies against 13.8 to 14.4 with the last floorplan's 648, two runs of each in one session.
+
+The extracted wiring of b_array_5 is 58 fF on MG and 144 fF on MG and the five GB nets together, which join at code 31, in `signoff extract signoff/sokbern.toml` of both the last floorplan and the one with edge dummies. The sizing puts 0.3 fF of wiring on each of the 557 gate devices, 167 fF, and tests/test_array_bench.py holds that within 1.0 to 1.25 times the extraction. The first floorplan, with Metal1 tracks for every net beside every row, gave 453 fF on MG alone and 1,537 fF with the GB nets, and was 6,779 um2.
 
 ## Checks
 
-- drc, lvs (ports and device sizes, no black box), pex and lef pass for all four widths in signoff run signoff/sokbern.toml.
-- `make ring` runs our own check, `python3 -m sokbern.cells.ring_check`, on every cell. It proves that the tie under Metal1 is one closed loop with one hole and that every gate lies in the hole. Its tests cover an intact ring, a gap in each layer, a device outside, and a missing file, cell or layer.
+- drc, lvs (ports and device sizes, no black box), pex and lef pass for all four widths and th_stage in `signoff run signoff/sokbern.toml --only drc,lvs,pex,lef` with dummies only at the edge. b_array_5 then holds 724 devices.
+- `make ring` runs our own check, `python3 -m sokbern.cells.ring_check`, on every cell. It proves that the tie under Metal1 is one closed loop with one hole and that every gate lies in the hole. A closed loop inside that hole, such as the array's own ring inside th_stage2's, is counted and allowed. Its tests cover an intact ring, a gap in each layer, a device outside, a ring inside a ring with a gap in either, and a missing file, cell or layer.
 
 | fault | how it is planted | caught by |
 |---|---|---|
@@ -117,11 +131,11 @@ The entry of array_msb_doubled against the locked trim_carry row comes with the 
 
 - `python3 -m sokbern.cells.array netlist BITS PATH` writes b_array_BITS for BITS from 2 to 5, and `python3 -m sokbern.cells.array layout BITS PATH` draws it and writes its compile report to build/array/b_array_BITS.txt. `make all` builds all four with their LEFs.
 - A new width needs a [[cell]] entry with its ports in signoff/sokbern.toml and its name in [library] cells.
-- A different unit or trim form comes from the sizing tool. The tiler has been run through drc and lvs for units of 0.4/0.13 to 1.0/2.0 um and trim forms of 1, 2 x 2 and 3 x 3.
+- A different unit or trim form comes from the sizing tool. The tiler has been run through drc and lvs for units of 0.4/0.13 to 1.0/2.0 um and trim forms of 1, 2 x 2 and 3 x 3. With dummies only at the edge, seven of these cells passed `signoff run signoff/sokbern.toml --only drc,lvs` in place of the cell of their width: 2 bits with 1 x 1 at 0.4/0.13 um and 3 x 3 at 1.0/2.0 um, 3 bits with 2 x 2 at 0.4/2.0 um, 4 bits with 3 x 3 at 1.0/0.13 um, and 5 bits with 1 x 1 at 0.4/0.13 um, 2 x 2 at 1.0/2.0 um and 3 x 3 at 0.4/0.13 um.
 
 ## Open items
 
 - Stage 2's memory cascode has no headroom over the long unit (tests/misses.md).
 - The unit holds the gap model in 98.7 % of dies against the tool's 99 %. The measured array_gap keeps 0.0055 to spare on the 40 samples.
-- More than half of b_array_5's slots are dummies, most of them padding the centre band and the short bands of the low bits.
+- 556 of b_array_5's 1,265 slots are empty, most of them beside the centre band and the short bands of the low bits. The grid still has the size that the padding gave it, so a tighter arrangement of those bands would save area.
 - The trim unit's ratio to the fixed unit, 0.926 to 0.948, sets the LSB at about 0.0094. Its drift with temperature and supply is measured with stage 2's cell.

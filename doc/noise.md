@@ -16,15 +16,17 @@ An orbit that leaves the box stops the computation with an error naming the iter
 
 ## The tap
 
-The macro forms o[n] = x[n+1] - g1 x[n] - g2 x[n-1] from what exists in phase 1. With x[n-1] = (x[n] + A D[n-1]) / B, the three weights that it draws are:
+The macro delivers s (x[n+1] - g1 x[n] - g2 x[n-1]) with s = 1/4. D[n] is the decision on x[n], +1 where B x[n] lies above d and the map subtracts A+, as noise_map.decisions() gives it. For A+ = A- = A the map is x[n+1] = B x[n] - A D[n], so x[n] = (x[n+1] + A D[n]) / B and x[n-1] = (x[n] + A D[n-1]) / B. The tap therefore needs no copy of stage 2, and its three weights are:
 
-| term | weight | at the specification point |
-|---|---|---|
-| x[n+1], the stage-1 copy | s | 0.25 |
-| x[n], the held replica | -s (g1 + g2/B) | -0.0858 |
-| D[n-1], the source steered by the previous decision | -s g2 A/B | +0.1295 uA |
+| term | what draws it | weight | at the specification point |
+|---|---|---|---|
+| x[n+1] | a copy on stage 1's memory gate | s (1 - g1/B - g2/B^2) | 0.20556 |
+| D[n] | a source steered by the decision latched at the end of phase 1 | -s (g1/B + g2/B^2) A | -0.8888 uA |
+| D[n-1] | a source steered by the decision before it | -s (g2/B) A | +0.1295 uA |
 
-These are the three coefficients that the map's Tap takes, and that the transfer bench is to print as tap_next, tap_now and tap_decision_ua. The weights stay fixed when the trim moves B, because they are drawn devices.
+These are the three coefficients that the map's Tap takes (Tap.from_gains builds them from g1, g2, B and A), and that the transfer bench is to print as tap_next, tap_decision_now_ua and tap_decision_before_ua. The weights stay fixed when the trim moves B, because they are drawn devices. tests/test_noise_map.py holds the three weights against a hand calculation at B = 1.93, and the tap against s (x[n+1] - g1 x[n] - g2 x[n-1]) on an orbit, with and without an offset d.
+
+With A+ and A- apart by 2h and the sources drawn for their mean A, the map is x[n+1] = B x[n] - A D[n] - h. The tap then reads x[n] low by h/B and x[n-1] low by h/B + h/B^2, which adds the same g1 h/B + g2 (h/B + h/B^2) to every sample. The estimator removes the record's mean, so the PSD figure does not see it.
 
 A least-squares second-order predictor (Yule-Walker) fitted to 2^20 iterates at B = 1.93 gives g1 = 0.3681 and g2 = -0.0469, against the architecture's 0.369 and -0.050, which the sizing uses. tests/test_noise_map.py holds the fit within 0.005 of the sizing's values. The lag-1 correlation of the raw iterate is 0.287 at B = 1.88 and 0.440 at 1.98, as the architecture states.
 
@@ -44,8 +46,9 @@ It prints `psd_flatness_db = value` and `psd_raw_flatness_db = value`. The map c
 | b | map slope B |
 | a_pos_ua, a_neg_ua | branch constants A+ and A- in uA |
 | map_offset_na | breakpoint offset referred to the map input, in nA |
-| tap_next, tap_now | the tap's weights of x[n+1] and x[n] |
-| tap_decision_ua | the steered current for D[n-1] = +1, in uA |
+| tap_next | the tap's weight of x[n+1] |
+| tap_decision_now_ua | the steered current for D[n] = +1, in uA |
+| tap_decision_before_ua | the steered current for D[n-1] = +1, in uA |
 
 A missing figure, a figure given twice with two values, a line of one of these names that does not hold one finite number, B at or below 1, a branch constant at or below zero and an escaping orbit each end the command with exit code 1 and one line on standard error. Other lines of the log are left alone.
 
@@ -63,17 +66,17 @@ The tap keeps the sizing's weights for B = 1.93 while B moves over the 0.005 gri
 
 | B | raw iterate (dB) | tap (dB) |
 |---|---|---|
-| 1.880 | 2.93 | 1.90 |
-| 1.900 | 3.46 | 1.53 |
-| 1.910 | 3.79 | 1.13 |
-| 1.920 | 4.00 | 0.80 |
+| 1.880 | 2.93 | 1.79 |
+| 1.900 | 3.46 | 1.49 |
+| 1.910 | 3.79 | 1.09 |
+| 1.920 | 4.00 | 0.78 |
 | 1.930 | 4.59 | 1.06 |
-| 1.940 | 4.79 | 1.08 |
-| 1.950 | 4.79 | 1.29 |
-| 1.960 | 5.45 | 1.46 |
-| 1.980 | 6.02 | 2.10 |
+| 1.940 | 4.79 | 1.05 |
+| 1.950 | 4.79 | 1.25 |
+| 1.960 | 5.45 | 1.37 |
+| 1.980 | 6.02 | 1.98 |
 
-- The binding row of 1.5 dB holds from B = 1.905 to 1.960 on the grid. The trim ends on the nearest code, 16, which is B = 1.9288 by the sizing's array, so the binding row has about 0.025 of B to spare below and 0.03 above.
+- The binding row of 1.5 dB holds from B = 1.900 to 1.960 on the grid, and at 1.890 alone below that. The trim ends on the nearest code, 16, which is B = 1.9288 by the sizing's array, so the binding row has about 0.03 of B to spare on either side.
 - The stretch row of 1.0 dB is missed at B = 1.93 itself, with 1.06 dB. It is met at 1.92, 1.925 and 1.935.
 - The raw iterate spans 2.9 to 6.0 dB, so the raw figure can never meet the row, as the architecture says.
 
@@ -81,7 +84,13 @@ The tap keeps the sizing's weights for B = 1.93 while B moves over the 0.005 gri
 
 The worst of eight starts is itself a noisy figure. At B = 1.93, sixteen sets of eight starts, each moved by a multiple of 0.003 A, give 0.78 to 1.30 dB with a median of 1.01 dB. An offset of 0.5 uA at the discriminator input, or A+ and A- 1 % apart, moves the figure at the specification point from 1.06 dB to between 0.69 and 0.93 dB. Small changes of g1 or g2 move it by less than that scatter. So the stretch row at 1.93 is as likely met as missed on any one part, while the binding row keeps about 0.2 dB over the worst start set.
 
-The replica as drawn, 9 units for s (g1 + g2/B), is 4.93 % above its target (the sizing report's line 'tap x[n] replica'). It shifts the best B upward: it reads 0.90 dB at 1.935 and 1.04 dB at 1.93, and is worse than the exact weight below 1.93.
+The copy as drawn, one finger of 3.8/0.13 um against the memory's 18.4 um, is 0.47 % above its weight (the sizing report's line 'tap x[n+1] copy'). It moves the figure by at most 0.02 dB anywhere on the grid.
+
+### What the tap without stage 2 moved
+
+An earlier tap took x[n] from a replica on stage 2's held gate, o[n] = s x[n+1] - s (g1 + g2/B) x[n] - s (g2/B) A D[n-1]. Its switch shared charge between two gates and moved B x[n] by up to 6 % of A (design review, finding 26). The tap above reads x[n] from the map instead. At B = 1.93, where the weights are drawn, the two forms give the same samples, and the figure stays at 1.06 dB. tests/test_psd.py holds the two figures within 1e-9 dB on the same iterates, and within the same bound with A+ and A- 3 % apart.
+
+Away from 1.93 the two forms differ, because the weights still divide by the drawn B while the map runs at the trimmed one. Over the grid the new tap reads up to 0.12 dB below the old one and nowhere above it, most at the ends (1.90 dB at B = 1.88 became 1.79 dB, 2.10 dB at 1.98 became 1.98 dB). The binding window therefore grows by one grid step at its bottom, from 1.905 to 1.900. The sensitivity table at 1.93 is unchanged. The replica as drawn was 4.9 % high and moved the figure by up to 0.28 dB, where the copy as drawn moves it by 0.02 dB.
 
 ### Confinement margin
 

@@ -23,9 +23,9 @@ The macro's three weights, with s = 1/4 and the sizing's g1 and g2:
 
 | term | weight |
 |---|---|
-| x[n+1], the stage-1 copy | 0.2500 |
-| x[n], the held replica | -0.08577 |
-| D[n-1], the steered source (uA) | 0.12953 |
+| x[n+1], the copy on stage 1's memory gate | 0.20556 |
+| D[n], the source steered by this cycle's decision (uA) | -0.88884 |
+| D[n-1], the source steered by the decision before (uA) | +0.12953 |
 
 Lag-1 correlation of the raw iterate:
 
@@ -39,31 +39,31 @@ Lag-1 correlation of the raw iterate:
 
 ## PSD figure over B
 
-Worst of the eight starts in dB. The tap keeps the sizing's weights for B = 1.93 at every B, as the macro does when the trim moves B. The last column uses the replica as drawn, 9 units for g1 + g2/B.
+Worst of the eight starts in dB. The tap keeps the sizing's weights for B = 1.93 at every B, as the macro does when the trim moves B. The last column uses the copy as drawn, 1 x 3.8/0.13 um against the memory's 4 x 4.6/0.13 um, a weight of 0.20652 for 0.20556.
 
 | B | raw iterate | tap | tap as drawn |
 |---|---|---|---|
-| 1.880 | 2.93 | 1.90 | 2.15 |
-| 1.885 | 3.12 | 1.71 | 1.94 |
-| 1.890 | 3.15 | 1.53 | 1.73 |
-| 1.895 | 3.34 | 1.74 | 1.94 |
-| 1.900 | 3.46 | 1.53 | 1.75 |
-| 1.905 | 3.31 | 1.45 | 1.65 |
-| 1.910 | 3.79 | 1.13 | 1.34 |
-| 1.915 | 3.80 | 1.13 | 1.31 |
-| 1.920 | 4.00 | 0.80 | 1.02 |
-| 1.925 | 4.42 | 0.83 | 0.96 |
-| 1.930 | 4.59 | 1.06 | 1.04 |
-| 1.935 | 4.54 | 0.97 | 0.90 |
-| 1.940 | 4.79 | 1.08 | 0.87 |
-| 1.945 | 4.86 | 1.34 | 1.18 |
-| 1.950 | 4.79 | 1.29 | 1.10 |
-| 1.955 | 5.02 | 1.14 | 1.00 |
-| 1.960 | 5.45 | 1.46 | 1.18 |
-| 1.965 | 5.50 | 1.64 | 1.38 |
-| 1.970 | 5.84 | 1.87 | 1.64 |
-| 1.975 | 5.85 | 1.99 | 1.76 |
-| 1.980 | 6.02 | 2.10 | 1.87 |
+| 1.880 | 2.93 | 1.79 | 1.78 |
+| 1.885 | 3.12 | 1.62 | 1.61 |
+| 1.890 | 3.15 | 1.45 | 1.44 |
+| 1.895 | 3.34 | 1.66 | 1.65 |
+| 1.900 | 3.46 | 1.49 | 1.48 |
+| 1.905 | 3.31 | 1.40 | 1.38 |
+| 1.910 | 3.79 | 1.09 | 1.07 |
+| 1.915 | 3.80 | 1.10 | 1.09 |
+| 1.920 | 4.00 | 0.78 | 0.77 |
+| 1.925 | 4.42 | 0.83 | 0.83 |
+| 1.930 | 4.59 | 1.06 | 1.06 |
+| 1.935 | 4.54 | 0.97 | 0.98 |
+| 1.940 | 4.79 | 1.05 | 1.07 |
+| 1.945 | 4.86 | 1.32 | 1.33 |
+| 1.950 | 4.79 | 1.25 | 1.26 |
+| 1.955 | 5.02 | 1.10 | 1.11 |
+| 1.960 | 5.45 | 1.37 | 1.39 |
+| 1.965 | 5.50 | 1.55 | 1.57 |
+| 1.970 | 5.84 | 1.78 | 1.79 |
+| 1.975 | 5.85 | 1.88 | 1.90 |
+| 1.980 | 6.02 | 1.98 | 2.00 |
 
 ## B window
 
@@ -71,7 +71,7 @@ Widest run of the 0.005 grid around B = 1.93 whose figure holds the row, and eve
 
 | row | limit | B window | B that hold it |
 |---|---|---|---|
-| psd_flatness | 1.5 dB | 1.905 to 1.960 | 1.905, 1.910, 1.915, 1.920, 1.925, 1.930, 1.935, 1.940, 1.945, 1.950, 1.955, 1.960 |
+| psd_flatness | 1.5 dB | 1.900 to 1.960 | 1.890, 1.900, 1.905, 1.910, 1.915, 1.920, 1.925, 1.930, 1.935, 1.940, 1.945, 1.950, 1.955, 1.960 |
 | psd_flatness_stretch | 1 dB | none, 1.93 misses | 1.920, 1.925, 1.935 |
 
 ## Sensitivity at B = 1.93

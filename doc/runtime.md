@@ -22,3 +22,19 @@ These figures come from one `make benchmark` run on this release, with a signoff
 - The first form of the stage deck had a tenth cycle before the nine levels, to let the load settle from the floating gate that the operating point leaves it. It took 27.5 to 29.6 core-seconds at every corner. Closing the load's memory switch at the operating point instead, and running the reference pass only where the corner differs from 27 C and 1.2 V, brought it to the figures above.
 - On the first form of the deck, a maximum time step of 200 ps would have cut the stage run to about 18 core-seconds, but moved gain_drift_pct at ff_cold from 0.136 to 0.177 %. At 50 ps it read 0.161 %, so the figure carries about 0.03 % of numerical scatter at the 100 ps that the deck uses.
 - The settling deck once took 47 core-seconds at tt with four cycles and reltol at 1e-5. Starting the run from -A sampled at the operating point saved a cycle.
+
+## Stage 2
+
+`make benchmark` now also times the stage-2 bench and its carry deck on build/extracted/th_stage2.spice, and the settling deck runs stage 1 into the extracted stage 2. We did not run it on this release, so the table above is still the previous release's, with the settling deck on th_stage's own load. What we measured on the schematic, one thread, with other runs beside it:
+
+| run | core-seconds |
+|---|---|
+| settling deck, normal run and two long runs, tt | 37 |
+| stage-2 deck, code 16 at the corner and at 27 C and 1.2 V, ss_hot, before codes 15 and 16 moved to a deck of their own | 47 |
+| one level of the stage-2 deck: an operating point by gmin stepping and 45 ns of transient | 1.25 |
+| the deck's start, parsing and the first operating point | 1.7 |
+| a transient of 300 ns of b_array_5 with its 648 dummies, against 152 dummies at the edge only | 15.6 against 6.6 (8.1 to 8.4 in the helper's rerun) |
+
+- The settling deck and the stage-2 deck both exceed the 30 core-seconds that the architecture allows a bench run, on the schematic already. The stage-2 deck's 18 levels cost about 24 core-seconds before the start and the reset, and codes 15 and 16 run in benches/stage2_carry.sp for that reason.
+- Every stage-2 transient is slow because the array puts 724 PSP instances on the node. The dummies at the grid's edge only (doc/array.md) took half of them out. A longer maximum time step or a looser reltol saved 10 to 18 % and was not taken.
+- The whole `signoff run` of this release took 301 s for its spec check and 333 s for its faults, wall time with six workers.

@@ -82,7 +82,7 @@ For each stage the report then gives, at each of the six corners:
 - charge injection at -A, 0 and +A without the dummy, Q gm / C, and what the dummy's 3 % residual leaves, with its signal-dependent gain and bow;
 - the memory switch's on-resistance with both ends at the +A node, checked against 20 kOhm at ss_cold.
 
-A check line ends in [meets] or [MISSES], and the report's last line lists the misses. The default report has two kinds, both in stage 2 below: the unit's share of the gap model and the memory cascode's headroom.
+A check line ends in [meets] or [MISSES], and the report's last line lists the misses. The default report has one, stage 2's headroom at ss_cold, below.
 
 ## Stage 2 and the B array
 
@@ -90,20 +90,27 @@ A check line ends in [meets] or [MISSES], and the report's last line lists the m
 - K = round(N B / (g1 g2)) - 16 = 178, with g1 g2 = 0.9942 from the transmission and injection slopes at tt. The 5-bit code then spans B from 1.770 to 2.078, and the tool checks that 1.93 lies at least 3 LSB inside.
 - Stage 2's tau ceiling is (phase 2b - early edge - non-overlap)/ln(A/eps) = 4.34 ns, since phase 2a has returned the stage to J2 and phase 2b moves it by at most A. The tool aims at 3.91 ns, the ceiling over 1.11, the largest ratio of simulated to predicted tau that th_stage showed.
 - The unit study tries units of 0.4 to 0.6 um by 0.5 to 2 um with trim units of 1, 2 x 2 or 3 x 3 units in series-parallel, each at the least J2 from J1 upward whose node keeps tau under the target. The node counts N + K + 31 s^2 gates, 10 fF of stage wiring and 0.3 fF of array wiring per gate device, taken from the extracted array. It reports each candidate's area, VGS, gm/I, sigma_u from the kit's coefficients, carry spread, node and tau, and the share of 300 model dies of 40 samples that keep every neighbouring gap within 0.02 with the trim units at 1.2 times their predicted sigma.
-- The choice is the least J2, then the fewest trim devices, then the least sigma_u among the candidates that hold in 99 % of the dies. None does, so the tool takes the one of greatest share that fits: 0.5/0.75 um with 3 x 3 trim units at J2 = 36 uA, 98.7 %, 1,109 fF and 3.68 ns at ss_hot. The report lists the unit as a miss. doc/array.md gives the study, the measured gap and the reason for trim units of chained units.
+- The choice is the least J2, then the fewest trim devices, then the least sigma_u among the candidates that hold in 99 % of the dies. None does at J2 = 36 uA, so the tool offers J2 the supply table's room, and the tap without a replica leaves enough for 38 uA. The choice is 0.6/0.75 um with 3 x 3 trim units at J2 = 38 uA, 99.7 % of dies. doc/array.md gives the study, the measured gap and the reason for trim units of chained units.
 - J2 may rise from J1 in the steps of the J2 range while the supply table allows it, at 2.99 uA of supply per uA of J2. The inverters and the tap follow J2 beyond that slope, so a second sizing that overshoots 250 uA is retried with less room.
 - Stage 2 has no hold capacitor, since unit area buys matching and a capacitor buys none.
 - The trim switches pass MG to a bit's gates at W = 10 C_group/(tau g_on) at ss_cold, 2 x 3.5/0.13 um, and the pull-downs are the least device, 0.4/0.13 um.
-- The array's drains sit at the memory drain's target at tt, 0.179 V, which the array bench holds.
+- The array bench holds the array's drains at the memory drain's target at tt, 0.176 V. In the stage-2 cell the amplifiers set them instead (below).
 
-The long unit sits near weak inversion, so its VGS at J2 - A is 0.22 to 0.35 V over the corners. The regulated memory drain and the memory cascode need 0.25 to 0.37 V under the input node, and the stage-2 headroom lines miss at every corner, by 199 mV at ss_hot. Every candidate of the study misses by 139 to 170 mV at its worst corner. tests/misses.md lists it, and the stage-2 cell of the next step has to find the room.
+The long unit sits near weak inversion, so its VGS at J2 - A is 0.23 to 0.35 V over the corners, too little for a saturated memory cascode under the node. The stage-2 cell's section of the report ("stage 2 cell") sizes what the cell adds around the array, and doc/stage2.md says why each is there:
+
+- the amplifier as a long device at half the memory's current density at J2 - A, which sets the memory drain below the node by a drop that grows when hot, and its load at 1/32 of the source;
+- the memory cascode for the output cascode's gate voltage at J2, in triode while sampling, and the hold cascode as the output cascode scaled to J2;
+- the level shift for a VSG at J2 equal to stage 1's node at J1, in a well of its own;
+- the output cascode at gm/ID = 20 for the top code's current at J2 + A, and the switches of J2's cascode gate and of the hold path.
+
+Its headroom lines ask that the node stay 30 mV above the memory drain and the input above the node, and that the cascode's gate stay under VDD - VDSAT of the load - 100 mV. At ss_cold the tables put the cascode's gate 64 mV above that ceiling. The tables interpolate drain voltage linearly between 0.01 and 0.1 V, and the schematic has the gate at 0.72 V with 0.3 V to spare (tests/misses.md).
 
 ## Auto-zero loop, discriminator sources, tap and MON
 
 - The auto-zero PMOS memory carries B J2 = 69.5 uA at gm/ID 8 /V and L = 0.5 um (4 x 3.95 um). Its gate needs C >= gm Q_res / 200 nA, with Q_res the dummy's residual of an 0.8/0.35 um switch. The memory's own 72 fF nearly suffices, and 12 fF is added.
 - The loop crossover is w_u = 2 ln(8.1 uA / 20 nA) / (phase 2a - early edge) = 1.09 Grad/s, from three sigma of the review's 2.7 uA down to a fifth of the offset row. Both diode-loaded inverters put their poles at four times the crossover at ff_cold, where the PMOS memory's gm is highest, so each pole costs at most 14 degrees. The report gives 61.9 to 69.3 degrees of phase margin and 4.8 to 6.6 ns of settling over the six corners. The inverter gains come out at 0.36 each, below one, because the PMOS memory's gm over the discriminator input's estimated 58 fF is already far above the crossover.
 - The discriminator's sources of A are a PMOS source and cascode and an NMOS sink and cascode with the stage's gm/ID choices.
-- MON and the tap's x[n+1] copy are each a quarter of stage 1's memory with a quarter of its source. The tap's x[n] replica is round(N s (g1 + g2/B)) = 9 units, which draws g1 + g2/B 4.9 % high; the step 3 PSD study has to say whether that matters.
+- MON is a quarter of stage 1's memory with a quarter of its source. The tap's x[n+1] copy is the memory at s (1 - g1/B - g2/B^2) = 0.2056 of its width, drawn as one finger of 3.8/0.13 um, 0.47 % above its weight, against a PMOS source of the same share of J1. Its two steered sources carry s (g1/B + g2/B^2) A = 0.889 uA for D[n] and s |g2/B| A = 0.130 uA for D[n-1]. The tap has no copy of stage 2 (design review finding 26), and the PSD study finds the copy's rounding worth at most 0.02 dB (doc/noise.md).
 
 ## Other stacks
 
@@ -123,15 +130,15 @@ All keep at least 39 mV at every corner. The output pins hold their current from
 | branch | uA |
 |---|---|
 | stage 1 bias J1 and its amplifier | 34.0 |
-| stage 2 bias J2 and its amplifier | 38.3 |
-| output array at the trimmed code, B J2 | 69.5 |
+| stage 2 bias J2 and its two amplifiers | 40.4 |
+| output array at the trimmed code, B J2 | 73.3 |
 | discriminator source A, one branch at a time | 20.0 |
-| discriminator inverters, diode-loaded in phase 2a | 41.7 |
-| output tap | 11.4 |
+| discriminator inverters, diode-loaded in phase 2a | 43.2 |
+| output tap | 7.6 |
 | MON | 8.0 |
 | reference IREF and two bias branches of J/8 | 18.0 |
 | clock generator, counter and logic, the plan's bound | 5.0 |
-| total, against the supply_current row's 250 | 245.8 |
+| total, against the supply_current row's 250 | 249.5 |
 
 J is capped against this table. Were the total over 250 uA, the tool would lower J to the value that meets it and report m = A/J against its 0.5 to 0.7. The inverters' 41.7 uA are not in the architecture's budget table, and the reference, bias branches and logic are estimates until those blocks exist.
 
@@ -141,6 +148,8 @@ Three comparisons hold the tool's predictions against simulation. All are in tes
 
 - **Operating points.** `python3 -m sokbern.operating_point` runs an operating point of the generated th_stage and its bench bias at each corner, sampling at the 0 input, and compares every device's predicted id, gm and VGS (for the switch its on-resistance, for the capacitor its gate capacitance) with PSP's. Of 282 figures none lies outside a factor of 1.3. The largest differences are the amplifier's current and gm (1.20 and 1.17 at ff_cold, the load's VDS differing from the source's), the switch's on-resistance (0.80 at ss_cold) and the memory's VGS (0.96 at ss_hot). Devices that are off are held below 1 nA.
 - **Time constant.** `python3 -m sokbern.time_constant` steps the input by 0.5 uA at -A and reads the 63 % point of the memory gate. The predicted tau lies within 4 to 11 % of the transient at all six corners (1.91 against 2.00 ns at tt). The test holds tt within 0.75 to 1.33.
+- **Stage 2 operating points.** `python3 -m sokbern.operating_point --second` runs th_stage2 with its bench bias, sampling J2 at the 0 input with HOLD low, the trims at code 16 and OUT at VDD/2. The array is two entries. The memory is the sum of its 100 units, and the output is the 178 fixed units scaled to K + 16 = 194; the output cascode's current carries the trim chains as well. Of 402 figures, 7 lie outside a factor of 1.3, and tests/misses.md gives each with its reason. source_pass's on-resistance is 1.31 and 1.33 times the prediction at ss_cold and sf, and the four amplifier devices carry 1.31 times theirs at ff_cold. Both come from single narrow fingers (0.4 and 0.45 um) against the tables' 2 um finger. At ss_hot the memory switch carries 3.5 nA, the leakage of MG into the open trim switches. The memory cascode, which works in triode, stays within 1.17.
+- **Stage 2 time constant.** `python3 -m sokbern.time_constant --second` steps the input of th_stage2 by 0.5 uA at -A and reads the 63 % point of MG. The trims are at code 31, since the sizing's node holds every trim unit. The transient lies within 0.99 to 1.05 of the predicted tau at all six corners (3.02 against 3.03 ns at tt). At code 16, with 135 fewer trim gates on MG, it is 0.78 to 0.83 of the prediction. The schematic has none of the 177 fF of wiring that the sizing counts, and the step is not a single pole: at tt it reaches 10 % at 0.61 ns where a single pole would take 0.32 ns, and 95 % at 7.3 ns against 9.0 ns. The test holds tt within 1/1.5 to 1.5.
 - **Charge injection.** The predicted error without the dummy at the 0 input is 8.80 % of A at ss_hot, against 7.23 % from the hold-error transient (`python3 -m sokbern.hold_error`), a ratio of 0.82. The test holds the ratio within 0.67 to 1.5.
 - **Transmission.** The predicted error at +A at tt is 0.150 % of A against 0.12 % from `python3 -m sokbern.headroom`, a ratio of 0.8, held within 0.67 to 1.5. The prediction is 1.6 times the study's at ss_hot and 1.9 times at ss_cold, where the tables still overstate the PMOS source's output conductance near its knee.
 
@@ -162,9 +171,8 @@ DRC and LVS are clean and the cell is 576 um2. The sizes that changed against th
 
 ## Open items
 
-- Only th_stage and its bench bias are proven against operating points. The array is drawn and its unit's mismatch, trim ratio and wiring are held against simulation and extraction (doc/array.md), but stage 2, the auto-zero loop, the discriminator and the tap are sized and not drawn, and the proof:sizing_against_op pending row stays open for them.
-- The array's unit holds the gap model in 98.7 % of dies against 99 % (above). The array bench's array_gap row is met on the extracted cell.
+- th_stage and th_stage2 with their bench biases are held against operating points, with seven stage-2 figures outside 1.3 listed in tests/misses.md. The auto-zero loop, the discriminator and the tap are sized and not drawn, and the proof:sizing_against_op pending row stays open for them.
 - The auto-zero lines rest on estimates of the discriminator input's and inverter 2's capacitances (20 fF of wiring each, 10 fF of inverter gate). The transient of the discriminator cell at each corner that the architecture asks for comes with step 5.
 - The dummy residual of 3 % is one figure from the hold-error study, used at every corner. The report's injection lines with the dummy are therefore estimates; the stage bench measures the real ones.
-- Stage 2's memory cascode has no headroom over the long unit (above).
+- Stage 2's memory cascode works in triode while sampling, where the tables are coarse (above).
 - The output switch is weak at ss_cold, where both its devices sit near threshold. The tables give it 7.0 kOhm there against 0.23 kOhm at tt, so its drop at A, about 0.14 V, dominates the transmission line with the drop at ss_cold. The stage bench's gain drift is largest at ss_cold (0.143 %), and no run has separated the switch's share of it.

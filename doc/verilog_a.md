@@ -8,13 +8,13 @@ Every state of the macro is a charge on an internal node. Each memory is a capac
 
 Phase 1 is CLK above 0.55 VDD and phase 2 is CLK below 0.45 VDD, with a tanh width of 2 mV. Between the two thresholds no memory tracks, so a master and its slave never see each other through an edge. Every other digital input switches at VDD/2.
 
-The nine memories form master-slave pairs and copies.
+The eight memories form master-slave pairs and copies.
 
 - Stage 1 (`sampled`) tracks its input in phase 1 and holds in phase 2. With LOOP = 1 the input is clip(B x - A+) or clip(B x + A-) by the decision, or the reseed level once the counter holds run_limit. With LOOP = 0 it is the current into TIN.
 - Stage 2 (`held`) takes stage 1's value in phase 2 and holds x[n] through phase 1.
-- The decision master (`decided`) tracks +1 or -1 in phase 1, and DOUT's latch (`latched`) takes it in phase 2.
+- The decision master (`decided`) tracks +1 or -1 in phase 1 and holds D[n] through phase 2, and DOUT's latch (`latched`) takes it in phase 2.
 - The counter master (`counting`) tracks the next count in phase 1 and its slave (`counted`) takes it in phase 2. The count is 0 on a reseed or while LOOP = 0, the held count plus one when the decision equals DOUT, and 1 otherwise.
-- The tap's x[n] replica (`held_copy`) and decision source (`latched_copy`) track stage 2 and DOUT in phase 1 and hold in phase 2.
+- The tap's source for the decision before (`latched_copy`) tracks DOUT's latch in phase 1, where it still holds D[n-1], and holds in phase 2. The tap reads x[n+1] from stage 1 and D[n] from the decision master, so every term of IOUT holds from the falling CLK edge to the next rising edge. The tap has no copy of stage 2 (design review, finding 26).
 - The replica (`replica`) tracks clip(f(x[n])) in phase 1 while LOOP = 0, and 0 while LOOP = 1.
 
 B is gain (array_offset + code) / memory_units, which is g1 g2 (K + code) / N as the sizing's stage_two takes it. Code 16 gives B = 1.9288, the nearest to 1.93, and code 31 gives 2.0780.
@@ -30,7 +30,7 @@ B is gain (array_offset + code) / memory_units, which is g1 g2 (K + code) / N as
 | LOOP | in | 1 above VDD/2 closes the loop |
 | TIN | in | iin = (V(TIN) - tin_voltage) / tin_resistance flows into the pin and is stage 1's input while LOOP = 0 |
 | TOUT | out | the replica's held current |
-| IOUT | out | tap_next x[n+1] + tap_now x[n] + tap_decision D[n-1] |
+| IOUT | out | tap_next x[n+1] + tap_decision_now D[n] + tap_decision_before D[n-1] |
 | MON | out | a quarter of stage 1's current while MON_EN is high, zero otherwise |
 | MON_EN | in | high above VDD/2 |
 | DOUT | out | VDD for +1 and VSS for -1, through dout_resistance |
@@ -48,18 +48,18 @@ The model has no bus ports, because OpenVAF has none, so TRIM[4:0] is five pins.
 | gain | 0.994243 | g1 g2, the sizing's "stage gain" line |
 | memory_units | 100 | N, the units of stage 2's memory |
 | array_offset | 178 | K, the array's units at code 0 |
-| tap_next | 0.25 | the tap's weight on x[n+1] |
-| tap_now | -0.0857733 | the tap's weight on x[n] |
-| tap_decision | 0.129534 uA | the tap's steered current for D[n-1] = +1 |
+| tap_next | 0.205558 | the tap's weight on x[n+1] |
+| tap_decision_now | -0.888843 uA | the tap's steered current for D[n] = +1 |
+| tap_decision_before | 0.129534 uA | the tap's steered current for D[n-1] = +1 |
 | run_limit | 12 | equal decisions that start a reseed |
 | reseed | 6.66667 uA | A/3, the current stage 1 samples on a reseed |
-| supply_current | 220.317 uA | the current drawn from VDD |
+| supply_current | 239.504 uA | the current drawn from VDD |
 | iref_resistance | 50 kOhm | IREF's load, 0.5 V at 10 uA |
 | tin_voltage | 0.5 V | TIN's voltage with no current |
 | tin_resistance | 1 kOhm | TIN's input resistance |
 | dout_resistance | 1 kOhm | DOUT's output resistance |
 
-The tap weights are `noise_map.Tap.from_gains(0.369, -0.050, 1.93, 20 uA)`. supply_current is the sizing's supply table total of 230.3 uA less the 10 uA of the IREF line, because the user's reference delivers that current through IREF. VDD and IREF together then draw the table's total.
+The tap weights are `noise_map.Tap.from_gains(0.369, -0.050, 1.93, 20 uA)`. supply_current is the sizing's supply table total of 249.5 uA less the 10 uA of the IREF line, because the user's reference delivers that current through IREF. VDD and IREF together then draw the table's total.
 
 ## Timing
 
@@ -91,23 +91,23 @@ The comparison is one step at a time. The map is chaotic and doubles any differe
 A case passes when every compared cycle meets these limits.
 
 - x differs from the twin's sample by at most 1 nA.
-- IOUT differs by at most 0.25 nA, which is 1 nA of the loop current at the tap's x[n+1] weight of 1/4.
+- IOUT differs by at most 0.206 nA, which is 1 nA of the loop current at the tap's x[n+1] weight of 0.206.
 - TOUT differs by at most 1 nA, since the replica is full scale.
 - DOUT equals the twin's decision and does not move during phase 1.
 - MON reads 0 on the cycle with MON_EN low, where the twin's sample is replaced by 0.
-- IOUT read 2 ns after the falling edge differs from IOUT before the next rising edge by at most 0.25 nA.
+- IOUT read 2 ns after the falling edge differs from IOUT before the next rising edge by at most 0.206 nA.
 
 `python3 -m sokbern.verilog_a_check` printed this table on this release.
 
 | case | closed-loop cycles | worst x (nA) | worst IOUT (nA) | worst TOUT (nA) | IOUT phase 2 drift (nA) | DOUT misses | DOUT moves in phase 1 | reseeds | free-running twin within 1 nA (cycles) |
 |---|---|---|---|---|---|---|---|---|---|
 | map | 64 | 2.8e-06 | 5.1e-07 | 1.8e-07 | 2.2e-07 | 0 | 0 | 0 | 25 |
-| plus_j | 64 | 2.9e-06 | 5.2e-07 | 1.6e-06 | 3.6e-07 | 0 | 0 | 1 | 35 |
-| minus_j | 64 | 2.9e-06 | 5.2e-07 | 1.6e-06 | 3.6e-07 | 0 | 0 | 1 | 35 |
+| plus_j | 64 | 2.9e-06 | 5.3e-07 | 1.6e-06 | 3.4e-07 | 0 | 0 | 1 | 35 |
+| minus_j | 64 | 2.9e-06 | 5.3e-07 | 1.6e-06 | 2.6e-07 | 0 | 0 | 1 | 35 |
 | trim_step | 64 | 4.1e-06 | 8.3e-07 | 2.7e-07 | 2.6e-07 | 0 | 0 | 2 | 62 |
-| open_loop | 0 | 1.6e-06 | 6.8e-07 | 2.7e-06 | 4.9e-07 | 0 | 0 | 0 | 0 |
+| open_loop | 0 | 1.6e-06 | 3.9e-07 | 2.7e-06 | 3.5e-07 | 0 | 0 | 0 | 0 |
 
-The worst difference is 4 fA, more than five decades inside the limit, with ngspice's default reltol and Gear's method at a maximum step of 0.5 ns. In the trim_step case the clip and the reseeds restart the orbit from exact values, which is why the free-running twin follows it for 62 cycles. tests/test_verilog_a.py also runs the comparison with a twin that is wrong in one respect, B raised by 0.2 %, A+ by 0.01 %, J lowered by 0.1 % or the tap's x[n] weight raised by 1 %, and each is caught. The map and trim_step runs took 0.15 s and 0.12 s of wall time in ngspice alone, and the whole test file takes about 3.5 s, of which the sizing takes about 2 s.
+The worst difference is 4 fA, more than five decades inside the limit, with ngspice's default reltol and Gear's method at a maximum step of 0.5 ns. In the trim_step case the clip and the reseeds restart the orbit from exact values, which is why the free-running twin follows it for 62 cycles. tests/test_verilog_a.py also runs the comparison with a twin that is wrong in one respect, B raised by 0.2 %, A+ by 0.01 %, J lowered by 0.1 %, the tap's x[n+1] weight raised by 0.1 %, either steered current raised by 1 % or the D[n] source's sign swapped, and each is caught. The map and trim_step runs took 0.15 s and 0.12 s of wall time in ngspice alone, and the whole test file takes about 3.5 s, of which the sizing takes about 2 s.
 
 ## Hazards
 

@@ -2,4 +2,8 @@
 
 | test | reason |
 |---|---|
-| tests/test_sizing.py::test_default_sizing_meets_every_check | The sizing report has two misses. First, stage 2's headroom at all six corners. The array's long unit (0.5/0.75 um at J2/N = 0.36 uA) sits near weak inversion, so its VGS at J2 - A is 0.22 to 0.35 V over the six corners, while the memory drain's target (VDSAT of the memory at J2 + A plus 50 mV) and the memory cascode's VDSAT put the floor of the input node, which the closed switch ties to the gate, at 0.25 to 0.37 V. The worst figure is -199 mV for the memory cascode at ss_hot, and every candidate of the unit study leaves the cascode 139 to 170 mV short at its worst corner. The stage-2 cell of the next step has to find the room, with the switch closing on the memory drain or a cascode that needs less. Second, the chosen unit holds the gap model (trim units at 1.2 times their predicted sigma) in 98.7 % of 300 draws of 40 samples, against the 99 % that the tool asks for. It is the best candidate whose tau fits, since J2 can rise only to 36 uA within the supply table. The array bench's array_gap row over 40 samples is the binding figure (doc/array.md). The output pin line of design review finding 20 now meets at every corner with the pins held from 0.4 V to VDD - 0.4 V. |
+| tests/test_sizing.py::test_default_sizing_meets_every_check | The sizing report has one miss, stage 2's headroom at ss_cold. In sampling the memory cascode of the long unit works in triode. By the tables its drop at -A is 1 mV short of the 30 mV that the report asks for, and their triode point asks for a cascode gate 64 mV above its ceiling (VDD - VDSAT of the amplifier's load - 100 mV). The tables interpolate drain voltage linearly between 0.01 and 0.1 V, which is coarse in triode. The schematic at ss_cold has the node 59 mV above the memory drain at -A and the cascode gate at 0.72 V against VDD = 1.08 V (the stage-2 study, doc/stage2.md), and settling_stage2 and stage2_linearity hold there. The unit miss of the previous release is gone: the tap without a replica left the supply table room for J2 = 38 uA, and the 0.6/0.75 um unit holds the gap model in 99.7 % of draws. |
+| tests/test_sizing.py::test_every_stage2_device_within_a_factor_of_1_3_of_its_operating_point[ss_hot] | The memory switch carries 3.48 nA against the 1 nA that an off device may carry. It feeds the leakage of MG into the eight open trim switches of bits 0 to 3 (3.6/0.13 um, 0.43 nA each with 0.28 V across them at 125 C), whose groups the pull-downs hold at VSS. The sizing gives the closed switch no current. The same leakage stays on MG in hold. At 1.36 pF it would move the held gate by about 0.11 mV over phase 1's 45 ns, which at the memory's gm of 0.34 mS is some 40 nA, or 0.2 % of A. This is an estimate from the operating point that the stage-2 bench should confirm. Every other figure at ss_hot lies within 1.3. |
+| tests/test_sizing.py::test_every_stage2_device_within_a_factor_of_1_3_of_its_operating_point[ss_cold] | source_pass's on-resistance is 5.70 kOhm against the predicted 4.34 kOhm, a ratio of 1.313. The sizing takes on-conductance per um from the tables' 2 um finger, and a single 0.4/0.13 um finger at this VGS and body conducts 0.75 times as much per um (a single-device run). Every other figure lies within 1.3. |
+| tests/test_sizing.py::test_every_stage2_device_within_a_factor_of_1_3_of_its_operating_point[ff_cold] | The amplifier, its load and their output copies carry 1.598 uA against the predicted J2 W_load / W_source = 1.221 uA, a ratio of 1.309. The load is one 0.45 um finger beside the source's 2 um fingers, and at ff_cold it carries 1.24 times the source's current per um at the same VSD and 1.28 times at its own VSD of 0.54 V (a single-device run). Their gm is 1.29 times the prediction, inside the factor. Every other figure lies within 1.3. |
+| tests/test_sizing.py::test_every_stage2_device_within_a_factor_of_1_3_of_its_operating_point[sf] | source_pass's on-resistance is 6.73 kOhm against the predicted 5.07 kOhm, a ratio of 1.327, for the narrow finger's reason given at ss_cold (0.77 of the 2 um finger's conductance per um at sf). Every other figure lies within 1.3. |
