@@ -43,6 +43,8 @@ xarray mg md od trim0 trim1 trim2 trim3 trim4 trimb0 trimb1 trimb2 trimb3 trimb4
 
 .control
 set noaskquit
+* ngspice runs two OpenMP threads unless told otherwise, and OMP_NUM_THREADS does not change that.
+set num_threads=1
 * Vectors made before the first run live in the constant plot and outlast every operating point, so the
 * loop state is kept there and assigned by index.
 let b = vector(32)

@@ -61,6 +61,8 @@ xstage2 in2 out se seb holdb 0 0 0 0 trim vdd vdd vdd vdd trimb vbp2 vbpc2 vdd 0
 
 .control
 set noaskquit
+* ngspice runs two OpenMP threads unless told otherwise, and OMP_NUM_THREADS does not change that.
+set num_threads=1
 let amp = 20e-6
 * Vectors made before the first run live in the constant plot and outlast every run.
 * Runs: normal, phase 1 ten times longer, phases 2a and 2b ten times longer.

@@ -50,6 +50,8 @@ vsink out2 0 {sink}
 
 .control
 set noaskquit
+* ngspice runs two OpenMP threads unless told otherwise, and OMP_NUM_THREADS does not change that.
+set num_threads=1
 let amp = 20e-6
 let level = amp*(vector(9)/4 - 1)
 let held = vector(9)

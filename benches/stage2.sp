@@ -5,6 +5,8 @@
 
 .control
 set noaskquit
+* ngspice runs two OpenMP threads unless told otherwise, and OMP_NUM_THREADS does not change that.
+set num_threads=1
 * Vectors made before the first run live in the constant plot and outlast every run, so the loop state is
 * kept there and assigned by index. vector(n) counts from 0, so the codes are set one by one.
 let amp = 20e-6
@@ -25,8 +27,7 @@ let on = 0
 let high = 0
 let low = 0
 let now = 0
-op
-let supply[0] = v(vdd)
+let supply[0] = corner_supply
 while case < cases
   * The second case keeps the process and the sample and moves to 27 C and 1.2 V. reset restores the deck's
   * .temp and every altered source, so the temperature is set after it and the code below it.

@@ -1,4 +1,6 @@
 .param vdd=1.2
+* The supply goes to the control section as a vector, which spares an operating point.
+.csparam corner_supply={vdd}
 .param amp=20u
 .param edge=0.2n
 * Every operating point of the current-fed memory needs gmin stepping, so the first Newton attempt is skipped.

@@ -71,7 +71,9 @@ def prepare_run(folder):
     """Copy the kit's .spiceinit beside the deck, which is where ngspice looks for it."""
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
-    shutil.copy(pdk_root() / KIT / "libs.tech" / "ngspice" / ".spiceinit", folder / ".spiceinit")
+    text = (pdk_root() / KIT / "libs.tech" / "ngspice" / ".spiceinit").read_text()
+    # ngspice runs two OpenMP threads unless num_threads says otherwise; OMP_NUM_THREADS does not change that.
+    (folder / ".spiceinit").write_text(text.rstrip("\n") + "\n\nset num_threads=1\n")
     return folder
 
 
