@@ -191,7 +191,7 @@ The design review of the architecture found twelve failing cases, a second readi
      - A trim unit larger than the fixed unit at the same W/L carries 1.9 to 3.6 fixed units over the corners, not one, because the unit works near weak inversion where the threshold's fall with length sets the current. B would move by several percent with temperature.
      - serious
      - A trim unit is s chains of s units in series, which carries one unit to first order and has 1/s of a unit's mismatch.
-     - ``python3 -m sokbern.array_unit``: 0.926 to 0.948 units for the chain form over six corners against 1.892 to 3.627 for one 1.5/2.25 um device, held by tests/test_array_bench.py.
+     - ``python3 -m sokbern.array_unit``: 0.926 to 0.948 units for the chain form over six corners against 1.892 to 3.627 for one 1.5/2.25 um device with the 0.5/0.75 um unit, and 0.918 to 0.941 against 2.031 to 3.827 for one 1.8/2.25 um device with the 0.6/0.75 um unit of stage 2's cell (doc/array_tables.md), held by tests/test_array_bench.py.
      - now
    * - 32
      - Near weak inversion the long unit's VGS at J2 - A is 0.22 to 0.35 V, while stage 2's regulated memory drain and its cascode need 0.25 to 0.37 V under the input node, so the memory cascode has -116 to -199 mV of headroom.

@@ -1,40 +1,61 @@
 # Bench run time
 
-The architecture allows each bench run on the extracted netlist 30 seconds of one core, so that six corners, the Monte Carlo samples and the planted faults fit in CI. `make benchmark` (`python3 -m sokbern.benchmark`) first runs `signoff extract signoff/sokbern.toml th_stage b_array_5`, so that it never times a netlist left from an older layout. It then runs the settling deck and the stage deck once at each corner on build/extracted/th_stage.spice, with the bench bias beside it, and the array deck once at each corner and once on a mismatch sample at tt on build/extracted/b_array_5.spice, with the corner's models, temperature and supply as signoff sets them. It counts the user and system time of the ngspice process and writes build/benchmark/runtime.csv. It is a record, not a timed test.
+The architecture allows each bench run on the extracted netlist 30 seconds of one core, so that six corners, the Monte Carlo samples and the planted faults fit in CI. `make benchmark` (`python3 -m sokbern.benchmark`) first runs `signoff extract signoff/sokbern.toml th_stage b_array_5 th_stage2`, so that it never times a netlist left from an older layout. It then runs each bench deck once at each corner on the extracted cells with the bench biases beside them, and the array deck once more on a mismatch sample at tt, with the corner's models, temperature and supply as signoff sets them. It counts the user and system time of the ngspice process and writes build/benchmark/runtime.csv. It is a record, not a timed test.
 
-A settling run is the whole deck: the normal transient and the one with a ten-times-longer sampling phase, three clock cycles each. A stage run is nine clock cycles at the corner and nine more at 27 C and 1.2 V, or the first nine alone where the corner is already at 27 C and 1.2 V. Both decks use reltol 1e-4 and Gear's method.
+| deck | cells | one run |
+|---|---|---|
+| settling | th_stage into th_stage2 | the normal transient, one with phase 1 ten times longer and one with phases 2a and 2b ten times longer, about three clock cycles each |
+| stage | th_stage | nine levels at the corner and nine more at 27 C and 1.2 V, or the first nine alone where the corner is already there |
+| array | b_array_5 | two to ten operating points that bring the memory to J2, then one for each of the 32 codes |
+| stage2 | th_stage2 | nine levels at code 16, each an operating point and 45 ns of phase 1, at the corner and again at 27 C and 1.2 V |
+| stage2_carry | th_stage2 | nine levels at code 16 and nine at code 15, at the corner |
 
-| corner | settling (core-seconds) | error1_pct (% of A) | stage (core-seconds) | gain_drift_pct (%) | array (core-seconds) | carry_dnl_lsb (LSB) |
-|---|---|---|---|---|---|---|
-| tt | 23.7 | 0.0030 | 11.6 | 0.0000 | 11.5 | -0.0000 |
-| ss_hot | 21.1 | 0.0000 | 22.5 | 0.1030 | 12.5 | -0.0001 |
-| ss_cold | 22.7 | 0.0005 | 22.7 | 0.1435 | 8.7 | -0.0001 |
-| ff_cold | 19.4 | 0.0065 | 22.7 | 0.1272 | 9.9 | -0.0000 |
-| sf | 18.9 | 0.0030 | 11.0 | 0.0000 | 10.8 | -0.0000 |
-| fs | 19.0 | 0.0010 | 11.1 | 0.0000 | 15.0 | -0.0000 |
-| tt, one mismatch sample (seed 1) | | | | | 12.0 | -0.4787 |
+## Figures of this release
 
-These figures come from one `make benchmark` run on this release, with a signoff run and file edits beside it on the other cores. The figure columns equal signoff's figures for the same netlist, which checks that the benchmark assembles the decks as signoff does.
+Core-seconds of one run, from one `make benchmark` on this release, with a `signoff run` on five workers beside it on the other cores. The figure columns equal signoff's figures for the same netlists, which checks that the benchmark assembles the decks as signoff does.
 
-- Every run stays under 30 core-seconds. The settling runs are the slowest, with 6 to 11 seconds to spare.
-- An array run is two to ten operating points that move the memory's gate node until it carries J2, then one for each of the 32 codes. Its first form fed the memory from a current source through the switch, as a diode, and PSP needed gmin stepping at nearly every operating point at ss_cold, 39.9 core-seconds. Driving the node and giving the floating inner nodes of unselected chains 100 GOhm to ground (rshunt) took that run to 8.7.
-- The previous release's cell, with no other load on the machine, took 17.4 to 22.6 core-seconds for settling and 12.3 to 27.4 for the stage deck.
-- The first form of the stage deck had a tenth cycle before the nine levels, to let the load settle from the floating gate that the operating point leaves it. It took 27.5 to 29.6 core-seconds at every corner. Closing the load's memory switch at the operating point instead, and running the reference pass only where the corner differs from 27 C and 1.2 V, brought it to the figures above.
-- On the first form of the deck, a maximum time step of 200 ps would have cut the stage run to about 18 core-seconds, but moved gain_drift_pct at ff_cold from 0.136 to 0.177 %. At 50 ps it read 0.161 %, so the figure carries about 0.03 % of numerical scatter at the 100 ps that the deck uses.
-- The settling deck once took 47 core-seconds at tt with four cycles and reltol at 1e-5. Starting the run from -A sampled at the operating point saved a cycle.
+| corner | settling | error2_pct | stage | gain_drift_pct | array | carry_dnl_lsb | stage2 | b_drift_pct | stage2_carry | b_step_lsb |
+|---|---|---|---|---|---|---|---|---|---|---|
+| tt | 46.7 | 0.0100 | 10.0 | 0.0000 | 6.3 | -0.0000 | 25.7 | 0.0000 | 45.5 | 0.926 |
+| ss_hot | 41.0 | 0.0209 | 22.5 | 0.1030 | 7.0 | -0.0001 | 54.2 | 0.0863 | 33.3 | 0.788 |
+| ss_cold | 50.7 | 0.0037 | 22.6 | 0.1435 | 6.5 | -0.0001 | 62.1 | 0.3491 | 53.9 | 0.908 |
+| ff_cold | 52.5 | 0.0626 | 20.4 | 0.1272 | 5.8 | -0.0000 | 46.4 | 0.1836 | 39.5 | 0.891 |
+| sf | 47.7 | 0.0093 | 9.5 | 0.0000 | 5.6 | -0.0000 | 23.5 | 0.0000 | 50.2 | 0.943 |
+| fs | 55.8 | 0.0247 | 9.7 | 0.0000 | 7.4 | -0.0000 | 24.2 | 0.0000 | 46.4 | 0.883 |
+| tt, one mismatch sample (seed 1) | | | | | 6.2 | -0.1256 | | | | |
 
-## Stage 2
+- The stage and array decks stay under 30 core-seconds at every corner.
+- **The settling deck and the stage-2 decks do not.** settling takes 41 to 56 core-seconds, stage2 takes 23 to 62 (over 30 at ss_hot, ss_cold and ff_cold, where it runs the reference at 27 C and 1.2 V too), and stage2_carry 33 to 54. signoff does not run stage2_carry, since no row uses it.
+- The cost is stage 2's array. b_array_5 puts 704 PSP instances into every deck that holds th_stage2, 132 of them dummies, against 43 devices in th_stage. A stage-2 level costs about 2.3 core-seconds at ss_cold on the extracted cell, of which the operating point is 1.1 to 2.3 and the 45 ns of phase 1 about 1.3.
 
-`make benchmark` now also times the stage-2 bench and its carry deck on build/extracted/th_stage2.spice, and the settling deck runs stage 1 into the extracted stage 2. We did not run it on this release, so the table above is still the previous release's, with the settling deck on th_stage's own load. What we measured on the schematic, one thread, with other runs beside it:
+## Attempts at the stage-2 decks
 
-| run | core-seconds |
-|---|---|
-| settling deck, normal run and two long runs, tt | 37 |
-| stage-2 deck, code 16 at the corner and at 27 C and 1.2 V, ss_hot, before codes 15 and 16 moved to a deck of their own | 47 |
-| one level of the stage-2 deck: an operating point by gmin stepping and 45 ns of transient | 1.25 |
-| the deck's start, parsing and the first operating point | 1.7 |
-| a transient of 300 ns of b_array_5 with its 648 dummies, against 152 dummies at the edge only | 15.6 against 6.6 (8.1 to 8.4 in the helper's rerun) |
+| attempt | effect | taken |
+|---|---|---|
+| one OpenMP thread per run (`set num_threads=1`) | 9.9 against 10.9 and 12.1 core-seconds for an operating point and two 45 ns transients at ss_cold, with equal figures | yes, in every deck and in our own runs |
+| the supply read by `.csparam` instead of a first operating point | one operating point less a run, about 1 to 2 core-seconds | yes, in stage2 and stage2_carry |
+| codes 15 and 16 in a deck of their own | stage2 from 18 levels a case to 9 | yes, in the last release |
+| dummies at the grid's edge only | 152 instead of 648 dummies with the 0.5/0.75 um unit, a 300 ns transient of the array from 13.8 to 8.1 core-seconds | yes, in the last release |
+| KLU in place of the sparse solver (`option klu`) | 6.6 against 6.3 core-seconds for two operating points and a 45 ns transient at ss_cold, with other runs beside it | no |
+| fewer gmin steps (`option gminsteps=3`) | gmin stepping fails, source stepping finishes the first operating point and fails on the second | no |
+| a longer maximum time step or a looser reltol | 10 to 18 % less on the schematic | no, as it moves gain_drift_pct by about as much as its own scatter |
 
-- The settling deck and the stage-2 deck both exceed the 30 core-seconds that the architecture allows a bench run, on the schematic already. The stage-2 deck's 18 levels cost about 24 core-seconds before the start and the reset, and codes 15 and 16 run in benches/stage2_carry.sp for that reason.
-- Every stage-2 transient is slow because the array puts 724 PSP instances on the node. The dummies at the grid's edge only (doc/array.md) took half of them out. A longer maximum time step or a looser reltol saved 10 to 18 % and was not taken.
-- The whole `signoff run` of this release took 301 s for its spec check and 333 s for its faults, wall time with six workers.
+What is left would change what the decks measure. One long transient through nine sampling and hold cycles could replace the operating point of each level. A 450 ns hold costs about 3.4 core-seconds more than a 45 ns one, so by our estimate that saves about 40 %, still over 30 core-seconds at ss_cold. Fewer levels in the reference case would bias b_drift_pct by the curvature between the two fits. We did not try a shorter form of the settling deck. These decks stay over the limit, and this note records it.
+
+## ngspice threads
+
+ngspice built with OpenMP evaluates devices on two threads unless the variable num_threads says otherwise, and OMP_NUM_THREADS does not change that. Our runs set it, kit.prepare_run in the .spiceinit that it writes beside each deck, and every bench deck in its control section. tests/test_kit.py reads the thread count of an ngspice run from /proc and checks that it is one, and that the kit's own .spiceinit alone gives two. The figures of earlier releases counted both threads.
+
+| run | two threads | one thread |
+|---|---|---|
+| stage2 at ss_cold, extracted | 72.8 core-seconds, in the first `make benchmark` of this release with array runs beside it | 50.4, on an otherwise idle machine |
+| an operating point and two 45 ns transients at ss_cold, extracted, two runs of each one after another on an otherwise idle machine | 10.9 and 12.1 core-seconds, 6.3 and 6.8 s of wall time | 9.9 core-seconds twice, 9.9 s of wall time |
+
+## Earlier figures
+
+- The previous release's settling deck, on th_stage's own load, took 17.4 to 22.6 core-seconds and its stage deck 12.3 to 27.4, on two threads.
+- The first form of the stage deck had a tenth cycle before the nine levels, to let the load settle from the floating gate that the operating point leaves it. It took 27.5 to 29.6 core-seconds at every corner. Closing the load's memory switch at the operating point instead, and running the reference pass only where the corner differs from 27 C and 1.2 V, brought it under 23.
+- On that first form, a maximum time step of 200 ps would have cut the stage run to about 18 core-seconds, but moved gain_drift_pct at ff_cold from 0.136 to 0.177 %. At 50 ps it read 0.161 %, so the figure carries about 0.03 % of numerical scatter at the 100 ps that the deck uses.
+- The array deck's first form fed the memory from a current source through the switch, as a diode, and PSP needed gmin stepping at nearly every operating point at ss_cold, 39.9 core-seconds. Driving the node and giving the floating inner nodes of unselected chains 100 GOhm to ground (rshunt) took that run to 8.7.
+- On the schematic, the settling deck through both stages took 37 core-seconds at tt, and one stage-2 level 1.25.
+- The whole `signoff run` of this release took 433 s of wall time for its spec check and 403 s for its faults with five workers, with the benchmark beside it.

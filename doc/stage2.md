@@ -97,17 +97,26 @@ The planted fault memory_w_halved_stage2 halves the W of the memory units alone.
 | ss_cold | 0 | -2.096 | +0.010 | -0.324 | +3.369 |
 | ss_cold | +A | -2.749 | -0.028 | -0.421 | +4.053 |
 
-- **Copy.** The output against (K + 16)/N times the memory's own current, at the operating point. It grows with the signal, so it is a ratio: 0.47 % low at 27 C, 0.23 % at ss_hot and 0.77 % at ss_cold. Most of it is the trim chains, whose 3 x 3 units carry 0.926 to 0.948 of a unit over the corners (design review, finding 31), and at code 16 sixteen of them stand in B. Its change from 27 C to ss_cold, 0.30 % of B, is most of b_drift there.
+- **Copy.** The output against (K + 16)/N times the memory's own current, at the operating point. It grows with the signal, so it is a ratio: 0.47 % low at 27 C, 0.23 % at ss_hot and 0.77 % at ss_cold. Most of it is the trim chains, whose 3 x 3 units carry 0.918 to 0.941 of a unit over the corners (design review, finding 31), and at code 16 sixteen of them stand in B. Its change from 27 C to ss_cold, 0.30 % of B, is most of b_drift there.
 - **Hold step.** What opening the switch and handing the memory to the hold cascode leave on the held current, at most 0.06 % of A. Without the dummy it would be 2 to 5 % of A.
 - **Droop.** The output falls at a constant rate in phase 1 (equal over 45 to 90 ns and 90 to 135 ns at ss_hot, +A), which is leakage from MG, most of it into the open trim switches of the unselected bits. It is 0.75 % of A at ss_hot and +A over phase 1 and grows with the signal.
 
 ## Run times
 
-See doc/runtime.md. The array makes every stage-2 transient slow: the stage-2 bench costs about 1.25 core-seconds a level (an operating point that PSP reaches only by gmin stepping, then 45 ns of transient), which is why codes 15 and 16 have a deck of their own.
+`make benchmark` timed each deck once a corner on the extracted cells, one thread a run (doc/runtime.md).
+
+| deck | core-seconds over the six corners | over 30 at |
+|---|---|---|
+| settling, stage 1 into stage 2 | 41.0 to 55.8 | every corner |
+| stage2, code 16 at the corner and at 27 C and 1.2 V | 23.5 to 62.1 | ss_hot, ss_cold, ff_cold |
+| stage2_carry, codes 16 and 15 | 33.3 to 53.9 | every corner |
+
+The architecture allows 30, so these runs miss it. The array puts 704 PSP instances into every deck that holds th_stage2, and a stage-2 level costs about 2.3 core-seconds at ss_cold after extraction, an operating point that PSP reaches only by gmin stepping, then 45 ns of phase 1. doc/runtime.md lists the attempts. Codes 15 and 16 have a deck of their own for this reason.
 
 ## What is left
 
 - b_drift at ss_cold, and b_drift_mismatch, wait for a trim form whose ratio holds over temperature (signoff/pending).
+- The settling deck and both stage-2 decks take more than the 30 core-seconds a run that the architecture allows ("Run times").
 - benches/stage2_carry.sp gates no row, so signoff does not run it; its figures come with the transfer bench's trim_carry.
 - The array's current at the end of phase 2a, which the auto-zero of step 5 balances, settles from the memory's own step of up to A in 12 ns.
 - The droop at hot is a signal-dependent error of up to 0.75 % of A at the end of phase 1, inside the stage's linearity figure on the schematic.
