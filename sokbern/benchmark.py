@@ -74,7 +74,7 @@ def run_corner(corner, run=RUN, netlist=None, bench="settling", mismatch=False):
     cells = CELLS[bench] if netlist is None else (netlist, *CELLS[bench][1:])
     folder = kit.prepare_run(Path(run) / bench / f"{corner.name}{'_mismatch' if mismatch else ''}")
     (folder / f"{bench}.sp").write_text(deck_text(corner, cells, deck_path(bench), mismatch))
-    env = dict(os.environ, PDK_ROOT=str(kit.pdk_root()), PDK=kit.KIT, OMP_NUM_THREADS="1")
+    env = kit.environment()
     seconds, text = core_seconds(["ngspice", "-b", f"{bench}.sp"], folder, env)
     if any(kit.failed(line) for line in text.splitlines()):
         raise BenchmarkError(f"ngspice reported an error at {corner.name}; see {folder / 'run.log'}")

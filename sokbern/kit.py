@@ -68,7 +68,7 @@ def model_lines(corner, mismatch=False):
 
 
 def prepare_run(folder):
-    """Copy the kit's .spiceinit beside the deck, which is where ngspice looks for it."""
+    """Write the kit's .spiceinit beside the deck, where ngspice looks for it, set to one thread."""
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     text = (pdk_root() / KIT / "libs.tech" / "ngspice" / ".spiceinit").read_text()
@@ -86,13 +86,17 @@ def failed(line):
             or "is not available or has zero length" in line)
 
 
+def environment():
+    """The environment of an ngspice run, with the kit that its .spiceinit names."""
+    return dict(os.environ, PDK_ROOT=str(pdk_root()), PDK=KIT)
+
+
 def ngspice(deck, folder, max_steps=None):
     """Run one ngspice job on one thread in its own folder; returns its standard output."""
     if shutil.which("ngspice") is None:
         raise KitError("ngspice is not on PATH")
     folder = prepare_run(folder)
-    env = dict(os.environ, PDK_ROOT=str(pdk_root()), PDK=KIT, OMP_NUM_THREADS="1")
-    done = subprocess.run(["ngspice", "-b", str(Path(deck).resolve())], cwd=folder, env=env,
+    done = subprocess.run(["ngspice", "-b", str(Path(deck).resolve())], cwd=folder, env=environment(),
                           capture_output=True, text=True)
     text = done.stdout + done.stderr
     bad = [line for line in text.splitlines() if failed(line)]

@@ -40,8 +40,11 @@ def test_a_deck_that_fails_raises(tmp_path):
 def threads_deck(tmp_path):
     """An operating point of one PSP device, then the thread count of the ngspice process that ran it."""
     script = tmp_path / "threads.sh"
-    script.write_text('process=$PPID\nwhile [ "$(cat /proc/$process/comm)" != ngspice ]; do\n'
-                      "  process=$(cut -d' ' -f4 /proc/$process/stat)\ndone\ngrep Threads /proc/$process/status\n")
+    # The shell may sit below a shell of ngspice's own, so the script climbs at most four parents to ngspice.
+    script.write_text('process=$PPID\nfor step in 1 2 3 4; do\n'
+                      '  [ "$(cat /proc/$process/comm)" = ngspice ] && break\n'
+                      "  process=$(cut -d' ' -f4 /proc/$process/stat)\ndone\n"
+                      '[ "$(cat /proc/$process/comm)" = ngspice ] && grep Threads /proc/$process/status\n')
     deck = tmp_path / "threads.sp"
     deck.write_text("\n".join(["* threads", *kit.model_lines(kit.corner("tt")), "vd d 0 1.2", "vg g 0 0.6",
                                "xn d g 0 0 sg13_lv_nmos w=1u l=0.13u", ".control", "op", f"shell sh {script}",
@@ -58,7 +61,7 @@ def test_the_kit_spiceinit_alone_gives_two_threads(tmp_path):
     """The check above would see a second thread: the kit's own .spiceinit leaves ngspice at two."""
     folder = kit.prepare_run(tmp_path / "run")
     shutil.copy(kit.pdk_root() / kit.KIT / "libs.tech" / "ngspice" / ".spiceinit", folder / ".spiceinit")
-    env = dict(os.environ, PDK_ROOT=str(kit.pdk_root()), PDK=kit.KIT, OMP_NUM_THREADS="1")
+    env = dict(kit.environment(), OMP_NUM_THREADS="1")
     done = subprocess.run(["ngspice", "-b", str(threads_deck(tmp_path))], cwd=folder, env=env, capture_output=True,
                           text=True)
     assert re.search(r"^Threads:\s+2$", done.stdout, re.M), done.stdout[-500:]

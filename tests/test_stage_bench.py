@@ -1,4 +1,3 @@
-import os
 import re
 from dataclasses import replace
 
@@ -17,7 +16,7 @@ def run_stage(corner, folder):
     folder = kit.prepare_run(folder)
     deck = benchmark.deck_text(corner, (SCHEMATIC, benchmark.BIAS), deck=benchmark.deck_path("stage"))
     (folder / "stage.sp").write_text(deck)
-    env = dict(os.environ, PDK_ROOT=str(kit.pdk_root()), PDK=kit.KIT, OMP_NUM_THREADS="1")
+    env = kit.environment()
     _, text = benchmark.core_seconds(["ngspice", "-b", "stage.sp"], folder, env)
     assert not any(kit.failed(line) for line in text.splitlines())
     return text

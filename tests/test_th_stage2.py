@@ -1,4 +1,3 @@
-import os
 import re
 
 import numpy
@@ -88,7 +87,7 @@ def run(corner, folder, bench):
             pytest.fail(f"{path} is missing; run make first")
     folder = kit.prepare_run(folder)
     (folder / f"{bench}.sp").write_text(benchmark.deck_text(corner, (SCHEMATIC, BIAS), deck=benchmark.deck_path(bench)))
-    env = dict(os.environ, PDK_ROOT=str(kit.pdk_root()), PDK=kit.KIT, OMP_NUM_THREADS="1")
+    env = kit.environment()
     _, text = benchmark.core_seconds(["ngspice", "-b", f"{bench}.sp"], folder, env)
     assert not any(kit.failed(line) for line in text.splitlines())
     return text
