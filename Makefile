@@ -3,8 +3,10 @@ export PDK_ROOT ?= /opt/pdk
 export PDK ?= ihp-sg13g2
 
 ARRAYS := $(foreach bits,2 3 4 5,b_array_$(bits))
+DISCRIMINATOR := build/spice/discriminator.spice build/spice/discriminator_bias.spice build/spice/discriminator_open.spice
 CELLS := th_stage th_stage2 $(ARRAYS)
-SPICE := $(CELLS:%=build/spice/%.spice) build/spice/th_stage_bias.spice build/spice/th_stage2_bias.spice
+SPICE := $(CELLS:%=build/spice/%.spice) build/spice/th_stage_bias.spice build/spice/th_stage2_bias.spice \
+	$(DISCRIMINATOR)
 GDS := $(CELLS:%=build/gds/%.gds)
 LEF := $(CELLS:%=build/lef/%.lef)
 SOURCES := $(wildcard sokbern/*.py sokbern/cells/*.py) $(wildcard tests/cases/gmid/*.csv)
@@ -31,6 +33,15 @@ build/gds/th_stage.gds: $(SOURCES)
 
 build/lef/th_stage.lef: build/gds/th_stage.gds $(SOURCES)
 	$(PYTHON) -m sokbern.cells.lef $< th_stage $(shell $(PYTHON) -c 'from sokbern.cells.th_stage import PORTS; print(*PORTS)') --out $@
+
+build/spice/discriminator.spice: $(SOURCES)
+	$(PYTHON) -m sokbern.cells.discriminator netlist $@
+
+build/spice/discriminator_bias.spice: $(SOURCES)
+	$(PYTHON) -m sokbern.cells.discriminator bias $@
+
+build/spice/discriminator_open.spice: $(SOURCES)
+	$(PYTHON) -m sokbern.cells.discriminator open $@
 
 build/spice/th_stage2.spice: $(SOURCES)
 	$(PYTHON) -m sokbern.cells.th_stage2 netlist $@

@@ -1,7 +1,7 @@
 Design review findings
 ======================
 
-The design review of the architecture found twelve failing cases, a second reading of the plan after the stage cell was built found five more (13 to 17), building the sizing tool found three (18 to 20), and the behavioural map three more (21 to 23). The plan's third reading, on the array, stage 2 and the discriminator, found seven (24 to 30, of which 27 comes into this table with the step that covers it), building the array compiler three more (31 to 33), and the stage-2 cell three (34 to 36). This table is the project's own record of them: what fails, how serious it is, the fix that the architecture now carries, and the test or run that covers it. A finding is marked *now* where a test or run of this release covers it, and *later* with the build order step that will cover it.
+The design review of the architecture found twelve failing cases, a second reading of the plan after the stage cell was built found five more (13 to 17), building the sizing tool found three (18 to 20), and the behavioural map three more (21 to 23). The plan's third reading, on the array, stage 2 and the discriminator, found seven (24 to 30, of which 27 comes into this table with the step that covers it), building the array compiler three more (31 to 33), the stage-2 cell three (34 to 36), and the first discriminator cell two (37 and 38). This table is the project's own record of them: what fails, how serious it is, the fix that the architecture now carries, and the test or run that covers it. A finding is marked *now* where a test or run of this release covers it, and *later* with the build order step that will cover it.
 
 .. list-table::
    :header-rows: 1
@@ -17,7 +17,7 @@ The design review of the architecture found twelve failing cases, a second readi
      - The stage-2 bias error (2.7 uA at one sigma between the array and its PMOS source) breaks confinement, which holds only below 1.5 uA at B = 1.93.
      - serious
      - The array's PMOS bias is a memory auto-zeroed every cycle through the discriminator's second inverter, with a binding confinement_margin row over 40 samples.
-     - Transfer bench Monte Carlo and the breakpoint_offset fault.
+     - Transfer bench Monte Carlo and the breakpoint_offset fault. The first discriminator cell (doc/discriminator.md) balances its memory against the drawn stage 2 at tt, sf, fs and ff_cold in the loop-gain run, but not at ss_hot and ss_cold (finding 37), and the offset bench is not built.
      - later, steps 5 and 6
    * - 2
      - An uncascoded stage-1 drain moves by about 0.1 V between sampling and output, which gives 1.6 to 2.3 % of A of linearity error.
@@ -95,7 +95,7 @@ The design review of the architecture found twelve failing cases, a second readi
      - The auto-zero loop has three inversions and two integrating nodes, so with inverter 1's pole it has no phase margin.
      - serious
      - Both inverters are diode-loaded in phase 2a, which leaves the discriminator input as the one slow pole. The sizing tool proves 60 degrees of phase margin and settling within phase 2a at every corner before layout.
-     - The sizing tool's auto-zero lines give 61.9 to 69.3 degrees and settling in 4.8 to 6.6 of the 11 ns at the six corners, from estimated node capacitances (doc/sizing.md). The transient of the discriminator cell waits for step 5, and the offset pending row carries the rule.
+     - The sizing's section "discriminator cell: loop of phase 2a" and the loop-gain run of the drawn cell with stage 2 at its input (``python3 -m sokbern.autozero_study``): 85.3 degrees at a crossover of 0.138 Grad/s at tt against the sizing's 85.4 degrees and 0.141 Grad/s, held by tests/test_discriminator.py. The margin holds where the loop has a crossover, but the crossover is seven times too slow to settle in phase 2a and the ss corners have none (finding 37). The supply table still carries the first plan's loop estimate. The transient of the cell waits.
      - partly now, step 5
    * - 15
      - Trimming again inside each corner's run lets every row see a freshly trimmed B, which hides the drift of B with temperature and supply.
@@ -169,6 +169,12 @@ The design review of the architecture found twelve failing cases, a second readi
      - The tap takes x[n] from the map, x[n] = (x[n+1] + A D[n])/B, and draws s (1 - g1/B - g2/B^2) x[n+1] from a copy on stage 1's memory gate with sources of s (g1/B + g2/B^2) A and s (g2/B) A steered by D[n] and D[n-1]. The sizing tool draws the copy as 1 x 3.8/0.13 um, 0.47 % above its weight.
      - tests/test_psd.py::test_figure_with_the_new_tap_is_that_of_the_old_form holds the figure of the ideal map at B = 1.93 equal to the old form's, 1.06 dB, within 1e-9 dB on the same iterates. tests/test_noise_map.py::test_tap_equals_the_second_order_filter_on_the_orbit and tests/test_noise_map.py::test_macro_output_is_the_filter_of_the_iterates hold the tap and the macro's IOUT against s (x[n+1] - g1 x[n] - g2 x[n-1]). tests/test_verilog_a.py::test_model_follows_the_twin_every_cycle holds the model's IOUT, formed from stage 1 and the two decision nodes, within 0.206 nA through phase 2. map_tracking with IOUT read against the tap computed from MON waits for the closed loop.
      - partly now, step 7
+   * - 27
+     - The plan let the sizing accept 200 nA of injection on the PMOS memory's gate, a fixed shift of the threshold, twice the offset row's 100 nA at 3 sigma.
+     - serious
+     - The budget is 50 nA.
+     - The sizing's "discriminator cell" section holds its transmission gate's injection to 50 nA and misses with 79 nA at tt (0.03 of each half's charge over 85 fF on the gate, at a gm of 296 uS). The older auto-zero section that feeds the supply table still takes 200 nA (tests/misses.md). The comparison with a transient and the offset bench wait.
+     - later, step 5
    * - 28
      - The stage budget assumed a trim within 0.005 of 1.93 while the array section accepted a code 0.015 away, so trim residual and drift spent the same 0.02 window.
      - serious
@@ -223,3 +229,15 @@ The design review of the architecture found twelve failing cases, a second readi
      - None yet. A trim form whose ratio holds over temperature, or a longer unit that works further from weak inversion, is for the array compiler.
      - The stage-2 bench's b_drift row and the error split (doc/stage2.md). b_drift and b_drift_mismatch stay on the pending list.
      - later, array compiler
+   * - 37
+     - The loop of phase 2a has little gain at DC. The input node is not a pure integrator, since the array's output and the memory cascode load it, and the diode-loaded inverters give A1 A2 of about 0.1. The input therefore settles away from inverter 1's trip point by the memory gate's offset over A1 A2. At ss_hot and ss_cold the loop finds no operating point near the trip point at all.
+     - serious
+     - None yet. The loop needs gain from the input to the memory gate without the slow pole that the memory gate's capacitance makes, or a reset of the input to the trip point after phase 2a.
+     - The loop-gain run of the drawn cell with stage 2 at its input (``python3 -m sokbern.autozero_study``): gain 3.0 to 3.7 at 100 kHz at tt, sf, fs and ff_cold, with the input at 0.50 to 0.87 V, and 0.07 and 0.105 at ss_hot and ss_cold with the input at 0.16 and 0.25 V. tests/test_discriminator.py keeps the ss corners as expected failures.
+     - later, step 5
+   * - 38
+     - Stage 2 returns to J2 in phase 2a with its own time constant of 2.4 to 4.0 ns (sizing), so after the 11 ns that phase 2a leaves the array still carries e^(-11 ns / tau) of B x[n], 1.0 % at ss_cold and 6.4 % at ss_hot. The auto-zero stores that error, and the threshold of the next decision moves by up to 2.5 uA with the previous iterate.
+     - serious
+     - None yet. A longer phase 2a, a faster return of stage 2 to J2, or an auto-zero that does not wait for the array.
+     - By calculation from the sizing's tau of stage 2 at J2 - A. The offset bench does not see it, since its stage 2 samples no signal. The transfer bench's map check and map_tracking will.
+     - later, steps 5 and 6

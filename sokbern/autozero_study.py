@@ -1,0 +1,68 @@
+import re
+import sys
+from pathlib import Path
+
+from sokbern import kit
+from sokbern.cells import discriminator
+
+RUN = kit.ROOT / "build" / "autozero_study"
+DECK = kit.ROOT / "benches" / "autozero_ac.sp"
+FIGURES = ("input_v", "first_v", "gate_v", "gain_low")
+# Where the loop finds no operating point near the trip point its gain stays below one and these are not printed.
+CROSSING = ("unity_hz", "phase_margin_deg")
+
+
+def deck(corner, text=None):
+    """The loop-gain deck at one corner, with the kit's models and the corner's supply and temperature."""
+    text = DECK.read_text() if text is None else text
+    title, body = text.split("\n", 1)
+    body = body.replace("$ROOT", str(kit.ROOT)).replace(".param vdd=1.2", f".param vdd={corner.vdd:g}")
+    return "\n".join([title, *kit.model_lines(corner), f".temp {corner.temp:g}", body])
+
+
+def parse(text):
+    found = {}
+    for name in FIGURES + CROSSING:
+        match = re.search(rf"^{name}\s+=\s+(\S+)\s*$", text, re.M)
+        if not match:
+            if name in CROSSING:
+                continue
+            raise kit.KitError(f"the loop-gain run printed no {name}")
+        try:
+            found[name] = float(match[1])
+        except ValueError:
+            raise kit.KitError(f"the loop-gain run printed {name} = {match[1]}, which is no number") from None
+    if found["gain_low"] > 1 and not all(name in found for name in CROSSING):
+        raise kit.KitError("the loop-gain run has gain above one but printed no crossing")
+    return found
+
+
+def simulated(corner, run=RUN):
+    folder = kit.prepare_run(Path(run) / corner.name)
+    (folder / "loop.sp").write_text(deck(corner))
+    return parse(kit.ngspice(folder / "loop.sp", folder))
+
+
+def main(names=None):
+    names = list(names or [])
+    loop = discriminator.sized()[1]
+    predicted = {line.split()[1].rstrip(":"): line for line in loop.text().splitlines() if line.startswith("autozero ")}
+    lines = ["| corner | input (V) | inverter 1 (V) | memory gate (V) | gain at 100 kHz | crossover (Grad/s) | "
+             "margin (degrees) | sizing |", "|---|---|---|---|---|---|---|---|"]
+    for corner in kit.corners():
+        if names and corner.name not in names:
+            continue
+        found = simulated(corner)
+        crossover = f"{found['unity_hz'] * 2 * 3.14159265 / 1e9:.3g}" if "unity_hz" in found else "none"
+        margin = f"{found['phase_margin_deg']:.1f}" if "phase_margin_deg" in found else "none"
+        sizing_line = re.search(r"w_u = gm A1 A2 / C_x = (\S+) Grad/s.*phase margin (\S+) degrees",
+                                predicted.get(corner.name, ""))
+        expected = f"{sizing_line[1]} Grad/s, {sizing_line[2]} degrees" if sizing_line else "none"
+        lines.append(f"| {corner.name} | {found['input_v']:.3f} | {found['first_v']:.3f} | {found['gate_v']:.3f} | "
+                     f"{found['gain_low']:.3g} | {crossover} | {margin} | {expected} |")
+    print("\n".join(lines))
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv[1:]))
