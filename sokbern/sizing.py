@@ -1259,39 +1259,38 @@ def taps(spec, first, second, current, report):
 
 
 # DISCRIMINATOR CELL
-# The PMOS memory works at a low gm/ID, so that its gate sits near the inverters' trip point and its gm stays small.
-CELL_MEMORY_GM_ID = 5.5
-CELL_MEMORY_LENGTH_UM = 0.5
+# In phase 2a the memory is a diode onto the discriminator input through a transmission gate, so it copies the
+# array's current at the input node itself (design review, finding 37). Its gm/ID sets its VSG and so where the
+# input sits in phase 2a, near the inverters' trip point.
+CELL_MEMORY_GM_ID = 8.0
+CELL_MEMORY_LENGTH_UM = 0.35
 CELL_CASCODE_LENGTH_UM = 0.35
 CELL_FINGER_UM = 2.0
 INJECTION_BUDGET = 50e-9
+RESIDUAL_TARGET = 20e-9
+CELL_MARGIN_MIN = 60.0
+CELL_SWITCH_UM = 2.0
+# A PMOS capacitor to VDD on the input, in inversion over the input's range, slows the copy loop against the
+# transmission gate's pole.
+INPUT_CAPACITOR = Size("input_capacitor", "pmos", 3.0, 2.0, 3)
 CURRENT_SWITCH_UM = 2.0
 PASS_SWITCH_UM = 4.0
+GATE_SWITCH_UM = 0.4
+INVERTER_N = Size("inverter_n", "nmos", 0.3, 0.13, 1)
+INVERTER_P = Size("inverter_p", "pmos", 0.6, 0.13, 1)
 LOGIC_DEVICES = tuple((f"{gate}_{part}", kind, width) for gate in ("nor_p", "nor_n")
-              for part, kind, width in (("pull_up_a", "pmos", 1.0), ("pull_up_b", "pmos", 1.0),
-                                        ("pull_down_a", "nmos", 0.5), ("pull_down_b", "nmos", 0.5))) + tuple(
-    (name, kind, width) for name, kind, width in (
-        ("latch_in_pa", "pmos", 0.6), ("latch_in_pb", "pmos", 0.6), ("latch_in_na", "nmos", 0.3),
-        ("latch_in_nb", "nmos", 0.3), ("latch_out_p", "pmos", 0.6), ("latch_out_n", "nmos", 0.3),
-        ("latch_keep_pa", "pmos", 0.3), ("latch_keep_pb", "pmos", 0.3), ("latch_keep_na", "nmos", 0.3),
-        ("latch_keep_nb", "nmos", 0.3), ("complement_p", "pmos", 0.6), ("complement_n", "nmos", 0.3)))
-RESIDUAL_TARGET = 20e-9
-# The discriminator input can leave its trip point by this much in phase 1, where the current switch ties it to a branch.
+                      for part, kind, width in (("pull_up_a", "pmos", 1.0), ("pull_up_b", "pmos", 1.0),
+                                                ("pull_down_a", "nmos", 0.5), ("pull_down_b", "nmos", 0.5))) + (
+    ("latch_in_pa", "pmos", 0.6), ("latch_in_pb", "pmos", 0.6), ("latch_in_na", "nmos", 0.3),
+    ("latch_in_nb", "nmos", 0.3), ("latch_out_p", "pmos", 0.6), ("latch_out_n", "nmos", 0.3),
+    ("latch_keep_pa", "pmos", 0.3), ("latch_keep_pb", "pmos", 0.3), ("latch_keep_na", "nmos", 0.3),
+    ("latch_keep_nb", "nmos", 0.3), ("complement_p", "pmos", 0.6), ("complement_n", "nmos", 0.3))
+# The input can be this far from where it sat in phase 2a when the gate closes, after phase 1 tied it to a branch.
 INPUT_SWING = 0.3
-INVERTER_N = Size("inverter_n", "nmos", 0.15, 0.13, 1)
-INVERTER_P = Size("inverter_p", "pmos", 0.45, 0.13, 1)
-# Inverter 1's diode pair is this many times the inverter, which sets the gain of the loop.
-FIRST_LOAD_SCALE = 20
-LOAD_SWITCH_N = Size("load_switch_n", "nmos", 1.0, 0.13, 1)
-LOAD_SWITCH_P = Size("load_switch_p", "pmos", 2.0, 0.13, 1)
-SECOND_SWITCH = Size("second_switch", "nmos", 2.0, 0.13, 1)
-SECOND_SINKS = 2
-CELL_SWITCH_UM = 0.5
 INPUT_WIRING_F = 20e-15
 GATE_WIRING_F = 10e-15
 # Drain junction per um of width, from the kit's area and sidewall figures for a 0.3 um drain.
 JUNCTION_F_PER_UM = 1.0e-15
-CELL_MARGIN_MIN = 60.0
 
 
 def trip(corner_name, inverter_n, inverter_p):
@@ -1306,12 +1305,8 @@ def trip(corner_name, inverter_n, inverter_p):
     return (low + high) / 2
 
 
-def degenerated(gm, switch_conductance):
-    return gm / (1 + gm / switch_conductance)
-
-
 def discriminator_sizes(spec, current, report):
-    """The discriminator's devices around the loop of phase 2a, from the array's bias B J2."""
+    """The discriminator's devices, from the array's bias B J2 and the sources of A."""
     report.section("discriminator cell: sizes")
     supply = spec.b * current
     found = {}
@@ -1324,114 +1319,91 @@ def discriminator_sizes(spec, current, report):
     finger_um, count = split(width, CELL_FINGER_UM)
     put(Size("memory", "pmos", finger_um, CELL_MEMORY_LENGTH_UM, count),
         f"W = B J2 / id(gm/ID = {CELL_MEMORY_GM_ID:g} /V, L = {CELL_MEMORY_LENGTH_UM:g} um, tt) = {ua(supply)} / "
-        f"{supply / width:.3g} A/um = {width:.3g} um, at a low gm/ID so that its gate sits near the trip point")
+        f"{supply / width:.3g} A/um = {width:.3g} um")
     put(Size("memory_cascode", "pmos", finger_um, CELL_CASCODE_LENGTH_UM, count),
         f"the memory's fingers at L = {CELL_CASCODE_LENGTH_UM:g} um, on VMC")
-    put(Size("autozero_switch_n", "nmos", CELL_SWITCH_UM, 0.13, 1), "transmission gate to the memory gate, NMOS half")
-    put(Size("autozero_switch_p", "pmos", CELL_SWITCH_UM, 0.13, 1), "transmission gate to the memory gate, PMOS half")
+    put(Size("autozero_switch_n", "nmos", CELL_SWITCH_UM, 0.13, 1), "transmission gate from the input to the memory "
+        "gate, NMOS half")
+    put(Size("autozero_switch_p", "pmos", CELL_SWITCH_UM, 0.13, 1), "transmission gate, PMOS half")
     put(Size("autozero_dummy_n", "nmos", snap(CELL_SWITCH_UM / 2), 0.13, 1), "half-width dummy of the NMOS half")
     put(Size("autozero_dummy_p", "pmos", snap(CELL_SWITCH_UM / 2), 0.13, 1), "half-width dummy of the PMOS half")
     for stage in ("inverter1", "inverter2"):
-        put(replace(INVERTER_N, name=f"{stage}_n"), "least NMOS, so that the inverter's gate adds little to its node")
-        put(replace(INVERTER_P, name=f"{stage}_p"), f"{INVERTER_P.width_um / INVERTER_N.width_um:g} times the NMOS, for a "
-            "trip point near VDD/2")
-    put(Size("load1_n", "nmos", snap(INVERTER_N.width_um * FIRST_LOAD_SCALE), 0.13, 1),
-        f"inverter 1's NMOS x {FIRST_LOAD_SCALE}, diode-connected in phase 2a, so that inverter 1's gain is low")
-    put(Size("load1_p", "pmos", snap(INVERTER_P.width_um * FIRST_LOAD_SCALE), 0.13, 1),
-        f"inverter 1's PMOS x {FIRST_LOAD_SCALE}, diode-connected in phase 2a")
-    put(replace(LOAD_SWITCH_N, name="load1_n_switch"), "switch of the NMOS diode to VSS")
-    put(replace(LOAD_SWITCH_P, name="load1_p_switch"), "switch of the PMOS diode to VDD")
-    share = SECOND_SINKS * spec.a / supply
-    replica_finger, replica_count = split(finger_um * count * share, CELL_FINGER_UM)
-    put(Size("load2_replica", "pmos", replica_finger, CELL_MEMORY_LENGTH_UM, replica_count),
-        f"the memory at {SECOND_SINKS} A / (B J2) = {share:.4f} of its width, diode-connected through its cascode, "
-        "so that inverter 2's output sits where the memory gate must at every corner")
-    put(Size("load2_cascode", "pmos", replica_finger, CELL_CASCODE_LENGTH_UM, replica_count),
-        "the memory cascode at the same share")
-    put(replace(SECOND_SWITCH, name="load2_switch"), "switch of the replica's diode to inverter 2's output")
-    for index in range(SECOND_SINKS):
-        put(Size(f"load2_sink{index}", "nmos", 1.85, 1.0, 1), "a copy of the A sink, so that the replica carries "
-            f"{SECOND_SINKS} A")
-    put(replace(SECOND_SWITCH, name="load2_sink_switch"), "switch of the sinks to inverter 2's output")
+        put(replace(INVERTER_N, name=f"{stage}_n"), "a small NMOS, so that the inverter's gate adds little to its node")
+        put(replace(INVERTER_P, name=f"{stage}_p"), f"{INVERTER_P.width_um / INVERTER_N.width_um:g} times the NMOS, "
+            "for a trip point near VDD/2")
     for side in ("p", "n"):
         put(Size(f"switch_{side}", "pmos" if side == "p" else "nmos", CURRENT_SWITCH_UM, 0.13, 1),
             f"current switch, {'PMOS to the positive' if side == 'p' else 'NMOS from the negative'} branch, gate on "
             "inverter 1's output; wide enough to pass B A in triode")
         put(Size(f"pass_{side}", "nmos", PASS_SWITCH_UM, 0.13, 1), "the branch's switch to stage 1's input")
+    for name, kind in (("source_gate_pass", "nmos"), ("source_gate_off", "pmos"), ("sink_gate_pass", "pmos"),
+                       ("sink_gate_off", "nmos")):
+        put(Size(name, kind, GATE_SWITCH_UM, 0.13, 1), "switch of a branch source's cascode gate, which turns the "
+            "source off in phase 2a; it carries no current")
     for name, kind, width in LOGIC_DEVICES:
-        put(Size(name, kind, width, 0.13, 1), "decision logic at least size")
+        put(Size(name, kind, width, 0.13, 1), "decision logic at a small size")
+    put(INPUT_CAPACITOR, "PMOS capacitor on the input, so that the transmission gate's pole lies past the copy loop's "
+        "crossover")
     return found
 
 
+def switch_conductance(corner_name, sizes, node):
+    vdd = corner_of(corner_name).vdd
+    return (on_conductance_per_um("nmos", corner_name, 0.13, min(vdd - node, 1.25)) * sizes["autozero_switch_n"].width_um
+            + on_conductance_per_um("pmos", corner_name, 0.13, min(node, 1.25)) * sizes["autozero_switch_p"].width_um)
+
+
 def discriminator_loop(spec, current, report, output_cascode=None):
-    """The loop of phase 2a: the discriminator input integrates, inverter 1 with its diode pair and inverter 2 with
-    the memory's replica drive the memory gate. Crossover, poles and margin from the tables at each corner."""
+    """The loop of phase 2a: the memory, a diode through its cascode and the transmission gate, copies the array's
+    current at the input. Crossover, the gate's pole, margin and settling from the tables at each corner."""
     sizes = discriminator_sizes(spec, current, report)
     report.section("discriminator cell: loop of phase 2a")
     supply = spec.b * current
     memory = sizes["memory"]
-    replica_current = SECOND_SINKS * spec.a
     time = phases(spec)["phase2a"] - EARLY_S
-    margins, crossovers, results = {}, {}, {}
+    results = {}
     for name in corner_names():
         vdd = corner_of(name).vdd
-        point = lookup("pmos", name, memory, supply, 0.2)
+        point = lookup("pmos", name, memory, supply, 0.25)
+        node = vdd - point.vgs
         middle = trip(name, sizes["inverter1_n"], sizes["inverter1_p"])
-        first_n = at_gate("nmos", name, sizes["inverter1_n"], middle, vdd / 2)
-        first_p = at_gate("pmos", name, sizes["inverter1_p"], vdd - middle, vdd / 2)
-        load_n = at_gate("nmos", name, sizes["load1_n"], middle, middle)
-        load_p = at_gate("pmos", name, sizes["load1_p"], vdd - middle, vdd - middle)
-        switch_n = on_conductance_per_um("nmos", name, 0.13, min(vdd, 1.25)) * sizes["load1_n_switch"].width_um
-        switch_p = on_conductance_per_um("pmos", name, 0.13, min(vdd, 1.25)) * sizes["load1_p_switch"].width_um
-        load = degenerated(load_n.gm, switch_n) + degenerated(load_p.gm, switch_p)
-        first_gain = (first_n.gm + first_p.gm) / (load + first_n.gds + first_p.gds)
-        second_n = at_gate("nmos", name, sizes["inverter2_n"], middle, vdd / 2)
-        second_p = at_gate("pmos", name, sizes["inverter2_p"], vdd - middle, vdd / 2)
-        replica = lookup("pmos", name, sizes["load2_replica"], replica_current, 0.2)
-        second_gain = (second_n.gm + second_p.gm) / replica.gm
-        drains = [sizes["memory_cascode"].width_um, 2 * INVERTER_N.width_um]
+        first_n = at_gate("nmos", name, sizes["inverter1_n"], node, vdd / 2)
+        first_p = at_gate("pmos", name, sizes["inverter1_p"], vdd - node, vdd / 2)
+        drains = [sizes["memory_cascode"].width_um, CURRENT_SWITCH_UM * 2, CELL_SWITCH_UM * 2]
         if output_cascode:
             drains.append(output_cascode.width_um)
-        node = sum(drains) * JUNCTION_F_PER_UM + first_n.cgg + first_p.cgg + INPUT_WIRING_F
-        gate = point.cgg + replica.cgg + GATE_WIRING_F + JUNCTION_F_PER_UM * (sizes["load2_cascode"].width_um +
-                                                                              4 * CELL_SWITCH_UM)
-        first_node = (load_n.cgg + load_p.cgg + second_n.cgg + second_p.cgg + GATE_WIRING_F
-                      + JUNCTION_F_PER_UM * (sizes["load1_n"].width_um + sizes["load1_p"].width_um))
-        unity = point.gm * first_gain * second_gain / node
-        second_pole = replica.gm / gate
-        first_pole = (load + first_n.gds + first_p.gds) / first_node
-        margin = 90 - math.degrees(math.atan(unity / first_pole) + math.atan(unity / second_pole))
-        start = unity * node * INPUT_SWING
-        settle = math.log(start / RESIDUAL_TARGET) / unity
-        margins[name], crossovers[name] = margin, unity
-        crowbar = load_n.id + first_n.id + second_n.id
-        results[name] = {"crowbar": crowbar, "unity": unity, "margin": margin, "first_gain": first_gain, "second_gain": second_gain,
-                         "node": node, "gate": gate, "gm": point.gm, "trip": middle}
-        report.check(f"autozero {name}", f"gm {us(point.gm)}, trip {middle:.3f} V, A1 = {first_gain:.3g}, A2 = "
-                     f"{second_gain:.3g}, C_x {ff(node)}, C_gate {ff(gate)}: w_u = gm A1 A2 / C_x = {unity / 1e9:.3g} "
-                     f"Grad/s, poles {first_pole / 1e9:.3g} and {second_pole / 1e9:.3g} Grad/s, phase margin "
-                     f"{margin:.1f} degrees; from {ua(start)} (w_u C_x x {INPUT_SWING:g} V) to "
+        capacitor = at_gate("pmos", name, sizes["input_capacitor"], vdd - node, 0.01).cgg
+        input_f = sum(drains) * JUNCTION_F_PER_UM + first_n.cgg + first_p.cgg + capacitor + INPUT_WIRING_F
+        gate_f = point.cgg + GATE_WIRING_F + JUNCTION_F_PER_UM * 3 * CELL_SWITCH_UM
+        unity = point.gm / input_f
+        pole = switch_conductance(name, sizes, node) / gate_f
+        margin = 90 - math.degrees(math.atan(unity / pole))
+        tau = (input_f + gate_f) / point.gm
+        start = point.gm * INPUT_SWING * input_f / (input_f + gate_f)
+        settle = tau * math.log(start / RESIDUAL_TARGET)
+        results[name] = {"unity": unity, "margin": margin, "tau": tau, "node": node, "trip": middle,
+                         "input_f": input_f, "gate_f": gate_f, "gm": point.gm, "crowbar": first_n.id}
+        report.check(f"autozero {name}", f"gm {us(point.gm)}, input at {node:.3f} V against a trip point of "
+                     f"{middle:.3f} V, C_x {ff(input_f)}, C_gate {ff(gate_f)}: loop broken at the gate w_u = gm / C_x "
+                     f"= {unity / 1e9:.3g} Grad/s, the gate's pole {pole / 1e9:.3g} Grad/s, phase margin "
+                     f"{margin:.1f} degrees; closed, tau = (C_x + C_gate) / gm = {ns(tau)}, from {ua(start)} to "
                      f"{ua(RESIDUAL_TARGET)} in {ns(settle)} of {ns(time)}",
                      margin >= CELL_MARGIN_MIN and settle <= time)
     # Injection of the transmission gate: each half's residual after its dummy, on the memory gate.
     vdd = corner_of(TYPICAL).vdd
-    point = lookup("pmos", TYPICAL, memory, supply, 0.2)
+    point = lookup("pmos", TYPICAL, memory, supply, 0.25)
     gate = vdd - point.vgs
     charge_n, _ = injection({"switch": sizes["autozero_switch_n"]}, TYPICAL, gate, 1.0, 1.0)
     overlap_p = overlap_per_um("pmos", TYPICAL, 0.13) * sizes["autozero_switch_p"].width_um
     charge_p = overlap_p / 2 * vdd + max(at_gate("pmos", TYPICAL, sizes["autozero_switch_p"], gate, 0.01).cgg - overlap_p,
                                          0.0) * max(gate - abs(point.vth), 0.0) / 2
-    residual = DUMMY_RESIDUAL * (charge_n + charge_p)
-    shift_current = point.gm * residual / results[TYPICAL]["gate"]
-    report.check("autozero injection", f"gm Q_res / C_gate = {us(point.gm)} x {DUMMY_RESIDUAL:g} x ({charge_n * 1e15:.3g} + "
-                 f"{charge_p * 1e15:.3g}) fC / {ff(results[TYPICAL]['gate'])}, at most the budget of "
-                 f"{ua(INJECTION_BUDGET)} (design review, finding 27)", shift_current <= INJECTION_BUDGET)
-    # The loads draw only in phase 2a, a share of the cycle; the table counts them as if they drew throughout.
-    inverters = replica_current + results[TYPICAL]["crowbar"]
-    report.add("loop current", f"{SECOND_SINKS} A through the replica and {ua(results[TYPICAL]['crowbar'])} through "
-               f"inverter 1's diode pair and both inverters at the trip point, tt", ua(inverters))
-    return {"memory": memory, "sizes": sizes, "inverter_current": inverters, "injection": shift_current,
-            "margins": margins, "crossovers": crossovers, "loop": results}
+    residual = DUMMY_RESIDUAL * abs(charge_n - charge_p)
+    shift_current = point.gm * residual / results[TYPICAL]["gate_f"]
+    report.check("autozero injection", f"gm Q_res / C_gate = {us(point.gm)} x {DUMMY_RESIDUAL:g} x |{charge_n * 1e15:.3g} - "
+                 f"{charge_p * 1e15:.3g}| fC / {ff(results[TYPICAL]['gate_f'])}, the halves' charges of opposite sign, "
+                 f"at most the budget of {ua(INJECTION_BUDGET)} (design review, finding 27)",
+                 shift_current <= INJECTION_BUDGET)
+    return {"memory": memory, "sizes": sizes, "injection": shift_current, "loop": results}
 
 
 # OTHER STACKS

@@ -13,37 +13,31 @@ BIAS_PORTS = ("VAP", "VAPC", "VAN", "VANC", "VMC", "VDD", "VSS")
 # TOPOLOGY
 # Sizes come from the sizing tool's sections "discriminator cell" and "discriminator sources of A".
 DEVICES = (
-    # memory of B J2, auto-zeroed through a transmission gate
+    # memory of B J2, a diode onto the input through a transmission gate in phase 2a
     Device("memory", "pmos", "mc", "pg", "VDD", "VDD"),
     Device("memory_cascode", "pmos", "IN", "VMC", "mc", "VDD"),
-    Device("autozero_switch_n", "nmos", "pg", "AZ", "n2", "VSS"),
-    Device("autozero_switch_p", "pmos", "pg", "AZB", "n2", "VDD"),
+    Device("autozero_switch_n", "nmos", "pg", "AZ", "IN", "VSS"),
+    Device("autozero_switch_p", "pmos", "pg", "AZB", "IN", "VDD"),
     Device("autozero_dummy_n", "nmos", "pg", "AZB", "pg", "VSS"),
     Device("autozero_dummy_p", "pmos", "pg", "AZ", "pg", "VDD"),
-    # inverter 1 and its diode pair of phase 2a
+    Device("input_capacitor", "pmos", "VDD", "IN", "VDD", "VDD"),
+    # the two inverters of the decision
     Device("inverter1_n", "nmos", "n1", "IN", "VSS", "VSS"),
     Device("inverter1_p", "pmos", "n1", "IN", "VDD", "VDD"),
-    Device("load1_n", "nmos", "n1", "n1", "l1n", "VSS"),
-    Device("load1_n_switch", "nmos", "l1n", "AZ", "VSS", "VSS"),
-    Device("load1_p", "pmos", "n1", "n1", "l1p", "VDD"),
-    Device("load1_p_switch", "pmos", "l1p", "AZB", "VDD", "VDD"),
-    # inverter 2 and the memory's replica with a sink of 2 A in phase 2a
     Device("inverter2_n", "nmos", "n2", "n1", "VSS", "VSS"),
     Device("inverter2_p", "pmos", "n2", "n1", "VDD", "VDD"),
-    Device("load2_replica", "pmos", "l2c", "n2", "VDD", "VDD"),
-    Device("load2_cascode", "pmos", "l2d", "VMC", "l2c", "VDD"),
-    Device("load2_switch", "nmos", "l2d", "AZ", "n2", "VSS"),
-    Device("load2_sink0", "nmos", "l2a", "VAN", "VSS", "VSS"),
-    Device("load2_sink1", "nmos", "l2a", "VAN", "VSS", "VSS"),
-    Device("load2_sink_switch", "nmos", "l2a", "AZ", "n2", "VSS"),
     # current switch, with the PMOS in a well of its own on IN
     Device("switch_p", "pmos", "bp", "n1", "IN", "IN"),
     Device("switch_n", "nmos", "bn", "n1", "IN", "VSS"),
-    # cascoded A sink on the positive branch and A source on the negative one
+    # cascoded A sink on the positive branch and A source on the negative one, both off in phase 2a
     Device("a_sink", "nmos", "sk", "VAN", "VSS", "VSS"),
-    Device("a_sink_cascode", "nmos", "bp", "VANC", "sk", "VSS"),
+    Device("a_sink_cascode", "nmos", "bp", "skg", "sk", "VSS"),
+    Device("sink_gate_pass", "pmos", "skg", "AZ", "VANC", "VDD"),
+    Device("sink_gate_off", "nmos", "skg", "AZ", "VSS", "VSS"),
     Device("a_source", "pmos", "sr", "VAP", "VDD", "VDD"),
-    Device("a_source_cascode", "pmos", "bn", "VAPC", "sr", "VDD"),
+    Device("a_source_cascode", "pmos", "bn", "srg", "sr", "VDD"),
+    Device("source_gate_pass", "nmos", "srg", "AZB", "VAPC", "VSS"),
+    Device("source_gate_off", "pmos", "srg", "AZB", "VDD", "VDD"),
     # branch switches to stage 1, on in phase 1 by the decision
     Device("pass_p", "nmos", "bp", "sp", "OUT", "VSS"),
     Device("pass_n", "nmos", "bn", "sm", "OUT", "VSS"),
@@ -112,7 +106,10 @@ def netlist(sizes=None, name="discriminator", open_loop=False):
     run of phase 2a."""
     parts = devices(sizes)
     if open_loop:
+        # A copy of the memory with its channel ends on VDD keeps the gate's load on the broken side.
+        memory = next(device for device in parts if device.name == "memory")
         parts = tuple(replace(device, gate="PGM") if device.name == "memory" else device for device in parts)
+        parts += (replace(memory, name="gate_load", drain="VDD"),)
     lines = [f".subckt {name} {' '.join(('PGM',) * open_loop + PORTS)}"]
     lines += [device.card() for device in parts]
     lines += [f".ends {name}", ""]
@@ -143,7 +140,7 @@ def bias_netlist(sizes=None, name="discriminator_bias"):
              replace(sink, name="sink_triode", drain="nb", gate="VANC", finger_um=sizing.snap(sink.finger_um / 4)).card(),
              replace(ncascode, name="sink_cascode_diode", drain="VANC", gate="VANC", source="nb").card(),
              f"Isink_cascode VDD VANC {amps}",
-             replace(quarter, name="memory_triode", drain="mb", gate="VMC").card(),
+             replace(quarter, name="memory_triode", drain="mb", gate="VMC", finger_um=0.8).card(),
              replace(mcascode, name="memory_cascode_diode", drain="VMC", gate="VMC", source="mb",
                      finger_um=quarter.finger_um, fingers=1).card(),
              f"Imemory_cascode VMC VSS {sizing.default().spec.b * sizing.default().second['current'] / 4 * 1e6:.4g}u",
