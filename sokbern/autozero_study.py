@@ -12,9 +12,12 @@ FIGURES = ("input_v", "first_v", "gate_v", "gain_low")
 CROSSING = ("unity_hz", "phase_margin_deg")
 
 
-def deck(corner, text=None):
-    """The loop-gain deck at one corner, with the kit's models and the corner's supply and temperature."""
+def deck(corner, text=None, sink=None):
+    """The loop-gain deck at one corner, with the kit's models and the corner's supply and temperature. A sink current
+    in place of stage 2 leaves the cell alone on the input."""
     text = DECK.read_text() if text is None else text
+    if sink is not None:
+        text = re.sub(r"^xstage2 .*$", f"isink x 0 {sink:.6e}", text, count=1, flags=re.M)
     title, body = text.split("\n", 1)
     body = body.replace("$ROOT", str(kit.ROOT)).replace(".param vdd=1.2", f".param vdd={corner.vdd:g}")
     return "\n".join([title, *kit.model_lines(corner), f".temp {corner.temp:g}", body])
@@ -37,9 +40,46 @@ def parse(text):
     return found
 
 
-def simulated(corner, run=RUN):
-    folder = kit.prepare_run(Path(run) / corner.name)
-    (folder / "loop.sp").write_text(deck(corner))
+def predicted_loop(line):
+    """Crossover and margin from one of the sizing's "autozero CORNER" lines."""
+    return re.search(r"w_u = gm / C_x = (\S+) Grad/s.*phase margin (\S+) degrees", line)
+
+
+DRAIN_DECK = """* drain capacitance per um of width in saturation
+{models}
+vdrain drain 0 dc 0.6 ac 1
+vgate gate 0 {gate:g}
+xdevice drain gate source {bulk} {model} w={width:g}u l={length:g}u ng={fingers}
+vsource source 0 {source:g}
+vbulk vdd 0 1.2
+.control
+set num_threads=1
+ac lin 1 1e6 1e6
+let drain_f_per_um = -imag(i(vdrain))/(2*pi*1e6)/{width:g}
+print drain_f_per_um
+.endc
+.end
+"""
+
+
+def drain_capacitance(kind, run=RUN):
+    """Drain capacitance per um of stage 2's output cascode (NMOS) or the memory cascode (PMOS), at tt."""
+    corner = kit.corner("tt")
+    if kind == "nmos":
+        fields = dict(model="sg13_lv_nmos", width=64.35, length=0.13, fingers=13, gate=0.5, source=0.05, bulk="0")
+    else:
+        fields = dict(model="sg13_lv_pmos", width=12.25, length=0.35, fingers=7, gate=0.3, source=1.2, bulk="vdd")
+    folder = kit.prepare_run(Path(run) / f"drain_{kind}")
+    (folder / "drain.sp").write_text(DRAIN_DECK.format(models="\n".join(kit.model_lines(corner)), **fields))
+    match = re.search(r"^drain_f_per_um\s+=\s+(\S+)", kit.ngspice(folder / "drain.sp", folder), re.M)
+    if not match:
+        raise kit.KitError("the drain-capacitance run printed no figure")
+    return float(match[1])
+
+
+def simulated(corner, run=RUN, sink=None):
+    folder = kit.prepare_run(Path(run) / (corner.name + ("_sink" if sink is not None else "")))
+    (folder / "loop.sp").write_text(deck(corner, sink=sink))
     return parse(kit.ngspice(folder / "loop.sp", folder))
 
 
@@ -55,8 +95,7 @@ def main(names=None):
         found = simulated(corner)
         crossover = f"{found['unity_hz'] * 2 * 3.14159265 / 1e9:.3g}" if "unity_hz" in found else "none"
         margin = f"{found['phase_margin_deg']:.1f}" if "phase_margin_deg" in found else "none"
-        sizing_line = re.search(r"w_u = gm A1 A2 / C_x = (\S+) Grad/s.*phase margin (\S+) degrees",
-                                predicted.get(corner.name, ""))
+        sizing_line = predicted_loop(predicted.get(corner.name, ""))
         expected = f"{sizing_line[1]} Grad/s, {sizing_line[2]} degrees" if sizing_line else "none"
         lines.append(f"| {corner.name} | {found['input_v']:.3f} | {found['first_v']:.3f} | {found['gate_v']:.3f} | "
                      f"{found['gain_low']:.3g} | {crossover} | {margin} | {expected} |")

@@ -905,6 +905,7 @@ SECOND_AMPLIFIER_SHARE = 1 / 32
 SECOND_CASCODE_LENGTH_UM = 0.13
 SECOND_DROP_LEAST_V = 0.03
 GATE_SWITCH_UM = 0.4
+CLAMP_UM = 1.0
 HOLD_DROP_V = 0.2
 LEVEL_SHIFT_LENGTH_UM = 0.35
 LEVEL_SHIFT_DROP_V = 0.2
@@ -1276,6 +1277,7 @@ INPUT_CAPACITOR = Size("input_capacitor", "pmos", 3.0, 2.0, 3)
 CURRENT_SWITCH_UM = 2.0
 PASS_SWITCH_UM = 4.0
 GATE_SWITCH_UM = 0.4
+CLAMP_UM = 1.0
 INVERTER_N = Size("inverter_n", "nmos", 0.3, 0.13, 1)
 INVERTER_P = Size("inverter_p", "pmos", 0.6, 0.13, 1)
 LOGIC_DEVICES = tuple((f"{gate}_{part}", kind, width) for gate in ("nor_p", "nor_n")
@@ -1289,8 +1291,9 @@ LOGIC_DEVICES = tuple((f"{gate}_{part}", kind, width) for gate in ("nor_p", "nor
 INPUT_SWING = 0.3
 INPUT_WIRING_F = 20e-15
 GATE_WIRING_F = 10e-15
-# Drain junction per um of width, from the kit's area and sidewall figures for a 0.3 um drain.
-JUNCTION_F_PER_UM = 1.0e-15
+# Drain capacitance per um of width in saturation, junction and overlap, from single-device AC runs at tt with the
+# drain at 0.6 V (sokbern.autozero_study.drain_capacitance).
+DRAIN_F_PER_UM = {"nmos": 0.61e-15, "pmos": 0.68e-15}
 
 
 def trip(corner_name, inverter_n, inverter_p):
@@ -1327,10 +1330,15 @@ def discriminator_sizes(spec, current, report):
     put(Size("autozero_switch_p", "pmos", CELL_SWITCH_UM, 0.13, 1), "transmission gate, PMOS half")
     put(Size("autozero_dummy_n", "nmos", snap(CELL_SWITCH_UM / 2), 0.13, 1), "half-width dummy of the NMOS half")
     put(Size("autozero_dummy_p", "pmos", snap(CELL_SWITCH_UM / 2), 0.13, 1), "half-width dummy of the PMOS half")
-    for stage in ("inverter1", "inverter2"):
-        put(replace(INVERTER_N, name=f"{stage}_n"), "a small NMOS, so that the inverter's gate adds little to its node")
-        put(replace(INVERTER_P, name=f"{stage}_p"), f"{INVERTER_P.width_um / INVERTER_N.width_um:g} times the NMOS, "
-            "for a trip point near VDD/2")
+    node = corner_of(TYPICAL).vdd - lookup("pmos", TYPICAL, found["memory"], supply, 0.25).vgs
+    widths = [round(INVERTER_N.width_um + GRID_UM * step, 4) for step in range(round(1.2 / GRID_UM))]
+    best = min(widths, key=lambda each: abs(trip(TYPICAL, INVERTER_N, replace(INVERTER_P, finger_um=each)) - node))
+    put(replace(INVERTER_N, name="inverter1_n"), "a small NMOS, so that the inverter's gate adds little to the input")
+    put(replace(INVERTER_P, name="inverter1_p", finger_um=best),
+        f"the PMOS whose trip point lies nearest the input's voltage in phase 2a at tt, VDD - VSG(memory at B J2) = "
+        f"{node:.3f} V, on the {GRID_UM:g} um grid: {trip(TYPICAL, INVERTER_N, replace(INVERTER_P, finger_um=best)):.3f} V")
+    put(replace(INVERTER_N, name="inverter2_n"), "a small NMOS")
+    put(replace(INVERTER_P, name="inverter2_p"), f"{INVERTER_P.width_um / INVERTER_N.width_um:g} times the NMOS")
     for side in ("p", "n"):
         put(Size(f"switch_{side}", "pmos" if side == "p" else "nmos", CURRENT_SWITCH_UM, 0.13, 1),
             f"current switch, {'PMOS to the positive' if side == 'p' else 'NMOS from the negative'} branch, gate on "
@@ -1340,6 +1348,10 @@ def discriminator_sizes(spec, current, report):
                        ("sink_gate_off", "nmos")):
         put(Size(name, kind, GATE_SWITCH_UM, 0.13, 1), "switch of a branch source's cascode gate, which turns the "
             "source off in phase 2a; it carries no current")
+    for name, kind in (("branch_clamp_p", "nmos"), ("branch_clamp_n", "nmos"), ("branch_clamp_n_pmos", "pmos")):
+        put(Size(name, kind, CLAMP_UM, 0.13, 1), "ties a branch to the input in phase 2a, so that the current switch "
+            "passes no charge from it while the memory copies; the negative branch, which the source leaves near VDD, "
+            "gets a PMOS half")
     for name, kind, width in LOGIC_DEVICES:
         put(Size(name, kind, width, 0.13, 1), "decision logic at a small size")
     put(INPUT_CAPACITOR, "PMOS capacitor on the input, so that the transmission gate's pole lies past the copy loop's "
@@ -1369,12 +1381,21 @@ def discriminator_loop(spec, current, report, output_cascode=None):
         middle = trip(name, sizes["inverter1_n"], sizes["inverter1_p"])
         first_n = at_gate("nmos", name, sizes["inverter1_n"], node, vdd / 2)
         first_p = at_gate("pmos", name, sizes["inverter1_p"], vdd - node, vdd / 2)
-        drains = [sizes["memory_cascode"].width_um, CURRENT_SWITCH_UM * 2, CELL_SWITCH_UM * 2]
-        if output_cascode:
-            drains.append(output_cascode.width_um)
+        pmos_drains = sizes["memory_cascode"].width_um + CURRENT_SWITCH_UM + CELL_SWITCH_UM
+        nmos_drains = CURRENT_SWITCH_UM + CELL_SWITCH_UM + (output_cascode.width_um if output_cascode else 0.0)
+        # Stage 2's output cascode is regulated, so its gate moves against OUT and its overlap counts twice.
+        regulated = overlap_per_um("nmos", name, 0.13) / 2 * output_cascode.width_um if output_cascode else 0.0
+        # Inverter 1 is unloaded in phase 2a, so the current switch's gates and its own drain swing against the input
+        # with its gain: half of each switch's gate capacitance and the inverter's overlap count that many times over.
+        gain = (first_n.gm + first_p.gm) / (first_n.gds + first_p.gds)
+        switches = (at_gate("pmos", name, sizes["switch_p"], 0.0, 0.01).cgg + at_gate("nmos", name, sizes["switch_n"], 0.0,
+                                                                                         0.01).cgg) / 2
+        overlap = (overlap_per_um("nmos", name, 0.13) * sizes["inverter1_n"].width_um
+                   + overlap_per_um("pmos", name, 0.13) * sizes["inverter1_p"].width_um) / 2
         capacitor = at_gate("pmos", name, sizes["input_capacitor"], vdd - node, 0.01).cgg
-        input_f = sum(drains) * JUNCTION_F_PER_UM + first_n.cgg + first_p.cgg + capacitor + INPUT_WIRING_F
-        gate_f = point.cgg + GATE_WIRING_F + JUNCTION_F_PER_UM * 3 * CELL_SWITCH_UM
+        input_f = (pmos_drains * DRAIN_F_PER_UM["pmos"] + nmos_drains * DRAIN_F_PER_UM["nmos"] + first_n.cgg + first_p.cgg
+                   + (1 + gain) * (switches + overlap) + regulated + capacitor + INPUT_WIRING_F)
+        gate_f = point.cgg + GATE_WIRING_F + DRAIN_F_PER_UM["pmos"] * 1.5 * CELL_SWITCH_UM + DRAIN_F_PER_UM["nmos"] * 1.5 * CELL_SWITCH_UM
         unity = point.gm / input_f
         pole = switch_conductance(name, sizes, node) / gate_f
         margin = 90 - math.degrees(math.atan(unity / pole))
@@ -1384,7 +1405,7 @@ def discriminator_loop(spec, current, report, output_cascode=None):
         results[name] = {"unity": unity, "margin": margin, "tau": tau, "node": node, "trip": middle,
                          "input_f": input_f, "gate_f": gate_f, "gm": point.gm, "crowbar": first_n.id}
         report.check(f"autozero {name}", f"gm {us(point.gm)}, input at {node:.3f} V against a trip point of "
-                     f"{middle:.3f} V, C_x {ff(input_f)}, C_gate {ff(gate_f)}: loop broken at the gate w_u = gm / C_x "
+                     f"{middle:.3f} V, inverter 1's gain {gain:.3g}, C_x {ff(input_f)}, C_gate {ff(gate_f)}: loop broken at the gate w_u = gm / C_x "
                      f"= {unity / 1e9:.3g} Grad/s, the gate's pole {pole / 1e9:.3g} Grad/s, phase margin "
                      f"{margin:.1f} degrees; closed, tau = (C_x + C_gate) / gm = {ns(tau)}, from {ua(start)} to "
                      f"{ua(RESIDUAL_TARGET)} in {ns(settle)} of {ns(time)}",

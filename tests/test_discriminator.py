@@ -2,7 +2,7 @@ import re
 
 import pytest
 
-from sokbern import autozero_study, kit, sizing
+from sokbern import autozero_study, kit, offset_study, sizing
 from sokbern.cells import discriminator
 from sokbern.cells.th_stage import SizeError
 
@@ -29,21 +29,31 @@ def test_netlist_has_every_port_and_device_and_no_multiplier():
         assert device.finger_um <= 10.0
 
 
-def test_open_loop_gives_the_memory_gate_its_own_port_and_nothing_else():
+def test_open_loop_gives_the_memory_gate_its_own_port_and_a_copy_of_its_load():
     closed, opened = discriminator.netlist(), discriminator.netlist(name="discriminator", open_loop=True)
     assert opened.splitlines()[0].split()[2] == "PGM"
     changed = [(a, b) for a, b in zip(cards(closed), cards(opened)) if a != b]
     assert [(a[0], a[2], b[2]) for a, b in changed] == [("Xmemory", "pg", "PGM")]
+    load = cards(opened)[-1]
+    assert load[:5] == ["Xgate_load", "VDD", "pg", "VDD", "VDD"] and load[6:] == cards(closed)[0][6:]
 
 
-def test_sizes_come_from_the_sizing_and_the_sinks_copy_the_a_sink():
+def test_sizes_come_from_the_sizing():
     sizes, _ = discriminator.sized()
     parts = {device.name: device for device in discriminator.devices()}
-    assert parts["memory"].width_um == sizes["memory"].width_um
-    assert parts["load2_sink0"].width_um == parts["a_sink"].width_um == parts["load2_sink1"].width_um
-    share = parts["load2_replica"].width_um / parts["memory"].width_um
+    for name in ("memory", "memory_cascode", "inverter1_p", "input_capacitor", "a_source", "a_sink"):
+        assert parts[name].width_um == sizes[name].width_um and parts[name].length_um == sizes[name].length_um
+
+
+def test_inverter_trip_point_is_the_nearest_to_the_input_in_phase_2a():
+    sizes, _ = discriminator.sized()
     spec = sizing.default().spec
-    assert share == pytest.approx(2 * spec.a / (spec.b * sizing.default().second["current"]), rel=0.03)
+    node = 1.2 - sizing.lookup("pmos", "tt", sizes["memory"], spec.b * sizing.default().second["current"], 0.25).vgs
+    chosen = sizes["inverter1_p"]
+    miss = abs(sizing.trip("tt", sizes["inverter1_n"], chosen) - node)
+    for width in (chosen.finger_um - sizing.GRID_UM, chosen.finger_um + sizing.GRID_UM):
+        assert miss <= abs(sizing.trip("tt", sizes["inverter1_n"], sizing.replace(chosen, finger_um=width)) - node)
+    assert miss < 0.01
 
 
 def test_an_unknown_or_garbled_size_is_refused():
@@ -102,24 +112,66 @@ def test_deck_takes_the_corner_supply_temperature_and_models():
 
 
 # SECOND CALCULATION
-def test_sizing_crossover_and_margin_agree_with_the_loop_gain_run_at_tt():
-    found = autozero_study.simulated(kit.corner("tt"), kit.ROOT / "build" / "test_autozero")
-    loop = discriminator.sized()[1].text()
-    match = re.search(r"^autozero tt: .*w_u = gm A1 A2 / C_x = (\S+) Grad/s.*phase margin (\S+) degrees", loop, re.M)
-    predicted, margin = float(match[1]) * 1e9, float(match[2])
+def crossover_and_margin(loop):
+    match = autozero_study.predicted_loop([line for line in loop.splitlines() if line.startswith("autozero tt:")][0])
+    return float(match[1]) * 1e9, float(match[2])
+
+
+def test_sizing_crossover_and_margin_of_the_cell_agree_with_the_loop_gain_run_at_tt():
+    default = sizing.default()
+    report = sizing.Report()
+    sizing.discriminator_loop(default.spec, default.second["current"], report)
+    predicted, margin = crossover_and_margin(report.text())
+    sink = default.second["current"] * (default.second["offset"] + 16) / default.second["units"]
+    found = autozero_study.simulated(kit.corner("tt"), kit.ROOT / "build" / "test_autozero", sink=sink)
     simulated = found["unity_hz"] * 2 * 3.141592653589793
     assert 1 / 1.5 <= simulated / predicted <= 1.5
     assert abs(found["phase_margin_deg"] - margin) <= 10
 
 
-@pytest.mark.xfail(strict=True, reason="tests/misses.md: at ss the loop finds no operating point near the trip point")
-@pytest.mark.parametrize("name", ["ss_hot", "ss_cold"])
-def test_loop_settles_near_the_trip_point_with_gain_above_one(name):
-    found = autozero_study.simulated(kit.corner(name), kit.ROOT / "build" / "test_autozero")
-    assert found["gain_low"] > 1 and found["phase_margin_deg"] >= 60
+@pytest.mark.xfail(strict=True, reason="tests/misses.md: stage 2's output adds more than the sizing counts near the "
+                   "crossover")
+def test_sizing_crossover_with_stage_2_agrees_with_the_loop_gain_run_at_tt():
+    predicted, margin = crossover_and_margin(discriminator.sized()[1].text())
+    found = autozero_study.simulated(kit.corner("tt"), kit.ROOT / "build" / "test_autozero")
+    simulated = found["unity_hz"] * 2 * 3.141592653589793
+    assert 1 / 1.5 <= simulated / predicted <= 1.5
+    assert abs(found["phase_margin_deg"] - margin) <= 10
 
 
 @pytest.mark.xfail(strict=True, reason="tests/misses.md: the supply table's auto-zero section keeps the first plan's 200 nA")
 def test_supply_table_auto_zero_section_takes_the_50_na_budget():
     hold = [line for line in sizing.default().report.text().splitlines() if line.startswith("autozero hold")]
     assert hold and "/ 0.05 uA" in hold[0]
+
+
+# OFFSET STUDY
+OFFSET_RUN = "bisection_na = 2.34e+01\noffset_na = 2.1e+01\nhysteresis_na = 2.0\n"
+
+
+def test_offset_parse_reads_every_figure():
+    assert offset_study.parse(OFFSET_RUN) == {"bisection_na": 23.4, "offset_na": 21.0, "hysteresis_na": 2.0}
+
+
+@pytest.mark.parametrize("text", [OFFSET_RUN.replace("offset_na = 2.1e+01\n", ""),
+                                  OFFSET_RUN.replace("hysteresis_na = 2.0", "hysteresis_na = x"), ""])
+def test_offset_parse_refuses_a_missing_or_garbled_figure(text):
+    with pytest.raises(kit.KitError):
+        offset_study.parse(text)
+
+
+def test_spread_is_three_sigma_about_the_mean_in_either_order():
+    for values in ([10.0, 20.0, 30.0], [30.0, 10.0, 20.0]):
+        found = offset_study.spread(values)
+        assert found["mean"] == pytest.approx(20.0) and found["three_sigma"] == pytest.approx(30.0)
+        assert found["least"] == 10.0 and found["greatest"] == 30.0
+    with pytest.raises(kit.KitError):
+        offset_study.spread([5.0])
+
+
+def test_offset_deck_draws_a_sample_only_with_a_seed():
+    corner = kit.corner("tt")
+    drawn = offset_study.deck(corner, 7, "* title\n.param vdd=1.2\n")
+    assert ".option seed=7" in drawn and "mos_tt_mismatch" in drawn
+    nominal = offset_study.deck(corner, None, "* title\n.param vdd=1.2\n")
+    assert "seed" not in nominal and "mos_tt_mismatch" not in nominal

@@ -38,6 +38,9 @@ DEVICES = (
     Device("a_source_cascode", "pmos", "bn", "srg", "sr", "VDD"),
     Device("source_gate_pass", "nmos", "srg", "AZB", "VAPC", "VSS"),
     Device("source_gate_off", "pmos", "srg", "AZB", "VDD", "VDD"),
+    Device("branch_clamp_p", "nmos", "bp", "AZ", "IN", "VSS"),
+    Device("branch_clamp_n", "nmos", "bn", "AZ", "IN", "VSS"),
+    Device("branch_clamp_n_pmos", "pmos", "bn", "AZB", "IN", "VDD"),
     # branch switches to stage 1, on in phase 1 by the decision
     Device("pass_p", "nmos", "bp", "sp", "OUT", "VSS"),
     Device("pass_n", "nmos", "bn", "sm", "OUT", "VSS"),
