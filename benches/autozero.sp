@@ -47,6 +47,7 @@ set num_threads=1
 let gate_before = 0
 let gm = 0
 let gates = vector(4)
+let opened = vector(2)
 let run = 0
 let at = 0
 let factor = 0
@@ -67,13 +68,17 @@ while run < 2
   end
   * The gate 0.1 ns before phase 2a ends in cycles 1 and 2, after the swing up and the swing down.
   let at[0] = (88e-9 + 12e-9*(1 + 9*run)) + 12e-9*(1 + 9*run) - 0.1e-9
-  let stop[0] = 2*(88e-9 + 12e-9*(1 + 9*run)) + 12e-9*(1 + 9*run) + 1e-9
+  let stop[0] = 2*(88e-9 + 12e-9*(1 + 9*run)) + 12e-9*(1 + 9*run) + 10e-9
   tran 50p $&stop 0 1n
   meas tran reading find v(xdut.pg) at=$&at
   let gates[2*run] = reading
   let at[0] = at + (88e-9 + 12e-9*(1 + 9*run))
   meas tran reading find v(xdut.pg) at=$&at
   let gates[2*run + 1] = reading
+  * The gate 8 ns into phase 2b of cycle 2, with no test current: the switch's charge moves it from the reading above.
+  let at[0] = at + 8.1e-9
+  meas tran reading find v(xdut.pg) at=$&at
+  let opened[run] = reading
   let run[0] = run + 1
 end
 setplot const
@@ -81,6 +86,8 @@ let residual_up_na = 1e9*abs(gm*(gates[0] - gates[2]))
 let residual_down_na = 1e9*abs(gm*(gates[1] - gates[3]))
 let autozero_residual_na = max(residual_up_na, residual_down_na)
 let autozero_gm_us = 1e6*abs(gm)
-print residual_up_na residual_down_na autozero_residual_na autozero_gm_us
+* The injection's shift of the memory's current, positive where the memory gives less, in the normal run.
+let injection_na = 1e9*gm*(opened[0] - gates[1])
+print residual_up_na residual_down_na autozero_residual_na autozero_gm_us injection_na
 .endc
 .end

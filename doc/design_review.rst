@@ -1,7 +1,7 @@
 Design review findings
 ======================
 
-The design review of the architecture found twelve failing cases, a second reading of the plan after the stage cell was built found five more (13 to 17), building the sizing tool found three (18 to 20), and the behavioural map three more (21 to 23). The plan's third reading, on the array, stage 2 and the discriminator, found seven (24 to 30, of which 27 comes into this table with the step that covers it), building the array compiler three more (31 to 33), the stage-2 cell three (34 to 36), and the first discriminator cell two (37 and 38). This table is the project's own record of them: what fails, how serious it is, the fix that the architecture now carries, and the test or run that covers it. A finding is marked *now* where a test or run of this release covers it, and *later* with the build order step that will cover it.
+The design review of the architecture found twelve failing cases, a second reading of the plan after the stage cell was built found five more (13 to 17), building the sizing tool found three (18 to 20), and the behavioural map three more (21 to 23). The plan's third reading, on the array, stage 2 and the discriminator, found seven (24 to 30, of which 27 comes into this table with the step that covers it), building the array compiler three more (31 to 33), the stage-2 cell three (34 to 36), and the discriminator cell three (37 to 39). This table is the project's own record of them: what fails, how serious it is, the fix that the architecture now carries, and the test or run that covers it. A finding is marked *now* where a test or run of this release covers it, and *later* with the build order step that will cover it.
 
 .. list-table::
    :header-rows: 1
@@ -17,7 +17,7 @@ The design review of the architecture found twelve failing cases, a second readi
      - The stage-2 bias error (2.7 uA at one sigma between the array and its PMOS source) breaks confinement, which holds only below 1.5 uA at B = 1.93.
      - serious
      - The array's PMOS bias is a memory auto-zeroed every cycle through the discriminator's second inverter, with a binding confinement_margin row over 40 samples.
-     - Transfer bench Monte Carlo and the breakpoint_offset fault. The first discriminator cell (doc/discriminator.md) balances its memory against the drawn stage 2 at tt, sf, fs and ff_cold in the loop-gain run, but not at ss_hot and ss_cold (finding 37), and the offset bench is not built.
+     - Transfer bench Monte Carlo and the breakpoint_offset fault. The discriminator's memory copies the drawn array as a diode in phase 2a (doc/discriminator.md). The offset bench with the drawn stage 2 at its input reads the threshold at tt over mismatch samples (the offset study), and the cell alone leaves 102 nA at tt and up to 664 nA at ss (finding 39).
      - later, steps 5 and 6
    * - 2
      - An uncascoded stage-1 drain moves by about 0.1 V between sampling and output, which gives 1.6 to 2.3 % of A of linearity error.
@@ -95,8 +95,8 @@ The design review of the architecture found twelve failing cases, a second readi
      - The auto-zero loop has three inversions and two integrating nodes, so with inverter 1's pole it has no phase margin.
      - serious
      - Both inverters are diode-loaded in phase 2a, which leaves the discriminator input as the one slow pole. The sizing tool proves 60 degrees of phase margin and settling within phase 2a at every corner before layout.
-     - The sizing's section "discriminator cell: loop of phase 2a" and the loop-gain run of the drawn cell with stage 2 at its input (``python3 -m sokbern.autozero_study``): 85.3 degrees at a crossover of 0.138 Grad/s at tt against the sizing's 85.4 degrees and 0.141 Grad/s, held by tests/test_discriminator.py. The margin holds where the loop has a crossover, but the crossover is seven times too slow to settle in phase 2a and the ss corners have none (finding 37). The supply table still carries the first plan's loop estimate. The transient of the cell waits.
-     - partly now, step 5
+     - The inverter loop, built first, had too little gain at DC to hold the input near the trip point (finding 37). The drawn cell copies the array with the memory as a diode through a transmission gate, a loop of one pole and the gate's. The loop-gain run with stage 2 at the input gives 73.2 to 84.8 degrees at 0.82 to 1.12 Grad/s on the schematic at six corners (``python3 -m sokbern.autozero_study``), and the sizing's lines 74.3 to 84.3 degrees. The rows autozero_phase_margin and autozero_residual hold it in signoff.
+     - now
    * - 15
      - Trimming again inside each corner's run lets every row see a freshly trimmed B, which hides the drift of B with temperature and supply.
      - serious
@@ -173,8 +173,8 @@ The design review of the architecture found twelve failing cases, a second readi
      - The plan let the sizing accept 200 nA of injection on the PMOS memory's gate, a fixed shift of the threshold, twice the offset row's 100 nA at 3 sigma.
      - serious
      - The budget is 50 nA.
-     - The sizing's "discriminator cell" section holds its transmission gate's injection to 50 nA and misses with 79 nA at tt (0.03 of each half's charge over 85 fF on the gate, at a gm of 296 uS). The older auto-zero section that feeds the supply table still takes 200 nA (tests/misses.md). The comparison with a transient and the offset bench wait.
-     - later, step 5
+     - The residual bench prints the shift of the memory's current from the end of phase 2a into phase 2b: 43.8 nA at tt, 38.6 at sf and 47.9 at fs, but 232 and 225 nA at ss_hot and ss_cold and -132 nA at ff_cold, where the switch's PMOS half barely conducts or its NMOS half dominates. The sizing's line gives 57 nA at tt, and tests/test_discriminator.py holds the transient within a factor of 2 of it. The older auto-zero section that feeds the supply table still takes 200 nA (tests/misses.md).
+     - partly now, the corners later
    * - 28
      - The stage budget assumed a trim within 0.005 of 1.93 while the array section accepted a code 0.015 away, so trim residual and drift spent the same 0.02 window.
      - serious
@@ -230,14 +230,20 @@ The design review of the architecture found twelve failing cases, a second readi
      - The stage-2 bench's b_drift row and the error split (doc/stage2.md). b_drift and b_drift_mismatch stay on the pending list.
      - later, array compiler
    * - 37
-     - The loop of phase 2a has little gain at DC. The input node is not a pure integrator, since the array's output and the memory cascode load it, and the diode-loaded inverters give A1 A2 of about 0.1. The input therefore settles away from inverter 1's trip point by the memory gate's offset over A1 A2. At ss_hot and ss_cold the loop finds no operating point near the trip point at all.
+     - The loop of phase 2a through the two diode-loaded inverters has little gain at DC. The memory's gm over the input's capacitance is about 3 Grad/s, so the inverters may give only A1 A2 of about 0.1, and the input settles away from inverter 1's trip point by the memory gate's offset over that. At ss_hot and ss_cold the first cell found no operating point near the trip point, and with a replica of the memory on inverter 2 the input moved 60 mV per uA that the array drew off its nominal current.
      - serious
-     - None yet. The loop needs gain from the input to the memory gate without the slow pole that the memory gate's capacitance makes, or a reset of the input to the trip point after phase 2a.
-     - The loop-gain run of the drawn cell with stage 2 at its input (``python3 -m sokbern.autozero_study``): gain 3.0 to 3.7 at 100 kHz at tt, sf, fs and ff_cold, with the input at 0.50 to 0.87 V, and 0.07 and 0.105 at ss_hot and ss_cold with the input at 0.16 and 0.25 V. tests/test_discriminator.py keeps the ss corners as expected failures.
-     - later, step 5
+     - The memory copies the array as a diode through a transmission gate in phase 2a, and inverter 1's PMOS puts its trip point at the input's voltage of phase 2a at tt. The branch sources are off and the branch nodes tied to the input while it copies.
+     - The two earlier attempts in the loop-gain run (doc/discriminator.md, "Why the memory copies as a diode"), and the drawn cell's rows autozero_phase_margin and autozero_residual at six corners. The trip point matches at tt only (finding 39).
+     - now
    * - 38
      - Stage 2 returns to J2 in phase 2a with its own time constant of 2.4 to 4.0 ns (sizing), so after the 11 ns that phase 2a leaves the array still carries e^(-11 ns / tau) of B x[n], 1.0 % at ss_cold and 6.4 % at ss_hot. The auto-zero stores that error, and the threshold of the next decision moves by up to 2.5 uA with the previous iterate.
      - serious
      - None yet. A longer phase 2a, a faster return of stage 2 to J2, or an auto-zero that does not wait for the array.
      - By calculation from the sizing's tau of stage 2 at J2 - A. The offset bench does not see it, since its stage 2 samples no signal. The transfer bench's map check and map_tracking will.
+     - later, steps 5 and 6
+   * - 39
+     - The drawn discriminator's branches are not yet accurate enough at the corners. At ss the positive branch loses 6 to 7 % of its slope, because the memory stack runs out of headroom when the input rises above stage 1's input. The A sources change by up to 5.4 % of A over 0.2 V of stage 1's input. The copy leaves the input 0.08 to 0.12 V from the trip point at ss and ff_cold, so the cell alone decides at 602 to 664 nA at ss and -430 nA at ff_cold.
+     - serious
+     - None yet. More headroom for the memory stack at 1.08 V, longer cascodes on the A sources, and a trip point that follows the memory's VSG over temperature.
+     - ``python3 -m sokbern.autozero_study --branches`` (benches/branches.sp) at six corners on the schematic (doc/discriminator.md). The transfer bench's linearity, b_agreement and confinement rows will hold them.
      - later, steps 5 and 6

@@ -77,14 +77,65 @@ def drain_capacitance(kind, run=RUN):
     return float(match[1])
 
 
+SETTLING = kit.ROOT / "benches" / "autozero.sp"
+SETTLING_FIGURES = ("autozero_residual_na", "autozero_gm_us", "injection_na")
+
+
+def settled(corner, run=RUN):
+    """The residual deck at one corner: the copy's residual, its gm and the switch's shift of the memory current."""
+    folder = kit.prepare_run(Path(run) / f"settling_{corner.name}")
+    (folder / "settling.sp").write_text(deck(corner, SETTLING.read_text()))
+    text = kit.ngspice(folder / "settling.sp", folder)
+    found = {}
+    for name in SETTLING_FIGURES:
+        match = re.search(rf"^{name}\s+=\s+(\S+)\s*$", text, re.M)
+        if not match:
+            raise kit.KitError(f"the settling run printed no {name}")
+        found[name] = float(match[1])
+    return found
+
+
+BRANCHES = kit.ROOT / "benches" / "branches.sp"
+BRANCH_FIGURES = ("a_pos_ua", "a_neg_ua", "slope_positive", "slope_negative", "threshold_na", "pin_change_pct")
+
+
+def branches(corner, run=RUN):
+    """The branch constants, their slopes, the cell's own threshold and the A sources' change over the pin range."""
+    folder = kit.prepare_run(Path(run) / f"branches_{corner.name}")
+    (folder / "branches.sp").write_text(deck(corner, BRANCHES.read_text()))
+    text = kit.ngspice(folder / "branches.sp", folder)
+    found = {}
+    for name in BRANCH_FIGURES:
+        match = re.search(rf"^{name}\s+=\s+(\S+)\s*$", text, re.M)
+        if not match:
+            raise kit.KitError(f"the branch run printed no {name}")
+        found[name] = float(match[1])
+    return found
+
+
 def simulated(corner, run=RUN, sink=None):
     folder = kit.prepare_run(Path(run) / (corner.name + ("_sink" if sink is not None else "")))
     (folder / "loop.sp").write_text(deck(corner, sink=sink))
     return parse(kit.ngspice(folder / "loop.sp", folder))
 
 
+def branch_table(names):
+    lines = ["| corner | A+ (uA) | A- (uA) | slope, positive | slope, negative | threshold (nA) | A over the pin's 0.2 V (% of A) |",
+             "|---|---|---|---|---|---|---|"]
+    for corner in kit.corners():
+        if names and corner.name not in names:
+            continue
+        found = branches(corner)
+        lines.append(f"| {corner.name} | {found['a_pos_ua']:.2f} | {found['a_neg_ua']:.2f} | {found['slope_positive']:.4f} | "
+                     f"{found['slope_negative']:.4f} | {found['threshold_na']:.0f} | {found['pin_change_pct']:.2f} |")
+    print("\n".join(lines))
+    return 0
+
+
 def main(names=None):
     names = list(names or [])
+    if "--branches" in names:
+        return branch_table([each for each in names if each != "--branches"])
     loop = discriminator.sized()[1]
     predicted = {line.split()[1].rstrip(":"): line for line in loop.text().splitlines() if line.startswith("autozero ")}
     lines = ["| corner | input (V) | inverter 1 (V) | memory gate (V) | gain at 100 kHz | crossover (Grad/s) | "

@@ -129,6 +129,18 @@ def test_sizing_crossover_and_margin_of_the_cell_agree_with_the_loop_gain_run_at
     assert abs(found["phase_margin_deg"] - margin) <= 10
 
 
+def test_sizing_injection_agrees_with_the_transient_at_tt_within_a_factor_of_2():
+    predicted = discriminator_loop_result()["injection"]
+    found = autozero_study.settled(kit.corner("tt"), kit.ROOT / "build" / "test_autozero")
+    assert found["injection_na"] > 0
+    assert 0.5 <= found["injection_na"] * 1e-9 / predicted <= 2.0
+
+
+def discriminator_loop_result():
+    default = sizing.default()
+    return sizing.discriminator_loop(default.spec, default.second["current"], sizing.Report())
+
+
 @pytest.mark.xfail(strict=True, reason="tests/misses.md: stage 2's output adds more than the sizing counts near the "
                    "crossover")
 def test_sizing_crossover_with_stage_2_agrees_with_the_loop_gain_run_at_tt():

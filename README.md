@@ -41,7 +41,8 @@ Other commands:
 | `python3 -m sokbern netlist th_stage PATH` | writes a cell's netlist |
 | `python3 -m sokbern.cells.th_stage2 netlist\|bias PATH` | writes stage 2's netlist, with the array's before it, or its bench bias |
 | `python3 -m sokbern.cells.discriminator netlist\|bias\|open PATH` | writes the discriminator's netlist, its bench bias, or the copy with the memory gate on a port of its own for the loop-gain run |
-| `python3 -m sokbern.autozero_study` | the loop of phase 2a at the six corners, from benches/autozero_ac.sp, against the sizing's loop lines |
+| `python3 -m sokbern.autozero_study [--branches]` | the loop of phase 2a at the six corners, from benches/autozero_ac.sp, against the sizing's loop lines; with `--branches`, the branch constants and the cell's threshold from benches/branches.sp |
+| `python3 -m sokbern.offset_study --samples N --jobs J` | the offset bench, benches/offset.sp, over N mismatch samples at tt with seeds 1 to N, about 10 minutes of one core a sample |
 | `python3 -m sokbern.cells.th_stage_layout PATH` | draws th_stage's layout |
 | `python3 -m sokbern.cells.th_stage2_layout PATH` | draws stage 2's layout, th_stage2, around an instance of b_array_5 |
 | `python3 -m sokbern.cells.array netlist BITS PATH` | writes the B array's netlist for 2 to 5 bits, cell b_array_BITS |

@@ -1,15 +1,21 @@
-# The discriminator, first cell
+# The discriminator
 
-The discriminator takes B x[n] at its input node, decides its sign, and passes B x[n] - A sgn(x[n]) into stage 1. In phase 2a it balances the auto-zeroed PMOS memory, which supplies the array's bias B J2, against the drawn array. This note covers the first drawn netlist and its loop study. The cell has no layout yet, the offset bench is not built, and the loop does not yet work at every corner. What follows says what was run and what is left.
-
-The cell is `discriminator` in sokbern/cells/discriminator.py. Every size comes from the sizing tool's sections "discriminator cell: sizes" and "discriminator sources of A". `make` writes build/spice/discriminator.spice, a bench bias (discriminator_bias, replicas of the sources on ideal currents) and an open-loop copy whose memory gate is a port of its own.
+The discriminator takes B x[n] at its input node, decides its sign, and passes B x[n] - A sgn(x[n]) into stage 1. In phase 2a it matches the PMOS memory that supplies the array's bias B J2 to the drawn array at the input node itself. The cell is `discriminator` in sokbern/cells/discriminator.py, and every size comes from the sizing tool's sections "discriminator cell: sizes" and "discriminator sources of A". `make` writes build/spice/discriminator.spice, a bench bias (discriminator_bias, replicas of the sources on ideal currents) and an open-loop copy whose memory gate is a port of its own.
 
 ## Normal operation
 
-- **Phase 1.** The inverters are unloaded. Inverter 1 drives the gates of the current switch, a PMOS in its own well on IN and an NMOS, as in the reference's PWL discriminator (section "Noise generation algorithm and circuit concept"). A positive input current raises IN and turns the PMOS on, which passes it to the positive branch. There a cascoded sink of A draws from it and the branch switch passes B x[n] - A to OUT. A negative current turns the NMOS on and the negative branch adds A from a cascoded source. Each branch switch is a NOR of the decision and PH1B, so only one branch reaches stage 1.
-- **Phase 2a.** AZ closes a transmission gate from inverter 2's output to the memory gate. Inverter 1 is loaded by its own diode pair, twenty times its size. Inverter 2 is loaded by a replica of the memory stack, at 2 A / (B J2) of its width and diode-connected through its cascode, with two copies of the A sink under it. At the trip point the replica then carries 2 A and inverter 2's output sits where the memory's gate must sit, at every corner.
-- **Phase 2b.** The memory gate holds and the array follows stage 2 as it samples, so the input node already integrates the next B x[n].
+- **Phase 2a.** AZ closes a transmission gate from the input node to the memory's gate, so the memory and its cascode form a diode that carries whatever the array draws. The branch sources are off, their cascode gates pulled to the rails, and both branch nodes are tied to the input, so the current switch can pass no charge into the node while the memory copies.
+- **Phase 2b.** The gate opens and holds. The branch sources turn on. The array follows stage 2 as it samples, so the input integrates the next B x[n], and the current switch carries any excess to a branch node until the input sits at the edge of its dead zone.
+- **Phase 1.** Inverter 1 drives the gates of the current switch, a PMOS in its own well on IN and an NMOS, as in the reference's PWL discriminator (section "Noise generation algorithm and circuit concept"). A positive current raises IN and turns the PMOS on, which passes it to the positive branch. There a cascoded sink of A draws from it and the branch switch passes B x[n] - A to OUT. A negative current turns the NMOS on and the negative branch adds A from a cascoded source. Each branch switch is a NOR of the decision and PH1B, so only one branch reaches stage 1.
 - **The latch.** DOUT follows inverter 2 while PH1 is high and holds from its falling edge. DOUTB is its complement.
+
+Inverter 1's PMOS is chosen so that its trip point lies at the input's voltage in phase 2a at tt, VDD - VSG of the memory at B J2 (0.593 V against a trip point of 0.590 V). A PMOS capacitor of 3 x 3/2 um on the input slows the copy against the transmission gate's pole.
+
+## Why the memory copies as a diode
+
+The plan closes the loop of phase 2a through both inverters, diode-loaded, onto the memory's gate. We built that first and it did not work (design review, finding 37). The memory's gm over the input's capacitance is about 3 Grad/s, so the inverters may give only A1 A2 of about 0.1 for a crossover that the memory gate's pole allows. The loop then has almost no authority at DC. In the loop-gain run with stage 2 on the input (`python3 -m sokbern.autozero_study` on the first cell) the input settled 0.1 to 0.2 V from the trip point where the loop had a crossover, too slow at 0.14 Grad/s, and at ss_hot and ss_cold it found no operating point near the trip point at all. A second attempt, with inverter 2 loaded by a replica of the memory and two copies of the A sink, had every corner near the trip point only while the array drew exactly k x 2 A. Any other current, a trim step for instance, moved the input by k dI / (w_u C_x), 60 mV per uA.
+
+A memory that copies as a diode has one pole and no such error. It matches the array at the node where the decision is made, at the voltage it sat at in phase 2a. What the plan wanted from the inverter loop, the input at the trip point, we get at tt by choosing inverter 1's PMOS. At the other corners the input sits where the memory's VSG puts it, 0.08 to 0.12 V from the trip point at ss and ff_cold, and the threshold moves with it (see "Branches").
 
 ## Ports
 
@@ -18,61 +24,85 @@ The cell is `discriminator` in sokbern/cells/discriminator.py. Every size comes 
 | IN | the input node: the array draws B (J2 - x) from it, the memory supplies B J2 |
 | OUT | to stage 1's input, through the branch switches in phase 1 |
 | PH1, PH1B | phase 1 and its complement: the branch switches and the latch |
-| AZ, AZB | phase 2a and its complement: the diode loads and the auto-zero switch |
+| AZ, AZB | phase 2a and its complement: the copy, the branch clamps and the sources' cascode gates |
 | DOUT, DOUTB | the decision latched at the end of phase 1 |
 | VAP, VAPC | the A source and its cascode |
-| VAN, VANC | the A sink and its cascode, and the replica's sinks |
-| VMC | the memory cascode's gate and the replica cascode's |
+| VAN, VANC | the A sink and its cascode |
+| VMC | the memory cascode's gate |
 | VDD, VSS | supply |
 
 ## Devices
 
 | group | devices | drawn |
 |---|---|---|
-| memory | memory, memory_cascode (PMOS) | 4 x 1.95/0.5 and 4 x 1.95/0.35 um |
-| auto-zero switch | NMOS and PMOS halves, half-width dummies | 0.5/0.13 and 0.25/0.13 um |
-| inverters | inverter1, inverter2 | 0.15/0.13 NMOS, 0.45/0.13 PMOS |
-| inverter 1's load | diode pair and its switches | 3/0.13 and 9/0.13 um, switches 1 and 2 um |
-| inverter 2's load | replica and cascode, two sinks, two switches | 3 x 1.4/0.5 and 3 x 1.4/0.35 um, 1.85/1 um each |
-| current switch | switch_p, switch_n | 2/0.13 um each |
+| memory | memory, memory_cascode (PMOS) | 7 x 1.75/0.35 um each |
+| copy switch | NMOS and PMOS halves, half-width dummies | 2/0.13 and 1/0.13 um |
+| input capacitor | PMOS to VDD | 3 x 3/2 um |
+| inverters | inverter1, inverter2 | 0.3/0.13 NMOS each, PMOS 0.4/0.13 and 0.6/0.13 um |
+| current switch | switch_p (own well on IN), switch_n | 2/0.13 um each |
 | A source and sink | cascoded, from the sizing's "discriminator sources of A" | 4 x 1.85/1 with 3 x 3.15/0.5 um, 1.85/1 with 3 x 3.75/0.25 um |
+| source switches | two pass and two off switches on the cascode gates | 0.4/0.13 um |
+| branch clamps | NMOS on each branch, PMOS half on the negative one | 1/0.13 um |
 | branch switches | pass_p, pass_n (NMOS) | 4/0.13 um |
-| logic | two NOR gates, the latch and its keeper, the complement | least sizes |
+| logic | two NOR gates, the latch and its keeper, the complement | 0.3 to 1 um |
 
 ## The loop of phase 2a
 
-We hold the sizing's loop lines against an AC run of the cell with the loop broken at the memory gate (benches/autozero_ac.sp). Stage 2 sits at its input as a diode at J2 with code 16, so the input node carries the array's output capacitance. `python3 -m sokbern.autozero_study` runs it at the six corners on the schematic and gave:
+We hold the sizing's loop lines against an AC run of the cell with the loop broken at the memory gate (benches/autozero_ac.sp). A copy of the memory with its channel on VDD keeps the gate's load on the broken side. Stage 2 sits at the input as a diode at J2 with code 16. `python3 -m sokbern.autozero_study` on the schematic gave:
 
-| corner | input (V) | inverter 1 (V) | memory gate (V) | gain at 100 kHz | crossover (Grad/s) | margin (degrees) | sizing |
-|---|---|---|---|---|---|---|---|
-| tt | 0.510 | 0.626 | 0.381 | 3.5 | 0.138 | 85.3 | 0.141 Grad/s, 85.4 degrees |
-| ss_hot | 0.161 | 0.610 | 0.268 | 0.07 | none | none | 0.0681 Grad/s, 87.0 degrees |
-| ss_cold | 0.251 | 0.593 | 0.255 | 0.105 | none | none | 0.0215 Grad/s, 89.3 degrees |
-| ff_cold | 0.865 | 0.652 | 0.555 | 3.03 | 0.302 | 74.3 | 0.288 Grad/s, 82.6 degrees |
-| sf | 0.519 | 0.662 | 0.410 | 3.42 | 0.14 | 85.2 | 0.144 Grad/s, 85.3 degrees |
-| fs | 0.497 | 0.590 | 0.355 | 3.67 | 0.139 | 84.7 | 0.139 Grad/s, 85.5 degrees |
+| corner | input (V) | gain at 100 kHz | crossover (Grad/s) | margin (degrees) | sizing |
+|---|---|---|---|---|---|
+| tt | 0.595 | 298 | 0.965 | 80.9 | 1.46 Grad/s, 82.1 degrees |
+| ss_hot | 0.459 | 202 | 0.82 | 84.4 | 1.25 Grad/s, 81.0 degrees |
+| ss_cold | 0.417 | 398 | 1.06 | 73.2 | 1.69 Grad/s, 74.3 degrees |
+| ff_cold | 0.753 | 310 | 1.12 | 78.1 | 1.63 Grad/s, 84.3 degrees |
+| sf | 0.621 | 272 | 0.942 | 80.7 | 1.46 Grad/s, 80.9 degrees |
+| fs | 0.570 | 323 | 0.953 | 84.8 | 1.45 Grad/s, 83.5 degrees |
 
-The sizing computes the crossover as gm A1 A2 / C_x, with inverter 1's gain against its diode pair degenerated by the pair's switches, inverter 2's gain against the replica's gm, and the input's capacitance from the junctions of the array's output cascode, the memory cascode and the inverter. At tt it lies within 2 % of the run and its margin within 0.1 degree (tests/test_discriminator.py). That agreement covers the small-signal model only.
+The sizing computes the crossover as gm / C_x. C_x counts the drains on the input at 0.61 fF/um (NMOS) and 0.68 fF/um (PMOS) from single-device AC runs (`sokbern.autozero_study.drain_capacitance`), the input capacitor, inverter 1's gate, and half the current switch's gates and inverter 1's overlap times inverter 1's gain, since inverter 1 is unloaded in phase 2a. The margin comes from the transmission gate's pole on the memory gate. With a sink in place of stage 2 the cell alone crosses over at 1.53 Grad/s against the sizing's 1.86, and its margin is 72.5 against 80.0 degrees (tests/test_discriminator.py). With stage 2 the run needs about 190 fF more on the input than the sizing's 81 fF for the output cascode, and the ratio is 0.66, just outside 1.5. That test stays as an expected failure (tests/misses.md). The margins agree within 1.2 degrees.
 
-Three things keep the loop from working yet.
-
-- **Too slow.** By the sizing's own lines a crossover of 0.14 Grad/s settles an input error of 0.3 V to 20 nA in 37 ns at tt, against the 11 ns of phase 2a, and the lines miss at every corner (20.8 ns at ff_cold, 158 ns at ss_cold).
-- **Too little gain at DC.** The input node is loaded by the array's output and the memory cascode, so it does not integrate, and the loop's gain is 3 to 3.7 where it works. The input settles away from inverter 1's trip point by the memory gate's offset over A1 A2, about 0.1. At ss_hot and ss_cold the loop finds no operating point near the trip point. The input sits at 0.16 and 0.25 V, and there the current switch's NMOS conducts and the A source feeds the input during the auto-zero (design review, finding 37).
-- **Current.** Inverter 1's diode pair at twenty times the inverter draws about 95 uA at the trip point in phase 2a, by the tables. The supply table still carries the first plan's loop estimate of 43 uA, since the new section does not feed it, so that J2 and stage 2 stay as they are until the loop is redesigned.
-
-The exploration decks behind these sizes were run outside the repository on the schematic with an ideal sink for the array. They gave 70 degrees at 0.93 Grad/s at tt, a quarter of the input capacitance that stage 2 adds, and showed the same loss of the operating point at the ss corners.
+The rows autozero_phase_margin (at least 60 degrees, of our own configuration) and autozero_residual (at most 20 nA) run in signoff. benches/autozero.sp swings the input by B A into and out of the node through phases 2b and 1 of two cycles, against a steady sink of B J2 with stage 2's 98 fF beside it, so that the run holds the loop alone. It reads the memory gate 0.1 ns before each phase 2a ends and compares it with a run whose phase 2a is ten times longer, times the copy's gm from two operating points. `signoff sim signoff/sokbern.toml autozero --schematic` gave 14.8 nA at tt, 2.6 at ss_hot, 6.6 at ss_cold, 0 at ff_cold (both runs read the same gate voltage to five digits), 9.8 at sf and 1.8 nA at fs. The figures after extraction are in the release's signoff run.
 
 ## Injection on the memory gate
 
-The transmission gate's halves each leave 0.03 of their charge after their dummies, by the sizing's assumed dummy residual. With 85 fF on the gate and the memory's gm of 296 uS the threshold moves by 79 nA at tt, against the 50 nA budget of design review finding 27. No transient has checked it yet. The shift is the same every cycle, so it enters the map offset as a constant, and the offset row's 3 sigma about the mean does not see it.
+benches/autozero.sp also prints injection_na, the change of the memory's current from the end of phase 2a to 8 ns into phase 2b with no test current. It is 43.8 nA at tt, 38.6 at sf and 47.9 at fs, inside the 50 nA of design review finding 27, but 232 at ss_hot, 225 at ss_cold and -132 nA at ff_cold (the same runs). The sizing's line, 0.03 of the difference of the two halves' charges over the gate's 58 fF, gives 57 nA at tt, and tests/test_discriminator.py holds the transient within a factor of 2 of it. The PMOS half barely conducts where the input sits low, at ss, so the halves no longer cancel.
 
-## What stage 2 leaves in phase 2a
+The shift is the same every cycle, so it moves the threshold by a fixed current at each corner. It enters the map offset as a constant that the transfer bench's breakpoint offset reads, and the offset row's 3 sigma about the mean does not see it.
 
-Stage 2 returns to J2 during phase 2a with its own time constant, 2.4 to 4.0 ns by the sizing. After the 11 ns left of the phase the array still carries 1.0 % (ss_cold) to 6.4 % (ss_hot) of B x[n], and the auto-zero stores it. The next decision's threshold then moves by up to 2.5 uA with the previous iterate (design review, finding 38). This is a calculation from the sizing's tau. The offset bench will not see it, because its stage 2 samples no signal, so the transfer bench's map check must.
+## Branches
+
+benches/branches.sp runs the cell alone, with a steady sink of B J2 and stage 1's input held at 0.45 V. After a phase 2a it sweeps the input over plus and minus A at 21 levels and reads the current into stage 1 at the end of phase 1, fits a line to each branch beyond A/10 of the breakpoint, and bisects the latched decision to 16 nA. `python3 -m sokbern.autozero_study --branches` gave:
+
+| corner | A+ (uA) | A- (uA) | slope, positive | slope, negative | threshold (nA) | A over the pin's 0.2 V (% of A) |
+|---|---|---|---|---|---|---|
+| tt | 20.07 | 20.33 | 0.9908 | 0.9962 | 102 | 2.23 |
+| ss_hot | 20.05 | 19.87 | 0.9284 | 0.9871 | 602 | 5.37 |
+| ss_cold | 20.37 | 19.79 | 0.9371 | 0.9830 | 664 | 1.25 |
+| ff_cold | 19.73 | 20.81 | 0.9969 | 0.9982 | -430 | 0.73 |
+| sf | 20.10 | 20.42 | 0.9944 | 0.9958 | 211 | 2.27 |
+| fs | 20.04 | 20.26 | 0.9839 | 0.9966 | -8 | 2.29 |
+
+These feed the transfer bench of step 6, and three of them are not good enough yet (design review, finding 39).
+
+- The positive branch loses 6 to 7 % of its slope at ss. The input rises above stage 1's input for the PMOS of the current switch to conduct, and at 1.08 V the memory stack then runs out of headroom, so the memory gives less as the signal grows.
+- The A sink and source change by 1.3 to 5.4 % of A when stage 1's input moves by 0.2 V, which its input does over the signal range.
+- The threshold of the cell alone is 102 nA at tt and up to 664 nA at ss, from the input's distance to the trip point in phase 2a and the injection. The offset bench, with stage 2, reads the threshold at tt as the row asks.
+
+## The offset study
+
+benches/offset.sp drives the cell with stage 2 at its input, sampling J2 with no signal every cycle, and th_stage on OUT as the branches' load. The test current flows into the input through phases 2b and 1 and never in phase 2a. Eight steps of bisection, three cycles each, find the threshold within 16 nA, and then a staircase of 1 nA a cycle runs from 20 nA below it to 20 nA above and back over 81 cycles. offset_na is the mean of the two levels where DOUT changed, hysteresis_na the up level less the down level.
+
+The run without mismatch at tt gave offset_na = 24.9 nA and hysteresis_na = -13 nA, in 623 s of one core. The negative hysteresis means that DOUT changes earlier on both ramps than a fixed threshold would allow. Each copy follows a little of the previous cycle's test current, so the threshold trails the ramp.
+
+OFFSET_SAMPLES
+
+## Run times
+
+A run of the offset bench takes about 620 s of one core on the schematic: 107 cycles of 100 ns with the 704 devices of stage 2's array. That is twenty times the architecture's 30 s, and 40 samples would take about 7 hours of one core, which CI's hour on two cores cannot hold. The bench therefore is not in signoff/sokbern.toml, and the offset row stays on the pending list. The loop-gain run takes about 3 s, the residual run 2 to 3 s and the branch run 8 s.
 
 ## What is left
 
-- A loop with gain from the input to the memory gate that does not pass through the memory gate's slow pole, or a reset of the input to the trip point after phase 2a, then the transient of the cell and autozero_residual at six corners.
-- The offset bench with stage 2 and th_stage as loads, the injection transient, and the branch constants A+ and A- with the breakpoint.
-- The layout, drc, lvs and pex, and the run times on the extracted cell.
-- An answer to finding 38 in the clock plan or in stage 2.
+- The memory stack's headroom on the positive branch at ss, the A sources' output resistance, and the threshold's distance from the trip point at ss and ff_cold (finding 39).
+- Stage 2's return to J2 in phase 2a, which the copy stores (finding 38).
+- The supply table still carries the first plan's inverter loop, 43 uA, and not the drawn cell, whose inverters draw only near their trip point. J2 and stage 2 stay as they are until the table takes the drawn cell.
+- The offset bench's run time.

@@ -28,6 +28,19 @@ Core-seconds of one run, from one `make benchmark` on this release, with a `sign
 - **The settling deck and the stage-2 decks do not.** settling takes 41 to 56 core-seconds, stage2 takes 23 to 62 (over 30 at ss_hot, ss_cold and ff_cold, where it runs the reference at 27 C and 1.2 V too), and stage2_carry 33 to 54. signoff does not run stage2_carry, since no row uses it.
 - The cost is stage 2's array. b_array_5 puts 704 PSP instances into every deck that holds th_stage2, 132 of them dummies, against 43 devices in th_stage. A stage-2 level costs about 2.3 core-seconds at ss_cold on the extracted cell, of which the operating point is 1.1 to 2.3 and the 45 ns of phase 1 about 1.3.
 
+## The discriminator's decks
+
+These were timed with `/usr/bin/time` on single runs on the schematic, outside `make benchmark`, which does not hold them yet.
+
+| deck | core-seconds | note |
+|---|---|---|
+| autozero (residual) | 2 to 3 | the cell alone with a steady sink for the array |
+| autozero_ac (loop gain) | about 3 | with stage 2 at the input |
+| branches (study) | about 8 | the cell alone |
+| offset (study) | 623 at tt | 107 cycles of 100 ns with stage 2 at the input |
+
+The offset bench misses the 30 s by a factor of twenty. Its 81 cycles of ramps and 24 of bisection each carry stage 2's 704 devices, and 40 samples would take about 7 hours of one core. It is therefore not in signoff/sokbern.toml yet, and its row stays on the pending list (doc/discriminator.md).
+
 ## Attempts at the stage-2 decks
 
 | attempt | effect | taken |
