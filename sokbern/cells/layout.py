@@ -1,4 +1,5 @@
 from dataclasses import dataclass, field, replace
+from itertools import count
 from pathlib import Path
 
 import klayout.db as db
@@ -463,7 +464,8 @@ def pack_tracks(spans, order, gap, refuse=None):
     tracks, chosen = [], {}
     for net in order:
         left, right = spans[net]
-        for index in range(len(tracks) + 1):
+        # A refusal may turn down a new track too, so the search goes on past the tracks there are.
+        for index in count():
             if index == len(tracks):
                 tracks.append([])
             if any(left < other_right + gap and other_left < right + gap for other_left, other_right in tracks[index]):

@@ -284,20 +284,26 @@ def well_frame(pmos, ntap_inner_bottom):
 
 
 # CHANNEL
-def assign_tracks(spans, clocks=CLOCKS, quiet=QUIET):
+def assign_tracks(spans, clocks=CLOCKS, quiet=QUIET, apart=()):
     """Left-edge track assignment, clocks first and lowest so that their risers stay short,
-    and the quiet nets kept two tracks above any clock near them."""
+    and the quiet nets kept two tracks above any clock near them; each pair of nets in apart is kept
+    two tracks apart where they run near each other."""
     ranked = sorted(spans, key=lambda net: (net not in clocks, net in quiet, spans[net][0], net))
+    shunned = defaultdict(set)
+    for one, other in apart:
+        shunned[one].add(other)
+        shunned[other].add(one)
 
     def near_clock(net, index, chosen):
         left, right = spans[net]
-        return net in quiet and any(abs(index - chosen[clock]) < 2 and left < spans[clock][1] + CLOCK_REACH
-                                    and spans[clock][0] < right + CLOCK_REACH for clock in clocks if clock in chosen)
+        others = (set(clocks) if net in quiet else set()) | shunned[net]
+        return any(abs(index - chosen[other]) < 2 and left < spans[other][1] + CLOCK_REACH
+                   and spans[other][0] < right + CLOCK_REACH for other in sorted(others) if other in chosen)
 
     return pack_tracks(spans, ranked, TRACK_GAP, near_clock)
 
 
-def route(canvas, risers, floor, clocks=CLOCKS, quiet=QUIET):
+def route(canvas, risers, floor, clocks=CLOCKS, quiet=QUIET, apart=()):
     """Join each net's risers with one Metal1 track; returns {net: (track centre x, y)} and the channel's extent.
     A stub {net: (left, right)} is a track that no riser reaches, for a port that no device uses."""
     pins = defaultdict(list)
@@ -311,7 +317,7 @@ def route(canvas, risers, floor, clocks=CLOCKS, quiet=QUIET):
             grow = up_to_grid(-(-(TRACK_MIN_LENGTH - (right - left)) // 2))
             left, right = left - grow, right + grow
         spans[net] = left, right
-    chosen = assign_tracks(spans, clocks, quiet)
+    chosen = assign_tracks(spans, clocks, quiet, apart)
     centres, channel = {}, db.Box()
     shortest = up_to_grid(-(-METAL2_MIN_AREA // METAL2_WIDTH))
     for net, index in chosen.items():
