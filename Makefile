@@ -4,7 +4,7 @@ export PDK ?= ihp-sg13g2
 
 ARRAYS := $(foreach bits,2 3 4 5,b_array_$(bits))
 DISCRIMINATOR := build/spice/discriminator.spice build/spice/discriminator_bias.spice build/spice/discriminator_open.spice
-CELLS := th_stage th_stage2 $(ARRAYS)
+CELLS := th_stage th_stage2 discriminator $(ARRAYS)
 SPICE := $(CELLS:%=build/spice/%.spice) build/spice/th_stage_bias.spice build/spice/th_stage2_bias.spice \
 	$(DISCRIMINATOR)
 GDS := $(CELLS:%=build/gds/%.gds)
@@ -42,6 +42,12 @@ build/spice/discriminator_bias.spice: $(SOURCES)
 
 build/spice/discriminator_open.spice: $(SOURCES)
 	$(PYTHON) -m sokbern.cells.discriminator open $@
+
+build/gds/discriminator.gds: $(SOURCES)
+	$(PYTHON) -m sokbern.cells.discriminator_layout $@
+
+build/lef/discriminator.lef: build/gds/discriminator.gds $(SOURCES)
+	$(PYTHON) -m sokbern.cells.lef $< discriminator $(shell $(PYTHON) -c 'from sokbern.cells.discriminator import PORTS; print(*PORTS)') --out $@
 
 build/spice/th_stage2.spice: $(SOURCES)
 	$(PYTHON) -m sokbern.cells.th_stage2 netlist $@
