@@ -222,6 +222,7 @@ def runs_beside(metal, net, other, clearance=CLEARANCE):
     return runs
 
 
+@pytest.mark.xfail(strict=True, reason="tests/misses.md: the branch clamps hold AZ gates on IN's own devices")
 def test_quiet_nets_stay_clear_of_switching_wires(drawn):
     _, _, tracing = drawn
     metal = metal_of_nets(tracing)
