@@ -17,7 +17,7 @@ The design review of the architecture found twelve failing cases, a second readi
      - The stage-2 bias error (2.7 uA at one sigma between the array and its PMOS source) breaks confinement, which holds only below 1.5 uA at B = 1.93.
      - serious
      - The array's PMOS bias is a memory auto-zeroed every cycle through the discriminator's second inverter, with a binding confinement_margin row over 40 samples.
-     - Transfer bench Monte Carlo and the breakpoint_offset fault. The discriminator's memory copies the drawn array as a diode in phase 2a (doc/discriminator.md). The offset bench with the drawn stage 2 at its input reads the threshold at tt over mismatch samples (the offset study), and the cell alone leaves 102 nA at tt and up to 680 nA at ss (finding 39).
+     - Transfer bench Monte Carlo and the breakpoint_offset fault. The discriminator's memory copies the drawn array as a diode in phase 2a (doc/discriminator.md). The offset bench with the drawn stage 2 at its input reads the threshold at tt over mismatch samples (the offset study), and the cell alone leaves 102 nA at tt and up to 664 nA at ss (finding 39).
      - later, steps 5 and 6
    * - 2
      - An uncascoded stage-1 drain moves by about 0.1 V between sampling and output, which gives 1.6 to 2.3 % of A of linearity error.
@@ -95,7 +95,7 @@ The design review of the architecture found twelve failing cases, a second readi
      - The auto-zero loop has three inversions and two integrating nodes, so with inverter 1's pole it has no phase margin.
      - serious
      - Both inverters are diode-loaded in phase 2a, which leaves the discriminator input as the one slow pole. The sizing tool proves 60 degrees of phase margin and settling within phase 2a at every corner before layout.
-     - The inverter loop, built first, had too little gain at DC to hold the input near the trip point (finding 37). The drawn cell copies the array with the memory as a diode through a transmission gate, a loop of one pole and the gate's. The loop-gain run with stage 2 at the input gives 73.4 to 84.4 degrees at 0.82 to 1.12 Grad/s on the schematic at six corners (``python3 -m sokbern.autozero_study``), and the sizing's lines 72.5 to 83.5 degrees. The residual bench leaves at most 1.7 nA at the end of phase 2a once inverter 1 is diode-loaded there. The rows autozero_phase_margin and autozero_residual hold it in signoff.
+     - The inverter loop, built first, had too little gain at DC to hold the input near the trip point (finding 37). The drawn cell copies the array with the memory as a diode through a transmission gate, a loop of one pole and the gate's. The loop-gain run with stage 2 at the input gives 73.2 to 84.8 degrees at 0.82 to 1.12 Grad/s on the schematic at six corners (``python3 -m sokbern.autozero_study``), and the sizing's lines 74.3 to 84.3 degrees. The residual bench leaves at most 14.8 nA at the end of phase 2a on the schematic. The rows autozero_phase_margin and autozero_residual hold it in signoff.
      - now
    * - 15
      - Trimming again inside each corner's run lets every row see a freshly trimmed B, which hides the drift of B with temperature and supply.
@@ -173,7 +173,7 @@ The design review of the architecture found twelve failing cases, a second readi
      - The plan let the sizing accept 200 nA of injection on the PMOS memory's gate, a fixed shift of the threshold, twice the offset row's 100 nA at 3 sigma.
      - serious
      - The budget is 50 nA.
-     - The residual bench prints the shift of the memory's current from the end of phase 2a into phase 2b: 43.8 nA at tt, 41.4 at sf and 47.1 at fs, but 235 and 225 nA at ss_hot and ss_cold and -123 nA at ff_cold, where the switch's PMOS half barely conducts or its NMOS half dominates. The sizing's line gives 57 nA at tt, and tests/test_discriminator.py holds the transient within a factor of 2 of it. The older auto-zero section that feeds the supply table still takes 200 nA (tests/misses.md).
+     - The residual bench prints the shift of the memory's current from the end of phase 2a into phase 2b: 43.8 nA at tt, 38.6 at sf and 47.9 at fs, but 232 and 225 nA at ss_hot and ss_cold and -132 nA at ff_cold, where the switch's PMOS half barely conducts or its NMOS half dominates. The sizing's line gives 57 nA at tt, and tests/test_discriminator.py holds the transient within a factor of 2 of it. The older auto-zero section that feeds the supply table still takes 200 nA (tests/misses.md).
      - partly now, the corners later
    * - 28
      - The stage budget assumed a trim within 0.005 of 1.93 while the array section accepted a code 0.015 away, so trim residual and drift spent the same 0.02 window.
@@ -232,7 +232,7 @@ The design review of the architecture found twelve failing cases, a second readi
    * - 37
      - The loop of phase 2a through the two diode-loaded inverters has little gain at DC. The memory's gm over the input's capacitance is about 3 Grad/s, so the inverters may give only A1 A2 of about 0.1, and the input settles away from inverter 1's trip point by the memory gate's offset over that. At ss_hot and ss_cold the first cell found no operating point near the trip point, and with a replica of the memory on inverter 2 the input moved 60 mV per uA that the array drew off its nominal current.
      - serious
-     - The memory copies the array as a diode through a transmission gate in phase 2a, and inverter 1's PMOS puts its trip point at the input's voltage of phase 2a at tt. Inverter 1 keeps a diode-connected copy of itself as its load in phase 2a, so that its output has settled when the copy ends. The branch sources are off and the branch nodes tied to the input while it copies.
+     - The memory copies the array as a diode through a transmission gate in phase 2a, and inverter 1's PMOS puts its trip point at the input's voltage of phase 2a at tt. The branch sources are off and the branch nodes tied to the input while it copies.
      - The two earlier attempts in the loop-gain run (doc/discriminator.md, "Why the memory copies as a diode"), and the drawn cell's rows autozero_phase_margin and autozero_residual at six corners. The trip point matches at tt only (finding 39).
      - now
    * - 38
@@ -242,7 +242,7 @@ The design review of the architecture found twelve failing cases, a second readi
      - By calculation from the sizing's tau of stage 2 at J2 - A. The offset bench does not see it, since its stage 2 samples no signal. The transfer bench's map check and map_tracking will.
      - later, steps 5 and 6
    * - 39
-     - The drawn discriminator's branches are not yet accurate enough at the corners. At ss the positive branch loses 6 to 7 % of its slope, because the memory stack runs out of headroom when the input rises above stage 1's input. The A sources change by up to 5.4 % of A over 0.2 V of stage 1's input. The copy leaves the input 0.08 to 0.12 V from the trip point at ss and ff_cold, so the cell alone decides at 633 to 680 nA at ss and -398 nA at ff_cold.
+     - The drawn discriminator's branches are not yet accurate enough at the corners. At ss the positive branch loses 6 to 7 % of its slope, because the memory stack runs out of headroom when the input rises above stage 1's input. The A sources change by up to 5.4 % of A over 0.2 V of stage 1's input. The copy leaves the input 0.08 to 0.12 V from the trip point at ss and ff_cold, so the cell alone decides at 602 to 664 nA at ss and -430 nA at ff_cold.
      - serious
      - None yet. More headroom for the memory stack at 1.08 V, longer cascodes on the A sources, and a trip point that follows the memory's VSG over temperature.
      - ``python3 -m sokbern.autozero_study --branches`` (benches/branches.sp) at six corners on the schematic (doc/discriminator.md). The transfer bench's linearity, b_agreement and confinement rows will hold them.

@@ -905,8 +905,6 @@ SECOND_AMPLIFIER_SHARE = 1 / 32
 SECOND_CASCODE_LENGTH_UM = 0.13
 SECOND_DROP_LEAST_V = 0.03
 GATE_SWITCH_UM = 0.4
-LOAD_SWITCH_N = Size("load_switch_n", "nmos", 1.0, 0.13, 1)
-LOAD_SWITCH_P = Size("load_switch_p", "pmos", 1.0, 0.13, 1)
 CLAMP_UM = 1.0
 HOLD_DROP_V = 0.2
 LEVEL_SHIFT_LENGTH_UM = 0.35
@@ -1279,8 +1277,6 @@ INPUT_CAPACITOR = Size("input_capacitor", "pmos", 3.0, 2.0, 3)
 CURRENT_SWITCH_UM = 2.0
 PASS_SWITCH_UM = 4.0
 GATE_SWITCH_UM = 0.4
-LOAD_SWITCH_N = Size("load_switch_n", "nmos", 1.0, 0.13, 1)
-LOAD_SWITCH_P = Size("load_switch_p", "pmos", 1.0, 0.13, 1)
 CLAMP_UM = 1.0
 INVERTER_N = Size("inverter_n", "nmos", 0.3, 0.13, 1)
 INVERTER_P = Size("inverter_p", "pmos", 0.6, 0.13, 1)
@@ -1341,11 +1337,6 @@ def discriminator_sizes(spec, current, report):
     put(replace(INVERTER_P, name="inverter1_p", finger_um=best),
         f"the PMOS whose trip point lies nearest the input's voltage in phase 2a at tt, VDD - VSG(memory at B J2) = "
         f"{node:.3f} V, on the {GRID_UM:g} um grid: {trip(TYPICAL, INVERTER_N, replace(INVERTER_P, finger_um=best)):.3f} V")
-    put(replace(INVERTER_N, name="load1_n"), "inverter 1's NMOS again, diode-connected in phase 2a, so that inverter 1's "
-        "output settles at its trip point within the phase and moves no charge into the input at its end")
-    put(replace(INVERTER_P, name="load1_p", finger_um=best), "inverter 1's PMOS again, diode-connected in phase 2a")
-    put(replace(LOAD_SWITCH_N, name="load1_n_switch"), "switch of the NMOS diode to VSS")
-    put(replace(LOAD_SWITCH_P, name="load1_p_switch"), "switch of the PMOS diode to VDD")
     put(replace(INVERTER_N, name="inverter2_n"), "a small NMOS")
     put(replace(INVERTER_P, name="inverter2_p"), f"{INVERTER_P.width_um / INVERTER_N.width_um:g} times the NMOS")
     for side in ("p", "n"):
@@ -1394,15 +1385,9 @@ def discriminator_loop(spec, current, report, output_cascode=None):
         nmos_drains = CURRENT_SWITCH_UM + CELL_SWITCH_UM + (output_cascode.width_um if output_cascode else 0.0)
         # Stage 2's output cascode is regulated, so its gate moves against OUT and its overlap counts twice.
         regulated = overlap_per_um("nmos", name, 0.13) / 2 * output_cascode.width_um if output_cascode else 0.0
-        # Inverter 1's diode pair sets its gain in phase 2a, and the current switch's gates and its own drain swing
-        # against the input with it: half of each switch's gate capacitance and the inverter's overlap count that many
-        # times over.
-        load_n = at_gate("nmos", name, sizes["load1_n"], node, node)
-        load_p = at_gate("pmos", name, sizes["load1_p"], vdd - node, vdd - node)
-        switch_n = on_conductance_per_um("nmos", name, 0.13, min(vdd, 1.25)) * sizes["load1_n_switch"].width_um
-        switch_p = on_conductance_per_um("pmos", name, 0.13, min(vdd, 1.25)) * sizes["load1_p_switch"].width_um
-        load = load_n.gm / (1 + load_n.gm / switch_n) + load_p.gm / (1 + load_p.gm / switch_p)
-        gain = (first_n.gm + first_p.gm) / (load + first_n.gds + first_p.gds)
+        # Inverter 1 is unloaded in phase 2a, so the current switch's gates and its own drain swing against the input
+        # with its gain: half of each switch's gate capacitance and the inverter's overlap count that many times over.
+        gain = (first_n.gm + first_p.gm) / (first_n.gds + first_p.gds)
         switches = (at_gate("pmos", name, sizes["switch_p"], 0.0, 0.01).cgg + at_gate("nmos", name, sizes["switch_n"], 0.0,
                                                                                          0.01).cgg) / 2
         overlap = (overlap_per_um("nmos", name, 0.13) * sizes["inverter1_n"].width_um
@@ -1420,7 +1405,7 @@ def discriminator_loop(spec, current, report, output_cascode=None):
         results[name] = {"unity": unity, "margin": margin, "tau": tau, "node": node, "trip": middle,
                          "input_f": input_f, "gate_f": gate_f, "gm": point.gm, "crowbar": first_n.id}
         report.check(f"autozero {name}", f"gm {us(point.gm)}, input at {node:.3f} V against a trip point of "
-                     f"{middle:.3f} V, inverter 1's gain against its diode pair {gain:.3g}, C_x {ff(input_f)}, C_gate {ff(gate_f)}: loop broken at the gate w_u = gm / C_x "
+                     f"{middle:.3f} V, inverter 1's gain {gain:.3g}, C_x {ff(input_f)}, C_gate {ff(gate_f)}: loop broken at the gate w_u = gm / C_x "
                      f"= {unity / 1e9:.3g} Grad/s, the gate's pole {pole / 1e9:.3g} Grad/s, phase margin "
                      f"{margin:.1f} degrees; closed, tau = (C_x + C_gate) / gm = {ns(tau)}, from {ua(start)} to "
                      f"{ua(RESIDUAL_TARGET)} in {ns(settle)} of {ns(time)}",

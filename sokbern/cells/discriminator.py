@@ -21,13 +21,9 @@ DEVICES = (
     Device("autozero_dummy_n", "nmos", "pg", "AZB", "pg", "VSS"),
     Device("autozero_dummy_p", "pmos", "pg", "AZ", "pg", "VDD"),
     Device("input_capacitor", "pmos", "VDD", "IN", "VDD", "VDD"),
-    # the two inverters of the decision, inverter 1 diode-loaded in phase 2a
+    # the two inverters of the decision
     Device("inverter1_n", "nmos", "n1", "IN", "VSS", "VSS"),
     Device("inverter1_p", "pmos", "n1", "IN", "VDD", "VDD"),
-    Device("load1_n", "nmos", "n1", "n1", "l1n", "VSS"),
-    Device("load1_n_switch", "nmos", "l1n", "AZ", "VSS", "VSS"),
-    Device("load1_p", "pmos", "n1", "n1", "l1p", "VDD"),
-    Device("load1_p_switch", "pmos", "l1p", "AZB", "VDD", "VDD"),
     Device("inverter2_n", "nmos", "n2", "n1", "VSS", "VSS"),
     Device("inverter2_p", "pmos", "n2", "n1", "VDD", "VDD"),
     # current switch, with the PMOS in a well of its own on IN

@@ -27,7 +27,7 @@ QUIET_CLEARANCE = 500
 
 # FLOORPLAN
 # Two tiers, each a th_stage-like row of NMOS and wells under a channel of its own. The lower tier holds the
-# memory, the auto-zero switch, the decision's first inverter with its diode pair, the current switch, the branch
+# memory, the auto-zero switch, the decision's first inverter, the current switch, the branch
 # switches and clamps and the sink of A; the upper tier holds the source of A, the negative branch's PMOS clamp, the
 # gate switches of both A cascodes and the logic. The upper tier is
 # turned over under the ring's upper side, so that the two channels meet in the middle. A block is an NMOS row or
@@ -35,9 +35,8 @@ QUIET_CLEARANCE = 500
 LOWER = (
     ("nmos", ("pass_p", "a_sink", "a_sink_cascode", "branch_clamp_p", "pass_n", "branch_clamp_n", "switch_n")),
     ("IN", ("switch_p",)),
-    ("nmos", ("load1_n_switch", "load1_n", "inverter1_n", "autozero_switch_n", "autozero_dummy_n")),
-    ("VDD", ("load1_p_switch", "load1_p", "inverter1_p", "autozero_dummy_p", "autozero_switch_p", "memory",
-             "memory_cascode", "input_capacitor")),
+    ("nmos", ("inverter1_n", "autozero_switch_n", "autozero_dummy_n")),
+    ("VDD", ("inverter1_p", "autozero_dummy_p", "autozero_switch_p", "memory", "memory_cascode", "input_capacitor")),
 )
 UPPER = (
     ("nmos", ("sink_gate_off", "source_gate_pass")),

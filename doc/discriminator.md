@@ -4,12 +4,29 @@ The discriminator takes B x[n] at its input node, decides its sign, and passes B
 
 ## Normal operation
 
-- **Phase 2a.** AZ closes a transmission gate from the input node to the memory's gate, so the memory and its cascode form a diode that carries whatever the array draws. The branch sources are off, their cascode gates pulled to the rails, and both branch nodes are tied to the input, so the current switch can pass no charge into the node while the memory copies. Inverter 1 is loaded by a diode-connected copy of itself, so its output settles at the trip point within the phase and moves no charge into the input through the current switch's gates at its end.
+- **Phase 2a.** AZ closes a transmission gate from the input node to the memory's gate, so the memory and its cascode form a diode that carries whatever the array draws. The branch sources are off, their cascode gates pulled to the rails, and both branch nodes are tied to the input, so the current switch can pass no charge into the node while the memory copies.
 - **Phase 2b.** The gate opens and holds. The branch sources turn on. The array follows stage 2 as it samples, so the input integrates the next B x[n], and the current switch carries any excess to a branch node until the input sits at the edge of its dead zone.
 - **Phase 1.** Inverter 1 drives the gates of the current switch, a PMOS in its own well on IN and an NMOS, as in the reference's PWL discriminator (section "Noise generation algorithm and circuit concept"). A positive current raises IN and turns the PMOS on, which passes it to the positive branch. There a cascoded sink of A draws from it and the branch switch passes B x[n] - A to OUT. A negative current turns the NMOS on and the negative branch adds A from a cascoded source. Each branch switch is a NOR of the decision and PH1B, so only one branch reaches stage 1.
 - **The latch.** DOUT follows inverter 2 while PH1 is high and holds from its falling edge. DOUTB is its complement.
 
 Inverter 1's PMOS is chosen so that its trip point lies at the input's voltage in phase 2a at tt, VDD - VSG of the memory at B J2 (0.593 V against a trip point of 0.590 V). A PMOS capacitor of 3 x 3/2 um on the input slows the copy against the transmission gate's pole.
+
+## Layout
+
+`python3 -m sokbern.cells.discriminator_layout PATH` draws the cell with our own generator, which reads every size from `discriminator.devices()` and refuses a size it can't draw with a LayoutError. `make` writes build/gds/discriminator.gds and build/lef/discriminator.lef.
+
+- The cell has two tiers, each drawn as th_stage is, with an NMOS row on the substrate ring and the PMOS in a well inside its own n+ ring under a channel of Metal1 tracks. The upper tier is turned over, so that the two channels meet in the middle.
+- The lower tier holds the memory and its cascode, the copy switch and its dummies, the input capacitor, inverter 1, the current switch, the branch switches and clamps and the A sink. The upper tier holds the A source, the negative branch's PMOS clamp, the gate switches of both A cascodes, inverter 2, the NOR gates, the latch and the complement.
+- The nets of both tiers run in Metal2 columns left of the devices. The two VDD wells are joined in Metal3. switch_p stands in a well of its own on IN, 1.8 um from the VDD well.
+- The held gate pg, the input IN and the memory drain mc keep 0.5 um from clock and logic metal, as th_stage keeps its hold pair. The branch clamps break this for IN, since their AZ gates sit on IN's own devices (tests/misses.md).
+
+| figure | value | from |
+|---|---|---|
+| size | 58.345 by 20.3 um | the LEF |
+| area | 1,184 um2 | `signoff run signoff/sokbern.toml --only drc,lvs,pex,lef -j 4` on this release |
+| drc, lvs | no violation, 46 devices and 15 ports match | the same run |
+| pex | 233.4 fF of wiring | the same run |
+| guard ring | one closed ring around all 67 gates | `make ring` |
 
 ## Why the memory copies as a diode
 
@@ -39,7 +56,6 @@ A memory that copies as a diode has one pole and no such error. It matches the a
 | copy switch | NMOS and PMOS halves, half-width dummies | 2/0.13 and 1/0.13 um |
 | input capacitor | PMOS to VDD | 3 x 3/2 um |
 | inverters | inverter1, inverter2 | 0.3/0.13 NMOS each, PMOS 0.4/0.13 and 0.6/0.13 um |
-| inverter 1's load | a copy of inverter 1, diode-connected, with a switch to each rail | as inverter 1, switches 1/0.13 um |
 | current switch | switch_p (own well on IN), switch_n | 2/0.13 um each |
 | A source and sink | cascoded, from the sizing's "discriminator sources of A" | 4 x 1.85/1 with 3 x 3.15/0.5 um, 1.85/1 with 3 x 3.75/0.25 um |
 | source switches | two pass and two off switches on the cascode gates | 0.4/0.13 um |
@@ -53,20 +69,20 @@ We hold the sizing's loop lines against an AC run of the cell with the loop brok
 
 | corner | input (V) | gain at 100 kHz | crossover (Grad/s) | margin (degrees) | sizing |
 |---|---|---|---|---|---|
-| tt | 0.595 | 300 | 0.984 | 78.2 | 1.65 Grad/s, 81.0 degrees |
-| ss_hot | 0.459 | 202 | 0.821 | 84.4 | 1.4 Grad/s, 80.0 degrees |
-| ss_cold | 0.417 | 398 | 1.06 | 73.4 | 1.9 Grad/s, 72.5 degrees |
-| ff_cold | 0.753 | 310 | 1.12 | 78.4 | 1.86 Grad/s, 83.5 degrees |
-| sf | 0.621 | 273 | 0.979 | 76.3 | 1.66 Grad/s, 79.7 degrees |
-| fs | 0.570 | 324 | 0.993 | 80.8 | 1.65 Grad/s, 82.6 degrees |
+| tt | 0.595 | 298 | 0.965 | 80.9 | 1.46 Grad/s, 82.1 degrees |
+| ss_hot | 0.459 | 202 | 0.82 | 84.4 | 1.25 Grad/s, 81.0 degrees |
+| ss_cold | 0.417 | 398 | 1.06 | 73.2 | 1.69 Grad/s, 74.3 degrees |
+| ff_cold | 0.753 | 310 | 1.12 | 78.1 | 1.63 Grad/s, 84.3 degrees |
+| sf | 0.621 | 272 | 0.942 | 80.7 | 1.46 Grad/s, 80.9 degrees |
+| fs | 0.570 | 323 | 0.953 | 84.8 | 1.45 Grad/s, 83.5 degrees |
 
-The sizing computes the crossover as gm / C_x. C_x counts the drains on the input at 0.61 fF/um (NMOS) and 0.68 fF/um (PMOS) from single-device AC runs (`sokbern.autozero_study.drain_capacitance`), the input capacitor, inverter 1's gate, and half the current switch's gates and inverter 1's overlap times inverter 1's gain against its diode pair. The margin comes from the transmission gate's pole on the memory gate. With a sink in place of stage 2 the cell alone crosses over at 1.55 Grad/s against the sizing's 2.19, with 68.8 against 78.2 degrees of margin, and tests/test_discriminator.py holds both within a factor of 1.5 and 10 degrees. With stage 2 the ratio is 0.60, outside 1.5, and that test stays as an expected failure (tests/misses.md). The run needs about 554 fF on the input where the sizing counts 249 fF, about 180 fF of it in the cell and 120 fF in stage 2's output. The margins agree within 4.6 degrees at every corner.
+The sizing computes the crossover as gm / C_x. C_x counts the drains on the input at 0.61 fF/um (NMOS) and 0.68 fF/um (PMOS) from single-device AC runs (`sokbern.autozero_study.drain_capacitance`), the input capacitor, inverter 1's gate, and half the current switch's gates and inverter 1's overlap times inverter 1's gain, since inverter 1 is unloaded in phase 2a. The margin comes from the transmission gate's pole on the memory gate. With a sink in place of stage 2 the cell alone crosses over at 1.53 Grad/s against the sizing's 1.86, with 72.5 against 80.0 degrees of margin, and tests/test_discriminator.py holds both within a factor of 1.5 and 10 degrees. With stage 2 the ratio is 0.66, just outside 1.5, and that test stays as an expected failure (tests/misses.md). The run needs about 565 fF on the input where the sizing counts 374 fF, so the sizing misses about 190 fF of stage 2's output, which it counts as 81 fF. The margins agree within 6.2 degrees at every corner.
 
-The rows autozero_phase_margin (at least 60 degrees, of our own configuration) and autozero_residual (at most 20 nA) run in signoff. benches/autozero.sp swings the input by B A into and out of the node through phases 2b and 1 of two cycles, against a steady sink of B J2 with stage 2's 98 fF beside it, so that the run holds the loop alone. It reads the memory gate 0.1 ns before each phase 2a ends and compares it with a run whose phase 2a is ten times longer, times the copy's gm from two operating points. `signoff sim signoff/sokbern.toml autozero --schematic` gave 0.05 nA at tt, 0.22 at ss_hot, 1.68 at ss_cold, 0 at ff_cold (both runs read the same gate voltage to five digits), 0.21 at sf and 0.05 nA at fs. Before inverter 1 had its diode pair the same bench gave up to 14.8 nA at tt, from inverter 1's output still slewing at the end of phase 2a. The figures after extraction are in the release's signoff run.
+The rows autozero_phase_margin (at least 60 degrees, of our own configuration) and autozero_residual (at most 20 nA) run in signoff. benches/autozero.sp swings the input by B A into and out of the node through phases 2b and 1 of two cycles, against a steady sink of B J2 with stage 2's 98 fF beside it, so that the run holds the loop alone. It reads the memory gate 0.1 ns before each phase 2a ends and compares it with a run whose phase 2a is ten times longer, times the copy's gm from two operating points. `signoff sim signoff/sokbern.toml autozero --schematic` gave 14.8 nA at tt, 2.6 at ss_hot, 6.6 at ss_cold, 0 at ff_cold (both runs read the same gate voltage to five digits), 9.8 at sf and 1.8 nA at fs. The largest part comes from inverter 1's output, which is unloaded in phase 2a and still slews toward the trip point at its end, and couples into the input through the current switch's gates. A copy of inverter 1 as its diode load in phase 2a took the residual under 2 nA at every corner, but moved the threshold of the offset bench's run without mismatch from 24.9 to 189 nA, so we left it out. The figures after extraction are in the release's signoff run.
 
 ## Injection on the memory gate
 
-benches/autozero.sp also prints injection_na, the change of the memory's current from the end of phase 2a to 8 ns into phase 2b with no test current. It is 43.8 nA at tt, 41.4 at sf and 47.1 at fs, inside the 50 nA of design review finding 27, but 235 at ss_hot, 225 at ss_cold and -123 nA at ff_cold (the same signoff sim). The sizing's line, 0.03 of the difference of the two halves' charges over the gate's 58 fF, gives 57 nA at tt, and tests/test_discriminator.py holds the transient within a factor of 2 of it. The PMOS half barely conducts where the input sits low, at ss, so the halves no longer cancel.
+benches/autozero.sp also prints injection_na, the change of the memory's current from the end of phase 2a to 8 ns into phase 2b with no test current. It is 43.8 nA at tt, 38.6 at sf and 47.9 at fs, inside the 50 nA of design review finding 27, but 232 at ss_hot, 225 at ss_cold and -132 nA at ff_cold (single runs of the deck on this netlist). The sizing's line, 0.03 of the difference of the two halves' charges over the gate's 58 fF, gives 57 nA at tt, and tests/test_discriminator.py holds the transient within a factor of 2 of it. The PMOS half barely conducts where the input sits low, at ss, so the halves no longer cancel.
 
 The shift is the same every cycle, so it moves the threshold by a fixed current at each corner. It enters the map offset as a constant that the transfer bench's breakpoint offset reads, and the offset row's 3 sigma about the mean does not see it.
 
@@ -77,17 +93,17 @@ benches/branches.sp runs the cell alone, with a steady sink of B J2 and stage 1'
 | corner | A+ (uA) | A- (uA) | slope, positive | slope, negative | threshold (nA) | A over the pin's 0.2 V (% of A) |
 |---|---|---|---|---|---|---|
 | tt | 20.07 | 20.33 | 0.9908 | 0.9962 | 102 | 2.23 |
-| ss_hot | 20.05 | 19.87 | 0.9284 | 0.9871 | 633 | 5.37 |
-| ss_cold | 20.37 | 19.78 | 0.9371 | 0.9830 | 680 | 1.25 |
-| ff_cold | 19.74 | 20.80 | 0.9969 | 0.9982 | -398 | 0.73 |
-| sf | 20.10 | 20.42 | 0.9944 | 0.9958 | 180 | 2.27 |
-| fs | 20.04 | 20.26 | 0.9839 | 0.9966 | 8 | 2.29 |
+| ss_hot | 20.05 | 19.87 | 0.9284 | 0.9871 | 602 | 5.37 |
+| ss_cold | 20.37 | 19.79 | 0.9371 | 0.9830 | 664 | 1.25 |
+| ff_cold | 19.73 | 20.81 | 0.9969 | 0.9982 | -430 | 0.73 |
+| sf | 20.10 | 20.42 | 0.9944 | 0.9958 | 211 | 2.27 |
+| fs | 20.04 | 20.26 | 0.9839 | 0.9966 | -8 | 2.29 |
 
 These feed the transfer bench of step 6, and three of them are not good enough yet (design review, finding 39).
 
 - The positive branch loses 6 to 7 % of its slope at ss. The input rises above stage 1's input for the PMOS of the current switch to conduct, and at 1.08 V the memory stack then runs out of headroom, so the memory gives less as the signal grows.
 - The A sink and source change by 1.3 to 5.4 % of A when stage 1's input moves by 0.2 V, which its input does over the signal range.
-- The threshold of the cell alone is 102 nA at tt and up to 680 nA at ss, from the input's distance to the trip point in phase 2a and the injection. The offset bench, with stage 2, reads the threshold at tt as the row asks.
+- The threshold of the cell alone is 102 nA at tt and up to 664 nA at ss, from the input's distance to the trip point in phase 2a and the injection. The offset bench, with stage 2, reads the threshold at tt as the row asks.
 
 ## The offset study
 

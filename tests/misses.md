@@ -8,5 +8,5 @@
 | tests/test_sizing.py::test_every_stage2_device_within_a_factor_of_1_3_of_its_operating_point[ff_cold] | The amplifier, its load and their output copies carry 1.598 uA against the predicted J2 W_load / W_source = 1.221 uA, a ratio of 1.309. The load is one 0.45 um finger beside the source's 2 um fingers, and at ff_cold it carries 1.24 times the source's current per um at the same VSD and 1.28 times at its own VSD of 0.54 V (a single-device run). Their gm is 1.29 times the prediction, inside the factor. Every other figure lies within 1.3. |
 | tests/test_sizing.py::test_every_stage2_device_within_a_factor_of_1_3_of_its_operating_point[sf] | source_pass's on-resistance is 6.73 kOhm against the predicted 5.07 kOhm, a ratio of 1.327, for the narrow finger's reason given at ss_cold (0.77 of the 2 um finger's conductance per um at sf). Every other figure lies within 1.3. |
 | tests/test_discriminator.py::test_supply_table_auto_zero_section_takes_the_50_na_budget | The sizing's section "auto-zero loop", which feeds the supply table and so the choice of J2, still holds the injection to the first plan's 200 nA. Design review finding 27 sets 50 nA, and the formula of that section then asks for 282 fF of hold and more than 100 uA in inverter 2's load, which would move J2 and stage 2. The drawn cell's own section holds 50 nA. The two sections meet when the supply table takes the drawn cell's currents, which moves J2. |
-| tests/test_discriminator.py::test_sizing_crossover_with_stage_2_agrees_with_the_loop_gain_run_at_tt | With stage 2 on the input the loop-gain run crosses over at 0.984 Grad/s at tt against the sizing's 1.65 Grad/s, a ratio of 0.60 against the 0.67 that the test allows, and the margins agree within 3 degrees. The run needs about 554 fF on the input where the sizing counts 249 fF. With a sink in place of stage 2 the cell alone crosses at 1.55 against 2.19 Grad/s, a ratio of 0.71 inside the test above it, so the sizing misses about 180 fF of the cell's own and about 120 fF of stage 2's output, which it counts as 81 fF. Neither part was traced further. |
+| tests/test_discriminator.py::test_sizing_crossover_with_stage_2_agrees_with_the_loop_gain_run_at_tt | With stage 2 on the input the loop-gain run crosses over at 0.965 Grad/s at tt against the sizing's 1.46 Grad/s, a ratio of 0.66 against the 0.67 that the test allows, and the margins agree within 1.2 degrees. The run needs about 565 fF on the input where the sizing counts 374 fF. With a sink in place of stage 2 the cell alone crosses at 1.53 against 1.86 Grad/s, a ratio of 0.82 inside the test above it, so most of the miss is stage 2's output, which the sizing counts as 81 fF. Its regulated output cascode is the likely cause and was not traced further. |
 | tests/test_discriminator_layout.py::test_quiet_nets_stay_clear_of_switching_wires (every size set) | The branch clamps, which tie each branch node to IN in phase 2a, carry AZ and AZB on their gates with IN on one side of the channel, so a clock wire runs within 0.5 um of IN on every drawn size set. The generator's clearance rule came with the cell before the clamps were added. The coupling is part of what the residual bench's injection figure measures, 43.8 nA at tt on the schematic, but it was not measured separately on the extracted cell. |
