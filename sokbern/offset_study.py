@@ -41,6 +41,14 @@ def simulated(corner, seed, run=RUN):
     return parse(kit.ngspice(folder / "offset.sp", folder))
 
 
+def attempted(corner, seed, run=RUN):
+    """One sample, with a failed run kept as its error rather than ending the study."""
+    try:
+        return simulated(corner, seed, run)
+    except kit.KitError as error:
+        return {"error": str(error)}
+
+
 def spread(values):
     """Mean, sigma and 3 sigma about the mean of a sample's figures."""
     if len(values) < 2:
@@ -60,16 +68,22 @@ def main(argv=None):
     corner = kit.corner(arguments.corner)
     seeds = list(range(1, arguments.samples + 1))
     with ProcessPoolExecutor(max_workers=arguments.jobs) as pool:
-        results = list(pool.map(simulated, [corner] * len(seeds), seeds))
+        results = list(pool.map(attempted, [corner] * len(seeds), seeds))
     lines = ["| seed | bisection (nA) | offset_na | hysteresis_na |", "|---|---|---|---|"]
-    lines += [f"| {seed} | {each['bisection_na']:.1f} | {each['offset_na']:.1f} | {each['hysteresis_na']:.1f} |"
-              for seed, each in zip(seeds, results)]
+    for seed, each in zip(seeds, results):
+        if "error" in each:
+            lines.append(f"| {seed} | failed: {each['error']} | | |")
+        else:
+            lines.append(f"| {seed} | {each['bisection_na']:.1f} | {each['offset_na']:.1f} | {each['hysteresis_na']:.1f} |")
+    done = [each for each in results if "error" not in each]
     for name in ("offset_na", "hysteresis_na"):
-        found = spread([each[name] for each in results])
+        found = spread([each[name] for each in done])
         lines.append(f"\n{name}: mean {found['mean']:.1f}, sigma {found['sigma']:.1f}, 3 sigma {found['three_sigma']:.1f}, "
-                     f"from {found['least']:.1f} to {found['greatest']:.1f} over {len(results)} samples at {corner.name}")
+                     f"from {found['least']:.1f} to {found['greatest']:.1f} over {len(done)} samples at {corner.name}")
+    failed = len(results) - len(done)
+    lines.append(f"\n{failed} of {len(results)} samples failed")
     print("\n".join(lines))
-    return 0
+    return 1 if failed else 0
 
 
 if __name__ == "__main__":

@@ -187,3 +187,10 @@ def test_offset_deck_draws_a_sample_only_with_a_seed():
     assert ".option seed=7" in drawn and "mos_tt_mismatch" in drawn
     nominal = offset_study.deck(corner, None, "* title\n.param vdd=1.2\n")
     assert "seed" not in nominal and "mos_tt_mismatch" not in nominal
+
+
+def test_a_failed_sample_is_kept_as_its_error(monkeypatch):
+    def failing(corner, seed, run):
+        raise kit.KitError("Timestep too small")
+    monkeypatch.setattr(offset_study, "simulated", failing)
+    assert offset_study.attempted(kit.corner("tt"), 3) == {"error": "Timestep too small"}

@@ -109,7 +109,7 @@ These feed the transfer bench of step 6, and three of them are not good enough y
 
 benches/offset.sp drives the cell with stage 2 at its input, sampling J2 with no signal every cycle, and th_stage on OUT as the branches' load. The test current flows into the input through phases 2b and 1 and never in phase 2a. Eight steps of bisection, three cycles each, find the threshold within 16 nA, and then a staircase of 1 nA a cycle runs from 20 nA below it to 20 nA above and back over 81 cycles. offset_na is the mean of the two levels where DOUT changed, hysteresis_na the up level less the down level.
 
-The run without mismatch at tt gave offset_na = 24.9 nA and hysteresis_na = -13 nA, in 623 s of one core. The negative hysteresis means that DOUT changes earlier on both ramps than a fixed threshold would allow. Each copy follows a little of the previous cycle's test current, so the threshold trails the ramp.
+The run without mismatch at tt gave offset_na = 24.9 nA and hysteresis_na = -13 nA, in 623 s of one core. A negative hysteresis means that DOUT changed earlier on both ramps than a fixed threshold would allow. We have not traced it. A copy that keeps a little of the previous cycle's test current would do this.
 
 OFFSET_SAMPLES
 
