@@ -1,7 +1,7 @@
 Design review findings
 ======================
 
-The design review of the architecture found twelve failing cases, a second reading of the plan after the stage cell was built found five more (13 to 17), building the sizing tool found three (18 to 20), and the behavioural map three more (21 to 23). The plan's third reading, on the array, stage 2 and the discriminator, found seven (24 to 30, of which 27 comes into this table with the step that covers it), building the array compiler three more (31 to 33), the stage-2 cell three (34 to 36), and the discriminator cell three (37 to 39). This table is the project's own record of them: what fails, how serious it is, the fix that the architecture now carries, and the test or run that covers it. A finding is marked *now* where a test or run of this release covers it, and *later* with the build order step that will cover it.
+The design review of the architecture found twelve failing cases, a second reading of the plan after the stage cell was built found five more (13 to 17), building the sizing tool found three (18 to 20), and the behavioural map three more (21 to 23). The plan's third reading, on the array, stage 2 and the discriminator, found seven (24 to 30, of which 27 comes into this table with the step that covers it), building the array compiler three more (31 to 33), the stage-2 cell three (34 to 36), and the discriminator cell five (37 to 41). This table is the project's own record of them: what fails, how serious it is, the fix that the architecture now carries, and the test or run that covers it. A finding is marked *now* where a test or run of this release covers it, and *later* with the build order step that will cover it.
 
 .. list-table::
    :header-rows: 1
@@ -17,7 +17,7 @@ The design review of the architecture found twelve failing cases, a second readi
      - The stage-2 bias error (2.7 uA at one sigma between the array and its PMOS source) breaks confinement, which holds only below 1.5 uA at B = 1.93.
      - serious
      - The array's PMOS bias is a memory auto-zeroed every cycle through the discriminator's second inverter, with a binding confinement_margin row over 40 samples.
-     - Transfer bench Monte Carlo and the breakpoint_offset fault. The discriminator's memory copies the drawn array as a diode in phase 2a (doc/discriminator.md). The offset bench with the drawn stage 2 at its input reads the threshold at tt over mismatch samples (the offset study), and the cell alone leaves 102 nA at tt and up to 664 nA at ss (finding 39).
+     - Transfer bench Monte Carlo and the breakpoint_offset fault. The discriminator's memory copies the drawn array as a diode in phase 2a (doc/discriminator.md). The offset bench with the drawn stage 2 at its input reads the threshold at tt: 24.9 nA without mismatch, and a spread of 350 nA at 3 sigma over eleven samples (finding 41). The cell alone leaves 102 nA at tt and up to 664 nA at ss (finding 39).
      - later, steps 5 and 6
    * - 2
      - An uncascoded stage-1 drain moves by about 0.1 V between sampling and output, which gives 1.6 to 2.3 % of A of linearity error.
@@ -247,3 +247,15 @@ The design review of the architecture found twelve failing cases, a second readi
      - None yet. More headroom for the memory stack at 1.08 V, longer cascodes on the A sources, and a trip point that follows the memory's VSG over temperature.
      - ``python3 -m sokbern.autozero_study --branches`` (benches/branches.sp) at six corners on the schematic (doc/discriminator.md). The transfer bench's linearity, b_agreement and confinement rows will hold them.
      - later, steps 5 and 6
+   * - 40
+     - The extracted discriminator's held memory gate takes 0.49 fF from inverter 1's output, 1.26 fF from the input and about 0.5 fF from each of AZ and AZB, against 58 fF on the gate. Inverter 1's output swings rail to rail in phase 2b and still slews at the end of phase 2a, since inverter 1 is unloaded there. After extraction the residual bench leaves 135 to 596 nA at five corners against 20 nA, and the memory moves by 1.5 to 4.7 uA once the gate opens, against 44 nA on the schematic at tt.
+     - serious
+     - None yet. The memory gate needs a route away from inverter 1's output and the input, or a shield, and inverter 1's output must settle within phase 2a without moving the threshold. A diode-connected copy of inverter 1 as its load in phase 2a took the schematic's residual under 2 nA but moved the offset bench's threshold from 24.9 to 189 nA.
+     - The residual bench on the extracted cell in the release's signoff run. autozero_residual stays on the pending list.
+     - later, step 5
+   * - 41
+     - The copy leaves the input where the memory's VSG puts it, not at inverter 1's trip point, and both move with mismatch. The test current must charge the input's 560 fF through the difference within phases 2b and 1, so the threshold spreads by 117 nA at one sigma over eleven samples, 350 nA at 3 sigma against the offset row's 100 nA.
+     - serious
+     - None yet. The input must sit at the trip point after phase 2a on every sample, for instance by an inverter 1 that is auto-zeroed on a coupling capacitor in phase 2a, and the input capacitor that the copy loop needs must shrink.
+     - ``python3 -m sokbern.offset_study --samples 12`` on the schematic at tt, eleven samples (one failed with a time step too small), doc/discriminator.md.
+     - later, step 5

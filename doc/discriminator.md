@@ -78,13 +78,13 @@ We hold the sizing's loop lines against an AC run of the cell with the loop brok
 
 The sizing computes the crossover as gm / C_x. C_x counts the drains on the input at 0.61 fF/um (NMOS) and 0.68 fF/um (PMOS) from single-device AC runs (`sokbern.autozero_study.drain_capacitance`), the input capacitor, inverter 1's gate, and half the current switch's gates and inverter 1's overlap times inverter 1's gain, since inverter 1 is unloaded in phase 2a. The margin comes from the transmission gate's pole on the memory gate. With a sink in place of stage 2 the cell alone crosses over at 1.53 Grad/s against the sizing's 1.86, with 72.5 against 80.0 degrees of margin, and tests/test_discriminator.py holds both within a factor of 1.5 and 10 degrees. With stage 2 the ratio is 0.66, just outside 1.5, and that test stays as an expected failure (tests/misses.md). The run needs about 565 fF on the input where the sizing counts 374 fF, so the sizing misses about 190 fF of stage 2's output, which it counts as 81 fF. The margins agree within 6.2 degrees at every corner.
 
-The rows autozero_phase_margin (at least 60 degrees, of our own configuration) and autozero_residual (at most 20 nA) run in signoff. benches/autozero.sp swings the input by B A into and out of the node through phases 2b and 1 of two cycles, against a steady sink of B J2 with stage 2's 98 fF beside it, so that the run holds the loop alone. It reads the memory gate 0.1 ns before each phase 2a ends and compares it with a run whose phase 2a is ten times longer, times the copy's gm from two operating points. `signoff sim signoff/sokbern.toml autozero --schematic` gave 14.8 nA at tt, 2.6 at ss_hot, 6.6 at ss_cold, 0 at ff_cold (both runs read the same gate voltage to five digits), 9.8 at sf and 1.8 nA at fs. The largest part comes from inverter 1's output, which is unloaded in phase 2a and still slews toward the trip point at its end, and couples into the input through the current switch's gates. A copy of inverter 1 as its diode load in phase 2a took the residual under 2 nA at every corner, but moved the threshold of the offset bench's run without mismatch from 24.9 to 189 nA, so we left it out. The figures after extraction are in the release's signoff run.
+The rows autozero_phase_margin (at least 60 degrees, of our own configuration) and autozero_residual (at most 20 nA) run in signoff. benches/autozero.sp swings the input by B A into and out of the node through phases 2b and 1 of two cycles, against a steady sink of B J2 with stage 2's 98 fF beside it, so that the run holds the loop alone. It reads the memory gate 0.1 ns before each phase 2a ends and compares it with a run whose phase 2a is ten times longer, times the copy's gm from two operating points. `signoff sim signoff/sokbern.toml autozero --schematic` gave 14.8 nA at tt, 2.6 at ss_hot, 6.6 at ss_cold, 0 at ff_cold (both runs read the same gate voltage to five digits), 9.8 at sf and 1.8 nA at fs. The largest part comes from inverter 1's output, which is unloaded in phase 2a and still slews toward the trip point at its end, and couples into the input through the current switch's gates. A copy of inverter 1 as its diode load in phase 2a took the residual under 2 nA at every corner, but moved the threshold of the offset bench's run without mismatch from 24.9 to 189 nA, so we left it out. After extraction, in `signoff run signoff/sokbern.toml` on this release, the same bench leaves 213 nA at tt, 596 at ss_hot, 549 at ss_cold, 0.59 at ff_cold, 272 at sf and 135 nA at fs, and the row stays pending. The extracted memory gate takes 0.49 fF of wiring from inverter 1's output, 1.26 fF from the input and about 0.5 fF from each of AZ and AZB, against 58 fF, and inverter 1's output still slews at the end of phase 2a (design review, finding 40). autozero_phase_margin is met after extraction with 74.7 (ss_cold) to 85.9 degrees (ss_hot), at 0.78 to 1.06 Grad/s, from the schematic's open-loop copy of the cell with the extracted stage 2.
 
 ## Injection on the memory gate
 
 benches/autozero.sp also prints injection_na, the change of the memory's current from the end of phase 2a to 8 ns into phase 2b with no test current. It is 43.8 nA at tt, 38.6 at sf and 47.9 at fs, inside the 50 nA of design review finding 27, but 232 at ss_hot, 225 at ss_cold and -132 nA at ff_cold (single runs of the deck on this netlist). The sizing's line, 0.03 of the difference of the two halves' charges over the gate's 58 fF, gives 57 nA at tt, and tests/test_discriminator.py holds the transient within a factor of 2 of it. The PMOS half barely conducts where the input sits low, at ss, so the halves no longer cancel.
 
-The shift is the same every cycle, so it moves the threshold by a fixed current at each corner. It enters the map offset as a constant that the transfer bench's breakpoint offset reads, and the offset row's 3 sigma about the mean does not see it.
+After extraction the same figure is 1.45 to 4.67 uA at the six corners, since inverter 1's output swings rail to rail in phase 2b beside the held gate (finding 40). The shift is the same every cycle, so it moves the threshold by a fixed current at each corner. It enters the map offset as a constant that the transfer bench's breakpoint offset reads, and the offset row's 3 sigma about the mean does not see it.
 
 ## Branches
 
@@ -111,7 +111,14 @@ benches/offset.sp drives the cell with stage 2 at its input, sampling J2 with no
 
 The run without mismatch at tt gave offset_na = 24.9 nA and hysteresis_na = -13 nA, in 623 s of one core. A negative hysteresis means that DOUT changed earlier on both ramps than a fixed threshold would allow. We have not traced it. A copy that keeps a little of the previous cycle's test current would do this.
 
-OFFSET_SAMPLES
+`python3 -m sokbern.offset_study --samples 12 --jobs 6` ran twelve mismatch samples on the schematic at tt, seeds 1 to 12, on this release's netlists. A first start with 40 samples ended when sample 6 failed and took the study with it, and the study now keeps a failed sample as its error. Sample 6 failed again with "Timestep too small" at 5.2 us, in the ramps, at stage 1's bench bias.
+
+| figure | mean (nA) | sigma (nA) | 3 sigma (nA) | least (nA) | greatest (nA) | samples |
+|---|---|---|---|---|---|---|
+| offset_na | -17.8 | 116.8 | 350.4 | -164.9 | 135.8 | 11 |
+| hysteresis_na | -5.6 | 9.3 | 27.8 | -20.0 | 10.0 | 11 |
+
+The offset row asks for 100 nA at 3 sigma over 40 samples, and eleven samples give 350 nA, so the row is far from met (design review, finding 41). The auto-zero cancels the array against the memory, but the copy leaves the input where the memory's own VSG puts it, not at inverter 1's trip point. Each sample's threshold voltage of the memory and of inverter 1 moves the input from the trip point, and the test current must charge the input's 560 fF through that difference within phase 2b and phase 1. About 10 mV at one sigma explains the spread. The input capacitor that the copy loop needs for its margin makes it worse.
 
 ## Run times
 
@@ -122,4 +129,4 @@ A run of the offset bench takes about 620 s of one core on the schematic: 107 cy
 - The memory stack's headroom on the positive branch at ss, the A sources' output resistance, and the threshold's distance from the trip point at ss and ff_cold (finding 39).
 - Stage 2's return to J2 in phase 2a, which the copy stores (finding 38).
 - The supply table still carries the first plan's inverter loop, 43 uA, and not the drawn cell, whose inverters draw only near their trip point. J2 and stage 2 stay as they are until the table takes the drawn cell.
-- The offset bench's run time.
+- The offset bench's run time, and its spread over samples (finding 41), which needs the input at the trip point after phase 2a on every sample.
