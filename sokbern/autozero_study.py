@@ -23,18 +23,24 @@ def deck(corner, text=None, sink=None):
     return "\n".join([title, *kit.model_lines(corner), f".temp {corner.temp:g}", body])
 
 
-def parse(text):
+def read(text, names, what, optional=()):
+    """The figures a run printed as "name = number"; a missing or garbled one fails unless it is optional."""
     found = {}
-    for name in FIGURES + CROSSING:
+    for name in names:
         match = re.search(rf"^{name}\s+=\s+(\S+)\s*$", text, re.M)
         if not match:
-            if name in CROSSING:
+            if name in optional:
                 continue
-            raise kit.KitError(f"the loop-gain run printed no {name}")
+            raise kit.KitError(f"the {what} run printed no {name}")
         try:
             found[name] = float(match[1])
         except ValueError:
-            raise kit.KitError(f"the loop-gain run printed {name} = {match[1]}, which is no number") from None
+            raise kit.KitError(f"the {what} run printed {name} = {match[1]}, which is no number") from None
+    return found
+
+
+def parse(text):
+    found = read(text, FIGURES + CROSSING, "loop-gain", optional=CROSSING)
     if found["gain_low"] > 1 and not all(name in found for name in CROSSING):
         raise kit.KitError("the loop-gain run has gain above one but printed no crossing")
     return found
@@ -85,14 +91,7 @@ def settled(corner, run=RUN):
     """The residual deck at one corner: the copy's residual, its gm and the switch's shift of the memory current."""
     folder = kit.prepare_run(Path(run) / f"settling_{corner.name}")
     (folder / "settling.sp").write_text(deck(corner, SETTLING.read_text()))
-    text = kit.ngspice(folder / "settling.sp", folder)
-    found = {}
-    for name in SETTLING_FIGURES:
-        match = re.search(rf"^{name}\s+=\s+(\S+)\s*$", text, re.M)
-        if not match:
-            raise kit.KitError(f"the settling run printed no {name}")
-        found[name] = float(match[1])
-    return found
+    return read(kit.ngspice(folder / "settling.sp", folder), SETTLING_FIGURES, "settling")
 
 
 BRANCHES = kit.ROOT / "benches" / "branches.sp"
@@ -103,14 +102,7 @@ def branches(corner, run=RUN):
     """The branch constants, their slopes, the cell's own threshold and the A sources' change over the pin range."""
     folder = kit.prepare_run(Path(run) / f"branches_{corner.name}")
     (folder / "branches.sp").write_text(deck(corner, BRANCHES.read_text()))
-    text = kit.ngspice(folder / "branches.sp", folder)
-    found = {}
-    for name in BRANCH_FIGURES:
-        match = re.search(rf"^{name}\s+=\s+(\S+)\s*$", text, re.M)
-        if not match:
-            raise kit.KitError(f"the branch run printed no {name}")
-        found[name] = float(match[1])
-    return found
+    return read(kit.ngspice(folder / "branches.sp", folder), BRANCH_FIGURES, "branch")
 
 
 def simulated(corner, run=RUN, sink=None):

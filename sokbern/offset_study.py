@@ -1,11 +1,10 @@
 import argparse
-import re
 import statistics
 import sys
 from concurrent.futures import ProcessPoolExecutor
 from pathlib import Path
 
-from sokbern import kit
+from sokbern import autozero_study, kit
 
 RUN = kit.ROOT / "build" / "offset_study"
 DECK = kit.ROOT / "benches" / "offset.sp"
@@ -23,16 +22,7 @@ def deck(corner, seed, text=None):
 
 
 def parse(text):
-    found = {}
-    for name in FIGURES:
-        match = re.search(rf"^{name}\s+=\s+(\S+)\s*$", text, re.M)
-        if not match:
-            raise kit.KitError(f"the offset run printed no {name}")
-        try:
-            found[name] = float(match[1])
-        except ValueError:
-            raise kit.KitError(f"the offset run printed {name} = {match[1]}, which is no number") from None
-    return found
+    return autozero_study.read(text, FIGURES, "offset")
 
 
 def simulated(corner, seed, run=RUN):
