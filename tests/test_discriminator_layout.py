@@ -317,3 +317,8 @@ def test_device_with_no_place_in_the_floorplan_is_refused(monkeypatch):
 def test_garbled_or_undrawable_sizes_are_refused(sizes, words):
     with pytest.raises(LayoutError, match=words):
         discriminator_layout.draw(sizes)
+
+
+def test_track_packer_refused_everywhere_fails_instead_of_searching_for_ever():
+    with pytest.raises(LayoutError):
+        pack_tracks({"AZ": (0, 1000), "pg": (0, 1000)}, ["AZ", "pg"], 300, lambda net, index, chosen: net == "pg")

@@ -1,5 +1,4 @@
 from dataclasses import dataclass, field, replace
-from itertools import count
 from pathlib import Path
 
 import klayout.db as db
@@ -464,8 +463,10 @@ def pack_tracks(spans, order, gap, refuse=None):
     tracks, chosen = [], {}
     for net in order:
         left, right = spans[net]
-        # A refusal may turn down a new track too, so the search goes on past the tracks there are.
-        for index in count():
+        # A refusal may turn down a new track too, so the search goes on past the tracks there are, up to two fresh
+        # tracks a net, which any rule that keeps nets a track or two apart accepts.
+        limit = len(tracks) + 2 * len(order) + 1
+        for index in range(limit):
             if index == len(tracks):
                 tracks.append([])
             if any(left < other_right + gap and other_left < right + gap for other_left, other_right in tracks[index]):
@@ -475,4 +476,6 @@ def pack_tracks(spans, order, gap, refuse=None):
             tracks[index].append((left, right))
             chosen[net] = index
             break
+        else:
+            raise LayoutError(f"{net}: no track of {limit} takes it")
     return chosen
