@@ -1,13 +1,13 @@
 * settling of the auto-zero copy in phase 2a after full-scale phase-1 swings of the input, against a ten-times-longer phase 2a
 .include $ROOT/build/spice/discriminator.spice
 .include $ROOT/build/spice/discriminator_bias.spice
+.include $ROOT/benches/clock.inc
 .param vdd=1.2
 .param zero=1
-.param edge=0.2n
-.param length={12n*zero}
-.param period={88n + 12n*zero}
-.param sample={length + 2n}
-.param decide={length + 86n}
+.param length={phase2a*zero}
+.param cycle={period + phase2a*(zero - 1)}
+.param sample={length + gap}
+.param decide={length + 2*gap + phase2b + phase1}
 .option reltol=1e-4 abstol=1e-13 vntol=1e-7 method=gear rshunt=1e11
 
 * SUPPLY AND BIAS
@@ -15,11 +15,11 @@ vsupply vdd 0 {vdd}
 xbias vap vapc van vanc vmc vdd 0 discriminator_bias
 
 * PHASES
-* Each cycle starts with phase 2a (12 ns), then phase 2b (30 ns) and phase 1 (45 ns), as in the clock plan of 100 ns.
-vaz az 0 pulse({vdd} 0 {length} {edge} {edge} {period - length - 2*edge} {period})
-vazb azb 0 pulse(0 {vdd} {length} {edge} {edge} {period - length - 2*edge} {period})
-vph1 ph1 0 pulse(0 {vdd} {decide - 45n} {edge} {edge} {45n - 2*edge} {period})
-vph1b ph1b 0 pulse({vdd} 0 {decide - 45n} {edge} {edge} {45n - 2*edge} {period})
+* Each cycle starts with phase 2a, then phases 2b and 1, with the widths of benches/clock.inc.
+vaz az 0 pulse({vdd} 0 {length} {edge} {edge} {cycle - length - 2*edge} {cycle})
+vazb azb 0 pulse(0 {vdd} {length} {edge} {edge} {cycle - length - 2*edge} {cycle})
+vph1 ph1 0 pulse(0 {vdd} {decide - phase1} {edge} {edge} {phase1 - 2*edge} {cycle})
+vph1b ph1b 0 pulse({vdd} 0 {decide - phase1} {edge} {edge} {phase1 - 2*edge} {cycle})
 
 * ARRAY
 * The array's B J2 at code 16 (J2 = 38 uA, (K + 16) / N = 1.94) as a steady sink with stage 2's output capacitance
@@ -32,7 +32,7 @@ carray x 0 98f
 * B A into the input through phases 2b and 1 of cycle 0 and out of it in cycle 1; none in phase 2a.
 .param swing=38.6u
 itest 0 x pwl(0 0 {sample} 0 {sample + edge} {swing} {decide} {swing} {decide + edge} 0
-+ {period + sample} 0 {period + sample + edge} {-swing} {period + decide} {-swing} {period + decide + edge} 0)
++ {cycle + sample} 0 {cycle + sample + edge} {-swing} {cycle + decide} {-swing} {cycle + decide + edge} 0)
 * A DC step for the copy's gm.
 istep 0 x dc 0
 * Stage 1's input as the branches' load, at the voltage it takes near zero current.
@@ -52,6 +52,8 @@ let run = 0
 let at = 0
 let factor = 0
 let stop = 0
+let length = 0
+let cycle = 0
 * The copy's gm: with phase 2a at the operating point the memory is a diode on the input, so 1 uA more into the
 * input lowers its current by 1 uA and moves its gate by 1 uA / gm.
 op
@@ -67,15 +69,17 @@ while run < 2
     reset
   end
   * The gate 0.1 ns before phase 2a ends in cycles 1 and 2, after the swing up and the swing down.
-  let at[0] = (88e-9 + 12e-9*(1 + 9*run)) + 12e-9*(1 + 9*run) - 0.1e-9
-  let stop[0] = 2*(88e-9 + 12e-9*(1 + 9*run)) + 12e-9*(1 + 9*run) + 10e-9
+  let length[0] = clock_phase2a*(1 + 9*run)
+  let cycle[0] = clock_period + clock_phase2a*9*run
+  let at[0] = cycle + length - 0.1e-9
+  let stop[0] = 2*cycle + length + 10e-9
   tran 50p $&stop 0 1n
   meas tran reading find v(xdut.pg) at=$&at
   let gates[2*run] = reading
-  let at[0] = at + (88e-9 + 12e-9*(1 + 9*run))
+  let at[0] = at + cycle
   meas tran reading find v(xdut.pg) at=$&at
   let gates[2*run + 1] = reading
-  * The gate 8 ns into phase 2b of cycle 2, with no test current: the switch's charge moves it from the reading above.
+  * The gate 8 ns after phase 2a of cycle 2 ends, with no test current: the switch's charge moves it from the reading above.
   let at[0] = at + 8.1e-9
   meas tran reading find v(xdut.pg) at=$&at
   let opened[run] = reading

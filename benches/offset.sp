@@ -5,9 +5,10 @@
 .include $ROOT/build/spice/th_stage2_bias.spice
 .include $ROOT/build/spice/discriminator.spice
 .include $ROOT/build/spice/discriminator_bias.spice
+.include $ROOT/benches/clock.inc
 .param vdd=1.2
-.param edge=0.2n
-.param period=100n
+.param taking={phase2a + gap}
+.param deciding={phase2a + 2*gap + phase2b}
 .option reltol=1e-4 abstol=1e-13 vntol=1e-7 method=gear rshunt=1e11
 
 * SUPPLY AND BIAS
@@ -17,25 +18,25 @@ xbias2 vbp2 vbpc2 vdd 0 th_stage2_bias
 xbias vap vapc van vanc vmc vdd 0 discriminator_bias
 
 * PHASES
-* A cycle starts with phase 2a (0 to 12 ns), then phase 2b (14 to 44 ns) and phase 1 (53 to 98 ns). Stage 2's switch
-* is closed through 2a and 2b and opens 1 ns early; in phase 1 its hold cascode takes over. Stage 1 samples in phase 1
-* and opens 1 ns early. Its output switch stays open, so stage 2 samples J2 with no signal every cycle.
-vaz az 0 pulse({vdd} 0 12n {edge} {edge} {88n - 2*edge} {period})
-vazb azb 0 pulse(0 {vdd} 12n {edge} {edge} {88n - 2*edge} {period})
-vse se 0 pulse({vdd} 0 43n {edge} {edge} {57n - 2*edge} {period})
-vseb seb 0 pulse(0 {vdd} 43n {edge} {edge} {57n - 2*edge} {period})
-vholdb holdb 0 pulse({vdd} 0 44.5n {edge} {edge} {53.2n - 2*edge} {period})
-vph1 ph1 0 pulse(0 {vdd} 53n {edge} {edge} {45n - 2*edge} {period})
-vph1b ph1b 0 pulse({vdd} 0 53n {edge} {edge} {45n - 2*edge} {period})
-vse1 se1 0 pulse(0 {vdd} 53n {edge} {edge} {44n - 2*edge} {period})
-vse1b se1b 0 pulse({vdd} 0 53n {edge} {edge} {44n - 2*edge} {period})
+* A cycle starts with phase 2a, then phases 2b and 1, with the widths of benches/clock.inc. Stage 2's switch is closed
+* through 2a and 2b and opens early; in phase 1 its hold cascode takes over, and J2 turns on as stage 1 opens. Stage 1
+* samples in phase 1 and opens early. Its output switch stays open, so stage 2 samples J2 with no signal every cycle.
+vaz az 0 pulse({vdd} 0 {phase2a} {edge} {edge} {period - phase2a - 2*edge} {period})
+vazb azb 0 pulse(0 {vdd} {phase2a} {edge} {edge} {period - phase2a - 2*edge} {period})
+vse se 0 pulse({vdd} 0 {deciding - gap - early} {edge} {edge} {period - deciding + gap + early - 2*edge} {period})
+vseb seb 0 pulse(0 {vdd} {deciding - gap - early} {edge} {edge} {period - deciding + gap + early - 2*edge} {period})
+vholdb holdb 0 pulse({vdd} 0 {deciding - gap + release} {edge} {edge} {phase1 - early + gap - release - 2*edge} {period})
+vph1 ph1 0 pulse(0 {vdd} {deciding} {edge} {edge} {phase1 - 2*edge} {period})
+vph1b ph1b 0 pulse({vdd} 0 {deciding} {edge} {edge} {phase1 - 2*edge} {period})
+vse1 se1 0 pulse(0 {vdd} {deciding} {edge} {edge} {phase1 - early - 2*edge} {period})
+vse1b se1b 0 pulse({vdd} 0 {deciding} {edge} {edge} {phase1 - early - 2*edge} {period})
 
 * TEST CURRENT
 * It flows into the input node through phases 2b and 1, as the array's signal does, and never in phase 2a. Its level
 * is the centre that the control section sets plus a staircase of 1 nA a cycle: two cycles at -20 nA, up to +20 nA by
 * cycle 42 and back to -20 nA by cycle 82.
 vcentre centre 0 0
-vgate gate 0 pulse(0 1 14n {edge} {edge} {84n - 2*edge} {period})
+vgate gate 0 pulse(0 1 {taking} {edge} {edge} {phase2b + gap + phase1 - 2*edge} {period})
 vstair stair 0 0
 btest 0 x i = (v(centre) + v(stair)*1e-9*(min(max(floor(time/{period}) - 2, 0), max(82 - floor(time/{period}), 0)) - 20))*v(gate)
 
@@ -67,14 +68,18 @@ let down = 1
 let found_up = 0
 let found_down = 0
 let level = 0
+* Three cycles a bisection step and 83 cycles of ramps, each read 0.5 ns before the next cycle starts.
+let bisection_stop = 3*clock_period
+let bisection_at = bisection_stop - 0.5e-9
+let ramps_stop = 83*clock_period
 * BISECTION
 * Three cycles at each level, read after the third cycle's phase 1: DOUT high means the threshold lies below.
 while step < 8
   let middle[0] = (low + high)/2
   alter vcentre dc = $&middle
   alter vstair dc = 0
-  tran 0.1n 300n 0 2n
-  meas tran decision find v(dout) at=299.5n
+  tran 0.1n $&bisection_stop 0 2n
+  meas tran decision find v(dout) at=$&bisection_at
   let half[0] = 0.5*(v(vdd)[0])
   if decision > half
     let high[0] = middle
@@ -87,10 +92,10 @@ end
 let middle[0] = (low + high)/2
 alter vcentre dc = $&middle
 alter vstair dc = 1
-tran 0.1n 8300n 0 2n
+tran 0.1n $&ramps_stop 0 2n
 let cycle[0] = 2
 while cycle < 83
-  let at[0] = cycle*100e-9 + 99.5e-9
+  let at[0] = (cycle + 1)*clock_period - 0.5e-9
   meas tran decision find v(dout) at=$&at
   let level[0] = middle + 1e-9*(min(max(cycle - 2, 0), max(82 - cycle, 0)) - 20)
   if cycle <= 42

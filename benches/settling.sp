@@ -3,18 +3,18 @@
 .include $ROOT/build/spice/th_stage_bias.spice
 .include $ROOT/build/spice/th_stage2.spice
 .include $ROOT/build/spice/th_stage2_bias.spice
+.include $ROOT/benches/clock.inc
 
 .param vdd=1.2
 .param amp=20u
 .param first=1
 .param second=1
-.param edge=0.2n
-.param sample={45n*first}
-.param zero={12n*second}
-.param take={30n*second}
-.param period={13n + 45n*first + 42n*second}
-.param zeroing={sample + 2n}
-.param hold={zeroing + zero + 2n}
+.param sample={phase1*first}
+.param zero={phase2a*second}
+.param take={phase2b*second}
+.param cycle={sample + zero + take + 3*gap}
+.param zeroing={sample + gap}
+.param hold={zeroing + zero + gap}
 .option reltol=1e-4 abstol=1e-13 vntol=1e-7 method=gear rshunt=1e11
 
 * SUPPLY AND BIAS
@@ -26,28 +26,28 @@ vout out 0 {vdd/2}
 
 * PHASES
 * Phase 1 (stage 1 samples), phase 2a (stage 2's memory is a diode with no input and returns to J2) and phase 2b
-* (stage 1 gives out and stage 2 samples) are 45, 12 and 30 ns at normal length, with 2 ns between them. One long
-* run stretches phase 1 for stage 1's error, the other phases 2a and 2b for stage 2's, so that in each the stage
-* under test holds for as long as in the normal run before it is read. Stage 2's switch is closed through 2a and 2b
-* and opens 1 ns early, and in phase 1 its hold cascode feeds the memory while J2 is off. Phase 1 is on at the
-* operating point, which starts the run with -A sampled in stage 1 and J2 in stage 2, whose switch is also closed
-* there and opens in the first edge.
-vp1e p1e 0 pulse({vdd} 0 {sample - 1n} {edge} {edge} {period - sample + 1n - 2*edge} {period})
-vp1eb p1eb 0 pulse(0 {vdd} {sample - 1n} {edge} {edge} {period - sample + 1n - 2*edge} {period})
-vp2 p2 0 pulse(0 {vdd} {hold} {edge} {edge} {take - 2*edge} {period})
-vp2b p2b 0 pulse({vdd} 0 {hold} {edge} {edge} {take - 2*edge} {period})
-vse se se_start pulse(0 {vdd} {zeroing} {edge} {edge} {zero + take + 1n - 2*edge} {period})
+* (stage 1 gives out and stage 2 samples) have the widths of benches/clock.inc at normal length. One long run
+* stretches phase 1 for stage 1's error, the other phases 2a and 2b for stage 2's, so that in each the stage under
+* test holds for as long as in the normal run before it is read. Stage 2's switch is closed through 2a and 2b and
+* opens early, and in phase 1 its hold cascode feeds the memory while J2 is off. J2 turns on as stage 1's switch opens.
+* Phase 1 is on at the operating point, which starts the run with -A sampled in stage 1 and J2 in stage 2, whose
+* switch is also closed there and opens in the first edge.
+vp1e p1e 0 pulse({vdd} 0 {sample - early} {edge} {edge} {cycle - sample + early - 2*edge} {cycle})
+vp1eb p1eb 0 pulse(0 {vdd} {sample - early} {edge} {edge} {cycle - sample + early - 2*edge} {cycle})
+vp2 p2 0 pulse(0 {vdd} {hold} {edge} {edge} {take - 2*edge} {cycle})
+vp2b p2b 0 pulse({vdd} 0 {hold} {edge} {edge} {take - 2*edge} {cycle})
+vse se se_start pulse(0 {vdd} {zeroing} {edge} {edge} {zero + gap + take - early - 2*edge} {cycle})
 vse_start se_start 0 pwl(0 {vdd} {edge} 0)
-vseb seb seb_start pulse({vdd} 0 {zeroing} {edge} {edge} {zero + take + 1n - 2*edge} {period})
+vseb seb seb_start pulse({vdd} 0 {zeroing} {edge} {edge} {zero + gap + take - early - 2*edge} {cycle})
 vseb_start seb_start 0 pwl(0 {-vdd} {edge} 0)
-vholdb holdb holdb_start pulse({vdd} 0 {hold + take + 0.5n} {edge} {edge} {period - zero - take - 5n - 2*edge} {period})
-vholdb_start holdb_start 0 pwl(0 0 {2*edge} 0 {3*edge} {-vdd} {zeroing - 1n} {-vdd} {zeroing - 1n + edge} 0)
+vholdb holdb holdb_start pulse({vdd} 0 {hold + take + release} {edge} {edge} {cycle - zero - take - 2*gap - release - early - 2*edge} {cycle})
+vholdb_start holdb_start 0 pwl(0 0 {2*edge} 0 {3*edge} {-vdd} {sample - early} {-vdd} {sample - early + edge} 0)
 
 * INPUT
 * The input current flows only in phase 1, as through the discriminator's switch: -A, +A, -A.
 iinput 0 in1 pwl(0 {-amp} {sample} {-amp} {sample+edge} 0
-+ {period} 0 {period+edge} {amp} {period+sample} {amp} {period+sample+edge} 0
-+ {2*period} 0 {2*period+edge} {-amp} {2*period+sample} {-amp} {2*period+sample+edge} 0)
++ {cycle} 0 {cycle+edge} {amp} {cycle+sample} {amp} {cycle+sample+edge} 0
++ {2*cycle} 0 {2*cycle+edge} {-amp} {2*cycle+sample} {-amp} {2*cycle+sample+edge} 0)
 
 * TRIM
 * Code 16, the array's nominal code.
@@ -81,7 +81,6 @@ let period = 0
 let sample = 0
 let taking = 0
 let stop = 0
-let tmax = 0
 let at = 0
 let cycle = 0
 let factor = 0
@@ -93,23 +92,23 @@ while run < 3
     alterparam second = $&factor
     reset
   end
-  let sample[0] = 45e-9*firsts[run]
-  let period[0] = 13e-9 + 45e-9*firsts[run] + 42e-9*seconds[run]
-  let taking[0] = sample + 4e-9 + 12e-9*seconds[run]
-  let stop[0] = 2*period + taking + 30e-9*seconds[run]
-  * A long run's phases are flat for most of their length, so its largest step grows with them.
-  let tmax[0] = 1e-9*max(firsts[run], seconds[run])
-  tran 50p $&stop 0 $&tmax
+  let sample[0] = clock_phase1*firsts[run]
+  let period[0] = sample + (clock_phase2a + clock_phase2b)*seconds[run] + 3*clock_gap
+  let taking[0] = sample + 2*clock_gap + clock_phase2a*seconds[run]
+  let stop[0] = 2*period + taking + clock_phase2b*seconds[run]
+  * The long runs keep the 1 ns step too: a step that grew with their phases left a floor of 0.058 % at ss_hot.
+  tran 50p $&stop 0 1n
   * Stage 1's held current 1.5 ns before stage 2's switch opens in phase 2b of cycles 0 to 2, and stage 2's output
-  * 1 ns before the end of phase 1 in cycles 1 and 2: a step of A from J2, then the full-scale swing through phase 2a.
+  * 1.5 ns before the end of phase 1, before J2 turns on, in cycles 1 and 2: a step of A from J2, then the
+  * full-scale swing through phase 2a.
   * Each is read at one time, since an average over 2 ns finds no time point in a long run's flat phases.
   let cycle[0] = 0
   while cycle < 3
-    let at[0] = cycle*period + taking + 30e-9*seconds[run] - 2.5e-9
+    let at[0] = cycle*period + taking + clock_phase2b*seconds[run] - clock_early - 1.5e-9
     meas tran reading find i(vmeter) at=$&at
     let fed[3*run + cycle] = reading
     if cycle > 0
-      let at[0] = cycle*period + sample - 1e-9
+      let at[0] = cycle*period + sample - clock_early - 0.5e-9
       meas tran reading find i(vout) at=$&at
       let given[2*run + cycle - 1] = -reading
     end

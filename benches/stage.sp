@@ -1,14 +1,13 @@
 * held current of one th_stage over plus and minus A, at the corner and at 27 C and 1.2 V
 .include $ROOT/build/spice/th_stage.spice
 .include $ROOT/build/spice/th_stage_bias.spice
+.include $ROOT/benches/clock.inc
 
 .param vdd=1.2
 .param amp=20u
-.param edge=0.2n
 .param sink=0.45
-.param sample=45n
-.param period=100n
-.param hold=61n
+.param sample={phase1}
+.param hold={phase1 + 2*gap + phase2a}
 .option reltol=1e-4 abstol=1e-13 vntol=1e-7 method=gear
 
 * SUPPLY AND BIAS
@@ -16,19 +15,19 @@ vsupply vdd 0 {vdd}
 xbias vbp vbpc vdd 0 th_stage_bias
 
 * PHASES
-* The phases are those of the settling bench at its normal length.
-vp1e p1e 0 pulse({vdd} 0 {sample - 1n} {edge} {edge} {period - sample + 1n - 2*edge} {period})
-vp1eb p1eb 0 pulse(0 {vdd} {sample - 1n} {edge} {edge} {period - sample + 1n - 2*edge} {period})
+* The phases are those of benches/clock.inc, as in the settling bench at its normal length.
+vp1e p1e 0 pulse({vdd} 0 {sample - early} {edge} {edge} {period - sample + early - 2*edge} {period})
+vp1eb p1eb 0 pulse(0 {vdd} {sample - early} {edge} {edge} {period - sample + early - 2*edge} {period})
 vp1 p1 0 pulse({vdd} 0 {sample} {edge} {edge} {period - sample - 2*edge} {period})
 vp1b p1b 0 pulse(0 {vdd} {sample} {edge} {edge} {period - sample - 2*edge} {period})
 * The load's memory switch is also closed at the operating point, so its gate starts from a sampled
 * state rather than floating, and opens in the first edge time.
-vp2e p2e p2e_start pulse(0 {vdd} {hold} {edge} {edge} 29n {period})
+vp2e p2e p2e_start pulse(0 {vdd} {hold} {edge} {edge} {phase2b - early} {period})
 vp2e_start p2e_start 0 pwl(0 {vdd} {edge} 0)
-vp2eb p2eb p2eb_start pulse({vdd} 0 {hold} {edge} {edge} 29n {period})
+vp2eb p2eb p2eb_start pulse({vdd} 0 {hold} {edge} {edge} {phase2b - early} {period})
 vp2eb_start p2eb_start 0 pwl(0 {-vdd} {edge} 0)
-vp2 p2 0 pulse(0 {vdd} {hold} {edge} {edge} 30n {period})
-vp2b p2b 0 pulse({vdd} 0 {hold} {edge} {edge} 30n {period})
+vp2 p2 0 pulse(0 {vdd} {hold} {edge} {edge} {phase2b} {period})
+vp2b p2b 0 pulse({vdd} 0 {hold} {edge} {edge} {phase2b} {period})
 
 * INPUT
 * Nine levels from -A to +A in steps of A/4, one a cycle, flowing only in phase 1.
@@ -71,10 +70,13 @@ while pass < passes
     reset
     option temp = 27
   end
-  tran 50p 891n 0 100p
+  let hold = clock_phase1 + 2*clock_gap + clock_phase2a
+  let stop = 8*clock_period + hold + clock_phase2b
+  tran 50p $&stop 0 100p
   let k = 0
   while k < 9
-    let start = k*100e-9 + 87.5e-9
+    * Two nanoseconds that end half a nanosecond before the load's switch opens.
+    let start = k*clock_period + hold + clock_phase2b - clock_early - 2.5e-9
     let finish = start + 2e-9
     meas tran reading avg i(vmeter) from=$&start to=$&finish
     let held[k] = reading

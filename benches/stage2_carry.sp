@@ -1,12 +1,17 @@
 * held current of stage 2 over plus and minus A at codes 16 and 15, the steps of the major carry
 .include $ROOT/build/spice/th_stage2.spice
 .include $ROOT/build/spice/th_stage2_bias.spice
+.include $ROOT/benches/clock.inc
 .include $ROOT/benches/stage2_cell.inc
 
 .control
 set noaskquit
 * ngspice runs two OpenMP threads unless told otherwise, and OMP_NUM_THREADS does not change that.
 set num_threads=1
+* The read-out is the last nanosecond of phase 1. The run goes half a nanosecond past it with steps of at most
+* 0.4 ns, since an average that finds fewer than two points in its window fails as out of interval.
+let from = phase_end - 1e-9
+let stop = phase_end + 0.5e-9
 * Vectors made before the first run live in the constant plot and outlast every run, so the loop state is
 * kept there and assigned by index. vector(n) counts from 0, so the codes are set one by one.
 let amp = 20e-6
@@ -42,8 +47,8 @@ while case < cases
   while k < 9
     let now[0] = inputs[k]
     alter vlevel dc = $&now
-    tran 0.1n 45n 0 1n
-    meas tran reading avg i(vout) from=44n to=45n
+    tran 0.1n $&stop 0 0.4n
+    meas tran reading avg i(vout) from=$&from to=$&phase_end
     let held[k] = -reading
     let k[0] = k + 1
   end

@@ -1,7 +1,7 @@
 Design review findings
 ======================
 
-The design review of the architecture found twelve failing cases, a second reading of the plan after the stage cell was built found five more (13 to 17), building the sizing tool found three (18 to 20), and the behavioural map three more (21 to 23). The plan's third reading, on the array, stage 2 and the discriminator, found seven (24 to 30, of which 27 comes into this table with the step that covers it), building the array compiler three more (31 to 33), the stage-2 cell three (34 to 36), and the discriminator cell five (37 to 41). This table is the project's own record of them: what fails, how serious it is, the fix that the architecture now carries, and the test or run that covers it. A finding is marked *now* where a test or run of this release covers it, and *later* with the build order step that will cover it.
+The design review of the architecture found twelve failing cases, a second reading of the plan after the stage cell was built found five more (13 to 17), building the sizing tool found three (18 to 20), and the behavioural map three more (21 to 23). The plan's third reading, on the array, stage 2 and the discriminator, found seven (24 to 30, of which 27 comes into this table with the step that covers it), building the array compiler three more (31 to 33), the stage-2 cell three (34 to 36), and the discriminator cell five (37 to 41). The plan's fourth reading, on the auto-zero, the clock and the run time, found seven (42 to 48), of which 46 and 47 come into this table with the clock split, and the split itself two more (49 and 50). This table is the project's own record of them: what fails, how serious it is, the fix that the architecture now carries, and the test or run that covers it. A finding is marked *now* where a test or run of this release covers it, and *later* with the build order step that will cover it.
 
 .. list-table::
    :header-rows: 1
@@ -238,9 +238,9 @@ The design review of the architecture found twelve failing cases, a second readi
    * - 38
      - Stage 2 returns to J2 in phase 2a with its own time constant of 2.4 to 4.0 ns (sizing), so after the 11 ns that phase 2a leaves the array still carries e^(-11 ns / tau) of B x[n], 1.0 % at ss_cold and 6.4 % at ss_hot. The auto-zero stores that error, and the threshold of the next decision moves by up to 2.5 uA with the previous iterate.
      - serious
-     - None yet. A longer phase 2a, a faster return of stage 2 to J2, or an auto-zero that does not wait for the array.
-     - By calculation from the sizing's tau of stage 2 at J2 - A. The offset bench does not see it, since its stage 2 samples no signal. The transfer bench's map check and map_tracking will.
-     - later, steps 5 and 6
+     - The clock split puts phase 2b on CLK low and gives phase 2a 20 ns, and J2 turns on with phase 1's early edge, 3 ns before stage 2's switch closes, which takes the return's error at ss_hot from 0.195 % with a lead of 2 ns to 0.044 % (doc/clocking.md).
+     - return_2a, a row of our own configuration at most 0.25 % of B A, on the return bench (benches/return.sp) at six corners after extraction: 0.009 to 0.096 % in ``signoff run signoff/sokbern.toml`` on this release. ``python3 -m sokbern.clock_study`` runs it at other widths and leads (doc/clocking_tables.md).
+     - now
    * - 39
      - The drawn discriminator's branches are not yet accurate enough at the corners. At ss the positive branch loses 6 to 7 % of its slope, because the memory stack runs out of headroom when the input rises above stage 1's input. The A sources change by up to 5.4 % of A over 0.2 V of stage 1's input. The copy leaves the input 0.08 to 0.12 V from the trip point at ss and ff_cold, so the cell alone decides at 602 to 664 nA at ss and -430 nA at ff_cold.
      - serious
@@ -259,3 +259,27 @@ The design review of the architecture found twelve failing cases, a second readi
      - None yet. The input must sit at the trip point after phase 2a on every sample, for instance by an inverter 1 that is auto-zeroed on a coupling capacitor in phase 2a, and the input capacitor that the copy loop needs must shrink.
      - ``python3 -m sokbern.offset_study --samples 12`` on the schematic at tt, eleven samples (one failed with a time step too small), doc/discriminator.md.
      - later, step 5
+   * - 46
+     - With CLK at 50 % duty no split of 40, 24 and 30 ns lies on CLK's edges, so at least one edge is a delay, and a delay 15 % slow at ss leaves phase 2b 27 ns, 5.9 tau at the 4.4 ns ceiling, 0.27 % of A against 0.2 %.
+     - serious
+     - Every edge is a CLK edge or one delay after one. Phase 2b fills CLK low and carries no delay, and phases 1 and 2a share CLK high with one delayed edge between them. The widths live in benches/clock.inc, which every deck reads, and the sizing's section "clock split" holds each stage's tau against the ceiling that the narrowest width gives.
+     - doc/clocking.md, the return row and the settling rows at the split, and the sizing report. The split leaves the delayed edge only 1 ns either way (finding 49). The generator's own bench waits for its cell.
+     - now, and step 6 for the generator
+   * - 47
+     - CI cannot hold the macro's benches at today's cost per cycle. The transfer bench needs about 75 cycles a sample, about 200 s at 2.7 s a cycle of stage 2 alone, so 8,100 core-seconds for 40 samples at tt, and the startup bench's 1,536 cycles add about 4,150, against 19,200 core-seconds for 60 minutes on 8 cores with a third spare.
+     - serious
+     - One table of core-seconds in the benchmark, with CI's core count stated, and the array's instance count as the lever.
+     - doc/runtime.md: `make benchmark` times every deck of the signoff configuration at six corners, and the table of steps 5 to 7 sums them with the estimates for the benches not built yet.
+     - now, and steps 6 and 7 for their benches
+   * - 49
+     - The split leaves little room on the edge between phase 1 and phase 2a. After extraction stage 1 holds 0.2 % of A at ss_cold from a phase 1 of 24 ns and stage 2's return holds 0.25 % at ss_hot from a phase 2a of 19 ns, so the delayed edge 28 ns after CLK rise may move by only 1 ns either way, against the 4.2 ns of a delay 15 % off. The discriminator also delivers its branch current late at ss_cold: for inputs of A/10 it stays within 0.2 % of A only 20 to 23 ns into phase 1, which the settling bench, whose input is an ideal current, does not see.
+     - serious
+     - None yet. The delayed edge needs a delay that holds 1 ns at every corner, or stage 1 and the discriminator's delivery must settle sooner at ss_cold, or stage 2 must return sooner at ss_hot.
+     - ``python3 -m sokbern.clock_study`` on the extracted cells (doc/clocking_tables.md). The transfer bench will hold the chain of the discriminator and stage 1, and the generator's bench its edge.
+     - later, step 6
+   * - 50
+     - Phase 2b of 49 ns lifts stage 2's sampling ceiling from 4.3 to 7.4 ns, but phase 2a then bounds the same time constant through the return: a single pole would need 6 tau within 20 ns, and the drawn stage 2 with 4.0 ns at ss_hot returns within 0.044 % only by settling faster than one pole after a single overshoot. A larger unit chosen at the 7.4 ns ceiling would fail return_2a.
+     - moderate
+     - The cells keep the sizes chosen for the first split, and the sizing's section "clock split" reports both ceilings. Sizing stage 2's unit at the split needs the return as a ceiling of its own.
+     - The sizing report (doc/sizing_report.txt) and the return row.
+     - later, when the cells are sized at the split

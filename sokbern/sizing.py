@@ -6,7 +6,7 @@ from pathlib import Path
 
 import numpy as np
 
-from sokbern import array_bench, gmid, kit, noise_map
+from sokbern import array_bench, clocking, gmid, kit, noise_map
 
 class SpecError(ValueError):
     pass
@@ -77,7 +77,10 @@ OUTPUT_DROP_SHARE = 0.1
 # Share of the switch's charge that the half-width dummy leaves, from the hold-error study at ss, 27 C and 1.2 V
 # (0.28 of 10.2 % of A at the 0 input).
 DUMMY_RESIDUAL = 0.03
+# The drawn cells were sized for the first split of the period. The split that the benches run, benches/clock.inc,
+# is held against their time constants in the section "clock split"; sizing them for it is still open.
 PHASE_SHARE = {"phase1": 0.45, "phase2a": 0.12, "phase2b": 0.30}
+RETURN_EPS = 0.0025
 EARLY_S = 1e-9
 DECISION_S = 10e-9
 
@@ -1573,7 +1576,8 @@ def sized(spec, report):
     report.section("specification")
     report.add("point", f"A = {spec.a_ua:g} uA, B = {spec.b:g}, fclk = {spec.fclk_mhz:g} MHz, settling to "
                f"{spec.settling_pct:g} % of A, kit {spec.kit}")
-    report.add("phases", ", ".join(f"{name} = {PHASE_SHARE[name]:g} T = {ns(value)}" for name, value in phases(spec).items()))
+    report.add("phases", "the first split, which the cells are sized for: " +
+               ", ".join(f"{name} = {PHASE_SHARE[name]:g} T = {ns(value)}" for name, value in phases(spec).items()))
     nominal = spec.a / MODULATION
     result = blocks(spec, nominal)
     total = sum(value for _, value in result.supply)
@@ -1624,6 +1628,7 @@ def blocks(spec, current, spare=0.0):
         second["budget"] = second_budget(spec, second["sizes"] | {"array_gates_f": second["array_gates_f"]},
                                          second_current, report, (second["offset"] + 2 ** (BITS - 1)) / second["units"],
                                          second_ceiling(spec))
+    clock_split(spec, budget, second, report)
     auto = autozero(spec, second_current, report, second["unit"] if second else stage["memory"],
                     (second["offset"] + 2 ** BITS - 1) if second else 1)
     sources = discriminator(spec, report)
@@ -1636,6 +1641,36 @@ def blocks(spec, current, spare=0.0):
     total = sum(value for _, value in branches)
     report.check("supply total", f"{ua(total)} against the supply_current row's {ua(SUPPLY_LIMIT)}", total <= SUPPLY_LIMIT)
     return Sizing(spec, current, report, stage, budget, second, auto, branches)
+
+
+def clock_split(spec, budget, second, report, path=clocking.CLOCK):
+    """Each stage's time constant at every corner against the ceiling that the split's narrowest width gives."""
+    report.section("clock split: tau ceilings from the narrowest widths of benches/clock.inc")
+    widths = clocking.split(path)
+    report.check("period", f"the clock file's period {ns(widths['period'])} against 1 / fclk = {ns(spec.period)}",
+                 abs(widths["period"] - spec.period) <= 1e-12)
+    report.add("widths", f"phase 1 {ns(widths['phase1'])}, phase 2a {ns(widths['phase2a'])}, phase 2b "
+               f"{ns(widths['phase2b'])}, non-overlap {ns(widths['gap'])}, early edge {ns(widths['early'])}")
+    first = (widths["phase1"] - DECISION_S - EARLY_S) / settling_taus(spec)
+    report.add("phase 1 ceiling", f"(phase 1 - decision - early edge) / ln(2A/eps) = ({ns(widths['phase1'])} - "
+               f"{ns(DECISION_S)} - {ns(EARLY_S)}) / {settling_taus(spec):.3g}", ns(first))
+    for name, tau in budget["tau"].items():
+        report.check(f"phase 1 {name}", f"stage 1 tau {ns(tau)} against {ns(first)}", tau <= first)
+    if not second:
+        return
+    steps = math.log(100 / spec.settling_pct)
+    sampling = (widths["phase2b"] - EARLY_S - NONOVERLAP_S) / steps
+    report.add("phase 2b ceiling", f"(phase 2b - early edge - non-overlap) / ln(A/eps) = ({ns(widths['phase2b'])} - "
+               f"{ns(EARLY_S)} - {ns(NONOVERLAP_S)}) / {steps:.3g}", ns(sampling))
+    for name, tau in second["budget"]["tau"].items():
+        report.check(f"phase 2b {name}", f"stage 2 tau {ns(tau)} against {ns(sampling)}", tau <= sampling)
+    # The return is no single pole: it overshoots once and then settles faster than one, so the return bench
+    # measures it and this line only says what a single pole would need.
+    needed = math.log(1 / RETURN_EPS)
+    worst = max(second["budget"]["tau"].items(), key=lambda item: item[1])
+    report.add("phase 2a, return", f"a single pole needs ln(1/{RETURN_EPS:g}) tau = {needed:.3g} x {ns(worst[1])} at "
+               f"{worst[0]} = {ns(needed * worst[1])} against phase 2a of {ns(widths['phase2a'])}; measured by "
+               f"benches/return.sp (return_2a)")
 
 
 ACTIVE = {"folder": str(gmid.FOLDER)}

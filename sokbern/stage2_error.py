@@ -3,7 +3,7 @@ import sys
 from dataclasses import replace
 from pathlib import Path
 
-from sokbern import kit, sizing
+from sokbern import clocking, kit, sizing
 from sokbern.cells import th_stage2
 
 INPUTS = (-1.0, 0.0, 1.0)
@@ -11,7 +11,8 @@ RUN = kit.ROOT / "build" / "stage2_error"
 VARIANTS = ("real", "no_dummy")
 CODE = 16
 OPEN_NS = 1.0
-READ_NS = 45.0
+# The held current is read as phase 1 ends, and once more a phase 1 later for the droop.
+READ_NS = round(OPEN_NS + 1e9 * sum(clocking.split()[name] for name in ("early", "gap", "phase1")), 6)
 PARTS = ("copy", "injection", "droop", "dummy")
 
 
@@ -38,7 +39,7 @@ def trims(code, vdd):
 
 
 def deck(corner, variant, signal_ua):
-    """Stage 2 sampling J2 + signal at the operating point, then holding through a phase 1 of 45 ns."""
+    """Stage 2 sampling J2 + signal at the operating point, then holding through phase 1 of benches/clock.inc."""
     vdd = corner.vdd
     units = sizing.default().second["units"]
     memory = " + ".join(f"@n.xstage.xarray.xmemory{index}.nsg13_lv_nmos[ids]" for index in range(units))
@@ -87,7 +88,7 @@ def simulated(corner, variant, signal_ua, run=RUN):
 def split(real, bare, ratio, amplitude):
     """Errors of the output read at the end of phase 1, in % of A and referred to the memory through the nominal
     ratio (K + code) / N: the copy of the memory's current in sampling, the step that opening the switch and handing
-    the memory to the hold cascode leave, the droop over phase 1 (taken from the next 45 ns, where the output only
+    the memory to the hold cascode leave, the droop over phase 1 (taken from the next phase-1 width, where the output only
     droops), and what the dummy takes off the step."""
     scale = 100 / (ratio * amplitude)
     droop = real["later"] - real["held"]

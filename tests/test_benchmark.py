@@ -66,4 +66,15 @@ def test_stage2_deck_keeps_its_shared_include_and_drops_the_cells(tmp_path):
     netlist.write_text(".subckt th_stage2\n.ends\n")
     text = benchmark.deck_text(kit.corner("tt"), (netlist, netlist), deck=benchmark.deck_path("stage2"))
     includes = [line for line in text.splitlines() if line.startswith(".include")]
-    assert len(includes) == 3 and includes[-1].endswith("benches/stage2_cell.inc") and "$ROOT" not in text
+    assert len(includes) == 4 and includes[-1].endswith("benches/stage2_cell.inc") and "$ROOT" not in text
+    assert includes[-2].endswith("benches/clock.inc")
+
+
+def test_every_bench_of_the_signoff_configuration_is_timed():
+    import tomllib
+    configuration = tomllib.loads((kit.ROOT / "signoff" / "sokbern.toml").read_text())
+    names = {bench["name"] for bench in configuration["bench"]}
+    assert names <= set(benchmark.BENCHES)
+    for name in names:
+        assert benchmark.deck_path(name).is_file()
+        assert name in benchmark.CELLS

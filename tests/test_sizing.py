@@ -1,4 +1,5 @@
 import math
+import re
 import shutil
 from pathlib import Path
 
@@ -166,10 +167,40 @@ def test_default_sizing_meets_every_check(sized):
 
 
 def test_stage_two_misses_only_its_cascode_gate_at_ss_cold(sized):
-    assert sized.report.misses == ["stage 2 cell headroom ss_cold"]
+    assert [each for each in sized.report.misses if not each.startswith("clock split")] == ["stage 2 cell headroom ss_cold"]
     line = next(each for each in sized.report.lines if each.startswith("headroom ss_cold: memory") and "cascode gate" in each)
     assert "cascode gate -" in line
     assert "unit: " in "\n".join(sized.report.lines) and sized.second["chosen"].share >= sizing.GAP_SHARE
+
+
+def clock_lines(sized, prefix):
+    return [each for each in sized.report.lines if each.startswith(prefix)]
+
+
+def test_clock_split_holds_stage_2_in_phase_2b_at_every_corner(sized):
+    lines = [each for each in clock_lines(sized, "phase 2b ") if "stage 2 tau" in each]
+    assert len(lines) == len(sizing.corner_names()) and all(each.endswith("[meets]") for each in lines)
+    assert not any(each.startswith("clock split phase 2b") for each in sized.report.misses)
+
+
+@pytest.mark.xfail(strict=True, reason="tests/misses.md: with the sizing's 10 ns decision allowance, phase 1 of 25 ns "
+                   "leaves stage 1 a ceiling of 2.03 ns, under its tau of 2.11 ns at ss_hot")
+def test_clock_split_holds_stage_1_in_phase_1_with_the_decision_allowance(sized):
+    assert not any(each.startswith("clock split phase 1") for each in sized.report.misses)
+
+
+def test_clock_split_reads_the_clock_file_and_refuses_a_bad_one(sized, tmp_path):
+    clock = tmp_path / "clock.inc"
+    text = re.sub(r"^\.param phase1=\S+$", ".param phase1=48n", sizing.clocking.CLOCK.read_text(), flags=re.M)
+    text = re.sub(r"^\.param phase2a=\S+$", ".param phase2a=47n", text, flags=re.M)
+    clock.write_text(text.replace(".param period=100n", ".param period=200n"))
+    report = sizing.Report()
+    sizing.clock_split(sized.spec, sized.budget, sized.second, report, clock)
+    assert "clock split period" in report.misses
+    assert "phase 1 ceiling" in "\n".join(report.lines)
+    clock.write_text(sizing.clocking.CLOCK.read_text().replace(".param gap=2n", ".param gap=2 n"))
+    with pytest.raises(sizing.clocking.ClockError):
+        sizing.clock_split(sized.spec, sized.budget, sized.second, sizing.Report(), clock)
 
 
 def test_the_output_pins_hold_from_the_pin_room_to_vdd_less_it(sized):

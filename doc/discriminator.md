@@ -80,6 +80,8 @@ The sizing computes the crossover as gm / C_x. C_x counts the drains on the inpu
 
 The rows autozero_phase_margin (at least 60 degrees, of our own configuration) and autozero_residual (at most 20 nA) run in signoff. benches/autozero.sp swings the input by B A into and out of the node through phases 2b and 1 of two cycles, against a steady sink of B J2 with stage 2's 98 fF beside it, so that the run holds the loop alone. It reads the memory gate 0.1 ns before each phase 2a ends and compares it with a run whose phase 2a is ten times longer, times the copy's gm from two operating points. `signoff sim signoff/sokbern.toml autozero --schematic` gave 14.8 nA at tt, 2.6 at ss_hot, 6.6 at ss_cold, 0 at ff_cold (both runs read the same gate voltage to five digits), 9.8 at sf and 1.8 nA at fs. The largest part comes from inverter 1's output, which is unloaded in phase 2a and still slews toward the trip point at its end, and couples into the input through the current switch's gates. A copy of inverter 1 as its diode load in phase 2a took the residual under 2 nA at every corner, but moved the threshold of the offset bench's run without mismatch from 24.9 to 189 nA, so we left it out. After extraction, in `signoff run signoff/sokbern.toml` on this release, the same bench leaves 213 nA at tt, 596 at ss_hot, 549 at ss_cold, 0.59 at ff_cold, 272 at sf and 135 nA at fs, and the row stays pending. The extracted memory gate takes 0.49 fF of wiring from inverter 1's output, 1.26 fF from the input and about 0.5 fF from each of AZ and AZB, against 58 fF, and inverter 1's output still slews at the end of phase 2a (design review, finding 40). autozero_phase_margin is met after extraction with 74.7 (ss_cold) to 85.9 degrees (ss_hot), at 0.78 to 1.06 Grad/s, from the schematic's open-loop copy of the cell with the extracted stage 2.
 
+Those figures were taken with the first split's 12 ns phase 2a. The clock split gives phase 2a 20 ns (doc/clocking.md). In `signoff run signoff/sokbern.toml` on this release the residual after extraction is 415 nA at ss_cold, 76 at tt, 64 at sf, 50 at fs, 29 at ss_hot and 0 at ff_cold, so the longer phase 2a does not cure it, and the memory's shift as the gate opens is still 1.45 to 4.67 uA. The coupling into the held gate is the cause, and the threshold's repair, with a capacitor of the held gate's own and its shield, takes it on.
+
 ## Injection on the memory gate
 
 benches/autozero.sp also prints injection_na, the change of the memory's current from the end of phase 2a to 8 ns into phase 2b with no test current. It is 43.8 nA at tt, 38.6 at sf and 47.9 at fs, inside the 50 nA of design review finding 27, but 232 at ss_hot, 225 at ss_cold and -132 nA at ff_cold (single runs of the deck on this netlist). The sizing's line, 0.03 of the difference of the two halves' charges over the gate's 58 fF, gives 57 nA at tt, and tests/test_discriminator.py holds the transient within a factor of 2 of it. The PMOS half barely conducts where the input sits low, at ss, so the halves no longer cancel.
@@ -127,6 +129,6 @@ A run of the offset bench takes about 620 s of one core on the schematic: 107 cy
 ## What is left
 
 - The memory stack's headroom on the positive branch at ss, the A sources' output resistance, and the threshold's distance from the trip point at ss and ff_cold (finding 39).
-- Stage 2's return to J2 in phase 2a, which the copy stores (finding 38).
+- Stage 2's return to J2 in phase 2a, which the copy stores (finding 38), is held by the return bench at the clock split (doc/clocking.md).
 - The supply table still carries the first plan's inverter loop, 43 uA, and not the drawn cell, whose inverters draw only near their trip point. J2 and stage 2 stay as they are until the table takes the drawn cell.
 - The offset bench's run time, and its spread over samples (finding 41), which needs the input at the trip point after phase 2a on every sample.

@@ -66,7 +66,7 @@ The sizing's tau at J2 - A is 2.41 to 4.01 ns against the 4.34 ns ceiling. `pyth
 
 ## B after one trim
 
-The stage-2 bench (benches/stage2.sp, with the cell and its sources in benches/stage2_cell.inc) samples each of nine levels from -A to +A at the operating point with the switch closed, then opens the switch, hands the memory to the hold cascode and reads OUT at the end of a 45 ns phase 1. It does this at code 16 at the corner and again at 27 C and 1.2 V with the same process and sample. It prints b_stage2 (the least-squares slope, the array's B times stage 2's gain), stage2_linearity_pct (the largest residual in % of A, at the output) and b_drift_pct. benches/stage2_carry.sp does the same at codes 16 and 15 at the corner and prints the carry's step in stage 2's held current.
+The stage-2 bench (benches/stage2.sp, with the cell and its sources in benches/stage2_cell.inc) samples each of nine levels from -A to +A at the operating point with the switch closed, then opens the switch, hands the memory to the hold cascode and reads OUT in the last nanosecond of phase 1 (benches/clock.inc, 25 ns since the clock split). The figures of this note were taken with the first split's 45 ns, except the error split, which was run again. It does this at code 16 at the corner and again at 27 C and 1.2 V with the same process and sample. It prints b_stage2 (the least-squares slope, the array's B times stage 2's gain), stage2_linearity_pct (the largest residual in % of A, at the output) and b_drift_pct. benches/stage2_carry.sp does the same at codes 16 and 15 at the corner and prints the carry's step in stage 2's held current.
 
 | corner | b_stage2, schematic | stage2_linearity_pct, schematic | b_drift_pct, schematic | stage2_linearity_pct, extracted | b_drift_pct, extracted |
 |---|---|---|---|---|---|
@@ -83,23 +83,23 @@ The planted fault memory_w_halved_stage2 halves the W of the memory units alone.
 
 ## Error split at -A, 0 and +A
 
-`python3 -m sokbern.stage2_error` runs the schematic at ss at 27 C and 1.2 V, ss_hot and ss_cold, with and without the dummy. Each error is in % of A, referred to the memory through the nominal (K + 16)/N.
+`python3 -m sokbern.stage2_error` runs the schematic at ss at 27 C and 1.2 V, ss_hot and ss_cold, with and without the dummy. It reads the output at the end of phase 1 of benches/clock.inc, 25 ns, and the table is from its run on this release. Each error is in % of A, referred to the memory through the nominal (K + 16)/N.
 
 | point | input | copy in sampling | hold step | droop over phase 1 | the dummy's share of the step |
 |---|---|---|---|---|---|
-| ss_27c_1v2 | -A | -0.848 | -0.038 | -0.146 | +2.699 |
-| ss_27c_1v2 | 0 | -1.413 | -0.046 | -0.247 | +3.943 |
-| ss_27c_1v2 | +A | -1.786 | -0.061 | -0.329 | +4.781 |
-| ss_hot | -A | -0.343 | +0.007 | -0.341 | +1.945 |
-| ss_hot | 0 | -0.595 | -0.004 | -0.573 | +2.787 |
-| ss_hot | +A | -0.794 | -0.045 | -0.750 | +3.299 |
-| ss_cold | -A | -1.204 | +0.018 | -0.200 | +2.349 |
-| ss_cold | 0 | -2.096 | +0.010 | -0.324 | +3.369 |
-| ss_cold | +A | -2.749 | -0.028 | -0.421 | +4.053 |
+| ss_27c_1v2 | -A | -0.848 | -0.042 | -0.092 | +2.700 |
+| ss_27c_1v2 | 0 | -1.413 | -0.048 | -0.158 | +3.943 |
+| ss_27c_1v2 | +A | -1.786 | -0.063 | -0.211 | +4.781 |
+| ss_hot | -A | -0.343 | +0.001 | -0.216 | +1.946 |
+| ss_hot | 0 | -0.595 | -0.008 | -0.367 | +2.787 |
+| ss_hot | +A | -0.794 | -0.051 | -0.480 | +3.299 |
+| ss_cold | -A | -1.204 | +0.016 | -0.128 | +2.350 |
+| ss_cold | 0 | -2.096 | +0.009 | -0.208 | +3.369 |
+| ss_cold | +A | -2.749 | -0.030 | -0.270 | +4.053 |
 
 - **Copy.** The output against (K + 16)/N times the memory's own current, at the operating point. It grows with the signal, so it is a ratio: 0.47 % low at 27 C, 0.23 % at ss_hot and 0.77 % at ss_cold. Most of it is the trim chains, whose 3 x 3 units carry 0.918 to 0.941 of a unit over the corners (design review, finding 31), and at code 16 sixteen of them stand in B. Its change from 27 C to ss_cold, 0.30 % of B, is most of b_drift there.
 - **Hold step.** What opening the switch and handing the memory to the hold cascode leave on the held current, at most 0.06 % of A. Without the dummy it would be 2 to 5 % of A.
-- **Droop.** The output falls at a constant rate in phase 1 (equal over 45 to 90 ns and 90 to 135 ns at ss_hot, +A), which is leakage from MG, most of it into the open trim switches of the unselected bits. It is 0.75 % of A at ss_hot and +A over phase 1 and grows with the signal.
+- **Droop.** The output falls at a constant rate in phase 1 (the first split's runs found it equal over 45 to 90 ns and 90 to 135 ns at ss_hot, +A), which is leakage from MG, most of it into the open trim switches of the unselected bits. It is 0.48 % of A at ss_hot and +A over the clock split's 25 ns phase 1, against 0.75 % over the first split's 45 ns, and grows with the signal.
 
 ## Run times
 
@@ -118,5 +118,5 @@ The architecture allows 30, so these runs miss it. The array puts 704 PSP instan
 - b_drift at ss_cold, and b_drift_mismatch, wait for a trim form whose ratio holds over temperature (signoff/pending).
 - The settling deck and both stage-2 decks take more than the 30 core-seconds a run that the architecture allows ("Run times").
 - benches/stage2_carry.sp gates no row, so signoff does not run it; its figures come with the transfer bench's trim_carry.
-- The array's current at the end of phase 2a, which the auto-zero of step 5 balances, settles from the memory's own step of up to A in 12 ns.
-- The droop at hot is a signal-dependent error of up to 0.75 % of A at the end of phase 1, inside the stage's linearity figure on the schematic.
+- The array's current at the end of phase 2a, which the auto-zero of step 5 balances, must settle from the memory's own step of up to A within phase 2a. The clock split gives it 20 ns, and the return bench holds it (doc/clocking.md).
+- The droop at hot is a signal-dependent error of up to 0.48 % of A at the end of the 25 ns phase 1, inside the stage's linearity figure on the schematic.

@@ -156,7 +156,7 @@ The two ideal sinks are bench-only: in the macro they become NMOS mirrors of IRE
 
 ### Settling bench
 
-benches/settling.sp drives stage 1 and a second th_stage as its load. Stage 1 samples in phase 1 (45 ns, the memory switch opening 1 ns early) and gives out in phase 2b (30 ns), where the load samples. Phase 2a (12 ns) leaves stage 1 unconnected, as in the macro. The input current flows into stage 1 only during phase 1, -A, +A, -A on three cycles. Phase 1 is on at the operating point, so the run starts from -A sampled and settled.
+benches/settling.sp drives stage 1 and a second th_stage as its load. Stage 1 samples in phase 1 (45 ns in the first split, the memory switch opening 1 ns early) and gives out in phase 2b (30 ns), where the load samples. Phase 2a (12 ns) leaves stage 1 unconnected, as in the macro. The bench now drives stage 2 as its load and reads every width from benches/clock.inc (doc/clocking.md); this section describes its first form and that form's figures. The input current flows into stage 1 only during phase 1, -A, +A, -A on three cycles. Phase 1 is on at the operating point, so the run starts from -A sampled and settled.
 
 The bench reads the current that stage 1 gives to its load over 2 ns that end 0.5 ns before the load's own memory switch opens (1 ns before the end of phase 2b), after the +A sample (rise) and after the following -A sample (fall). It runs twice: once as above and once with phase 1 ten times longer, every other phase unchanged, so that both runs hold for the same time before the read-out and the gate's leakage cancels. error1_pct is the larger of the two differences in percent of A. held_rise_ua and held_fall_ua print the held currents of the long run.
 
