@@ -1,7 +1,7 @@
 Design review findings
 ======================
 
-The design review of the architecture found twelve failing cases, a second reading of the plan after the stage cell was built found five more (13 to 17), building the sizing tool found three (18 to 20), and the behavioural map three more (21 to 23). The plan's third reading, on the array, stage 2 and the discriminator, found seven (24 to 30, of which 27 comes into this table with the step that covers it), building the array compiler three more (31 to 33), the stage-2 cell three (34 to 36), and the discriminator cell five (37 to 41). The plan's fourth reading, on the auto-zero, the clock and the run time, found seven (42 to 48), of which 46 and 47 come into this table with the clock split, and the split itself two more (49 and 50). This table is the project's own record of them: what fails, how serious it is, the fix that the architecture now carries, and the test or run that covers it. A finding is marked *now* where a test or run of this release covers it, and *later* with the build order step that will cover it.
+The design review of the architecture found twelve failing cases, a second reading of the plan after the stage cell was built found five more (13 to 17), building the sizing tool found three (18 to 20), and the behavioural map three more (21 to 23). The plan's third reading, on the array, stage 2 and the discriminator, found seven (24 to 30, of which 27 comes into this table with the step that covers it), building the array compiler three more (31 to 33), the stage-2 cell three (34 to 36), and the discriminator cell five (37 to 41). The plan's fourth reading, on the auto-zero, the clock and the run time, found seven (42 to 48), of which 46 and 47 come into this table with the clock split, and the split itself three more (49 to 51). This table is the project's own record of them: what fails, how serious it is, the fix that the architecture now carries, and the test or run that covers it. A finding is marked *now* where a test or run of this release covers it, and *later* with the build order step that will cover it.
 
 .. list-table::
    :header-rows: 1
@@ -283,3 +283,9 @@ The design review of the architecture found twelve failing cases, a second readi
      - The cells keep the sizes chosen for the first split, and the sizing's section "clock split" reports both ceilings. Sizing stage 2's unit at the split needs the return as a ceiling of its own.
      - The sizing report (doc/sizing_report.txt) and the return row.
      - later, when the cells are sized at the split
+   * - 51
+     - The drawn discriminator's threshold without mismatch depends on the phase widths. At tt on the schematic the offset bench's bisection gives +70 nA with the first split's widths and -273 nA at the clock split, and its ramps of 20 nA either side then find no change of DOUT. A phase 2a of 20 ns instead of 12 moves it by about -220 nA and a phase 1 of 25 ns instead of 45 by about -110 nA. The first split's small threshold came from the copy's unsettled error offsetting the input's distance from inverter 1's trip point.
+     - serious
+     - The threshold's repair: inverter 1 auto-zeroed on a coupling capacitor, so that the decision follows the input's change since phase 2a and not its distance from the trip point.
+     - The offset bench's bisection on copies with other widths (doc/discriminator.md, "The offset study"), runs that the repository does not keep. The offset row stays pending.
+     - later, the threshold's repair

@@ -87,6 +87,10 @@ Phase 1 alone on CLK high would have 47 ns, and phases 2a and 2b would share the
 
 The settling bench gives stage 1 an ideal current from the start of phase 1. The discriminator gives it through its current switch and branch switch, which take time. The clock study runs the branches bench with a whole phase 2b before phase 1 and stage 1's input held at 0.45 V, and finds the delivered current within 0.2 % of A of its value at the end of phase 1 4.1 to 9.9 ns into phase 1 at every corner but ss_cold. At ss_cold inputs of A/10 take 19.8 and 23.0 ns. A 25 ns phase 1 cannot hold that together with stage 1's own settling, and it exceeds the sizing's allowance of 10 ns for the decision (design review, finding 49). The transfer bench, which drives stage 1 through the drawn discriminator, is where the chain is held.
 
+## The discriminator's threshold
+
+The split also moves the drawn discriminator's threshold without mismatch. The offset bench's bisection at tt on the schematic gives -273 nA at the split against +70 nA with the first split's widths, mostly from the longer phase 2a, in which the copy now settles. doc/discriminator.md ("The offset study") has the runs, and design review finding 51 the cause. The threshold's repair takes it on.
+
 ## The sizing at the split
 
 The cells keep the sizes chosen for the first split of 45, 12 and 30 ns, which the sizing report names on its "phases" line. Its section "clock split" reads benches/clock.inc and holds each stage's tau at every corner against the ceiling that the narrowest width gives.

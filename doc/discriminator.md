@@ -122,6 +122,18 @@ The run without mismatch at tt gave offset_na = 24.9 nA and hysteresis_na = -13 
 
 The offset row asks for 100 nA at 3 sigma over 40 samples, and eleven samples give 350 nA, so the row is far from met (design review, finding 41). The auto-zero cancels the array against the memory, but the copy leaves the input where the memory's own VSG puts it, not at inverter 1's trip point. Each sample's threshold voltage of the memory and of inverter 1 moves the input from the trip point, and the test current must charge the input's 560 fF through that difference within phase 2b and phase 1. About 10 mV at one sigma explains the spread. The input capacitor that the copy loop needs for its margin makes it worse.
 
+These runs used the first split. At the clock split (doc/clocking.md) the same bench without mismatch at tt bisects to -273 nA, and its ramps of 20 nA either side find no change of DOUT, so it prints no offset_na. Bisections alone, on copies of the bench with other widths (runs that the repository does not keep), show which width moves it:
+
+| phase 1 (ns) | phase 2a (ns) | phase 2b (ns) | threshold by bisection (nA) |
+|---|---|---|---|
+| 45 | 12 | 30 | +70 |
+| 25 | 12 | 49 | -55 |
+| 45 | 20 | 49 | -164 |
+| 25 | 20 | 30 | -258 |
+| 25 | 20 | 49 | -273 |
+
+A phase 2a of 20 ns instead of 12 moves the threshold by about -220 nA, and a phase 1 of 25 ns instead of 45 by about -110 nA. With 12 ns the copy had not settled (the residual bench's 14.8 nA at tt), and its error happened to offset the input's distance from inverter 1's trip point. With the copy settled, the threshold shows that distance and the injection (design review, finding 51). The threshold's repair, with inverter 1 auto-zeroed on a coupling capacitor, removes the distance from the threshold.
+
 ## Run times
 
 A run of the offset bench takes about 620 s of one core on the schematic: 107 cycles of 100 ns with the 704 devices of stage 2's array. That is twenty times the architecture's 30 s, and 40 samples would take about 7 hours of one core, which CI's hour on two cores cannot hold. The bench therefore is not in signoff/sokbern.toml, and the offset row stays on the pending list. The loop-gain run takes about 3 s, the residual run 2 to 3 s and the branch run 8 s.
