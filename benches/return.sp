@@ -7,6 +7,7 @@
 .param amp=20u
 .param sign=1
 .param closing={1n + early + gap + phase1 + gap}
+.csparam switch_closing={closing}
 * Every operating point of the current-fed memory needs gmin stepping, so the first Newton attempt is skipped.
 .option reltol=1e-4 abstol=1e-13 vntol=1e-7 method=gear rshunt=1e11 noopiter
 
@@ -48,7 +49,7 @@ let errors = vector(2)
 let signs = vector(2)
 let signs[0] = 1
 let signs[1] = -1
-let closing = 1e-9 + clock_early + 2*clock_gap + clock_phase1
+let closing = switch_closing
 let opening = closing + clock_phase2a
 let reference = closing + 10*clock_phase2a
 let stop = reference + 1e-9

@@ -1651,17 +1651,17 @@ def clock_split(spec, budget, second, report, path=clocking.CLOCK):
                  abs(widths["period"] - spec.period) <= 1e-12)
     report.add("widths", f"phase 1 {ns(widths['phase1'])}, phase 2a {ns(widths['phase2a'])}, phase 2b "
                f"{ns(widths['phase2b'])}, non-overlap {ns(widths['gap'])}, early edge {ns(widths['early'])}")
-    first = (widths["phase1"] - DECISION_S - EARLY_S) / settling_taus(spec)
+    first = (widths["phase1"] - DECISION_S - widths["early"]) / settling_taus(spec)
     report.add("phase 1 ceiling", f"(phase 1 - decision - early edge) / ln(2A/eps) = ({ns(widths['phase1'])} - "
-               f"{ns(DECISION_S)} - {ns(EARLY_S)}) / {settling_taus(spec):.3g}", ns(first))
+               f"{ns(DECISION_S)} - {ns(widths['early'])}) / {settling_taus(spec):.3g}", ns(first))
     for name, tau in budget["tau"].items():
         report.check(f"phase 1 {name}", f"stage 1 tau {ns(tau)} against {ns(first)}", tau <= first)
     if not second:
         return
     steps = math.log(100 / spec.settling_pct)
-    sampling = (widths["phase2b"] - EARLY_S - NONOVERLAP_S) / steps
+    sampling = (widths["phase2b"] - widths["early"] - widths["gap"]) / steps
     report.add("phase 2b ceiling", f"(phase 2b - early edge - non-overlap) / ln(A/eps) = ({ns(widths['phase2b'])} - "
-               f"{ns(EARLY_S)} - {ns(NONOVERLAP_S)}) / {steps:.3g}", ns(sampling))
+               f"{ns(widths['early'])} - {ns(widths['gap'])}) / {steps:.3g}", ns(sampling))
     for name, tau in second["budget"]["tau"].items():
         report.check(f"phase 2b {name}", f"stage 2 tau {ns(tau)} against {ns(sampling)}", tau <= sampling)
     # The return is no single pole: it overshoots once and then settles faster than one, so the return bench
