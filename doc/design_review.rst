@@ -1,7 +1,7 @@
 Design review findings
 ======================
 
-The design review of the architecture found twelve failing cases, a second reading of the plan after the stage cell was built found five more (13 to 17), building the sizing tool found three (18 to 20), and the behavioural map three more (21 to 23). The plan's third reading, on the array, stage 2 and the discriminator, found seven (24 to 30, of which 27 comes into this table with the step that covers it), building the array compiler three more (31 to 33), the stage-2 cell three (34 to 36), and the discriminator cell five (37 to 41). The plan's fourth reading, on the auto-zero, the clock and the run time, found seven (42 to 48), of which 46 and 47 come into this table with the clock split, and the split itself three more (49 to 51). This table is the project's own record of them: what fails, how serious it is, the fix that the architecture now carries, and the test or run that covers it. A finding is marked *now* where a test or run of this release covers it, and *later* with the build order step that will cover it.
+The design review of the architecture found twelve failing cases, a second reading of the plan after the stage cell was built found five more (13 to 17), building the sizing tool found three (18 to 20), and the behavioural map three more (21 to 23). The plan's third reading, on the array, stage 2 and the discriminator, found seven (24 to 30, of which 27 comes into this table with the step that covers it), building the array compiler three more (31 to 33), the stage-2 cell three (34 to 36), and the discriminator cell five (37 to 41). The plan's fourth reading, on the auto-zero, the clock and the run time, found seven (42 to 48), of which 46 and 47 come into this table with the clock split, the split itself three more (49 to 51), and wiring the cells together one (52). This table is the project's own record of them: what fails, how serious it is, the fix that the architecture now carries, and the test or run that covers it. A finding is marked *now* where a test or run of this release covers it, and *later* with the build order step that will cover it.
 
 .. list-table::
    :header-rows: 1
@@ -289,3 +289,9 @@ The design review of the architecture found twelve failing cases, a second readi
      - The threshold's repair: inverter 1 auto-zeroed on a coupling capacitor, so that the decision follows the input's change since phase 2a and not its distance from the trip point.
      - The offset bench's bisection on copies with other widths (doc/discriminator.md, "The offset study"), runs that the repository does not keep. The offset row stays pending.
      - later, the threshold's repair
+   * - 52
+     - Wired as documented, the drawn cells do not give the map. Where abs(B x) exceeds A, the discriminator input runs to a rail in phase 2b.
+     - serious
+     - None yet.
+     - The transfer bench.
+     - later, step 6

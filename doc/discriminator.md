@@ -1,11 +1,11 @@
 # The discriminator
 
-The discriminator takes B x[n] at its input node, decides its sign, and passes B x[n] - A sgn(x[n]) into stage 1. In phase 2a it matches the PMOS memory that supplies the array's bias B J2 to the drawn array at the input node itself. The cell is `discriminator` in sokbern/cells/discriminator.py, and every size comes from the sizing tool's sections "discriminator cell: sizes" and "discriminator sources of A". `make` writes build/spice/discriminator.spice, a bench bias (discriminator_bias, replicas of the sources on ideal currents) and an open-loop copy whose memory gate is a port of its own.
+The discriminator takes B x[n] at its input node, decides its sign, and passes B x[n] - A sgn(x[n]) into stage 1. With the drawn stage 2 at its input it does not do so yet (signoff/pending). In phase 2a it matches the PMOS memory that supplies the array's bias B J2 to the drawn array at the input node itself. The cell is `discriminator` in sokbern/cells/discriminator.py, and every size comes from the sizing tool's sections "discriminator cell: sizes" and "discriminator sources of A". `make` writes build/spice/discriminator.spice, a bench bias (discriminator_bias, replicas of the sources on ideal currents) and an open-loop copy whose memory gate is a port of its own.
 
 ## Normal operation
 
 - **Phase 2a.** AZ closes a transmission gate from the input node to the memory's gate, so the memory and its cascode form a diode that carries whatever the array draws. The branch sources are off, their cascode gates pulled to the rails, and both branch nodes are tied to the input, so the current switch can pass no charge into the node while the memory copies.
-- **Phase 2b.** The gate opens and holds. The branch sources turn on. The array follows stage 2 as it samples, so the input integrates the next B x[n], and the current switch carries any excess to a branch node until the input sits at the edge of its dead zone.
+- **Phase 2b.** The gate opens and holds. The branch sources turn on. The array follows stage 2 as it samples, so the input integrates the next B x[n], and the current switch carries any excess to a branch node until the input sits at the edge of its dead zone. Where |B x[n]| exceeds A, the branch node holds only the A sink or source while both branch switches are open, so the input runs to a rail until phase 1.
 - **Phase 1.** Inverter 1 drives the gates of the current switch, a PMOS in its own well on IN and an NMOS, as in the reference's PWL discriminator (section "Noise generation algorithm and circuit concept"). A positive current raises IN and turns the PMOS on, which passes it to the positive branch. There a cascoded sink of A draws from it and the branch switch passes B x[n] - A to OUT. A negative current turns the NMOS on and the negative branch adds A from a cascoded source. Each branch switch is a NOR of the decision and PH1B, so only one branch reaches stage 1.
 - **The latch.** DOUT follows inverter 2 while PH1 is high and holds from its falling edge. DOUTB is its complement.
 

@@ -6,7 +6,7 @@ Stage 2 is the second track-and-hold stage of the loop. Its memory is the N = 10
 
 - **Phase 2a.** The memory switch is closed and stage 1's output is open, so the memory is a diode with no input and returns to J2. The array meanwhile carries B J2 for the auto-zero loop of step 5.
 - **Phase 2b.** Stage 1 gives out -x[n] into IN. The level shift passes J2 - x[n] to the memory's node, and the memory samples it. The switch opens 1 ns before stage 1's output switch.
-- **Phase 1.** HOLDB is low. J2 is off (its cascode's gate goes to VDD), the memory draws its held current from VDD through the hold cascode, and the array's output gives B (J2 - x[n]) into OUT.
+- **Phase 1.** HOLDB is low. J2 is off (its cascode's gate goes to VDD), the memory draws its held current from VDD through the hold cascode, and the array's output gives B (J2 - x[n]) into OUT as long as OUT stayed within the output cascode's range through phase 2b.
 
 The output cascode's amplifier is a copy of the memory's, so OD sits where MD sat while the memory sampled, and the array copies the memory at one drain voltage.
 
