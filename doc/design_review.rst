@@ -1,7 +1,7 @@
 Design review findings
 ======================
 
-The design review of the architecture found twelve failing cases, a second reading of the plan after the stage cell was built found five more (13 to 17), building the sizing tool found three (18 to 20), and the behavioural map three more (21 to 23). The plan's third reading, on the array, stage 2 and the discriminator, found seven (24 to 30, of which 27 comes into this table with the step that covers it), building the array compiler three more (31 to 33), the stage-2 cell three (34 to 36), and the discriminator cell five (37 to 41). The plan's fourth reading, on the auto-zero, the clock and the run time, found seven (42 to 48), of which 46 and 47 come into this table with the clock split, the split itself three more (49 to 51), and wiring the cells together one (52). This table is the project's own record of them: what fails, how serious it is, the fix that the architecture now carries, and the test or run that covers it. A finding is marked *now* where a test or run of this release covers it, and *later* with the build order step that will cover it.
+The design review of the architecture found twelve failing cases, a second reading of the plan after the stage cell was built found five more (13 to 17), building the sizing tool found three (18 to 20), and the behavioural map three more (21 to 23). The plan's third reading, on the array, stage 2 and the discriminator, found seven (24 to 30, of which 27 comes into this table with the step that covers it), building the array compiler three more (31 to 33), the stage-2 cell three (34 to 36), and the discriminator cell five (37 to 41). The plan's fourth reading, on the auto-zero, the clock and the run time, found seven (42 to 48), of which 46 and 47 come into this table with the clock split, the split itself three more (49 to 51), and wiring the cells together two (52 and 53). This table is the project's own record of them: what fails, how serious it is, the fix that the architecture now carries, and the test or run that covers it. A finding is marked *now* where a test or run of this release covers it, and *later* with the build order step that will cover it.
 
 .. list-table::
    :header-rows: 1
@@ -295,3 +295,9 @@ The design review of the architecture found twelve failing cases, a second readi
      - None yet.
      - The transfer bench.
      - later, step 6
+   * - 53
+     - NMOS branch switches passed 3.9 of 19.4 uA at ss_cold. With transmission gates, stage 1 carries their capacitance, settling to 1.21 % of A.
+     - serious
+     - Size stage 1 with that capacitance.
+     - Delivery rows, settling_stage1.
+     - later

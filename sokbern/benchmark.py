@@ -8,7 +8,7 @@ from sokbern import kit
 
 BENCHES = {"settling": "error2_pct", "stage": "gain_drift_pct", "array": "carry_dnl_lsb", "stage2": "b_drift_pct",
            "stage2_carry": "b_step_lsb", "return": "return_error_pct", "autozero": "autozero_residual_na",
-           "autozero_ac": "phase_margin_deg"}
+           "autozero_ac": "phase_margin_deg", "delivery": "delivery_full_scale_pct"}
 EXTRACTED = kit.ROOT / "build" / "extracted" / "th_stage.spice"
 BIAS = kit.ROOT / "build" / "spice" / "th_stage_bias.spice"
 ARRAY = kit.ROOT / "build" / "extracted" / "b_array_5.spice"
@@ -19,10 +19,12 @@ DISCRIMINATOR_BIAS = kit.ROOT / "build" / "spice" / "discriminator_bias.spice"
 # The loop-gain deck breaks the loop inside the cell, so it holds the schematic's open-loop copy, as in signoff.
 DISCRIMINATOR_OPEN = kit.ROOT / "build" / "spice" / "discriminator_open.spice"
 # The extracted stage 2 holds its array, so the array's own netlist is not included beside it.
-CELLS = {"settling": (EXTRACTED, BIAS, SECOND, SECOND_BIAS), "stage": (EXTRACTED, BIAS), "array": (ARRAY,),
+CELLS = {"settling": (EXTRACTED, BIAS, SECOND, SECOND_BIAS, DISCRIMINATOR, DISCRIMINATOR_BIAS), "stage": (EXTRACTED, BIAS),
+         "array": (ARRAY,),
          "stage2": (SECOND, SECOND_BIAS), "stage2_carry": (SECOND, SECOND_BIAS), "return": (SECOND, SECOND_BIAS),
          "autozero": (DISCRIMINATOR, DISCRIMINATOR_BIAS),
-         "autozero_ac": (SECOND, SECOND_BIAS, DISCRIMINATOR_OPEN, DISCRIMINATOR_BIAS)}
+         "autozero_ac": (SECOND, SECOND_BIAS, DISCRIMINATOR_OPEN, DISCRIMINATOR_BIAS),
+         "delivery": (EXTRACTED, BIAS, DISCRIMINATOR, DISCRIMINATOR_BIAS)}
 EXTRACT = ("th_stage", "b_array_5", "th_stage2", "discriminator")
 # The array bench also runs 40 mismatch samples at tt, so one sample is timed beside the corners.
 SAMPLED = {"array"}

@@ -1232,6 +1232,73 @@ def discriminator(spec, report):
     return found
 
 
+# The NMOS half of a branch switch is nearly off at ss_cold, where stage 1's input sits at 0.57 V for +A, so a PMOS
+# half carries the current there. The branch node may rise above stage 1's input only as far as the A source's two
+# VDSAT and MARGIN_V allow.
+PASS_FINGER_UM = 3.0
+PASS_WIDTH_MAX_UM = 30.0
+PASS_STEP_UM = 0.5
+
+
+def pass_drop(corner_name, node, nmos, pmos, current):
+    """The drop from branch node to stage 1's input at which the two halves of a branch switch, gates at the rails
+    and the lower end at node, carry current between them; by bisection, and None if 0.5 V does not carry it."""
+    vdd = corner_of(corner_name).vdd
+
+    def carried(drop):
+        return (at_gate("nmos", corner_name, nmos, vdd - node, drop, node).id
+                + at_gate("pmos", corner_name, pmos, node + drop, drop, vdd - node - drop).id)
+
+    low, high = 0.0, 0.5
+    if carried(high) < current:
+        return None
+    for _ in range(30):
+        middle = (low + high) / 2
+        low, high = (middle, high) if carried(middle) < current else (low, middle)
+    return high
+
+
+def branch_switches(spec, stage, current, sources, report):
+    """Each branch switch is an NMOS and a PMOS half. The PMOS half is the least on PASS_STEP_UM that lets A pass
+    from the negative branch into stage 1's input at +A within the A source's room at every corner."""
+    report.section("discriminator branch switches")
+    nmos = Size("pass", "nmos", PASS_SWITCH_UM, 0.13, 1)
+    rooms = {}
+    for name in corner_names():
+        vdd = corner_of(name).vdd
+        node = stage_point(stage, name, current, spec.a)[0]["in"]
+        source = vdsat(lookup("pmos", name, sources["a_source"], spec.a, 0.3))
+        cascode = vdsat(lookup("pmos", name, sources["a_source_cascode"], spec.a, 0.3))
+        rooms[name] = node, vdd - source - cascode - MARGIN_V - node
+
+    def fits(width):
+        finger_um, count = split(width, PASS_FINGER_UM)
+        pmos = Size("pass_pmos", "pmos", finger_um, 0.13, count)
+        drops = {name: pass_drop(name, node, nmos, pmos, spec.a) for name, (node, _) in rooms.items()}
+        return pmos, drops, all(drop is not None and drop <= rooms[name][1] for name, drop in drops.items())
+
+    width = PASS_STEP_UM
+    pmos, drops, ok = fits(width)
+    while not ok and width < PASS_WIDTH_MAX_UM:
+        width = round(width + PASS_STEP_UM, 4)
+        pmos, drops, ok = fits(width)
+    found = {}
+    for side in ("p", "n"):
+        found[f"pass_{side}"] = replace(nmos, name=f"pass_{side}")
+        found[f"pass_{side}_pmos"] = replace(pmos, name=f"pass_{side}_pmos")
+    report.add("pass_p, pass_n", "NMOS halves, gates on the NOR outputs", f"drawn {nmos.text()}")
+    report.add("pass_p_pmos, pass_n_pmos", f"PMOS halves, gates on the NOR outputs' complements: the least width on "
+               f"{PASS_STEP_UM:g} um steps that passes A within the room at every corner", f"drawn {pmos.text()}")
+    for name, (node, room) in rooms.items():
+        drop = drops[name]
+        shown = "no drop up to 0.5 V" if drop is None else f"{drop * 1000:.0f} mV"
+        report.check(f"branch switch {name}", f"A from the branch node into stage 1's input at +A ({node:.3f} V): "
+                     f"{shown} against the room VDD - VDSAT(a_source) - VDSAT(a_source_cascode) - "
+                     f"{MARGIN_V * 1000:g} mV - the input = {room * 1000:.0f} mV",
+                     drop is not None and drop <= room)
+    return found
+
+
 def tap_copy(memory, tap):
     """The tap's copy of stage 1's memory at the tap's weight of x[n+1], in fingers of the memory's own limit."""
     finger_um, fingers = split(memory.width_um * tap.next, FINGER_MAX_UM["memory"])
@@ -1289,7 +1356,9 @@ LOGIC_DEVICES = tuple((f"{gate}_{part}", kind, width) for gate in ("nor_p", "nor
     ("latch_in_pa", "pmos", 0.6), ("latch_in_pb", "pmos", 0.6), ("latch_in_na", "nmos", 0.3),
     ("latch_in_nb", "nmos", 0.3), ("latch_out_p", "pmos", 0.6), ("latch_out_n", "nmos", 0.3),
     ("latch_keep_pa", "pmos", 0.3), ("latch_keep_pb", "pmos", 0.3), ("latch_keep_na", "nmos", 0.3),
-    ("latch_keep_nb", "nmos", 0.3), ("complement_p", "pmos", 0.6), ("complement_n", "nmos", 0.3))
+    ("latch_keep_nb", "nmos", 0.3), ("complement_p", "pmos", 0.6), ("complement_n", "nmos", 0.3),
+    ("pass_p_drive_p", "pmos", 0.6), ("pass_p_drive_n", "nmos", 0.3), ("pass_n_drive_p", "pmos", 0.6),
+    ("pass_n_drive_n", "nmos", 0.3))
 # The input can be this far from where it sat in phase 2a when the gate closes, after phase 1 tied it to a branch.
 INPUT_SWING = 0.3
 INPUT_WIRING_F = 20e-15
@@ -1346,7 +1415,6 @@ def discriminator_sizes(spec, current, report):
         put(Size(f"switch_{side}", "pmos" if side == "p" else "nmos", CURRENT_SWITCH_UM, 0.13, 1),
             f"current switch, {'PMOS to the positive' if side == 'p' else 'NMOS from the negative'} branch, gate on "
             "inverter 1's output; wide enough to pass B A in triode")
-        put(Size(f"pass_{side}", "nmos", PASS_SWITCH_UM, 0.13, 1), "the branch's switch to stage 1's input")
     for name, kind in (("source_gate_pass", "nmos"), ("source_gate_off", "pmos"), ("sink_gate_pass", "pmos"),
                        ("sink_gate_off", "nmos")):
         put(Size(name, kind, GATE_SWITCH_UM, 0.13, 1), "switch of a branch source's cascode gate, which turns the "
@@ -1632,6 +1700,7 @@ def blocks(spec, current, spare=0.0):
     auto = autozero(spec, second_current, report, second["unit"] if second else stage["memory"],
                     (second["offset"] + 2 ** BITS - 1) if second else 1)
     sources = discriminator(spec, report)
+    branch_switches(spec, stage, current, sources, report)
     tap = taps(spec, stage, second, current, report)
     stacks(spec, current, stage, second, sources, auto["memory"], report)
     branches = supply(spec, current, tap, auto["inverter_current"], second_current)

@@ -4,7 +4,7 @@ import pytest
 
 from sokbern import autozero_study, kit, offset_study, sizing
 from sokbern.cells import discriminator
-from sokbern.cells.th_stage import SizeError
+from sokbern.cells.th_stage import Device, SizeError
 
 COMPLETE = """input_v = 5.1e-01
 first_v = 6.2e-01
@@ -109,6 +109,76 @@ def test_deck_takes_the_corner_supply_temperature_and_models():
     text = autozero_study.deck(corner, "* title\n.param vdd=1.2\n.include $ROOT/x.spice\n")
     assert ".param vdd=1.08" in text and ".temp -40" in text and "mos_ss" in text
     assert str(kit.ROOT) + "/x.spice" in text and text.startswith("* title\n")
+
+
+# BRANCH SWITCHES
+def branch_report():
+    default = sizing.default()
+    report = sizing.Report()
+    sources = sizing.discriminator(default.spec, sizing.Report())
+    found = sizing.branch_switches(default.spec, default.stage, default.current, sources, report)
+    return found, report
+
+
+def test_branch_switches_are_transmission_gates_on_complementary_gates():
+    parts = {device.name: device for device in discriminator.devices()}
+    for side, gate in (("p", "sp"), ("n", "sm")):
+        nmos, pmos = parts[f"pass_{side}"], parts[f"pass_{side}_pmos"]
+        assert (nmos.kind, pmos.kind) == ("nmos", "pmos")
+        assert {nmos.drain, nmos.source} == {pmos.drain, pmos.source} == {f"b{side}", "OUT"}
+        assert nmos.gate == gate and pmos.gate == gate + "b"
+        drive = [device for device in parts.values() if device.drain == gate + "b"]
+        assert sorted((device.kind, device.gate) for device in drive) == [("nmos", gate), ("pmos", gate)]
+
+
+def test_branch_switch_pmos_is_the_least_width_that_fits_every_corner():
+    found, report = branch_report()
+    assert not [line for line in report.lines if line.startswith("branch switch") and line.endswith("[misses]")]
+    pmos = found["pass_n_pmos"]
+    assert found["pass_p_pmos"] == sizing.replace(pmos, name="pass_p_pmos")
+    default = sizing.default()
+    sources = sizing.discriminator(default.spec, sizing.Report())
+    finger_um, count = sizing.split(pmos.width_um - sizing.PASS_STEP_UM, sizing.PASS_FINGER_UM)
+    narrower = sizing.Size("trial", "pmos", finger_um, 0.13, count)
+    nmos = found["pass_n"]
+    missed = []
+    for name in sizing.corner_names():
+        vdd = sizing.corner_of(name).vdd
+        node = sizing.stage_point(default.stage, name, default.current, default.spec.a)[0]["in"]
+        room = (vdd - sizing.vdsat(sizing.lookup("pmos", name, sources["a_source"], default.spec.a, 0.3))
+                - sizing.vdsat(sizing.lookup("pmos", name, sources["a_source_cascode"], default.spec.a, 0.3))
+                - sizing.MARGIN_V - node)
+        drop = sizing.pass_drop(name, node, nmos, narrower, default.spec.a)
+        if drop is None or drop > room:
+            missed.append(name)
+    assert missed
+
+
+def test_pass_drop_grows_as_either_half_shrinks_and_fails_past_half_a_volt():
+    nmos = sizing.Size("n", "nmos", 4.0, 0.13, 1)
+    wide, narrow = sizing.Size("p", "pmos", 2.5, 0.13, 4), sizing.Size("p", "pmos", 2.5, 0.13, 2)
+    assert sizing.pass_drop("ss_cold", 0.57, nmos, narrow, 20e-6) > sizing.pass_drop("ss_cold", 0.57, nmos, wide, 20e-6)
+    assert sizing.pass_drop("tt", 0.47, sizing.replace(nmos, finger_um=1.0), wide, 20e-6) > \
+        sizing.pass_drop("tt", 0.47, nmos, wide, 20e-6)
+    assert sizing.pass_drop("ss_cold", 0.57, nmos, sizing.Size("p", "pmos", 0.3, 0.13, 1), 1e-3) is None
+
+
+def test_sizing_branch_switch_drop_agrees_with_an_operating_point_at_ss_cold(tmp_path):
+    found, _ = branch_report()
+    default = sizing.default()
+    corner = kit.corner("ss_cold")
+    node = sizing.stage_point(default.stage, "ss_cold", default.current, default.spec.a)[0]["in"]
+    predicted = sizing.pass_drop("ss_cold", node, found["pass_n"], found["pass_n_pmos"], default.spec.a)
+    nmos, pmos = (Device(name, kind, "high", gate, "low", bulk, size.finger_um, size.length_um, size.fingers)
+                  for name, kind, gate, bulk, size in (("n", "nmos", "vdd", "0", found["pass_n"]),
+                                                       ("p", "pmos", "0", "vdd", found["pass_n_pmos"])))
+    deck = tmp_path / "drop.sp"
+    deck.write_text("\n".join(["* branch switch drop", *kit.model_lines(corner), f".temp {corner.temp:g}",
+                               f"vsupply vdd 0 {corner.vdd:g}", f"vlow low 0 {node:.4f}", "isource 0 high 20u",
+                               nmos.card(), pmos.card(), ".control", "op", "print v(high) - v(low)", ".endc", ".end", ""]))
+    text = kit.ngspice(deck, tmp_path / "run")
+    simulated = float(re.search(r"v\(high\) - v\(low\) = (\S+)", text).group(1))
+    assert 1 / 1.5 <= simulated / predicted <= 1.5
 
 
 # SECOND CALCULATION

@@ -41,9 +41,11 @@ DEVICES = (
     Device("branch_clamp_p", "nmos", "bp", "AZ", "IN", "VSS"),
     Device("branch_clamp_n", "nmos", "bn", "AZ", "IN", "VSS"),
     Device("branch_clamp_n_pmos", "pmos", "bn", "AZB", "IN", "VDD"),
-    # branch switches to stage 1, on in phase 1 by the decision
+    # branch switches to stage 1, transmission gates on in phase 1 by the decision
     Device("pass_p", "nmos", "bp", "sp", "OUT", "VSS"),
+    Device("pass_p_pmos", "pmos", "bp", "spb", "OUT", "VDD"),
     Device("pass_n", "nmos", "bn", "sm", "OUT", "VSS"),
+    Device("pass_n_pmos", "pmos", "bn", "smb", "OUT", "VDD"),
     # sp = NOR(n1, PH1B), sm = NOR(n2, PH1B)
     Device("nor_p_pull_up_a", "pmos", "up", "n1", "VDD", "VDD"),
     Device("nor_p_pull_up_b", "pmos", "sp", "PH1B", "up", "VDD"),
@@ -53,6 +55,11 @@ DEVICES = (
     Device("nor_n_pull_up_b", "pmos", "sm", "PH1B", "un", "VDD"),
     Device("nor_n_pull_down_a", "nmos", "sm", "n2", "VSS", "VSS"),
     Device("nor_n_pull_down_b", "nmos", "sm", "PH1B", "VSS", "VSS"),
+    # spb and smb, the complements of sp and sm
+    Device("pass_p_drive_p", "pmos", "spb", "sp", "VDD", "VDD"),
+    Device("pass_p_drive_n", "nmos", "spb", "sp", "VSS", "VSS"),
+    Device("pass_n_drive_p", "pmos", "smb", "sm", "VDD", "VDD"),
+    Device("pass_n_drive_n", "nmos", "smb", "sm", "VSS", "VSS"),
     # latch, open in phase 1, holding DOUT from its end
     Device("latch_in_pa", "pmos", "la", "n2", "VDD", "VDD"),
     Device("latch_in_pb", "pmos", "q", "PH1B", "la", "VDD"),
@@ -79,7 +86,8 @@ def sized():
     cascode = default.second["sizes"].get("output_cascode") if default.second else None
     loop = sizing.discriminator_loop(spec, default.second["current"], report, cascode)
     sources = sizing.discriminator(spec, sizing.Report())
-    return {**loop["sizes"], **sources}, report
+    switches = sizing.branch_switches(spec, default.stage, default.current, sources, sizing.Report())
+    return {**loop["sizes"], **sources, **switches}, report
 
 
 def generated(sizes=None):

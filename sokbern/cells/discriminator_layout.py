@@ -17,7 +17,8 @@ from .th_stage_layout import (DEVICE_GAP, FINGERS, LENGTH_UM, NWELL_TO_NMOS, PAI
 NAME = "discriminator"
 CLOCKS = {"AZ", "AZB", "PH1", "PH1B"}
 # The logic's nets swing from rail to rail as the clocks do, and so do the gates of the A cascodes.
-SWITCHING = CLOCKS | {"n1", "n2", "sp", "sm", "up", "un", "q", "la", "lb", "ka", "kb", "DOUT", "DOUTB", "skg", "srg"}
+SWITCHING = CLOCKS | {"n1", "n2", "sp", "sm", "spb", "smb", "up", "un", "q", "la", "lb", "ka", "kb", "DOUT", "DOUTB", "skg",
+                      "srg"}
 # The held memory gate, the input node and the memory drain, kept two tracks from any switching net near them.
 QUIET = {"IN", "pg", "mc"}
 # The input moves with the signal while the memory gate holds, so their tracks stand apart as well.
@@ -27,9 +28,9 @@ QUIET_CLEARANCE = 500
 
 # FLOORPLAN
 # Two tiers, each a th_stage-like row of NMOS and wells under a channel of its own. The lower tier holds the
-# memory, the auto-zero switch, the decision's first inverter, the current switch, the branch
-# switches and clamps and the sink of A; the upper tier holds the source of A, the negative branch's PMOS clamp, the
-# gate switches of both A cascodes and the logic. The upper tier is
+# memory, the auto-zero switch, the decision's first inverter, the current switch, the branch switches' NMOS halves,
+# the branch clamps and the sink of A; the upper tier holds the branch switches' PMOS halves, the source of A, the
+# negative branch's PMOS clamp, the gate switches of both A cascodes and the logic. The upper tier is
 # turned over under the ring's upper side, so that the two channels meet in the middle. A block is an NMOS row or
 # a well with the net it sits on.
 LOWER = (
@@ -40,11 +41,13 @@ LOWER = (
 )
 UPPER = (
     ("nmos", ("sink_gate_off", "source_gate_pass")),
-    ("VDD", ("branch_clamp_n_pmos", "sink_gate_pass", "source_gate_off", "a_source_cascode", "a_source", "inverter2_p", "nor_p_pull_up_a",
-             "nor_p_pull_up_b", "nor_n_pull_up_a", "nor_n_pull_up_b", "latch_in_pa", "latch_in_pb", "latch_keep_pb",
-             "latch_keep_pa", "latch_out_p", "complement_p")),
-    ("nmos", ("inverter2_n", "nor_p_pull_down_a", "nor_p_pull_down_b", "nor_n_pull_down_a", "nor_n_pull_down_b",
-              "latch_in_nb", "latch_in_na", "latch_keep_na", "latch_keep_nb", "latch_out_n", "complement_n")),
+    ("VDD", ("pass_p_pmos", "pass_n_pmos", "branch_clamp_n_pmos", "sink_gate_pass", "source_gate_off", "a_source_cascode",
+             "a_source", "inverter2_p", "nor_p_pull_up_a", "nor_p_pull_up_b", "pass_p_drive_p", "nor_n_pull_up_a",
+             "nor_n_pull_up_b", "pass_n_drive_p", "latch_in_pa", "latch_in_pb", "latch_keep_pb", "latch_keep_pa",
+             "latch_out_p", "complement_p")),
+    ("nmos", ("inverter2_n", "nor_p_pull_down_a", "nor_p_pull_down_b", "pass_p_drive_n", "nor_n_pull_down_a",
+              "nor_n_pull_down_b", "pass_n_drive_n", "latch_in_nb", "latch_in_na", "latch_keep_na", "latch_keep_nb",
+              "latch_out_n", "complement_n")),
 )
 TIERS = (LOWER, UPPER)
 

@@ -2,7 +2,7 @@
 
 sokbern sizes and lays out `bernoulli_noise`, a switched-current chaotic noise source on IHP SG13G2 with the 1.2 V core devices. The loop iterates the Bernoulli map x[n+1] = B x[n] - A sgn(x[n]) and delivers the iterates, whitened, as a white analogue noise current for dither and built-in self-test. The Python package `sokbern` holds the gm/ID tables, the sizing tool, the B array compiler, the cell netlists and our own klayout.db layout generators.
 
-This release holds build order steps 1 to 4. They are the gm/ID tables, the track-and-hold stage cell `th_stage`, and the sizing tool, which sizes every device of the loop from A, B, fclk and the settling target and explains each choice. th_stage takes all its sizes from the tool. It has a settling bench and a stage bench, which measures its held-current gain, its drift from 27 C and 1.2 V and its linearity. Step 3 adds the behavioural map of the loop, the PSD figure that the psd_flatness row is computed with, a study of the noise spectrum, confinement and recovery, and a Verilog-A model of the macro. Step 4 adds the compiler of stage 2's B array for 2 to 5 bits, cells b_array_2 to b_array_5, with the unit chosen for matching by the sizing tool, a common-centroid tiler, our own guard-ring check, a LEF writer and an array bench. Its second part adds stage 2, th_stage2, drawn around b_array_5 with its level shift, regulated and hold cascodes and the output's common cascode, the settling bench through both stages and the stage-2 bench of B's drift after one trim. The output tap now takes x[n] from the map instead of a copy of stage 2. Step 5 adds the discriminator with its auto-zeroed memory of the array's bias, and the clock split that every deck reads from benches/clock.inc: phase 2b on CLK low, phases 1 and 2a sharing CLK high, with a return bench that holds stage 2 back at J2 when the copy is taken. The design notes are in doc/, the sizing tool's in doc/sizing.md, the map's in doc/noise.md, the array's in doc/array.md, stage 2's in doc/stage2.md, the discriminator's in doc/discriminator.md and the clock split's in doc/clocking.md.
+This release holds build order steps 1 to 4. They are the gm/ID tables, the track-and-hold stage cell `th_stage`, and the sizing tool, which sizes every device of the loop from A, B, fclk and the settling target and explains each choice. th_stage takes all its sizes from the tool. It has a settling bench and a stage bench, which measures its held-current gain, its drift from 27 C and 1.2 V and its linearity. Step 3 adds the behavioural map of the loop, the PSD figure that the psd_flatness row is computed with, a study of the noise spectrum, confinement and recovery, and a Verilog-A model of the macro. Step 4 adds the compiler of stage 2's B array for 2 to 5 bits, cells b_array_2 to b_array_5, with the unit chosen for matching by the sizing tool, a common-centroid tiler, our own guard-ring check, a LEF writer and an array bench. Its second part adds stage 2, th_stage2, drawn around b_array_5 with its level shift, regulated and hold cascodes and the output's common cascode, the settling bench through both stages and the stage-2 bench of B's drift after one trim. The output tap now takes x[n] from the map instead of a copy of stage 2. Step 5 adds the discriminator with its auto-zeroed memory of the array's bias, and the clock split that every deck reads from benches/clock.inc: phase 2b on CLK low, phases 1 and 2a sharing CLK high, with a return bench that holds stage 2 back at J2 when the copy is taken. Its branch switches are transmission gates, and a delivery bench holds the current that they pass into stage 1's own input. The design notes are in doc/, the sizing tool's in doc/sizing.md, the map's in doc/noise.md, the array's in doc/array.md, stage 2's in doc/stage2.md, the discriminator's in doc/discriminator.md and the clock split's in doc/clocking.md.
 
 ## Set-up
 
@@ -25,7 +25,7 @@ make check    # rebuild from source, run pytest and signoff run signoff/sokbern.
 |---|---|
 | sokbern/ | the package: kit access, gm/ID sweeps, the sizing tool, the behavioural map and PSD figure, the Verilog-A model's writer, the array bench's post script, the studies and the benchmark |
 | sokbern/cells/ | the cells: th_stage's netlist and layout, the B array's netlister and tiler, stage 2's layout around the array, the layout primitives, the LEF writer and the guard-ring check |
-| benches/ | ngspice decks: settling.sp, stage.sp, array.sp, stage2.sp, stage2_carry.sp, return.sp, autozero.sp, autozero_ac.sp, and the studies' branches.sp and offset.sp, with the clock split in clock.inc and stage 2's shared sources in stage2_cell.inc |
+| benches/ | ngspice decks: settling.sp, stage.sp, array.sp, stage2.sp, stage2_carry.sp, return.sp, autozero.sp, autozero_ac.sp, delivery.sp, and the studies' branches.sp and offset.sp, with the clock split in clock.inc and stage 2's shared sources in stage2_cell.inc |
 | signoff/ | sokbern.toml, the locked limits and the pending list |
 | tests/ | pytest; tests/cases holds own inputs, the gm/ID tables and the patch that plants a bug in the PSD estimator, tests/faults the planted faults |
 | doc/ | design notes, the sizing notes and the default sizing report, the noise study and its tables, the array's note and tables, the Verilog-A model's note, the design review table and the run-time record |

@@ -4,7 +4,7 @@ The architecture allows each bench run on the extracted netlist 30 seconds of on
 
 | deck | cells | one run |
 |---|---|---|
-| settling | th_stage into th_stage2 | the normal transient, one with phase 1 ten times longer and one with phases 2a and 2b ten times longer, about three clock cycles each, all on a step of at most 1 ns |
+| settling | the discriminator into th_stage into th_stage2 | nine single-cycle runs of the bisection of the discriminator's threshold, then the normal transient, one with phase 1 ten times longer and one with phases 2a and 2b ten times longer, about three clock cycles each, all on a step of at most 1 ns |
 | stage | th_stage | nine levels at the corner and nine more at 27 C and 1.2 V, or the first nine alone where the corner is already there |
 | array | b_array_5 | two to ten operating points that bring the memory to J2, then one for each of the 32 codes |
 | stage2 | th_stage2 | nine levels at code 16, each an operating point and 29 ns of hold to the end of phase 1, at the corner and again at 27 C and 1.2 V |
@@ -12,10 +12,25 @@ The architecture allows each bench run on the extracted netlist 30 seconds of on
 | return | th_stage2 | an operating point with J2 + A or J2 - A sampled, phase 1, then ten widths of phase 2a, for each sign |
 | autozero | discriminator | two operating points for the copy's gm, then two cycles with phase 2a at its width and two with it ten times longer |
 | autozero_ac | th_stage2, the discriminator's open-loop copy | an operating point and an AC sweep of the loop of phase 2a |
+| delivery | the discriminator into th_stage | two operating points for the copy's gm, nine single-cycle runs of the bisection, then five cycles |
 
 ## Figures of this release
 
-Core-seconds of one run, from one `make benchmark` on this release, with the clock study and `signoff sim` runs beside it on the other cores. The figure columns equal signoff's figures for the same netlists, which checks that the benchmark assembles the decks as signoff does.
+The settling and delivery decks changed with the discriminator's transmission gates, and we timed only those two again, with `sokbern.benchmark.run_corner` on three threads beside a `signoff run` and pytest on the other cores.
+
+| corner | settling | error2_pct | delivery | delivery_full_scale_pct |
+|---|---|---|---|---|
+| tt | 424.1 | 0.0019 | 37.2 | 1.18 |
+| ss_hot | 423.4 | 0.0085 | 34.7 | 1.70 |
+| ss_cold | 455.0 | 0.0009 | 35.0 | 1.93 |
+| ff_cold | 478.1 | 0.0020 | 36.0 | 2.06 |
+| sf | 398.8 | 0.0106 | 33.3 | 1.12 |
+| fs | 440.2 | 0.0226 | 39.6 | 1.20 |
+
+- settling now takes 399 to 478 core-seconds, four times the 77 to 108 before, with the discriminator's devices in all of its runs and the nine runs of the bisection. delivery takes 33 to 40.
+- The other decks did not change. Their figures below come from one `make benchmark` on the release before the transmission gates, whose settling column the table above replaces.
+
+Core-seconds of one run, from one `make benchmark` on the release before the transmission gates, with the clock study and `signoff sim` runs beside it on the other cores. The figure columns equal signoff's figures for the same netlists, which checks that the benchmark assembles the decks as signoff does.
 
 | corner | settling | error2_pct | stage | gain_drift_pct | array | carry_dnl_lsb | stage2 | b_drift_pct | stage2_carry | b_step_lsb |
 |---|---|---|---|---|---|---|---|---|---|---|
@@ -37,7 +52,7 @@ Core-seconds of one run, from one `make benchmark` on this release, with the clo
 | fs | 28.5 | 0.0965 | 2.8 | 50.41 | 6.8 | 85.59 |
 
 - The stage, array, autozero and autozero_ac decks stay under 30 core-seconds at every corner.
-- **The settling deck, the stage-2 decks and the return deck do not.** settling takes 77 to 108 core-seconds, twice the first split's 41 to 56, since its long runs now keep the 1 ns step that the clock study asked for (doc/clocking.md). stage2 takes 30 to 73 and stage2_carry 50 to 70, with a step of at most 0.4 ns so that their averages find points in phase 1's last nanosecond. return takes 29 to 58, two operating points of stage 2 and 230 ns of transient each.
+- **The settling deck, the stage-2 decks, the return deck and the delivery deck do not.** settling took 77 to 108 core-seconds before the transmission gates, twice the first split's 41 to 56, since its long runs keep the 1 ns step that the clock study asked for (doc/clocking.md). stage2 takes 30 to 73 and stage2_carry 50 to 70, with a step of at most 0.4 ns so that their averages find points in phase 1's last nanosecond. return takes 29 to 58, two operating points of stage 2 and 230 ns of transient each.
 - The cost is stage 2's array. b_array_5 puts 704 PSP instances into every deck that holds th_stage2, 132 of them dummies, against 43 devices in th_stage. A stage-2 level costs about 2.3 core-seconds at ss_cold on the extracted cell, of which the operating point is 1.1 to 2.3.
 
 ## The discriminator's study decks
@@ -53,7 +68,7 @@ The offset bench misses the 30 s by a factor of twenty. Its 81 cycles of ramps a
 
 ## The benches of steps 5 to 7
 
-CI runs on this machine's 8 cores. Finding 47 of the design review sets its budget at 60 minutes on 8 cores with a third spare, 19,200 core-seconds. The whole `signoff run` of this release took 863 s of wall time for its spec check and 1,102 s for its faults on three workers, about 5,900 core-seconds. The benches of steps 5 to 7 come on top:
+CI runs on this machine's 8 cores. Finding 47 of the design review sets its budget at 60 minutes on 8 cores with a third spare, 19,200 core-seconds. The whole `signoff run` of the release before the transmission gates took 863 s of wall time for its spec check and 1,102 s for its faults on three workers, about 5,900 core-seconds. On this release the spec check took 1,897 s on four workers with other runs beside it, most of it the settling deck's 400 to 480 core-seconds at each corner. The benches of steps 5 to 7 come on top:
 
 | step | bench | runs in CI | core-seconds a run | core-seconds in CI | from |
 |---|---|---|---|---|---|

@@ -110,6 +110,7 @@ Its headroom lines ask that the node stay 30 mV above the memory drain and the i
 - The auto-zero PMOS memory carries B J2 = 69.5 uA at gm/ID 8 /V and L = 0.5 um (4 x 3.95 um). Its gate needs C >= gm Q_res / 200 nA, with Q_res the dummy's residual of an 0.8/0.35 um switch. The memory's own 72 fF nearly suffices, and 12 fF is added.
 - The loop crossover is w_u = 2 ln(8.1 uA / 20 nA) / (phase 2a - early edge) = 1.09 Grad/s, from three sigma of the review's 2.7 uA down to a fifth of the offset row. Both diode-loaded inverters put their poles at four times the crossover at ff_cold, where the PMOS memory's gm is highest, so each pole costs at most 14 degrees. The report gives 61.9 to 69.3 degrees of phase margin and 4.8 to 6.6 ns of settling over the six corners. The inverter gains come out at 0.36 each, below one, because the PMOS memory's gm over the discriminator input's estimated 58 fF is already far above the crossover.
 - The discriminator's sources of A are a PMOS source and cascode and an NMOS sink and cascode with the stage's gm/ID choices.
+- The discriminator's branch switches are transmission gates. The NMOS half is 4/0.13 um. The PMOS half is the least width on 0.5 um steps whose gate pair passes A from the negative branch into stage 1's input at +A within the room that the A source leaves, VDD less both its VDSAT, 50 mV and stage 1's input, at every corner. The drop comes from the tables by bisection, with each half's body effect, and ss_hot binds at 53 mV, giving 3 x 2.5/0.13 um.
 - MON is a quarter of stage 1's memory with a quarter of its source. The tap's x[n+1] copy is the memory at s (1 - g1/B - g2/B^2) = 0.2056 of its width, drawn as one finger of 3.8/0.13 um, 0.47 % above its weight, against a PMOS source of the same share of J1. Its two steered sources carry s (g1/B + g2/B^2) A = 0.889 uA for D[n] and s |g2/B| A = 0.130 uA for D[n-1]. The tap has no copy of stage 2 (design review finding 26), and the PSD study finds the copy's rounding worth at most 0.02 dB (doc/noise.md).
 
 ## Other stacks

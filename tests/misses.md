@@ -10,4 +10,4 @@
 | tests/test_discriminator.py::test_supply_table_auto_zero_section_takes_the_50_na_budget | The sizing's section "auto-zero loop", which feeds the supply table and so the choice of J2, still holds the injection to the first plan's 200 nA. Design review finding 27 sets 50 nA, and the formula of that section then asks for 282 fF of hold and more than 100 uA in inverter 2's load, which would move J2 and stage 2. The drawn cell's own section holds 50 nA. The two sections meet when the supply table takes the drawn cell's currents, which moves J2. |
 | tests/test_discriminator.py::test_sizing_crossover_with_stage_2_agrees_with_the_loop_gain_run_at_tt | With stage 2 on the input the loop-gain run crosses over at 0.965 Grad/s at tt against the sizing's 1.46 Grad/s, a ratio of 0.66 against the 0.67 that the test allows, and the margins agree within 1.2 degrees. The run needs about 565 fF on the input where the sizing counts 374 fF. With a sink in place of stage 2 the cell alone crosses at 1.53 against 1.86 Grad/s, a ratio of 0.82 inside the test above it, so most of the miss is stage 2's output, which the sizing counts as 81 fF. Its regulated output cascode is the likely cause and was not traced further. |
 | tests/test_discriminator_layout.py::test_quiet_nets_stay_clear_of_switching_wires (every size set) | The branch clamps, which tie each branch node to IN in phase 2a, carry AZ and AZB on their gates with IN on one side of the channel, so a clock wire runs within 0.5 um of IN on every drawn size set. The generator's clearance rule came with the cell before the clamps were added. The coupling is part of what the residual bench's injection figure measures, 43.8 nA at tt on the schematic, but it was not measured separately on the extracted cell. |
-| tests/test_sizing.py::test_clock_split_holds_stage_1_in_phase_1_with_the_decision_allowance | The sizing's section "clock split" allows the discriminator 10 ns of phase 1 before stage 1 sees its branch current, which leaves stage 1 (25 - 10 - 1) ns / ln(2A/eps) = 2.03 ns against its tau of 2.11 ns at ss_hot. The settling bench, whose input steps at the start of phase 1, holds settling_stage1 there after extraction (doc/clocking.md). The clock study finds the discriminator's branch current within 0.2 % of A 4 to 10 ns into phase 1 at ss_hot, and 20 to 23 ns at ss_cold for inputs of A/10 (design review, finding 49). Stage 1 was sized for the first split's 45 ns phase 1; whether the chain of the discriminator and stage 1 settles within the new phase 1 is for the transfer bench to show. |
+| tests/test_sizing.py::test_clock_split_holds_stage_1_in_phase_1_with_the_decision_allowance | The sizing's section "clock split" allows the discriminator 10 ns of phase 1 before stage 1 sees its branch current, which leaves stage 1 (25 - 10 - 1) ns / ln(2A/eps) = 2.03 ns against its tau of 2.11 ns at ss_hot. The settling bench now feeds stage 1 through the drawn discriminator and holds settling_stage1 at ss_hot after extraction, with 0.123 % (doc/clocking.md). The clock study finds the discriminator's branch current within 0.2 % of A 4 to 10 ns into phase 1 at ss_hot, and 20 to 23 ns at ss_cold for inputs of A/10 (design review, finding 49). Stage 1 was sized for the first split's 45 ns phase 1, and with the discriminator as its source it misses at ss_cold (design review, finding 53). |
