@@ -173,8 +173,8 @@ end
 setplot const
 * Stage 1's own error and the discriminator's delivery: the normal run against the long one, whose held current is
 * taken back along the line of the discriminator's drift to the normal run's reading. The discriminator's memory gate
-* drifts through the long phase 1, about 1.5 uA per microsecond at ss_hot; that drift is its hold, not a settling, and the line
-* through the delivered current at the middle and the end of the long phase 1 carries it.
+* drifts through the long phase 1, about 1.5 uA per microsecond at ss_hot. That drift is its hold, not a settling,
+* and the line through the delivered current at the middle and the end of the long phase 1 carries it.
 let normal_at = clock_phase1 - clock_early - 0.5e-9
 let long_at = 10*clock_phase1 - clock_early - 0.5e-9
 let drift = (delivered[2, 3] - middle)/(long_at - 5*clock_phase1)

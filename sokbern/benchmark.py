@@ -79,14 +79,19 @@ def figure(text, name="error1_pct"):
         raise BenchmarkError(f"the run printed {name} = {found[0]}, which is no number") from None
 
 
+def run_deck(folder, name, text):
+    """Write a deck into its run folder and run it on one thread; returns (core-seconds, its output)."""
+    (Path(folder) / name).write_text(text)
+    seconds, output = core_seconds(["ngspice", "-b", name], folder, kit.environment())
+    if any(kit.failed(line) for line in output.splitlines()):
+        raise BenchmarkError(f"ngspice reported an error in {name}; see {Path(folder) / 'run.log'}")
+    return seconds, output
+
+
 def run_corner(corner, run=RUN, netlist=None, bench="settling", mismatch=False):
     cells = CELLS[bench] if netlist is None else (netlist, *CELLS[bench][1:])
     folder = kit.prepare_run(Path(run) / bench / f"{corner.name}{'_mismatch' if mismatch else ''}")
-    (folder / f"{bench}.sp").write_text(deck_text(corner, cells, deck_path(bench), mismatch))
-    env = kit.environment()
-    seconds, text = core_seconds(["ngspice", "-b", f"{bench}.sp"], folder, env)
-    if any(kit.failed(line) for line in text.splitlines()):
-        raise BenchmarkError(f"ngspice reported an error at {corner.name}; see {folder / 'run.log'}")
+    seconds, text = run_deck(folder, f"{bench}.sp", deck_text(corner, cells, deck_path(bench), mismatch))
     return seconds, figure(text, BENCHES[bench])
 
 

@@ -17,10 +17,7 @@ def run_delivery(folder, netlists=SCHEMATIC):
     text = benchmark.deck_text(kit.corner("tt"), netlists, deck=DECK)
     # Waveforms of the run of the figures for the second calculation.
     text = text.replace("setplot const\n", "wrdata figures.txt i(vmeter) v(xdut.pg) v(level) v(dout)\nsetplot const\n", 1)
-    (folder / "delivery.sp").write_text(text)
-    _, output = benchmark.core_seconds(["ngspice", "-b", "delivery.sp"], folder, kit.environment())
-    if any(kit.failed(line) for line in output.splitlines()):
-        raise benchmark.BenchmarkError("ngspice reported an error")
+    _, output = benchmark.run_deck(folder, "delivery.sp", text)
     return folder, output
 
 

@@ -20,10 +20,7 @@ def run_return(folder, netlists=SCHEMATIC, flipped=False):
     if flipped:
         text = text.replace(".param sign=1", ".param sign=-1").replace("let signs[0] = 1\nlet signs[1] = -1",
                                                                       "let signs[0] = -1\nlet signs[1] = 1")
-    (folder / "return.sp").write_text(text)
-    _, output = benchmark.core_seconds(["ngspice", "-b", "return.sp"], folder, kit.environment())
-    if any(kit.failed(line) for line in output.splitlines()):
-        raise benchmark.BenchmarkError("ngspice reported an error")
+    _, output = benchmark.run_deck(folder, "return.sp", text)
     return folder, output
 
 
