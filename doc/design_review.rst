@@ -146,9 +146,9 @@ The design review of the architecture found twelve failing cases, a second readi
      - The noise study's sweep and sensitivity tables (doc/noise.md). The row itself waits for the transfer bench.
      - partly now, step 6
    * - 23
-     - The start-up case that steps TRIM from code 31 (B = 2.078) to the trimmed code can leave the loop in the clip past cycle 16 if the step comes late, because the counter reseeds only 12 cycles after the orbit leaves the box.
+     - The start-up case that steps TRIM from code 31 (B = 2.077) to the trimmed code can leave the loop in the clip past cycle 16 if the step comes late, because the counter reseeds only 12 cycles after the orbit leaves the box.
      - moderate
-     - The start-up bench steps TRIM by cycle 5. Over 401 starts spread over the box a step after cycle 5 keeps the peak at 100 % of A over cycles 17 to 64, and a step after cycle 6 gives 132 %.
+     - The start-up bench steps TRIM by cycle 5. Over 401 starts spread over the box a step after cycle 6 keeps the peak at 100 % of A over cycles 17 to 64, and a step after cycle 7 gives 160 %.
      - The noise study's recovery table. The startup_confined pending row carries the rule for step 7.
      - partly now, step 7
    * - 24
@@ -296,8 +296,8 @@ The design review of the architecture found twelve failing cases, a second readi
      - The transfer bench.
      - later, step 6
    * - 53
-     - NMOS branch switches passed 3.9 of 19.4 uA at ss_cold. With transmission gates, stage 1 carries their capacitance, settling to 1.21 % of A.
+     - NMOS branch switches passed 3.9 of 19.4 uA at ss_cold. Transmission gates left stage 1 unsettled, 1.21 % of A.
      - serious
-     - Size stage 1 with that capacitance.
+     - Stage 1's switch is sized for 106 fF on IN, its capacitor for injection.
      - Delivery rows, settling_stage1.
-     - later
+     - now

@@ -70,9 +70,15 @@ CAPACITOR_FINGER_UM = 10.0
 MG_WIRING_F = 10e-15
 CAPACITOR_LEAST_F = 50e-15
 # R_on of the memory switch at ss_cold with both ends at the +A node, by the tables. In the stage study a 1 um switch
-# (27 kOhm by the tables) left the load unsettled after extraction and a 2 um one injected too much at ff_cold.
+# (27 kOhm by the tables) left the load unsettled after extraction.
 SWITCH_R_MAX = 20e3
 SWITCH_LEAST_UM = 0.8
+# Capacitance on stage 1's IN while it samples: the discriminator's OUT with its closed branch (45 fF) and stage 1's
+# own IN with both its switches open (61 fF), from AC runs of the extracted cells at ss_cold.
+INPUT_F = 106e-15
+# Signal-dependent gain that the dummy's residual share of the switch's charge may leave at any corner.
+INJECTION_GAIN_MAX = 0.25
+CAPACITOR_LENGTH_MAX_UM = 10.0
 OUTPUT_DROP_SHARE = 0.1
 # Share of the switch's charge that the half-width dummy leaves, from the hold-error study at ss, 27 C and 1.2 V
 # (0.28 of 10.2 % of A at the 0 input).
@@ -457,7 +463,64 @@ def stage_one(spec, current, report, memory=None, gates_f=0.0, title="th_stage (
                    "capacitor buys none")
         return sizes
 
-    # Hold capacitor from the time constant
+    hold_capacitor(spec, sizes, current, Report(), gates_f)
+    pair_switch(spec, sizes, current, report, gates_f)
+    return sizes
+
+
+def pair_time(resistance, input_f, node_f, gm):
+    """Slowest decay of IN and the memory gate while the switch is closed, from the roots of
+    s^2 R C_in C_node + s (C_in + C_node) + gm = 0."""
+    a = resistance * input_f * node_f
+    b = input_f + node_f
+    root = b * b - 4 * a * gm
+    if root < 0:
+        return 2 * a / b
+    return (b + math.sqrt(root)) / (2 * gm)
+
+
+def phase_one_ceiling(spec, path=clocking.CLOCK):
+    widths = clocking.split(path)
+    return (widths["phase1"] - DECISION_S - widths["early"]) / settling_taus(spec)
+
+
+def switch_pair(sizes, current, a):
+    """Switch resistance, memory node capacitance and gm at ss_cold with both ends of the switch at the +A node."""
+    ss_cold = "ss_cold"
+    nodes, points = stage_point(sizes, ss_cold, current, a)
+    vdd = corner_of(ss_cold).vdd
+    switch = sizes["switch"]
+    resistance = 1 / (on_conductance_per_um("nmos", ss_cold, switch.length_um, vdd - nodes["in"], nodes["in"])
+                      * switch.width_um)
+    return resistance, node_capacitance(sizes, ss_cold, points["memory"]), points["memory"].gm
+
+
+def pair_switch(spec, sizes, current, report, gates_f, steps=40):
+    """Widen the switch and its dummy until IN and the memory gate settle within the phase-1 ceiling with the
+    source's capacitance on IN, taking the hold capacitor along."""
+    ceiling = phase_one_ceiling(spec)
+    for _ in range(steps):
+        resistance, node, gm = switch_pair(sizes, current, spec.a)
+        time = pair_time(resistance, INPUT_F, node, gm)
+        if time <= ceiling:
+            break
+        width = round(sizes["switch"].width_um + 2 * GRID_UM, 4)
+        sizes["switch"] = Size("switch", "nmos", width, sizes["switch"].length_um, 1)
+        sizes["dummy"] = Size("dummy", "nmos", round(width / 2, 4), sizes["switch"].length_um, 1)
+        hold_capacitor(spec, sizes, current, Report(), gates_f)
+    else:
+        raise SpecError(f"no memory switch up to {sizes['switch'].width_um:g} um settles IN and the memory gate "
+                        f"within {ns(ceiling)}")
+    hold_capacitor(spec, sizes, current, report, gates_f)
+    report.add("switch with the source", f"least W on {2 * GRID_UM:g} um steps with the slowest root of "
+               f"s^2 R C_in C_node + s (C_in + C_node) + gm within the phase-1 ceiling of {ns(ceiling)}, at ss_cold "
+               f"and the +A node; R = {resistance / 1e3:.3g} kOhm, C_in = {ff(INPUT_F)}, C_node = {ff(node)}, "
+               f"gm = {us(gm)}; {ns(time)}", f"drawn {sizes['switch'].text()}, dummy {sizes['dummy'].text()}")
+
+
+def hold_capacitor(spec, sizes, current, report, gates_f):
+    """Hold capacitor from the time constant, or from the injection budget where that asks for more."""
+    a = spec.a
     target = tau_target(spec)
     gms = {name: lookup("nmos", name, sizes["memory"], current - a, 0.25) for name in corner_names()}
     slow, _ = gmid.least({name: point.gm for name, point in gms.items()})
@@ -468,18 +531,52 @@ def stage_one(spec, current, report, memory=None, gates_f=0.0, title="th_stage (
     per_area = area_capacitance(slow, node_low)
     report.add("tau target", f"(phase 2b - early edge) / (2 ln(2A/eps)) = ({ns(phases(spec)['phase2b'])} - "
                f"{ns(EARLY_S)}) / (2 x {settling_taus(spec):.3g})", ns(target))
-    equation = (f"C = tau gm(J - A) - C_memory - C_switch pair - C_wiring{' - C_array' if gates_f else ''} at the corner "
-                f"of least gm, {slow}; {ns(target)} x {us(gms[slow].gm)} - {ff(gms[slow].cgg)} - {ff(pair)} - "
-                f"{ff(MG_WIRING_F)}{f' - {ff(gates_f)}' if gates_f else ''} = {ff(hold)}")
-    if hold >= CAPACITOR_LEAST_F:
-        length = snap(hold / (CAPACITOR_FINGERS * CAPACITOR_FINGER_UM * per_area * 1e-12))
-        sizes["capacitor"] = Size("capacitor", "nmos", CAPACITOR_FINGER_UM, length, CAPACITOR_FINGERS)
-        report.add("capacitor", f"{equation}; L = C / ({CAPACITOR_FINGERS} x {CAPACITOR_FINGER_UM:g} um x "
-                   f"{per_area * 1e15:.4g} fF/um2 at VGS = {node_low:.3f} V)", f"drawn {sizes['capacitor'].text()}")
-    else:
-        report.add("capacitor", equation, f"under {ff(CAPACITOR_LEAST_F)}, so the gates alone hold the node")
+    report.add("hold for tau", f"C = tau gm(J - A) - C_memory - C_switch pair - C_wiring{' - C_array' if gates_f else ''} "
+               f"at the corner of least gm, {slow}; {ns(target)} x {us(gms[slow].gm)} - {ff(gms[slow].cgg)} - "
+               f"{ff(pair)} - {ff(MG_WIRING_F)}{f' - {ff(gates_f)}' if gates_f else ''}", ff(hold))
+    if hold < CAPACITOR_LEAST_F:
+        report.add("capacitor", f"the hold for tau, {ff(hold)}", f"under {ff(CAPACITOR_LEAST_F)}, so the gates alone "
+                   "hold the node")
+        return
+    least = snap(hold / (CAPACITOR_FINGERS * CAPACITOR_FINGER_UM * per_area * 1e-12))
+    report.add("capacitor for tau", f"L = C / ({CAPACITOR_FINGERS} x {CAPACITOR_FINGER_UM:g} um x "
+               f"{per_area * 1e15:.4g} fF/um2 at VGS = {node_low:.3f} V)", f"{least:g} um")
 
-    return sizes
+    def worst_gain(steps):
+        sizes["capacitor"] = Size("capacitor", "nmos", CAPACITOR_FINGER_UM, round(steps * GRID_UM, 4), CAPACITOR_FINGERS)
+        gains = {name: injection_gain(sizes, name, current, a) for name in corner_names()}
+        worst, _ = gmid.greatest(gains)
+        return worst, gains[worst]
+
+    low = round(least / GRID_UM)
+    high = round(CAPACITOR_LENGTH_MAX_UM / GRID_UM)
+    if worst_gain(high)[1] > INJECTION_GAIN_MAX:
+        raise SpecError(f"no hold capacitor up to L = {CAPACITOR_LENGTH_MAX_UM:g} um keeps the injection's gain within "
+                        f"{INJECTION_GAIN_MAX:g} %")
+    if worst_gain(low)[1] > INJECTION_GAIN_MAX:
+        while high - low > 1:
+            middle = (low + high) // 2
+            if worst_gain(middle)[1] > INJECTION_GAIN_MAX:
+                low = middle
+            else:
+                high = middle
+        low = high
+    worst, gain = worst_gain(low)
+    report.add("capacitor for injection", f"the least L on {GRID_UM:g} um steps whose signal-dependent gain with the dummy, "
+               f"{DUMMY_RESIDUAL:g} (Q gm / C at +A - at -A) / 2A, stays within {INJECTION_GAIN_MAX:g} % at every corner; "
+               f"{gain:.3f} % at {worst}", f"{sizes['capacitor'].length_um:g} um")
+    report.add("capacitor", "L = the longer of the two", f"drawn {sizes['capacitor'].text()}")
+
+
+def injection_gain(sizes, corner_name, current, a):
+    """Signal-dependent gain that the dummy's residual of the switch's charge leaves, in %, as the budget lines give it."""
+    errors = []
+    for signal in (-a, a):
+        nodes, points = stage_point(sizes, corner_name, current, signal)
+        capacitance = node_capacitance(sizes, corner_name, points["memory"])
+        _, error = injection(sizes, corner_name, nodes["in"], points["memory"].gm, capacitance)
+        errors.append(error / a * 100)
+    return (errors[1] - errors[0]) / 2 * DUMMY_RESIDUAL
 
 
 # STAGE BUDGETS
@@ -1720,7 +1817,7 @@ def clock_split(spec, budget, second, report, path=clocking.CLOCK):
                  abs(widths["period"] - spec.period) <= 1e-12)
     report.add("widths", f"phase 1 {ns(widths['phase1'])}, phase 2a {ns(widths['phase2a'])}, phase 2b "
                f"{ns(widths['phase2b'])}, non-overlap {ns(widths['gap'])}, early edge {ns(widths['early'])}")
-    first = (widths["phase1"] - DECISION_S - widths["early"]) / settling_taus(spec)
+    first = phase_one_ceiling(spec, path)
     report.add("phase 1 ceiling", f"(phase 1 - decision - early edge) / ln(2A/eps) = ({ns(widths['phase1'])} - "
                f"{ns(DECISION_S)} - {ns(widths['early'])}) / {settling_taus(spec):.3g}", ns(first))
     for name, tau in budget["tau"].items():

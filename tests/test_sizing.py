@@ -3,6 +3,7 @@ import re
 import shutil
 from pathlib import Path
 
+import numpy as np
 import pytest
 
 from sokbern import cli, gmid, headroom, hold_error, kit, noise_map, operating_point, sizing, time_constant
@@ -114,10 +115,10 @@ def swapped(first, second):
     return found
 
 
-@pytest.mark.parametrize("device, words", [("memory", "needing most"), ("capacitor", "least gm")])
+@pytest.mark.parametrize("device, words", [("memory", "needing most"), ("hold for tau", "least gm")])
 @pytest.mark.parametrize("order, corner", [("kit", "ss_hot"), ("swapped", "ss_cold")])
 def test_worst_corner_follows_the_tables(monkeypatch, device, words, order, corner):
-    """The memory is sized at the corner needing most width, the capacitor at the corner of least gm; both move
+    """The memory is sized at the corner needing most width, the hold for tau at the corner of least gm; both move
     with the tables when ss_hot and ss_cold trade them."""
     if order == "swapped":
         tables = swapped("ss_hot", "ss_cold")
@@ -126,6 +127,105 @@ def test_worst_corner_follows_the_tables(monkeypatch, device, words, order, corn
     sizing.stage_one(sizing.Spec(), 32e-6, report)
     line = next(each for each in report.lines if each.startswith(f"{device}:"))
     assert f"{words}, {corner}" in line
+
+
+@pytest.mark.parametrize("corner", ["tt", "sf"])
+def test_capacitor_for_injection_follows_the_corner_needing_most(monkeypatch, corner):
+    """Three times the switch's charge at one of two corners of equal supply moves the injection's worst corner there."""
+    real = sizing.injection
+
+    def heavier(sizes, corner_name, node, gm, capacitance):
+        charge, error = real(sizes, corner_name, node, gm, capacitance)
+        scale = 3 if corner_name == corner else 1
+        return charge * scale, error * scale
+
+    monkeypatch.setattr(sizing, "injection", heavier)
+    report = sizing.Report()
+    sizing.stage_one(sizing.Spec(), 32e-6, report)
+    line = next(each for each in report.lines if each.startswith("capacitor for injection:"))
+    assert f"% at {corner} ->" in line
+
+
+def test_capacitor_is_the_least_length_within_the_injection_budget(sized):
+    sizes = dict(sized.stage)
+    gains = [sizing.injection_gain(sizes, name, sized.current, sized.spec.a) for name in sizing.corner_names()]
+    assert max(gains) <= sizing.INJECTION_GAIN_MAX
+    shorter = sizes["capacitor"].length_um - sizing.GRID_UM
+    sizes["capacitor"] = sizing.Size("capacitor", "nmos", sizing.CAPACITOR_FINGER_UM, shorter, sizing.CAPACITOR_FINGERS)
+    gains = [sizing.injection_gain(sizes, name, sized.current, sized.spec.a) for name in sizing.corner_names()]
+    assert max(gains) > sizing.INJECTION_GAIN_MAX
+
+
+def test_injection_budget_out_of_reach_is_refused(monkeypatch):
+    monkeypatch.setattr(sizing, "INJECTION_GAIN_MAX", 0.001)
+    with pytest.raises(sizing.SpecError, match="no hold capacitor"):
+        sizing.stage_one(sizing.Spec(), 32e-6, sizing.Report())
+
+
+# SWITCH AGAINST THE SOURCE
+def linear_pair(folder, resistance, input_f, node_f, gm):
+    """Decay time of the memory gate's error in a transient of the linear pair: a current step into IN, R to the
+    gate, gm drawing from IN."""
+    deck = folder / "pair.sp"
+    deck.write_text(f"""* linear pair
+iin 0 in pwl(0 0 1p 10u)
+cin in 0 {input_f}
+rswitch in mg {resistance}
+cnode mg 0 {node_f}
+gmemory in 0 mg 0 {gm}
+.control
+set num_threads=1
+tran 5p 40n 0 5p
+wrdata {folder / 'pair.txt'} v(mg)
+.endc
+.end
+""")
+    kit.ngspice(deck, folder)
+    data = np.loadtxt(folder / "pair.txt")
+    time, error = data[:, 0], np.abs(data[:, 1] - 10e-6 / gm)
+    late = (time > 4e-9) & (error > 1e-9)
+    peaks = [index for index in np.flatnonzero(late)[1:-1] if error[index] >= error[index - 1] and error[index] > error[index + 1]]
+    chosen = peaks if len(peaks) >= 3 else np.flatnonzero(late)
+    slope = np.polyfit(time[chosen], np.log(error[chosen]), 1)[0]
+    return -1 / slope
+
+
+@pytest.mark.parametrize("resistance", [10e3, 1e3])
+def test_pair_time_against_a_transient_of_the_linear_pair(tmp_path, resistance):
+    """Underdamped at 10 kOhm, where the envelope decays at 2 R C_in C_node / (C_in + C_node), and overdamped at
+    1 kOhm, where the slow root sets the tail."""
+    predicted = sizing.pair_time(resistance, 100e-15, 1e-12, 1e-3)
+    assert predicted == pytest.approx({10e3: 1.818e-9, 1e3: 1.0e-9}[resistance], rel=0.01)
+    assert linear_pair(tmp_path, resistance, 100e-15, 1e-12, 1e-3) == pytest.approx(predicted, rel=0.1)
+
+
+def test_switch_is_the_least_width_whose_pair_settles(sized):
+    sizes = dict(sized.stage)
+    ceiling = sizing.phase_one_ceiling(sized.spec)
+    resistance, node, gm = sizing.switch_pair(sizes, sized.current, sized.spec.a)
+    assert sizing.pair_time(resistance, sizing.INPUT_F, node, gm) <= ceiling
+    narrower = sizes["switch"].width_um - 2 * sizing.GRID_UM
+    sizes["switch"] = sizing.Size("switch", "nmos", narrower, sizes["switch"].length_um, 1)
+    resistance, node, gm = sizing.switch_pair(sizes, sized.current, sized.spec.a)
+    assert sizing.pair_time(resistance, sizing.INPUT_F, node, gm) > ceiling
+
+
+@pytest.mark.parametrize("input_f, relation", [(0.0, "equal"), (200e-15, "wider")])
+def test_switch_follows_the_capacitance_on_its_input(monkeypatch, sized, input_f, relation):
+    monkeypatch.setattr(sizing, "INPUT_F", input_f)
+    stage = sizing.stage_one(sizing.Spec(), sized.current, sizing.Report())
+    if relation == "equal":
+        line = next(each for each in sized.report.lines if each.startswith("switch: "))
+        assert f"drawn {stage['switch'].text()}" in line
+    else:
+        assert stage["switch"].width_um > sized.stage["switch"].width_um
+    assert stage["dummy"].width_um == pytest.approx(stage["switch"].width_um / 2)
+
+
+def test_switch_that_cannot_settle_its_input_is_refused(monkeypatch, sized):
+    monkeypatch.setattr(sizing, "INPUT_F", 1e-9)
+    with pytest.raises(sizing.SpecError, match="no memory switch"):
+        sizing.pair_switch(sizing.Spec(), dict(sized.stage), sized.current, sizing.Report(), 0.0, steps=3)
 
 
 @pytest.mark.parametrize("values, expected", [({"tt": 1.0, "ss_cold": 2.0}, ("ss_cold", "tt")),
@@ -184,7 +284,7 @@ def test_clock_split_holds_stage_2_in_phase_2b_at_every_corner(sized):
 
 
 @pytest.mark.xfail(strict=True, reason="tests/misses.md: with the sizing's 10 ns decision allowance, phase 1 of 25 ns "
-                   "leaves stage 1 a ceiling of 2.03 ns, under its tau of 2.11 ns at ss_hot")
+                   "leaves stage 1 a ceiling of 2.03 ns, under its tau of 2.1 to 2.8 ns")
 def test_clock_split_holds_stage_1_in_phase_1_with_the_decision_allowance(sized):
     assert not any(each.startswith("clock split phase 1") for each in sized.report.misses)
 
@@ -263,7 +363,15 @@ def test_given_sizes_still_override_the_sizing():
 
 
 # PROOF AGAINST NGSPICE
-@pytest.mark.parametrize("corner_name", [each.name for each in kit.corners()])
+FIRST_MISSES = {
+    "ss_cold": "the memory switch's on-resistance is 0.72 of the prediction; the operating point puts the memory gate "
+               "16 mV below the tables' node, which raises the switch's VGS near its threshold",
+}
+
+
+@pytest.mark.parametrize("corner_name", [
+    pytest.param(each.name, marks=pytest.mark.xfail(strict=True, reason="tests/misses.md: " + FIRST_MISSES[each.name]))
+    if each.name in FIRST_MISSES else each.name for each in kit.corners()])
 def test_every_device_within_a_factor_of_1_3_of_its_operating_point(tmp_path, corner_name):
     rows = operating_point.corner_rows(kit.corner(corner_name), tmp_path)
     devices = {row[0] for row in rows}

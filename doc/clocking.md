@@ -38,22 +38,22 @@ Each figure below is from `python3 -m sokbern.clock_study` on the extracted th_s
 | phase 2a | stage 2's return within 0.25 % of B A when the copy is taken | return_2a | 19 ns at ss_hot (0.115 %; 18 ns gives 0.361 %) | 1 ns |
 | phase 2b | stage 2's sampling to 0.2 % of A | settling_stage2 | not searched; 49 ns leaves error2_pct at 0.037 % or less | not searched; the sizing's ceiling is 7.4 ns against a tau of 4.0 ns at most |
 
-- **Phase 1.** In the clock study, whose settling bench stepped an ideal current at the start of phase 1, error1 at ss_cold falls from 0.52 % at 22 ns to 0.39 % at 23 ns and 0.08 % at 24 ns, then scatters between 0.05 and 0.17 % from 24.5 to 27 ns. The other corners stay under 0.08 % from 22 ns on. With the drawn discriminator as its source stage 1 misses at ss_cold at the split itself ("The discriminator's delivery").
+- **Phase 1.** In the clock study, whose settling bench stepped an ideal current at the start of phase 1, error1 at ss_cold falls from 0.52 % at 22 ns to 0.39 % at 23 ns and 0.08 % at 24 ns, then scatters between 0.05 and 0.17 % from 24.5 to 27 ns. The other corners stay under 0.08 % from 22 ns on. With the drawn discriminator as its source stage 1 holds the row at the split, with 0.102 % at ss_cold ("The discriminator's delivery").
 - **Phase 2a.** The return bench reads stage 2's output from the copy's opening on, against a phase 2a ten times longer, so a reading on a zero crossing of the ringing cannot pass. ss_hot and fs are the slowest corners, with 0.115 and 0.153 % at 19 ns and 0.361 and 0.245 % at 18 ns.
 - **Phase 2b.** The sizing's section "clock split" puts stage 2's sampling ceiling at (49 - 1 - 2) ns / ln(A/eps) = 7.4 ns, against 2.4 to 4.0 ns of stage 2's tau.
 
 ## Rows at the split
 
-The rows that depend on a width, after extraction at six corners, from `signoff run signoff/sokbern.toml` on this release's cells and benches:
+The rows that depend on a width, after extraction at six corners. The settling and stage_gain_drift rows come from `signoff sim` of this release's settling and stage benches at each corner. The others come from the `signoff run signoff/sokbern.toml` of the previous release, whose cells and benches they share with this one:
 
 | row | limit | least | greatest | state |
 |---|---|---|---|---|
-| settling_stage1 (error1_pct), fed by the discriminator | at most 0.2 % of A | 0.047 (ff_cold) | 1.207 (ss_cold) | pending (design review, finding 53); 0.123 (ss_hot) at the other corners |
-| settling_stage2 (error2_pct) | at most 0.2 % of A | 0.0009 (ss_cold) | 0.023 (fs) | met |
+| settling_stage1 (error1_pct), fed by the discriminator | at most 0.2 % of A | 0.070 (sf) | 0.106 (ss_hot) | met |
+| settling_stage2 (error2_pct) | at most 0.2 % of A | 0.0012 (sf) | 0.086 (ff_cold) | met |
 | return_2a (return_error_pct) | at most 0.25 % of B A | 0.0085 (ss_cold) | 0.096 (fs) | met |
 | autozero_phase_margin | at least 60 degrees | 74.8 (ss_cold) | 85.9 (ss_hot) | met |
 | autozero_residual | at most 20 nA | 0 (ff_cold) | 436 (ss_cold) | pending (design review, finding 40) |
-| stage_gain_drift (gain_drift_pct) | at most 0.3 % | 0 | 0.152 (ss_cold) | met |
+| stage_gain_drift (gain_drift_pct) | at most 0.3 % | 0 | 0.237 (ff_cold) | met |
 | stage2_linearity | at most 0.3 % of A | 0.057 (ss_hot) | 0.147 (ss_cold) | met |
 | b_drift | at most 0.3 % | 0 | 0.346 (ss_cold) | pending, as with the first split (0.349 %) |
 
@@ -87,18 +87,18 @@ Phase 1 alone on CLK high would have 47 ns, and phases 2a and 2b would share the
 
 The settling bench feeds stage 1 through the drawn discriminator from cycle 1 on, with stage 2 as stage 1's load. It first bisects the cell's threshold, then holds B x[n] 2 uA below it for cycle 1 and 2 uA above it for cycle 2, so that the branches give stage 1 about +A and then about -A at every corner. The memory of the discriminator drifts through the long run's phase 1, by 1.5 uA per microsecond at ss_hot, which is its hold and not a settling. The bench therefore takes the long run's held current back along the line of the delivered current between the middle and the end of that phase 1, to the normal run's reading.
 
-After extraction, in `signoff run signoff/sokbern.toml` on this release, every corner but ss_cold holds 0.2 % of A, with 0.123 % at ss_hot the largest. At ss_cold the step from -A to +A misses with 1.21 %. The branch switches pass the current there (doc/discriminator.md, "Branches"), and the miss is stage 1's own. Fed by an ideal current, stage 1 gives 0.131 % at ss_cold with its input bare, 1.04 % with 40 fF on its input and 1.43 % with 80 fF (`signoff sim` of the ideal-input form of this deck with a capacitor added, runs that the repository does not keep). The branch node, OUT and the switches' drains put more than that on the input. Stage 1 was sized with an ideal current at its input and counts no capacitance there, so at ss_cold, where its memory switch is slowest, the charge that the input must lose as it falls from stage 2's input voltage to its own sampling voltage leaves it ringing at the end of phase 1 (design review, finding 53).
+After extraction, in `signoff sim signoff/sokbern.toml settling` at each corner on this release, every corner holds 0.2 % of A, with 0.106 % at ss_hot and 0.102 % at ss_cold the largest. Stage 1's memory switch and hold capacitor are sized with the 106 fF that the closed branch and stage 1's own IN put on its input (doc/sizing.md, design review finding 53). Most of what remains at ss_cold is the discriminator's own delivery, whose input node comes back slowly after that excursion (doc/th_stage.md, "Open items").
 
 | corner | error1_pct (% of A) | threshold (uA) | drift of the long run's delivered current (uA/us) |
 |---|---|---|---|
-| tt | 0.080 | 3.34 | 0.29 and 0.28 |
-| ss_hot | 0.123 | 0.61 | -1.46 and -1.52 |
-| ss_cold | 1.207 | 2.29 | 0.25 and 0.23 |
-| ff_cold | 0.047 | 4.39 | 0.41 and 0.42 |
-| sf | 0.096 | 2.60 | 0.25 and 0.24 |
-| fs | 0.051 | 3.34 | 0.31 and 0.30 |
+| tt | 0.086 | 3.34 | 0.29 and 0.28 |
+| ss_hot | 0.106 | 0.61 | -1.46 and -1.52 |
+| ss_cold | 0.102 | 2.29 | 0.25 and 0.23 |
+| ff_cold | 0.091 | 4.39 | 0.41 and 0.42 |
+| sf | 0.070 | 2.60 | 0.25 and 0.24 |
+| fs | 0.079 | 3.34 | 0.31 and 0.30 |
 
-The clock study's tables in doc/clocking_tables.md were generated on the release before the transmission gates, with the settling bench's ideal input and the delivery run's stage 1 input held at 0.45 V. We did not run the study again for this change.
+The clock study's tables in doc/clocking_tables.md were generated on the release before the transmission gates, with the settling bench's ideal input and the delivery run's stage 1 input held at 0.45 V. We did not run the study again for the transmission gates or for stage 1's new switch and capacitor.
 
 ## The discriminator's threshold
 
@@ -110,7 +110,7 @@ The cells keep the sizes chosen for the first split of 45, 12 and 30 ns, which t
 
 | ceiling | equation | value | held |
 |---|---|---|---|
-| stage 1 in phase 1 | (phase 1 - decision - early edge) / ln(2A/eps) | 2.03 ns | at five corners; ss_hot has 2.11 ns (tests/misses.md) |
+| stage 1 in phase 1 | (phase 1 - decision - early edge) / ln(2A/eps) | 2.03 ns | at no corner; stage 1's tau is 2.1 to 2.8 ns, since its capacitor is sized for injection (tests/misses.md) |
 | stage 2 in phase 2b | (phase 2b - early edge - non-overlap) / ln(A/eps) | 7.4 ns | at every corner, 2.4 to 4.0 ns |
 | stage 2's return in phase 2a | a single pole needs ln(1/0.0025) tau | 24 ns at ss_hot against 20 ns | reported; the return bench measures it |
 

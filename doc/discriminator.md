@@ -157,7 +157,6 @@ A run of the offset bench takes about 620 s of one core on the schematic: 107 cy
 ## What is left
 
 - The memory stack's headroom on the positive branch at ss, the A sources' output resistance, and the threshold's distance from the trip point at ss and ff_cold (finding 39).
-- Stage 1 with the branch's capacitance on its input misses settling_stage1 at ss_cold (finding 53, doc/clocking.md). Stage 1's sizing must count the capacitance of its source.
 - Stage 2's return to J2 in phase 2a, which the copy stores (finding 38), is held by the return bench at the clock split (doc/clocking.md).
 - The supply table still carries the first plan's inverter loop, 43 uA, and not the drawn cell, whose inverters draw only near their trip point. J2 and stage 2 stay as they are until the table takes the drawn cell.
 - The offset bench's run time, and its spread over samples (finding 41), which needs the input at the trip point after phase 2a on every sample.

@@ -76,7 +76,7 @@ The tap keeps the sizing's weights for B = 1.93 while B moves over the 0.005 gri
 | 1.960 | 5.45 | 1.37 |
 | 1.980 | 6.02 | 1.98 |
 
-- The binding row of 1.5 dB holds from B = 1.900 to 1.960 on the grid, and at 1.890 alone below that. The trim ends on the nearest code, 16, which is B = 1.9288 by the sizing's array, so the binding row has about 0.03 of B to spare on either side.
+- The binding row of 1.5 dB holds from B = 1.900 to 1.960 on the grid, and at 1.890 alone below that. The trim ends on the nearest code, 16, which is B = 1.9276 by the sizing's array, so the binding row has about 0.03 of B to spare on either side.
 - The stretch row of 1.0 dB is missed at B = 1.93 itself, with 1.06 dB. It is met at 1.92, 1.925 and 1.935.
 - The raw iterate spans 2.9 to 6.0 dB, so the raw figure can never meet the row, as the architecture says.
 
@@ -109,18 +109,18 @@ We reproduce finding 3 of the design review in the map. Stage 1 is clipped at J 
 
 | case | reseed at cycle | back in the box from cycle | peak over cycles 17 to 64 | sign changes |
 |---|---|---|---|---|
-| power-up at +J | 13 | 13 | 99.2 % of A | 21 |
-| power-up at -J | 13 | 13 | 99.2 % of A | 21 |
-| code 31 to cycle 8, then code 16 | none | never left | 97.5 % of A | 28 |
-| code 31 to cycle 16, then code 16 | 21 | 21 | 160 % of A | 21 |
-| code 31 throughout | 21, 40, 59 | never stays | 160 % of A | 16 |
+| power-up at +J | 13 | 13 | 95.9 % of A | 29 |
+| power-up at -J | 13 | 13 | 95.9 % of A | 29 |
+| code 31 to cycle 8, then code 16 | none | never left | 99.8 % of A | 22 |
+| code 31 to cycle 16, then code 16 | 21 | 21 | 160 % of A | 27 |
+| code 31 throughout | 21, 40, 59 | never stays | 160 % of A | 17 |
 
 - After 12 equal decisions the counter makes stage 1 sample A/3, and the orbit stays in the box from then on. The counter counts the decisions of the closed loop. It is held at zero while LOOP = 0, so after a preload DOUT shows the preload's decision and then 12 more equal ones before the reseed.
-- Code 31 is B = 2.078. From a start at 0.3 A the orbit leaves the box at cycle 9 and sits in the clip until the counter reseeds it. Back at code 16 it stays in the box.
+- Code 31 is B = 2.077. From a start at 0.3 A the orbit leaves the box at cycle 10 and sits in the clip until the counter reseeds it. Back at code 16 it stays in the box.
 - The reseed at A/3 keeps its next four iterates at least 0.174 A from the breakpoint for B from 1.88 to 1.98 (0.231 A at 1.93). A reseed at A/4 would give a second iterate of 24.5 nA at 1.93 and 2 nA at 1.98.
 - Over 2^21 iterates the longest run of equal decisions is 4 at B = 1.88 and 6 at 1.98, so the counter's 12 never acts on a healthy orbit.
 
-The startup bench of build order step 7 takes its rows over cycles 17 to 64. A trim step that comes late leaves the loop in the clip past cycle 16: in the study, code 31 held to cycle 12 or later gives a peak of 160 % of A there, against the startup_confined row's 110 %. The reseed comes 12 cycles after the orbit leaves the box (cycle 9 and cycle 21 in the study), and the orbit can leave on the last cycle at code 31. So the bench must step TRIM from 31 to the trimmed code by cycle 5. Over 401 starts spread evenly over the box, a step after cycle 5 gives 100.0 % of A at most, and a step after cycle 6 already 132 %.
+The startup bench of build order step 7 takes its rows over cycles 17 to 64. A trim step that comes late leaves the loop in the clip past cycle 16: in the study, code 31 held to cycle 12 or later gives a peak of 160 % of A there, against the startup_confined row's 110 %. The reseed comes about 12 cycles after the orbit leaves the box (cycles 10 and 21 in the study), and the orbit can leave on the last cycle at code 31. So the bench must step TRIM from 31 to the trimmed code by cycle 6, and it steps by cycle 5. Over 401 starts spread evenly over the box, a step after cycle 6 gives 100.0 % of A at most, and a step after cycle 7 already 160 %.
 
 ## Not done here
 

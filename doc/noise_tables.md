@@ -132,21 +132,21 @@ Over 2097152 iterates from x[0] = 0.1234 A. The counter acts at 12 equal decisio
 
 ## Start-up and recovery
 
-The macro's loop with stage 1 clipped at J = 32 uA, the trimmed code 16 (B = 1.9288) and code 31 (B = 2.0780). The trim cases start at 0.3 A. Cycles count from 1. 'left' is the first sample beyond plus or minus A, and 'back' the first cycle after which every sample stays within plus and minus A. Peak and sign changes are taken over cycles 17 to 64, as the startup bench takes them.
+The macro's loop with stage 1 clipped at J = 32 uA, the trimmed code 16 (B = 1.9276) and code 31 (B = 2.0767). The trim cases start at 0.3 A. Cycles count from 1. 'left' is the first sample beyond plus or minus A, and 'back' the first cycle after which every sample stays within plus and minus A. Peak and sign changes are taken over cycles 17 to 64, as the startup bench takes them.
 
 | case | left | reseed at | back | peak (% of A) | sign changes |
 |---|---|---|---|---|---|
 | power-up at +J, counter off | 1 | none | never | 160.0 | 0 |
 | power-up at -J, counter off | 1 | none | never | 160.0 | 0 |
-| power-up at +J | 1 | 13 | 13 | 99.2 | 21 |
-| power-up at -J | 1 | 13 | 13 | 99.2 | 21 |
-| code 31 throughout | 9 | 21, 40, 59 | 59 | 160.0 | 16 |
-| code 31 to cycle 2, then code 16 | never | none | 1 | 97.8 | 21 |
-| code 31 to cycle 4, then code 16 | never | none | 1 | 99.9 | 27 |
-| code 31 to cycle 8, then code 16 | never | none | 1 | 97.5 | 28 |
-| code 31 to cycle 12, then code 16 | 9 | 21 | 21 | 160.0 | 21 |
-| code 31 to cycle 16, then code 16 | 9 | 21 | 21 | 160.0 | 21 |
-| code 31 to cycle 24, then code 16 | 9 | 21 | 21 | 160.0 | 24 |
+| power-up at +J | 1 | 13 | 13 | 95.9 | 29 |
+| power-up at -J | 1 | 13 | 13 | 95.9 | 29 |
+| code 31 throughout | 10 | 21, 40, 59 | 59 | 160.0 | 17 |
+| code 31 to cycle 2, then code 16 | never | none | 1 | 99.8 | 24 |
+| code 31 to cycle 4, then code 16 | never | none | 1 | 98.2 | 24 |
+| code 31 to cycle 8, then code 16 | never | none | 1 | 99.8 | 22 |
+| code 31 to cycle 12, then code 16 | 10 | 21 | 21 | 160.0 | 27 |
+| code 31 to cycle 16, then code 16 | 10 | 21 | 21 | 160.0 | 27 |
+| code 31 to cycle 24, then code 16 | 10 | 21 | 21 | 160.0 | 24 |
 
 The greatest peak over cycles 17 to 64 for 401 starts spread evenly over the box, against the last cycle at code 31:
 
@@ -157,7 +157,7 @@ The greatest peak over cycles 17 to 64 for 401 starts spread evenly over the box
 | 3 | 100.0 |
 | 4 | 100.0 |
 | 5 | 100.0 |
-| 6 | 132.0 |
+| 6 | 100.0 |
 | 7 | 160.0 |
 | 8 | 160.0 |
 | 9 | 160.0 |

@@ -47,7 +47,9 @@ The sizing runs in the order that its equations need. Each line of the report na
 | memory | L = 0.13 um | the reverse short-channel effect lifts the node by about 0.1 V over a long device, room for the cascode |
 | memory cascode | gm/ID 20 /V, L from a search | moderate inversion, small VDSAT |
 | amplifier | L = 0.5 um, 1/16 of J | its load is a copy of the source at a sixteenth of its width |
-| memory switch | L = 0.35 um, R_on at most 20 kOhm at ss_cold | from the stage study: 1 um (27 kOhm by the tables) left the load unsettled after extraction, 2 um injected too much at ff_cold |
+| memory switch | L = 0.35 um, R_on at most 20 kOhm at ss_cold | from the stage study: 1 um (27 kOhm by the tables) left the load unsettled after extraction |
+| capacitance on stage 1's input | 106 fF | the discriminator's OUT with its closed branch (45 fF) and stage 1's own IN (61 fF), from AC runs of the extracted cells at ss_cold |
+| injection budget | 0.25 % of gain | the signal-dependent gain that the dummy's residual may leave at any corner, leaving 0.05 % of stage_gain_drift's 0.3 % for transmission |
 | output switch | drop at A at tt at most a tenth of the node's move | the drop adds to the move that transmission scales with |
 | hold capacitor | four fingers of 10 um | the turned capacitor spans the cell's height |
 | dummy residual | 3 % of the switch charge | hold-error study at ss, 27 C and 1.2 V, 0.28 of 10.2 % of A |
@@ -62,13 +64,15 @@ The equations of th_stage, with the numbers of the default report:
 | amplifier_load | a sixteenth of the source's width at its length | 1 x 0.75/1 um |
 | amplifier | W = I_amp / id(VGS = VDSAT(memory at J + A) + 50 mV) at the corner allowing least (ss_hot) | 2 x 2.95/0.5 um |
 | memory_cascode | W from gm/ID at the shortest L of 0.25, 0.35, 0.5 and 0.75 um whose cell keeps every stack device saturated at every corner, at -A and +A | 5 x 4.25/0.35 um |
-| switch | W = 1 / (R_max g_on) at ss_cold with both ends at the +A node | 1 x 1.4/0.35 um |
-| dummy | half the switch's width at its length | 1 x 0.7/0.35 um |
+| switch | the least W on 0.1 um steps, from W = 1 / (R_max g_on) at ss_cold upward, whose pair of IN and the memory gate settles within the phase-1 ceiling with 106 fF on IN (below) | 1 x 2.2/0.35 um |
+| dummy | half the switch's width at its length | 1 x 1.1/0.35 um |
 | output, output_p | W_n = A / (dV_max (g_n + 2 g_p)) at tt, W_p = 2 W_n | 5 x 1.7 and 10 x 1.7/0.13 um |
-| capacitor | C = tau gm(J - A) less the memory, the switch pair and 10 fF of wiring, at the corner of least gm (ss_hot); L = C / (40 um x gate capacitance per um2) | 4 x 10/1.35 um |
+| capacitor | the longer of two lengths: for tau, C = tau gm(J - A) less the memory, the switch pair and 10 fF of wiring at the corner of least gm (ss_hot), L = C / (40 um x gate capacitance per um2); for injection, the least L on 0.05 um steps whose signal-dependent gain with the dummy stays within 0.25 % at every corner (ff_cold binds) | 4 x 10/1.8 um |
 | ptriode (bench bias) | W = J / id(VGS = drop + VGS(cascode), VDS = drop), drop = VDSAT(source) + 50 mV | 1 x 3/0.75 um |
 
-The time constant is set as long as the phases allow, since the error that the switch's charge leaves is Q/tau (architecture, "Budgets"). Its target is (phase 2b - early edge) / (2 ln(2A/eps)), 2.1 ns. Phase 2b is the shorter of the two phases in which a cell of this kind samples, and the factor of 2 leaves half of the phase for the previous stage's output to settle into the cell.
+The time constant is set as long as the phases allow, since the error that the switch's charge leaves is Q/tau (architecture, "Budgets"). Its target is (phase 2b - early edge) / (2 ln(2A/eps)), 2.1 ns. Phase 2b is the shorter of the two phases in which a cell of this kind samples, and the factor of 2 leaves half of the phase for the previous stage's output to settle into the cell. The capacitor's length for injection is longer than the one for tau, so stage 1's tau is 2.1 to 2.8 ns over the corners.
+
+Stage 1 samples the current of the discriminator's closed branch, and that source puts its own capacitance beside IN's. With the switch closed, IN and the memory gate form a pair: C_in s v_in = i - gm v_mg - (v_in - v_mg)/R and C_node s v_mg = (v_in - v_mg)/R, so the gate follows the roots of s^2 R C_in C_node + s (C_in + C_node) + gm = 0. With the 1.4 um switch of the 20 kOhm rule the pair rings at ss_cold, and its envelope decays in 2 R C_in C_node / (C_in + C_node), over 3 ns with 106 fF on IN. The tool widens the switch, with its dummy, until the slower root lies within the phase-1 ceiling of the clock split, (phase 1 - decision - early edge) / ln(2A/eps) = 2.03 ns, at ss_cold with both ends at the +A node. A wider switch carries more charge, so the capacitor is taken again at each step. Its length for injection then binds, at ff_cold, and the two settle at 2.2 um and 1.8 um, with 2.02 ns for the pair. tests/test_sizing.py holds the pair's time against a transient of the linear pair, underdamped and overdamped, within 10 %.
 
 The memory cascode's search replaced L = 0.25 um. At 0.25 um the tables put the amplifier's load 5 mV into triode at ss_cold, at +A, and `python3 -m sokbern.headroom` gave it 23 mV of margin. At 0.35 um the tables give +27 mV and the headroom study +52 mV.
 
@@ -82,12 +86,12 @@ For each stage the report then gives, at each of the six corners:
 - charge injection at -A, 0 and +A without the dummy, Q gm / C, and what the dummy's 3 % residual leaves, with its signal-dependent gain and bow;
 - the memory switch's on-resistance with both ends at the +A node, checked against 20 kOhm at ss_cold.
 
-A check line ends in [meets] or [MISSES], and the report's last line lists the misses. The default report has one, stage 2's headroom at ss_cold, below.
+A check line ends in [meets] or [MISSES], and the report's last line lists the misses. The default report has seven. One is stage 2's headroom at ss_cold, below. The other six are stage 1's tau against the phase-1 ceiling of the clock split at every corner, 2.1 to 2.8 ns against 2.03 ns (tests/misses.md).
 
 ## Stage 2 and the B array
 
 - N = ceil(1 / LSB_max) = 100, so the LSB is 0.01.
-- K = round(N B / (g1 g2)) - 16 = 178, with g1 g2 = 0.9942 from the transmission and injection slopes at tt. The 5-bit code then spans B from 1.770 to 2.078, and the tool checks that 1.93 lies at least 3 LSB inside.
+- K = round(N B / (g1 g2)) - 16 = 178, with g1 g2 = 0.9936 from the transmission and injection slopes at tt. The 5-bit code then spans B from 1.769 to 2.077, and the tool checks that 1.93 lies at least 3 LSB inside.
 - Stage 2's tau ceiling is (phase 2b - early edge - non-overlap)/ln(A/eps) = 4.34 ns, since phase 2a has returned the stage to J2 and phase 2b moves it by at most A. The tool aims at 3.91 ns, the ceiling over 1.11, the largest ratio of simulated to predicted tau that th_stage showed.
 - The unit study tries units of 0.4 to 0.6 um by 0.5 to 2 um with trim units of 1, 2 x 2 or 3 x 3 units in series-parallel, each at the least J2 from J1 upward whose node keeps tau under the target. The node counts N + K + 31 s^2 gates, 10 fF of stage wiring and 0.3 fF of array wiring per gate device, taken from the extracted array. It reports each candidate's area, VGS, gm/I, sigma_u from the kit's coefficients, carry spread, node and tau, and the share of 300 model dies of 40 samples that keep every neighbouring gap within 0.02 with the trim units at 1.2 times their predicted sigma.
 - The choice is the least J2, then the fewest trim devices, then the least sigma_u among the candidates that hold in 99 % of the dies. None does at J2 = 36 uA, so the tool offers J2 the supply table's room, and the tap without a replica leaves enough for 38 uA. The choice is 0.6/0.75 um with 3 x 3 trim units at J2 = 38 uA, 99.7 % of dies. doc/array.md gives the study, the measured gap and the reason for trim units of chained units.
@@ -145,30 +149,30 @@ J is capped against this table. Were the total over 250 uA, the tool would lower
 
 ## Against ngspice
 
-Three comparisons hold the tool's predictions against simulation. All are in tests/test_sizing.py and run in CI.
+These comparisons hold the tool's predictions against simulation. All are in tests/test_sizing.py and run in CI.
 
-- **Operating points.** `python3 -m sokbern.operating_point` runs an operating point of the generated th_stage and its bench bias at each corner, sampling at the 0 input, and compares every device's predicted id, gm and VGS (for the switch its on-resistance, for the capacitor its gate capacitance) with PSP's. Of 282 figures none lies outside a factor of 1.3. The largest differences are the amplifier's current and gm (1.20 and 1.17 at ff_cold, the load's VDS differing from the source's), the switch's on-resistance (0.80 at ss_cold) and the memory's VGS (0.96 at ss_hot). Devices that are off are held below 1 nA.
-- **Time constant.** `python3 -m sokbern.time_constant` steps the input by 0.5 uA at -A and reads the 63 % point of the memory gate. The predicted tau lies within 4 to 11 % of the transient at all six corners (1.91 against 2.00 ns at tt). The test holds tt within 0.75 to 1.33.
+- **Operating points.** `python3 -m sokbern.operating_point` runs an operating point of the generated th_stage and its bench bias at each corner, sampling at the 0 input, and compares every device's predicted id, gm and VGS (for the switch its on-resistance, for the capacitor its gate capacitance) with PSP's. Of 282 figures one lies outside a factor of 1.3, the switch's on-resistance at ss_cold, 0.72 of the prediction (tests/misses.md). The operating point puts the memory gate 16 mV below the tables' node there, which raises the switch's VGS near its threshold. The next largest differences are the amplifier's current and gm (1.20 and 1.17 at ff_cold, the load's VDS differing from the source's) and the memory's VGS (0.96 at ss_hot). Devices that are off are held below 1 nA.
+- **Time constant.** `python3 -m sokbern.time_constant` steps the input by 0.5 uA at -A and reads the 63 % point of the memory gate. The predicted tau lies within 4 to 7 % of the transient at all six corners (2.51 against 2.65 ns at tt). The test holds tt within 0.75 to 1.33.
 - **Stage 2 operating points.** `python3 -m sokbern.operating_point --second` runs th_stage2 with its bench bias, sampling J2 at the 0 input with HOLD low, the trims at code 16 and OUT at VDD/2. The array is two entries. The memory is the sum of its 100 units, and the output is the 178 fixed units scaled to K + 16 = 194; the output cascode's current carries the trim chains as well. Of 402 figures, 7 lie outside a factor of 1.3, and tests/misses.md gives each with its reason. source_pass's on-resistance is 1.31 and 1.33 times the prediction at ss_cold and sf, and the four amplifier devices carry 1.31 times theirs at ff_cold. Both come from single narrow fingers (0.4 and 0.45 um) against the tables' 2 um finger. At ss_hot the memory switch carries 3.5 nA, the leakage of MG into the open trim switches. The memory cascode, which works in triode, stays within 1.17.
 - **Stage 2 time constant.** `python3 -m sokbern.time_constant --second` steps the input of th_stage2 by 0.5 uA at -A and reads the 63 % point of MG. The trims are at code 31, since the sizing's node holds every trim unit. The transient lies within 0.99 to 1.05 of the predicted tau at all six corners (3.02 against 3.03 ns at tt). At code 16, with 135 fewer trim gates on MG, it is 0.78 to 0.83 of the prediction. The schematic has none of the 177 fF of wiring that the sizing counts, and the step is not a single pole: at tt it reaches 10 % at 0.61 ns where a single pole would take 0.32 ns, and 95 % at 7.3 ns against 9.0 ns. The test holds tt within 1/1.5 to 1.5.
-- **Charge injection.** The predicted error without the dummy at the 0 input is 8.80 % of A at ss_hot, against 7.23 % from the hold-error transient (`python3 -m sokbern.hold_error`), a ratio of 0.82. The test holds the ratio within 0.67 to 1.5.
+- **Charge injection.** The predicted error without the dummy at the 0 input is 10.54 % of A at ss_hot, against 8.74 % from the hold-error transient (`python3 -m sokbern.hold_error`), a ratio of 0.83. The test holds the ratio within 0.67 to 1.5.
+- **Switch and source.** The pair time of the switch's rule is held against a transient of the linear pair, a current step into C_in with R to C_node and gm drawing from IN, read from the decay of the gate's error. With 100 fF, 1 pF and 1 mS it gives 1.818 ns underdamped at 10 kOhm and 1.002 ns overdamped at 1 kOhm, against 1.818 and 1.000 ns predicted. The test holds both within 10 %.
 - **Transmission.** The predicted error at +A at tt is 0.150 % of A against 0.12 % from `python3 -m sokbern.headroom`, a ratio of 0.8, held within 0.67 to 1.5. The prediction is 1.6 times the study's at ss_hot and 1.9 times at ss_cold, where the tables still overstate the PMOS source's output conductance near its knee.
 
 The runs above were made on this release's netlist.
 
 ## Results with the generated cell
 
-`signoff run signoff/sokbern.toml` with the sized th_stage, after extraction at six corners:
+`signoff sim signoff/sokbern.toml` of the stage and settling benches with the sized th_stage, after extraction at six corners:
 
 | figure | worst | corner | earlier hand-sized cell |
 |---|---|---|---|
-| stage_gain_drift | 0.143 % | ss_cold | 0.132 % (ff_cold) |
-| stage_linearity | 0.057 % of A | ff_cold | 0.084 % of A |
-| settling_stage1 | 0.0065 % of A | ff_cold | 0.041 % of A |
-| dummy_removed caught by stage_gain_drift | 0.89 % | ss_cold | 1.05 % (ff_cold) |
-| memory_w_halved_stage1 caught by settling_stage1 | 0.37 % of A | ss_cold | 1.22 % of A |
+| stage_gain_drift | 0.237 % | ff_cold | 0.132 % (ff_cold) |
+| stage_linearity | 0.138 % of A | ff_cold | 0.084 % of A |
+| settling_stage1, fed by the drawn discriminator | 0.106 % of A | ss_hot | 0.041 % of A, fed by an ideal current |
+| memory_w_halved_stage1 caught by settling_stage1 | 6.57 % of A | ss_cold | 1.22 % of A |
 
-DRC and LVS are clean and the cell is 576 um2. The sizes that changed against the hand-sized cell are the memory (4 x 4.6 against 4 x 4 um), its cascode (5 x 4.25/0.35 against 4 x 5/0.25 um), the amplifier (2 x 2.95 against 2 x 4 um), the hold capacitor's length (1.35 against 1.2 um), the PMOS source and cascode (6 x 1.95 and 4 x 3.8 against 6 x 2 and 4 x 4 um), the switch and dummy (1.4 and 0.7 against 1.5 and 0.75 um), the output switch (5 and 10 fingers of 1.7 against 4 and 8 of 2 um) and the bench bias's triode (3/0.75 against 2/0.6 um).
+dummy_removed was caught by stage_gain_drift with 0.89 % at ss_cold in the `signoff run` of the previous release, against 1.05 % at ff_cold for the hand-sized cell, and was not run again for this one. DRC and LVS are clean and the cell is 618 um2. The sizes that changed against the hand-sized cell are the memory (4 x 4.6 against 4 x 4 um), its cascode (5 x 4.25/0.35 against 4 x 5/0.25 um), the amplifier (2 x 2.95 against 2 x 4 um), the hold capacitor's length (1.8 against 1.2 um), the PMOS source and cascode (6 x 1.95 and 4 x 3.8 against 6 x 2 and 4 x 4 um), the switch and dummy (2.2 and 1.1 against 1.5 and 0.75 um), the output switch (5 and 10 fingers of 1.7 against 4 and 8 of 2 um) and the bench bias's triode (3/0.75 against 2/0.6 um).
 
 ## Open items
 

@@ -49,18 +49,18 @@ Nothing but the switch, the dummy and the array's gates sits on MG. The tap no l
 
 ## Settling
 
-The settling bench (benches/settling.sp) drives stage 1 (th_stage) into stage 2 with a full-scale step, -A, +A, -A, against a run with phase 1 ten times longer for error1_pct and one with phases 2a and 2b ten times longer for error2_pct, so that each stage holds as long as in the normal run before it is read. error2_pct is the change of stage 2's output between the runs, less the change of what stage 1 gave it, referred to the memory through the ratio of output to input of the long run. The worse of the step from J2 (cycle 1) and the full swing through phase 2a (cycle 2) is printed.
+The settling bench (benches/settling.sp) drives stage 1 (th_stage) into stage 2 with full-scale steps, -A from an ideal current and then about +A and -A from the drawn discriminator's branches, against a run with phase 1 ten times longer for error1_pct and one with phases 2a and 2b ten times longer for error2_pct, so that each stage holds as long as in the normal run before it is read. error2_pct is the change of stage 2's output between the runs, less the change of what stage 1 gave it, referred to the memory through the ratio of output to input of the long run. The worse of the step from J2 (cycle 1) and the full swing through phase 2a (cycle 2) is printed.
 
 | corner | error1_pct, schematic | error2_pct, schematic | error1_pct, extracted | error2_pct, extracted |
 |---|---|---|---|---|
-| tt | 0.0122 | 0.0016 | 0.0315 | 0.0100 |
-| ss_hot | 0.0578 | 0.0191 | 0.0108 | 0.0209 |
-| ss_cold | 0.0005 | 0.0012 | 0.0191 | 0.0037 |
-| ff_cold | 0.0408 | 0.0588 | 0.0518 | 0.0626 |
-| sf | 0.0561 | 0.0021 | 0.0703 | 0.0093 |
-| fs | 0.0158 | 0.0019 | 0.0074 | 0.0247 |
+| tt | 0.0115 | 0.0085 | 0.0861 | 0.0202 |
+| ss_hot | 0.0091 | 0.0045 | 0.1064 | 0.0086 |
+| ss_cold | 0.0103 | 0.0007 | 0.1024 | 0.0076 |
+| ff_cold | 0.0576 | 0.0012 | 0.0911 | 0.0857 |
+| sf | 0.0156 | 0.0023 | 0.0695 | 0.0012 |
+| fs | 0.0070 | 0.0260 | 0.0790 | 0.0240 |
 
-The schematic columns come from `signoff sim signoff/sokbern.toml settling --schematic`, the extracted ones from `signoff run signoff/sokbern.toml` on this release. settling_stage2 is met after extraction with 0.063 % of A at worst, and settling_stage1 with 0.070 %.
+The bench feeds stage 1 through the drawn discriminator (doc/clocking.md, "The discriminator's delivery"). The schematic columns come from `signoff sim signoff/sokbern.toml settling --schematic`, the extracted ones from `signoff sim signoff/sokbern.toml settling`, at each corner on this release. settling_stage2 is met after extraction with 0.086 % of A at worst, and settling_stage1 with 0.106 %.
 
 The sizing's tau at J2 - A is 2.41 to 4.01 ns against the 4.34 ns ceiling. `python3 -m sokbern.time_constant --second` steps the schematic's input by 0.5 uA on top of -A with every trim bit set, as the sizing counts every trim gate, and reads tau on MG. The simulated tau is 0.99 to 1.05 of the prediction at the six corners, 1.00 at tt. At code 16, with 135 fewer trim gates on MG, it is 0.78 to 0.83.
 

@@ -1,6 +1,6 @@
 # th_stage, the track-and-hold stage
 
-th_stage is the second-generation current memory cell of both delay stages. An NMOS memory transistor samples the current into the cell node IN while the memory switch ties its gate to IN, and holds it on a hold capacitor of about 580 fF when the switch opens. A regulated cascode keeps the memory drain still, and a PMOS source under a long PMOS cascode supplies the bias J. In the output phase the cell gives out J minus the held current, which is minus the sampled signal, through its output switch. The same transistor samples and gives out, so its own mismatch does not appear in the held current.
+th_stage is the second-generation current memory cell of both delay stages. An NMOS memory transistor samples the current into the cell node IN while the memory switch ties its gate to IN, and holds it on a hold capacitor of about 650 fF when the switch opens. A regulated cascode keeps the memory drain still, and a PMOS source under a long PMOS cascode supplies the bias J. In the output phase the cell gives out J minus the held current, which is minus the sampled signal, through its output switch. The same transistor samples and gives out, so its own mismatch does not appear in the held current.
 
 The sizing tool (doc/sizing.md) sizes the cell from our gm/ID tables. `sokbern/cells/th_stage.py` holds the cell's connections, and its netlist and layout take every size from the tool's output, so no size is set by hand. This release redesigns the cell of the first release for the stage accuracy budget of the architecture (design review finding 17). The section "Stage accuracy" below records why and how.
 
@@ -30,11 +30,11 @@ Every finger is at most 10 um wide, because the kit's PSP model gives wrong curr
 | memory_cascode | sg13_lv_nmos | IN, cg, md | 5 x 4.25 | 0.35 |
 | amplifier | sg13_lv_nmos | cg, md, VSS | 2 x 2.95 | 0.5 |
 | amplifier_load | sg13_lv_pmos | cg, VBP, VDD | 1 x 0.75 | 1.0 |
-| capacitor | sg13_lv_nmos | VSS, mg, VSS | 4 x 10 | 1.35 |
+| capacitor | sg13_lv_nmos | VSS, mg, VSS | 4 x 10 | 1.8 |
 | source | sg13_lv_pmos | ps, VBP, VDD | 6 x 1.95 | 1.0 |
 | source_cascode | sg13_lv_pmos | IN, VBPC, ps | 4 x 3.8 | 0.5 |
-| switch | sg13_lv_nmos | IN, SE, mg | 1 x 1.4 | 0.35 |
-| dummy | sg13_lv_nmos | mg, SEB, mg | 1 x 0.7 | 0.35 |
+| switch | sg13_lv_nmos | IN, SE, mg | 1 x 2.2 | 0.35 |
+| dummy | sg13_lv_nmos | mg, SEB, mg | 1 x 1.1 | 0.35 |
 | output | sg13_lv_nmos | IN, SO, OUT | 5 x 1.7 | 0.13 |
 | output_p | sg13_lv_pmos | IN, SOB, OUT | 10 x 1.7 | 0.13 |
 
@@ -44,10 +44,10 @@ The sizes in the table are the output of `python3 -m sokbern size` for the defau
 
 - **Bias J = 32 uA.** With A = 20 uA the modulation index m = A/J is 0.625, inside the 0.5 to 0.7 of the architecture, and the supply table stays under 250 uA. The memory carries J - A = 12 uA to J + A = 52 uA.
 - **Memory at L = 0.13 um.** The lv NMOS has a reverse short-channel effect, so the short device lifts the cell node by about 0.1 V against a long one at the same current. That is room for the cascode below it. Its width is the least that keeps VGS(J + A) under the ceiling that the PMOS source and cascode leave, at every corner. The short device has little gate capacitance, so the hold capacitance comes from the capacitor.
-- **Hold capacitor.** An NMOS with its gate on mg and its diffusion on VSS, inverted because the memory gate sits above the threshold of a long device. The tool sets tau = C/gm at J - A to 2.1 ns at ss_hot, the corner of least gm. The capacitor cuts every charge that reaches mg by the same ratio: the switch's charge, clock coupling and the memory's own gate-drain coupling.
+- **Hold capacitor.** An NMOS with its gate on mg and its diffusion on VSS, inverted because the memory gate sits above the threshold of a long device. The capacitor cuts every charge that reaches mg by the same ratio: the switch's charge, clock coupling and the memory's own gate-drain coupling. The tool takes the longer of two lengths. One sets tau = C/gm at J - A to 2.1 ns at ss_hot, the corner of least gm, which asks for 1.35 um. The other keeps the signal-dependent gain that the dummy's residual leaves within 0.25 % at every corner, which asks for 1.8 um at ff_cold, where the switch carries most charge. tau is then 2.1 to 2.8 ns.
 - **Regulated memory cascode.** The amplifier senses md and drives the cascode's gate cg. It runs on a sixteenth of J, set by a load on VBP that is a sixteenth of the source. Its width holds md 50 mV above the memory's VDSAT at J + A at ss_hot, and md falls with temperature as the memory node does. The cascode's length is the shortest that keeps every stack device saturated at every corner: at 0.25 um the amplifier's load had 23 mV left at ss_cold, at 0.35 um it has 52 mV (`python3 -m sokbern.headroom`).
 - **PMOS source at L = 1 um under a cascode at L = 0.5 um.** The longer cascode halves the PMOS side's share of the transmission error against a 0.25 um one (see "Stage accuracy").
-- **Memory switch at L = 0.35 um, dummy of half its width.** The memory node is highest at ss_cold, where a switch at L = 0.13 um conducts in weak inversion. The reverse short-channel effect lowers the threshold of a 0.35 um device by about 0.12 V. The tool takes the least width with at most 20 kOhm at ss_cold by the tables (12.6 kOhm from `python3 -m sokbern.headroom`). The dummy has its drain and source on mg and takes back the half of the channel charge that flows to mg and the switch's overlap charge.
+- **Memory switch at L = 0.35 um, dummy of half its width.** The memory node is highest at ss_cold, where a switch at L = 0.13 um conducts in weak inversion. The reverse short-channel effect lowers the threshold of a 0.35 um device by about 0.12 V. The tool first takes the least width with at most 20 kOhm at ss_cold by the tables, 1.4 um. Stage 1 samples through the discriminator's closed branch, which with the cell's own IN puts 106 fF beside the memory gate's node. IN and the gate then form a pair that rings at ss_cold, and the tool widens the switch until the pair's slower root lies within the clock split's phase-1 ceiling of 2.03 ns (doc/sizing.md), which gives 2.2 um. `python3 -m sokbern.headroom` gives it 7.1 kOhm at the +A node at ss_cold. The dummy has its drain and source on mg and takes back the half of the channel charge that flows to mg and the switch's overlap charge.
 - **Output switch, a transmission gate with twice the NMOS width in PMOS.** Its drop at A at tt is a tenth of the node's move over the signal range, since the drop adds to the move that the transmission error scales with. This switch does not touch the memory gate, so its charge does no harm.
 
 ## Stage accuracy
@@ -83,21 +83,21 @@ For this release, at the same points:
 
 | point | input | total | switch charge | clock feedthrough | PMOS source | memory drain | no dummy |
 |---|---|---|---|---|---|---|---|
-| ss, 27 C, 1.2 V | -A | +0.160 | +0.195 | +0.036 | -0.049 | -0.022 | +4.433 |
-| ss, 27 C, 1.2 V | 0 | +0.332 | +0.248 | +0.084 | 0.000 | 0.000 | +8.933 |
-| ss, 27 C, 1.2 V | +A | +0.489 | +0.246 | +0.124 | +0.049 | +0.070 | +12.235 |
-| ss_hot | -A | +0.046 | +0.141 | +0.032 | -0.076 | -0.051 | +3.548 |
-| ss_hot | 0 | +0.243 | +0.163 | +0.080 | 0.000 | 0.000 | +7.229 |
-| ss_hot | +A | +0.515 | +0.145 | +0.124 | +0.076 | +0.171 | +9.937 |
-| ss_cold | -A | -0.054 | +0.014 | +0.026 | -0.080 | -0.014 | +3.311 |
-| ss_cold | 0 | +0.060 | 0.000 | +0.060 | 0.000 | 0.000 | +6.466 |
-| ss_cold | +A | +0.201 | -0.016 | +0.089 | +0.080 | +0.048 | +8.780 |
+| ss, 27 C, 1.2 V | -A | +0.390 | +0.418 | +0.043 | -0.049 | -0.021 | +5.383 |
+| ss, 27 C, 1.2 V | 0 | +0.680 | +0.584 | +0.096 | 0.000 | 0.000 | +10.812 |
+| ss, 27 C, 1.2 V | +A | +0.884 | +0.627 | +0.141 | +0.049 | +0.067 | +14.779 |
+| ss_hot | -A | +0.225 | +0.312 | +0.038 | -0.076 | -0.050 | +4.304 |
+| ss_hot | 0 | +0.507 | +0.416 | +0.092 | 0.000 | 0.000 | +8.735 |
+| ss_hot | +A | +0.809 | +0.427 | +0.141 | +0.076 | +0.166 | +11.982 |
+| ss_cold | -A | -0.002 | +0.059 | +0.032 | -0.080 | -0.013 | +3.951 |
+| ss_cold | 0 | +0.132 | +0.061 | +0.072 | 0.000 | 0.000 | +7.718 |
+| ss_cold | +A | +0.281 | +0.050 | +0.105 | +0.080 | +0.046 | +10.479 |
 
-- The injection is mostly a constant offset of 0.06 to 0.33 % of A, whose signal-dependent part is under 0.15 % of A.
+- The injection is mostly a constant offset of 0.13 to 0.68 % of A, whose signal-dependent part is under 0.16 % of A.
 - The PMOS source gives plus and minus 0.05 to 0.08 % of A, a gain term that moves with supply. The memory drain gives up to 0.17 % of A at +A, the bow of the cell.
-- Without the dummy the injection would be 3 to 12 % of A, with 2 to 4 % of A of signal dependence.
+- Without the dummy the injection would be 4 to 15 % of A, with 3 to 5 % of A of signal dependence.
 
-**Injection against a hand calculation.** With no dummy, at the 0 input point, the error is half the switch's channel charge plus its overlap charge, over tau: W L Cox (VDD - Vmg - Vth) / 2 + Cov VDD, divided by C/gm. At ss, 27 C and 1.2 V the script's hand calculation gives Q = 1.79 fC, C = 593 fF and tau = 0.85 ns, so 10.5 % of A, against 8.9 % of A from the transient. Cox comes from a 10 x 10 um device in inversion, Vth and gm from the sampling operating point. tests/test_hold_error.py holds the two within a ratio of 0.6 to 1.4, which a factor of 2 in either would break.
+**Injection against a hand calculation.** With no dummy, at the 0 input point, the error is half the switch's channel charge plus its overlap charge, over tau: W L Cox (VDD - Vmg - Vth) / 2 + Cov VDD, divided by C/gm. At ss, 27 C and 1.2 V the script's hand calculation gives Q = 2.85 fC, C = 787 fF and tau = 1.13 ns, so 12.6 % of A, against 10.8 % of A from the transient. Cox comes from a 10 x 10 um device in inversion, Vth and gm from the sampling operating point. tests/test_hold_error.py holds the two within a ratio of 0.6 to 1.4, which a factor of 2 in either would break.
 
 ### Attempts
 
@@ -113,14 +113,16 @@ Each attempt but the fourth was run with the stage bench at all six corners. The
 | 4 | switch 1 x 2/0.35 um, dummy 1 um | extracted | 0.34 (ff_cold) | 0.14 (ff_cold) | not run |
 | 5 | switch 1 x 1.5/0.35 um, dummy 0.75 um | extracted | 0.13 (ff_cold) | 0.08 (ff_cold) | 0.041 (ff_cold) |
 | 6 | every size from the sizing tool (doc/sizing.md) | extracted | 0.14 (ss_cold) | 0.06 (ff_cold) | 0.0065 (ff_cold) |
+| 7 | switch and capacitor sized for the capacitance of stage 1's source | extracted | 0.24 (ff_cold) | 0.14 (ff_cold) | 0.106 (ss_hot) |
 
-Attempt 5 was the previous release. Attempt 6 is this release, and its row is the `signoff run` of the results below. Attempts 1 to 4 ran on the first form of the stage deck, which had one more cycle at -A before the nine levels (see doc/runtime.md). Attempt 4 was run at ss_hot, ss_cold and ff_cold only.
+Attempt 6 was the previous release. Attempt 7 is this release, and its row comes from the runs of the results below. Its error1_pct is that of the settling bench that feeds stage 1 through the drawn discriminator, where the earlier rows had an ideal current at stage 1's input. Attempts 1 to 4 ran on the first form of the stage deck, which had one more cycle at -A before the nine levels (see doc/runtime.md). Attempt 4 was run at ss_hot, ss_cold and ff_cold only.
 
 - Attempt 1 cut the drift threefold. With its switch made ideal the drift stayed at 1.52 % at ss_cold, so the rest was transmission, which the split above puts in the memory drain.
 - Attempt 2 met both rows on the schematic but left ss_cold at 0.27 %, too close to the row for extraction.
 - After extraction, attempt 3 lost its margin at ss_cold. A run of the same extracted deck with phase 2b twice as long gave 0.15 % and 0.04 % of A, so the load, sampling in phase 2b through a 1 um switch that conducts weakly at ss_cold, had not settled. When the switch is weak, that loop decays at about the switch's conductance over the capacitance of IN, and we take the wiring that extraction adds to IN (60 fF of wiring in the whole cell) to be what slowed it.
 - A 2 um switch settled the load but injected too much at ff_cold. 1.5 um was the balance.
 - Attempt 6 takes every size from the sizing tool. Its switch rule (at most 20 kOhm at ss_cold by the tables) encodes attempts 3 to 5 and gives 1.4 um. The memory, its cascode, the hold capacitor and the PMOS devices moved by 5 to 20 %, and the cascode went from L = 0.25 to 0.35 um for the amplifier load's headroom at ss_cold.
+- Attempt 7 widens the switch to 2.2 um for the 106 fF that stage 1's source and its own IN put beside the memory gate, and lengthens the capacitor to 1.8 um to hold the injection's signal-dependent gain within 0.25 % (doc/sizing.md). The wider switch raises the gain drift at ff_cold from 0.10 to 0.24 %.
 
 ### How the scheme carries over to stage 2
 
@@ -132,12 +134,12 @@ Both corrections act at the memory transistor, not in the PMOS source, so they r
 
 | corner | IN at -A, +A (V) | memory (mV) | memory cascode (mV) | amplifier (mV) | amplifier load (mV) | source (mV) | source cascode (mV) | transmission at -A, 0, +A (% of A) | switch at +A (kOhm) |
 |---|---|---|---|---|---|---|---|---|---|
-| tt | 0.393, 0.462 | +107 | +28 | +454 | +336 | +40 | +286 | -0.07, +0.00, +0.12 | 2.1 |
-| ss_hot | 0.380, 0.459 | +49 | +18 | +356 | +220 | +37 | +82 | -0.12, +0.00, +0.23 | 5.0 |
-| ss_cold | 0.492, 0.550 | +234 | +55 | +685 | +52 | +37 | +138 | -0.09, +0.00, +0.12 | 12.6 |
-| ff_cold | 0.385, 0.447 | +131 | +34 | +482 | +490 | +41 | +482 | -0.05, +0.00, +0.08 | 1.1 |
-| sf | 0.422, 0.488 | +136 | +34 | +508 | +283 | +39 | +261 | -0.07, +0.00, +0.11 | 2.6 |
-| fs | 0.367, 0.435 | +83 | +23 | +404 | +385 | +40 | +311 | -0.07, +0.00, +0.13 | 1.8 |
+| tt | 0.393, 0.462 | +107 | +28 | +454 | +336 | +40 | +286 | -0.07, +0.00, +0.12 | 1.3 |
+| ss_hot | 0.380, 0.459 | +49 | +18 | +356 | +220 | +37 | +82 | -0.12, +0.00, +0.23 | 3.0 |
+| ss_cold | 0.492, 0.550 | +234 | +55 | +685 | +52 | +37 | +138 | -0.09, +0.00, +0.12 | 7.1 |
+| ff_cold | 0.385, 0.447 | +131 | +34 | +482 | +490 | +41 | +482 | -0.05, +0.00, +0.08 | 0.7 |
+| sf | 0.422, 0.488 | +136 | +34 | +508 | +283 | +39 | +261 | -0.07, +0.00, +0.11 | 1.6 |
+| fs | 0.367, 0.435 | +83 | +23 | +404 | +385 | +40 | +311 | -0.07, +0.00, +0.13 | 1.1 |
 
 - Every stack device keeps a positive margin at all six corners. The least are the memory cascode at ss_hot and fs (+18 and +23 mV) and the PMOS source (+37 to +41 mV, against the 50 mV that the sizing tool's tables promise). tests/test_headroom.py holds the ss_cold column.
 - In the first release the memory cascode had -32 mV at ss_hot and the memory -8 mV at ff_cold, and the DC transmission error at +A was 1.75 to 3.63 % of A. It is now 0.07 to 0.23 % of A.
@@ -156,7 +158,7 @@ The two ideal sinks are bench-only: in the macro they become NMOS mirrors of IRE
 
 ### Settling bench
 
-benches/settling.sp drives stage 1 and a second th_stage as its load. Stage 1 samples in phase 1 (45 ns in the first split, the memory switch opening 1 ns early) and gives out in phase 2b (30 ns), where the load samples. Phase 2a (12 ns) leaves stage 1 unconnected, as in the macro. The bench now drives stage 2 as its load and reads every width from benches/clock.inc (doc/clocking.md); this section describes its first form and that form's figures. The input current flows into stage 1 only during phase 1, -A, +A, -A on three cycles. Phase 1 is on at the operating point, so the run starts from -A sampled and settled.
+benches/settling.sp drives stage 1 and a second th_stage as its load. Stage 1 samples in phase 1 (45 ns in the first split, the memory switch opening 1 ns early) and gives out in phase 2b (30 ns), where the load samples. Phase 2a (12 ns) leaves stage 1 unconnected, as in the macro. The bench now drives stage 2 as its load, feeds stage 1 through the drawn discriminator and reads every width from benches/clock.inc (doc/clocking.md, "The discriminator's delivery"); this section describes its first form and that form's figures. The input current flows into stage 1 only during phase 1, -A, +A, -A on three cycles. Phase 1 is on at the operating point, so the run starts from -A sampled and settled.
 
 The bench reads the current that stage 1 gives to its load over 2 ns that end 0.5 ns before the load's own memory switch opens (1 ns before the end of phase 2b), after the +A sample (rise) and after the following -A sample (fall). It runs twice: once as above and once with phase 1 ten times longer, every other phase unchanged, so that both runs hold for the same time before the read-out and the gate's leakage cancels. error1_pct is the larger of the two differences in percent of A. held_rise_ua and held_fall_ua print the held currents of the long run.
 
@@ -184,16 +186,16 @@ The second pass keeps the corner's process and sample: `alterparam vdd = 1.2` an
 
 | fault | how it is planted | row it fails | where it was caught |
 |---|---|---|---|
-| memory_w_halved_stage1 | tests/faults/memory_w_halved_stage1.patch halves the memory's finger width in the sizes that the sizing tool hands to th_stage, after every other size is taken | settling_stage1 | ss_cold, 0.37 % of A |
+| memory_w_halved_stage1 | tests/faults/memory_w_halved_stage1.patch halves the memory's finger width in the sizes that the sizing tool hands to th_stage, after every other size is taken | settling_stage1 | ss_cold, 6.57 % of A |
 | dummy_removed | tests/faults/dummy_removed.patch removes the dummy from the netlist and the layout, and labels the port SEB on a Metal1 stub | stage_gain_drift | ss_cold 0.89 %, and two other corners past 0.3 % |
 
-Both figures come from the same `signoff run` as the results below. Without the dummy the injection is 3 to 12 % of A (the split above), and its part that moves with supply moves the gain. Without the dummy, the schematic of attempt 3 (1 um switch) gave 0.42 to 0.78 % of drift at ss_hot, ss_cold and ff_cold, so the study pointed at stage_gain_drift. Its stage_linearity reached 0.48 % of A at ff_cold, so on the schematic the fault broke both rows. The fault's entry names stage_gain_drift, the row that it breaks at three corners.
+memory_w_halved_stage1's figure comes from `signoff sim signoff/sokbern.toml settling --corner ss_cold` on a copy with the patch applied, and dummy_removed's from the `signoff run` of the previous release. Without the dummy the injection is 4 to 15 % of A (the split above), and its part that moves with supply moves the gain. Without the dummy, the schematic of attempt 3 (1 um switch) gave 0.42 to 0.78 % of drift at ss_hot, ss_cold and ff_cold, so the study pointed at stage_gain_drift. Its stage_linearity reached 0.48 % of A at ff_cold, so on the schematic the fault broke both rows. The fault's entry names stage_gain_drift, the row that it breaks at three corners.
 
-Halving the memory still fails settling at ss_cold alone, the pattern of design review finding 8: the narrower memory raises the memory node, which is highest, and the switch weakest, at ss_cold.
+Halving the memory fails settling at ss_cold, the pattern of design review finding 8 (the other corners were not run with the fault for this release): the narrower memory raises the memory node, which is highest, and the switch weakest, at ss_cold.
 
 ## Layout
 
-`python3 -m sokbern.cells.th_stage_layout build/gds/th_stage.gds` draws the cell with klayout.db from the same device list, with our own transistors and no kit cell. It is 51.4 x 11.2 um (576 um2 in signoff's figure), against 260 um2 for the first release. The hold capacitor takes most of the growth.
+`python3 -m sokbern.cells.th_stage_layout build/gds/th_stage.gds` draws the cell with klayout.db from the same device list, with our own transistors and no kit cell. It is 51.4 x 12.0 um (618 um2 in signoff's figure), against 260 um2 for the first release. The hold capacitor takes most of the growth.
 
 - The devices stand in one row. From the left come the hold capacitor, the memory group, the memory cascode and the amplifier. Next is one NWell with an n+ ring on VDD, holding the amplifier load, the PMOS source, its cascode and the PMOS output switch. The NMOS output switch stands last. A closed p+ ring on VSS surrounds the whole cell.
 - Gates are joined by poly bars under Metal1 straps. Every net but mg, md and cg rises on Metal2 into a Metal1 routing channel above the row, one track per net, with the clock tracks lowest and IN kept two tracks above any clock near it.
@@ -203,29 +205,29 @@ Halving the memory still fails settling at ss_cold alone, the pattern of design 
 
 The first layout routed mg as a channel track. After extraction it had 2.0 fF of wiring to SEB, 1.3 fF to IN and 1.1 fF to SE, against about 25 fF of memory gate. The two clock edges then moved mg by tens of millivolts, the held currents moved by about 10 uA, and settling_stage1 read 0.45 to 1.48 % of A.
 
-After extraction of this layout (the netlist that `signoff run signoff/sokbern.toml` simulated) the wiring from mg to the clocks and to IN is under 0.04 fF, against about 590 fF on the memory gate (the hand calculation of `python3 -m sokbern.hold_error`): 0.038 fF to SEB, 0.030 fF to SE and 0.019 fF to IN. To md, the memory's own drain, it is 0.091 fF. While the switch was 1 um wide, the pair at the last release's height gave 0.054 fF to SEB. Joining the capacitor through a Metal1 bus under the dummy instead of the poly foot gave 0.065 fF. cg has no wiring to a clock. It has 1.07 fF to md, 0.72 fF to IN and 0.14 fF to VBP, nearly all of it between the gates and contact columns of the cascode, the amplifier and the load. IN's riser across the cascode's gate strap and its track above add about 0.08 fF of the IN figure. tests/test_layout.py keeps clock shapes at least 0.5 um from mg, md and cg, and checks that mg has no Metal2 and that none of the three reaches the channel.
+After extraction of this layout (the netlist that `signoff sim` extracted) the wiring from mg to the clocks and to IN is under 0.08 fF, against about 790 fF on the memory gate (the hand calculation of `python3 -m sokbern.hold_error`): 0.073 fF to SEB, 0.034 fF to SE and 0.029 fF to IN. To md, the memory's own drain, it is 0.091 fF. With the 1.4 um switch of the previous release it was 0.038 fF to SEB. While the switch was 1 um wide, the pair at the last release's height gave 0.054 fF to SEB. Joining the capacitor through a Metal1 bus under the dummy instead of the poly foot gave 0.065 fF. cg has no wiring to a clock. It has 1.07 fF to md, 0.71 fF to IN and 0.14 fF to VBP, nearly all of it between the gates and contact columns of the cascode, the amplifier and the load. IN's riser across the cascode's gate strap and its track above add about 0.08 fF of the IN figure. tests/test_layout.py keeps clock shapes at least 0.5 um from mg, md and cg, and checks that mg has no Metal2 and that none of the three reaches the channel.
 
 
 ## Results after extraction
 
-`signoff run signoff/sokbern.toml` on this release gives drc, lvs and pex PASS for th_stage, with 64.2 fF of wiring capacitance, and these figures on the extracted netlist:
+`signoff run signoff/sokbern.toml --only drc,lvs,pex,lef` on this release gives drc, lvs and pex PASS for th_stage, with 67.6 fF of wiring capacitance. The figures below come from `signoff sim signoff/sokbern.toml settling` and `signoff sim signoff/sokbern.toml stage` at each corner on the extracted netlists. error1_pct is stage 1's error with the drawn discriminator as its source.
 
 | corner | error1_pct (% of A) | gain | gain at 27 C, 1.2 V | gain_drift_pct (%) | stage_linearity_pct (% of A) | offset (uA) | held at -A, +A (uA) |
 |---|---|---|---|---|---|---|---|
-| tt | 0.003 | 0.9978 | 0.9978 | 0 | 0.003 | 0.078 | 20.034, -19.879 |
-| ss_hot | 0.000 | 0.9975 | 0.9986 | 0.103 | 0.047 | 0.028 | 19.985, -19.913 |
-| ss_cold | 0.001 | 0.9971 | 0.9986 | 0.143 | 0.057 | -0.001 | 19.953, -19.947 |
-| ff_cold | 0.006 | 0.9951 | 0.9963 | 0.127 | 0.057 | 0.255 | 20.145, -19.653 |
-| sf | 0.003 | 0.9983 | 0.9983 | 0 | 0.008 | 0.051 | 20.018, -19.914 |
-| fs | 0.001 | 0.9971 | 0.9971 | 0 | 0.019 | 0.116 | 20.054, -19.827 |
+| tt | 0.086 | 0.9970 | 0.9970 | 0 | 0.037 | 0.142 | 20.074, -19.801 |
+| ss_hot | 0.106 | 0.9975 | 0.9987 | 0.117 | 0.051 | 0.041 | 19.996, -19.898 |
+| ss_cold | 0.102 | 0.9975 | 0.9987 | 0.122 | 0.040 | -0.017 | 19.938, -19.971 |
+| ff_cold | 0.091 | 0.9914 | 0.9938 | 0.237 | 0.138 | 0.452 | 20.258, -19.403 |
+| sf | 0.070 | 0.9980 | 0.9980 | 0 | 0.021 | 0.088 | 20.046, -19.873 |
+| fs | 0.079 | 0.9956 | 0.9956 | 0 | 0.036 | 0.211 | 20.117, -19.708 |
 
-- settling_stage1 (at most 0.2 % of A) is met at all six corners, the worst 0.0065 % of A at ff_cold.
-- stage_gain_drift (at most 0.3 %) is met at all six corners, the worst 0.143 % at ss_cold. The first release drifted by 1.4 to 4.6 % on the schematic (see "Attempts").
-- stage_linearity (at most 0.3 % of A) is met at all six corners, the worst 0.057 % of A at ff_cold.
-- The gain is 0.995 to 0.998 against 0.89 to 0.94 in the first release on the schematic, and the held currents lie within 0.35 uA of A.
-- Both faults are caught (see "Faults").
+- settling_stage1 (at most 0.2 % of A) is met at all six corners with the drawn discriminator as stage 1's source, the worst 0.106 % of A at ss_hot and 0.102 % at ss_cold.
+- stage_gain_drift (at most 0.3 %) is met at all six corners, the worst 0.237 % at ff_cold, where the wider switch carries most charge. The first release drifted by 1.4 to 4.6 % on the schematic (see "Attempts").
+- stage_linearity (at most 0.3 % of A) is met at all six corners, the worst 0.138 % of A at ff_cold.
+- The gain is 0.991 to 0.998 against 0.89 to 0.94 in the first release on the schematic, and the held currents lie within 0.6 uA of A.
+- memory_w_halved_stage1 is caught (see "Faults").
 
-With B = g1 g2 (K + code)/N and both stages drifting alike, a trimmed B of 1.93 would move by about 0.29 % at ss_cold, to 1.924. The tap needs it within 0.02 of 1.93.
+With B = g1 g2 (K + code)/N and both stages drifting alike, a trimmed B of 1.93 would move by about 0.47 % at ff_cold, to 1.921. The tap needs it within 0.02 of 1.93.
 
 ## Open items
 
@@ -234,5 +236,6 @@ With B = g1 g2 (K + code)/N and both stages drifting alike, a trimmed B of 1.93 
 - The stage bench's two-pass runs take 25.8 to 27.7 core-seconds against the 30 that the architecture allows (doc/runtime.md).
 - In phase 2a stage 1 is connected to nothing, so IN runs to a rail and the regulated cascode's gate follows. Both recover within phase 2b, but at ss_cold a cell acting as the load needed about 15 ns of its 29 ns to settle (schematic, with the 1 um switch of attempt 3). Stage 2's settling with its array (error2_pct) is not measured yet.
 - The schematic figures of attempts 1 to 3 come from decks that a scratch script assembled, which is not in the repository.
-- mg couples 0.038 fF to SEB, just under the 0.04 fF that the first layout reached. A wider switch and dummy would add to it.
+- mg couples 0.073 fF to SEB with the 2.2 um switch and its dummy, against 0.038 fF with the 1.4 um pair of the previous release.
 - settling_stage2 and error2_pct wait for the B array.
+- Most of what remains of error1_pct at ss_cold is the discriminator's delivery. Its input node is pulled down while stage 1's IN sits high at the start of phase 1, and it comes back through the current switch's small gm, so the delivered current still rises by about 0.02 uA at the read-out (a scratch copy of the settling deck with waveforms written, at ss_cold). The same copy with a maximum step of 0.1 ns instead of the deck's 1 ns gives 0.129 % at ss_cold, against the bench's 0.102 %.

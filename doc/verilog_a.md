@@ -17,7 +17,7 @@ The eight memories form master-slave pairs and copies.
 - The tap's source for the decision before (`latched_copy`) tracks DOUT's latch in phase 1, where it still holds D[n-1], and holds in phase 2. The tap reads x[n+1] from stage 1 and D[n] from the decision master, so every term of IOUT holds from the falling CLK edge to the next rising edge. The tap has no copy of stage 2 (design review, finding 26).
 - The replica (`replica`) tracks clip(f(x[n])) in phase 1 while LOOP = 0, and 0 while LOOP = 1.
 
-B is gain (array_offset + code) / memory_units, which is g1 g2 (K + code) / N as the sizing's stage_two takes it. Code 16 gives B = 1.9288, the nearest to 1.93, and code 31 gives 2.0780.
+B is gain (array_offset + code) / memory_units, which is g1 g2 (K + code) / N as the sizing's stage_two takes it. Code 16 gives B = 1.9276, the nearest to 1.93, and code 31 gives 2.0767.
 
 ## Ports
 
@@ -45,7 +45,7 @@ The model has no bus ports, because OpenVAF has none, so TRIM[4:0] is five pins.
 | a_neg | 20 uA | A-, added on the lower branch |
 | breakpoint | 0 | d, the breakpoint offset at the discriminator input |
 | clip | 32 uA | J, the most that stage 1 gives out |
-| gain | 0.994243 | g1 g2, the sizing's "stage gain" line |
+| gain | 0.993630 | g1 g2, the sizing's "stage gain" line |
 | memory_units | 100 | N, the units of stage 2's memory |
 | array_offset | 178 | K, the array's units at code 0 |
 | tap_next | 0.205558 | the tap's weight on x[n+1] |
