@@ -192,7 +192,7 @@ wrdata {folder / 'pair.txt'} v(mg)
 
 @pytest.mark.parametrize("resistance", [10e3, 1e3])
 def test_pair_time_against_a_transient_of_the_linear_pair(tmp_path, resistance):
-    """Underdamped at 10 kOhm, where the envelope decays at 2 R C_in C_node / (C_in + C_node), and overdamped at
+    """Underdamped at 10 kOhm, where the envelope decays in 2 R C_in C_node / (C_in + C_node), and overdamped at
     1 kOhm, where the slow root sets the tail."""
     predicted = sizing.pair_time(resistance, 100e-15, 1e-12, 1e-3)
     assert predicted == pytest.approx({10e3: 1.818e-9, 1e3: 1.0e-9}[resistance], rel=0.01)

@@ -44,7 +44,7 @@ Each figure below is from `python3 -m sokbern.clock_study` on the extracted th_s
 
 ## Rows at the split
 
-The rows that depend on a width, after extraction at six corners. The settling and stage_gain_drift rows come from `signoff sim` of this release's settling and stage benches at each corner. The others come from the `signoff run signoff/sokbern.toml` of the previous release, whose cells and benches they share with this one:
+The rows that depend on a width, after extraction at six corners, from `signoff run signoff/sokbern.toml` in `.ci/run` on a fresh clone of this release:
 
 | row | limit | least | greatest | state |
 |---|---|---|---|---|

@@ -170,9 +170,10 @@ The runs above were made on this release's netlist.
 | stage_gain_drift | 0.237 % | ff_cold | 0.132 % (ff_cold) |
 | stage_linearity | 0.138 % of A | ff_cold | 0.084 % of A |
 | settling_stage1, fed by the drawn discriminator | 0.106 % of A | ss_hot | 0.041 % of A, fed by an ideal current |
+| dummy_removed caught by stage_gain_drift | 1.19 % | ff_cold | 1.05 % (ff_cold) |
 | memory_w_halved_stage1 caught by settling_stage1 | 6.57 % of A | ss_cold | 1.22 % of A |
 
-dummy_removed was caught by stage_gain_drift with 0.89 % at ss_cold in the `signoff run` of the previous release, against 1.05 % at ff_cold for the hand-sized cell, and was not run again for this one. DRC and LVS are clean and the cell is 618 um2. The sizes that changed against the hand-sized cell are the memory (4 x 4.6 against 4 x 4 um), its cascode (5 x 4.25/0.35 against 4 x 5/0.25 um), the amplifier (2 x 2.95 against 2 x 4 um), the hold capacitor's length (1.8 against 1.2 um), the PMOS source and cascode (6 x 1.95 and 4 x 3.8 against 6 x 2 and 4 x 4 um), the switch and dummy (2.2 and 1.1 against 1.5 and 0.75 um), the output switch (5 and 10 fingers of 1.7 against 4 and 8 of 2 um) and the bench bias's triode (3/0.75 against 2/0.6 um).
+The fault rows come from the `signoff run` of `.ci/run` on this release. DRC and LVS are clean and the cell is 618 um2. The sizes that changed against the hand-sized cell are the memory (4 x 4.6 against 4 x 4 um), its cascode (5 x 4.25/0.35 against 4 x 5/0.25 um), the amplifier (2 x 2.95 against 2 x 4 um), the hold capacitor's length (1.8 against 1.2 um), the PMOS source and cascode (6 x 1.95 and 4 x 3.8 against 6 x 2 and 4 x 4 um), the switch and dummy (2.2 and 1.1 against 1.5 and 0.75 um), the output switch (5 and 10 fingers of 1.7 against 4 and 8 of 2 um) and the bench bias's triode (3/0.75 against 2/0.6 um).
 
 ## Open items
 

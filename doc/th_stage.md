@@ -187,11 +187,11 @@ The second pass keeps the corner's process and sample: `alterparam vdd = 1.2` an
 | fault | how it is planted | row it fails | where it was caught |
 |---|---|---|---|
 | memory_w_halved_stage1 | tests/faults/memory_w_halved_stage1.patch halves the memory's finger width in the sizes that the sizing tool hands to th_stage, after every other size is taken | settling_stage1 | ss_cold, 6.57 % of A |
-| dummy_removed | tests/faults/dummy_removed.patch removes the dummy from the netlist and the layout, and labels the port SEB on a Metal1 stub | stage_gain_drift | ss_cold 0.89 %, and two other corners past 0.3 % |
+| dummy_removed | tests/faults/dummy_removed.patch removes the dummy from the netlist and the layout, and labels the port SEB on a Metal1 stub | stage_gain_drift | ff_cold 1.19 %, and two other corners past 0.3 % |
 
-memory_w_halved_stage1's figure comes from `signoff sim signoff/sokbern.toml settling --corner ss_cold` on a copy with the patch applied, and dummy_removed's from the `signoff run` of the previous release. Without the dummy the injection is 4 to 15 % of A (the split above), and its part that moves with supply moves the gain. Without the dummy, the schematic of attempt 3 (1 um switch) gave 0.42 to 0.78 % of drift at ss_hot, ss_cold and ff_cold, so the study pointed at stage_gain_drift. Its stage_linearity reached 0.48 % of A at ff_cold, so on the schematic the fault broke both rows. The fault's entry names stage_gain_drift, the row that it breaks at three corners.
+Both figures come from the `signoff run signoff/sokbern.toml` of `.ci/run` on a fresh clone of this release. Without the dummy the injection is 4 to 15 % of A (the split above), and its part that moves with supply moves the gain. Without the dummy, the schematic of attempt 3 (1 um switch) gave 0.42 to 0.78 % of drift at ss_hot, ss_cold and ff_cold, so the study pointed at stage_gain_drift. Its stage_linearity reached 0.48 % of A at ff_cold, so on the schematic the fault broke both rows. The fault's entry names stage_gain_drift, the row that it breaks at three corners.
 
-Halving the memory fails settling at ss_cold, the pattern of design review finding 8 (the other corners were not run with the fault for this release): the narrower memory raises the memory node, which is highest, and the switch weakest, at ss_cold.
+Halving the memory still fails settling at ss_cold alone, the pattern of design review finding 8: the narrower memory raises the memory node, which is highest, and the switch weakest, at ss_cold.
 
 ## Layout
 
@@ -210,7 +210,7 @@ After extraction of this layout (the netlist that `signoff sim` extracted) the w
 
 ## Results after extraction
 
-`signoff run signoff/sokbern.toml --only drc,lvs,pex,lef` on this release gives drc, lvs and pex PASS for th_stage, with 67.6 fF of wiring capacitance. The figures below come from `signoff sim signoff/sokbern.toml settling` and `signoff sim signoff/sokbern.toml stage` at each corner on the extracted netlists. error1_pct is stage 1's error with the drawn discriminator as its source.
+`signoff run signoff/sokbern.toml --only drc,lvs,pex,lef` on this release gives drc, lvs and pex PASS for th_stage, with 67.6 fF of wiring capacitance. The figures below come from `signoff sim signoff/sokbern.toml settling` and `signoff sim signoff/sokbern.toml stage` at each corner on the extracted netlists, and the `signoff run` of `.ci/run` on this release gave the same rows. error1_pct is stage 1's error with the drawn discriminator as its source.
 
 | corner | error1_pct (% of A) | gain | gain at 27 C, 1.2 V | gain_drift_pct (%) | stage_linearity_pct (% of A) | offset (uA) | held at -A, +A (uA) |
 |---|---|---|---|---|---|---|---|
